@@ -1,0 +1,120 @@
+# ----------------------------------------------------------------------------
+# loop.py  closed loop on transistors from a phase error
+# ----------------------------------------------------------------------------
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure, spice  # noqa: E402
+
+FREF = 250e6
+NDIV = 16
+PHASE_STEP = 100e-12
+START = 2e-9
+
+# preset codes and control voltage a corner
+PRESETS = {
+    "tt": {"band": 8, "icp": 6, "vctrl": 0.39},
+    "ss": {"band": 8, "icp": 6, "vctrl": 0.39},
+    "ff": {"band": 8, "icp": 6, "vctrl": 0.39},
+}
+DIVIDER = {14: (3, 2), 15: (3, 3), 16: (4, 0), 17: (4, 1), 18: (4, 2)}
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def deck_body(context, preset, ref_delay, stop):
+    vdd = context.vdd
+    level = {0: "vss", 1: "vdd"}
+    pdiv, sdiv = DIVIDER[NDIV]
+    band = " ".join(level[b] for b in bits(preset["band"], 4))
+    icp = " ".join(level[b] for b in bits(preset["icp"], 4))
+    pbits = " ".join(level[b] for b in bits(pdiv, 3))
+    sbits = " ".join(level[b] for b in bits(sdiv, 2))
+    vvp = ROOT / "build" / "rtl" / "duty_sar.vvp"
+    return f"""
+{spice.parent("divider")}{spice.parent("dcc")}{spice.parent("pll_top")}
+.include {ROOT / "benches" / "cosim" / "duty_sar_cosim.sp"}
+.param sar_vvp='{vvp}'
+
+* supply and reference through a real source impedance
+vsup   vdd 0 dc {vdd}
+vss    vss 0 dc 0
+vclk   refsrc 0 pulse(0 {vdd} {ref_delay} 20p 20p {0.5 / FREF - 20e-12:.4g} {1 / FREF:.4g})
+rref   refsrc ref 50
+
+* sequencer outputs held for the run
+vstart start 0 pwl(0 0 {START} 0 {START + 20e-12:.4g} {vdd})
+vrst   rst_n 0 pwl(0 0 {START} 0 {START + 20e-12:.4g} {vdd})
+
+xpll vdd vss ref out outb vdd vdd vdd vdd start vss vss
++ {band} {icp} {pbits} {sbits}
++ c0 c1 c2 c3 c4 c5 c6
++ fbclk sarclk phase_ok cmp_up cmp_dn vctrl pll_top
+cload out 0 100f
+
+* duty SAR through the co-simulation bridge
+xsar vdd vss sarclk rst_n vdd vss cmp_up cmp_dn c0 c1 c2 c3 c4 c5 c6 done duty_sar_cosim
+
+.ic v(xpll.vctrl)={preset['vctrl']} v(xpll.vc1)={preset['vctrl']}
+.options method=trap reltol=1e-3
+.tran 2p {stop:.4g}
+"""
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--stop", type=float, default=360e-9)
+    args = parser.parse_args()
+
+    context = spice.Context(corner=args.corner)
+    if context.corner not in PRESETS:
+        sys.exit(f"loop: no preset codes for corner {context.corner!r}")
+    preset = PRESETS[context.corner]
+    half = context.vdd / 2
+
+    # first divided edge after start, with the reference held off
+    probe, _ = spice.run(
+        context, "loop_probe", deck_body(context, preset, 1e-6, 14e-9),
+        f"run\nmeas tran tfb when v(fbclk)={half} rise=1\necho \"probe.tfb = $&tfb\"",
+        expect=["probe.tfb"])
+    ref_delay = probe["probe.tfb"] - PHASE_STEP
+
+    stop = args.stop
+    _, folder = spice.run(
+        context, "loop_run", deck_body(context, preset, ref_delay, stop),
+        "run\nwrdata loop.txt v(ref) v(fbclk) v(out) v(xpll.vctrl) i(vsup)",
+        expect=[])
+    time, (ref, fbclk, out, vctrl, supply) = spice.read_wrdata(folder / "loop.txt", 5)
+
+    ref_edges = measure.crossings(time, ref, half, "rise", "ref")
+    fb_edges = measure.crossings(time, fbclk, half, "rise", "fbclk")
+    errors = measure.phase_errors(ref_edges, fb_edges, 1 / FREF)
+    if errors.size < 20:
+        raise measure.MeasureError(f"only {errors.size} reference cycles were compared")
+    for edge, error in zip(ref_edges, errors):
+        print(f"# {edge * 1e9:8.2f} ns  {error * 1e12:9.2f} ps")
+    window_start = ref_edges[-11]
+    window_stop = ref_edges[-1]
+    f_out = measure.frequency(time, out, half, window_start, window_stop, "out")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.emit("loop", {
+        "initial_phase_ps": errors[0] * 1e12,
+        "lock_phase_ps": float(max(abs(errors[-10:]))) * 1e12,
+        "lock_freq_ppm": abs(f_out / (NDIV * FREF) - 1) * 1e6,
+        "power_mw": -measure.average_power(time, supply, context.vdd, window_start, window_stop) * 1e3,
+        "duty_pct": measure.duty(time, out, half, window_start, window_stop, "out") * 100,
+        "vctrl_v": float(vctrl[-1]),
+        "cpu_s": cpu,
+    })
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,106 @@
+# ----------------------------------------------------------------------------
+# measure.py  edge, frequency, duty, phase and power measurements
+# ----------------------------------------------------------------------------
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _check(time, value, name="signal"):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.size < 3:
+        raise MeasureError(f"{name}: waveform is empty or too short ({time.size} points)")
+    if value.shape != time.shape:
+        raise MeasureError(f"{name}: {value.size} values for {time.size} time points")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise MeasureError(f"{name}: waveform holds values that are not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{name}: time is not monotonic")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise", name="signal"):
+    """Times at which value crosses level, linearly interpolated."""
+    time, value = _check(time, value, name)
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _window(times, start, stop):
+    times = np.asarray(times)
+    return times[(times >= start) & (times <= stop)]
+
+
+def frequency(time, value, level, start, stop, name="signal"):
+    """Mean frequency from the first to the last rising edge in the window."""
+    edges = _window(crossings(time, value, level, "rise", name), start, stop)
+    if edges.size < 2:
+        raise MeasureError(f"{name}: fewer than two rising edges between {start:g} and {stop:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty(time, value, level, start, stop, name="signal"):
+    """Mean high time over whole periods in the window, as a fraction."""
+    rises = _window(crossings(time, value, level, "rise", name), start, stop)
+    falls = crossings(time, value, level, "fall", name)
+    if rises.size < 2:
+        raise MeasureError(f"{name}: fewer than two rising edges between {start:g} and {stop:g} s")
+    high = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > first) & (falls < second)]
+        if fall.size != 1:
+            raise MeasureError(f"{name}: {fall.size} falling edges in the period at {first:g} s")
+        high.append(fall[0] - first)
+    return float(np.sum(high) / (rises[-1] - rises[0]))
+
+
+def phase_errors(ref_edges, fb_edges, period):
+    """fb edge less the nearest ref edge, for each ref edge (positive: fb late)."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("phase error needs edges of both clocks")
+    if not np.all(np.isfinite(ref_edges)) or not np.all(np.isfinite(fb_edges)):
+        raise MeasureError("edge times that are not finite")
+    errors = []
+    for edge in ref_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        if abs(nearest - edge) > period / 2:
+            raise MeasureError(f"no divided edge within half a period of the reference edge at {edge:g} s")
+        errors.append(nearest - edge)
+    return np.array(errors)
+
+
+def average_power(time, current, volts, start, stop, name="supply current"):
+    """Mean power delivered by a supply whose current flows into the circuit."""
+    time, current = _check(time, current, name)
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 3:
+        raise MeasureError(f"{name}: fewer than three points between {start:g} and {stop:g} s")
+    t, i = time[mask], current[mask]
+    return float(volts * np.trapezoid(i, t) / (t[-1] - t[0]))
+
+
+def worst(values, sense):
+    """The worst of values: the greatest for sense 'max', the least for 'min'."""
+    values = [float(v) for v in values]
+    if not values:
+        raise MeasureError("no values to choose the worst from")
+    if not all(np.isfinite(values)):
+        raise MeasureError("a value that is not finite cannot be ranked")
+    if sense == "max":
+        return max(values)
+    if sense == "min":
+        return min(values)
+    raise MeasureError(f"sense must be 'max' or 'min', not {sense!r}")

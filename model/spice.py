@@ -1,0 +1,170 @@
+# ----------------------------------------------------------------------------
+# spice.py  ngspice runs for benches and the model
+# ----------------------------------------------------------------------------
+"""Writes a deck around the corner header and the cell netlist, runs ngspice
+in its own folder and refuses any run that did not reach its end.
+
+Inside signoff the header and netlist come from SIGNOFF_HEADER and
+SIGNOFF_NETLIST. Outside it (make targets while designing) the header is
+written from the corner table of signoff/pll.limits.toml and the netlist is
+every file in circuits/.
+"""
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+PARAMETERS = ("rspread", "cspread", "cwire")
+DONE_MARK = "run_finished_marker"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_header(name, temp=None, overrides=None):
+    table = corners()
+    if name not in table:
+        raise SpiceError(f"corner {name!r} is not in {LIMITS.name}")
+    corner = table[name]
+    params = dict(corner.get("params", {}))
+    params.update(overrides or {})
+    missing = [key for key in PARAMETERS if key not in params]
+    if missing:
+        raise SpiceError(f"corner {name} lacks parameters {', '.join(missing)}")
+    process = corner["process"].upper()
+    model = pdk_root() / "asap7" / "models" / "ngspice" / f"7nm_{process}.pm"
+    lines = [f"* {name}", f".include {model}", f".temp {corner['temp'] if temp is None else temp}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={params[key]}" for key in PARAMETERS]
+    return "\n".join(lines) + "\n"
+
+
+PARENTS = ("divider", "dcc", "pll_top")
+
+
+def circuit_netlist():
+    leaves = [path for path in sorted((ROOT / "circuits").glob("*.sp")) if path.stem not in PARENTS]
+    return "".join(path.read_text() for path in leaves)
+
+
+def parent(name):
+    """An .include line for a parent subcircuit, which is never a listed cell."""
+    return f".include {ROOT / 'circuits' / (name + '.sp')}\n"
+
+
+class Context:
+    """Corner, header and netlist of one bench run."""
+
+    def __init__(self, corner=None, temp=None, overrides=None, folder=None):
+        header = os.environ.get("SIGNOFF_HEADER")
+        if header and corner is None:
+            self.corner = os.environ.get("SIGNOFF_CORNER", "")
+            self.header = Path(header).read_text()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.params = {key: float(os.environ[f"SIGNOFF_{key.upper()}"]) for key in PARAMETERS}
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            if temp is not None:
+                self.header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", self.header)
+                self.temp = temp
+        else:
+            self.corner = corner or "tt"
+            table = corners()[self.corner]
+            self.header = corner_header(self.corner, temp, overrides)
+            self.netlist = circuit_netlist()
+            self.vdd = table["vdd"]
+            self.temp = table["temp"] if temp is None else temp
+            self.params = dict(table["params"])
+            self.params.update(overrides or {})
+            self.folder = Path(folder or ROOT / "build" / "dev" / self.corner)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def write_spiceinit(self, folder):
+        osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+        (folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {osdi}\n")
+
+
+def run(context, name, body, control, timeout=3600, expect=()):
+    """Run one deck in folder NAME below the context's folder.
+
+    body holds the circuit lines, control the lines of the .control block
+    without the closing quit. Returns the printed 'name = value' figures and
+    the folder. A run that does not print the end mark, or lacks a figure
+    in expect, raises SpiceError.
+    """
+    folder = context.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    context.write_spiceinit(folder)
+    deck = (f"* {name}\n{context.header}\n{context.netlist}\n{body}\n"
+            f".control\nset noaskquit\n{control}\necho {DONE_MARK}\nquit\n.endc\n.end\n")
+    (folder / "deck.sp").write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from error
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if DONE_MARK not in result.stdout:
+        tail = "\n".join(log.strip().splitlines()[-15:])
+        raise SpiceError(f"{name}: ngspice did not finish (exit {result.returncode})\n{tail}")
+    for bad in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN"):
+        if bad in log:
+            line = next(l for l in log.splitlines() if bad in l)
+            raise SpiceError(f"{name}: ngspice reported '{line.strip()}'")
+    figures = parse_figures(result.stdout)
+    missing = [key for key in expect if key not in figures]
+    if missing:
+        raise SpiceError(f"{name}: no value printed for {', '.join(missing)}")
+    return figures, folder
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            try:
+                figures[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of COLUMNS signals into lists of (t, v)."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SpiceError(f"waveform file {path.name} is missing or empty")
+    import numpy as np
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise SpiceError(f"waveform file {path.name} has {data.shape} values, expected {2 * columns} columns")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def emit(bench, figures):
+    for key, value in figures.items():
+        print(f"{bench}.{key} = {value:.6g}")
+    sys.stdout.flush()
