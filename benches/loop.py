@@ -41,7 +41,7 @@ def deck_body(context, preset, ref_delay, stop):
     return f"""
 {spice.parent("divider")}{spice.parent("dcc")}{spice.parent("pll_top")}
 .include {ROOT / "benches" / "cosim" / "duty_sar_cosim.sp"}
-.param sar_vvp='{vvp}'
+.param sar_vvp="{vvp}"
 
 * supply and reference through a real source impedance
 vsup   vdd 0 dc {vdd}
@@ -74,6 +74,9 @@ def main():
     parser.add_argument("--stop", type=float, default=360e-9)
     args = parser.parse_args()
 
+    vvp = ROOT / "build" / "rtl" / "duty_sar.vvp"
+    if not vvp.exists():
+        sys.exit(f"loop: {vvp.relative_to(ROOT)} is missing; run make rtl")
     context = spice.Context(corner=args.corner)
     if context.corner not in PRESETS:
         sys.exit(f"loop: no preset codes for corner {context.corner!r}")
