@@ -62,9 +62,9 @@ cload out 0 100f
 * duty SAR through the co-simulation bridge
 xsar vdd vss sarclk rst_n vdd vss cmp_up cmp_dn c0 c1 c2 c3 c4 c5 c6 done duty_sar_cosim
 
-.ic v(xpll.vctrl)={preset['vctrl']} v(xpll.vc1)={preset['vctrl']}
-.options method=trap reltol=1e-3
-.tran 2p {stop:.4g}
+.ic v(vctrl)={preset['vctrl']} v(xpll.vc1)={preset['vctrl']}
+.options method=trap reltol=1e-3 klu
+.tran 5p {stop:.4g} uic
 """
 
 

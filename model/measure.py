@@ -56,6 +56,10 @@ def duty(time, value, level, start, stop, name="signal"):
     falls = crossings(time, value, level, "fall", name)
     if rises.size < 2:
         raise MeasureError(f"{name}: fewer than two rising edges between {start:g} and {stop:g} s")
+    periods = np.diff(rises)
+    median = np.median(periods)
+    if np.any(np.abs(periods - median) > 0.25 * median):
+        raise MeasureError(f"{name}: a period differs from the median by over 25%, so a pulse was lost or split")
     high = []
     for first, second in zip(rises[:-1], rises[1:]):
         fall = falls[(falls > first) & (falls < second)]
@@ -82,6 +86,16 @@ def phase_errors(ref_edges, fb_edges, period):
     return np.array(errors)
 
 
+def average(time, value, start, stop, name="signal"):
+    """Time average of value over the window."""
+    time, value = _check(time, value, name)
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 3:
+        raise MeasureError(f"{name}: fewer than three points between {start:g} and {stop:g} s")
+    t, v = time[mask], value[mask]
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
 def average_power(time, current, volts, start, stop, name="supply current"):
     """Mean power delivered by a supply whose current flows into the circuit."""
     time, current = _check(time, current, name)
@@ -104,3 +118,70 @@ def worst(values, sense):
     if sense == "min":
         return min(values)
     raise MeasureError(f"sense must be 'max' or 'min', not {sense!r}")
+
+
+def ripple(time, value, period, start, stop, name="signal"):
+    """Largest peak-to-peak within one period, after removing the chord across it.
+
+    The chord joins the values one period apart, so a slow drift or a steady
+    integration slope does not count as ripple.
+    """
+    time, value = _check(time, value, name)
+    if not period > 0:
+        raise MeasureError(f"{name}: period must be positive, not {period!r}")
+    if stop - start < period or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"{name}: window {start:g} to {stop:g} s does not hold a whole period inside the waveform")
+    spans = []
+    begin = start
+    while begin + period <= stop * (1 + 1e-12):
+        end = begin + period
+        inside = time[(time > begin) & (time < end)]
+        if inside.size < 4:
+            raise MeasureError(f"{name}: fewer than four points in the period at {begin:g} s")
+        points = np.concatenate(([begin], inside, [end]))
+        values = np.interp(points, time, value)
+        chord = values[0] + (values[-1] - values[0]) * (points - begin) / period
+        residue = values - chord
+        spans.append(float(residue.max() - residue.min()))
+        begin = end
+    return max(spans)
+
+
+def tone(time, value, frequency, start, cycles, name="signal"):
+    """Complex amplitude of value at frequency over whole cycles from start."""
+    time, value = _check(time, value, name)
+    if frequency <= 0 or cycles < 1:
+        raise MeasureError(f"{name}: tone needs a positive frequency and at least one cycle")
+    stop = start + cycles / frequency
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"{name}: {cycles} cycles from {start:g} s run past the waveform")
+    grid = np.linspace(start, stop, 64 * int(cycles) * 16, endpoint=False)
+    sampled = np.interp(grid, time, value)
+    return complex(2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * (grid - start))))
+
+
+def tie(edges, name="clock"):
+    """Time-interval error of each edge against a clock of the fitted mean period.
+
+    The ideal clock is the least-squares line through the edge times against
+    their index, so a constant offset and the mean period do not count.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3:
+        raise MeasureError(f"{name}: time-interval error needs at least three edges, got {edges.size}")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name}: edge times that are not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name}: edge times do not rise")
+    index = np.arange(edges.size, dtype=float)
+    slope, offset = np.polyfit(index, edges, 1)
+    return edges - (slope * index + offset)
+
+
+def peak_to_peak(values, name="values"):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError(f"{name}: peak-to-peak needs at least two values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name}: values that are not finite")
+    return float(values.max() - values.min())

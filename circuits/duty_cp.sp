@@ -1,0 +1,83 @@
+* ----------------------------------------------------------------------------
+* duty_cp.sp  differential duty charge pump with common-mode feedback
+* ----------------------------------------------------------------------------
+.subckt duty_cp vdd vss out outb ib en vdp vdn
+
+* bias and cascode references
+Nb_ib    ib   ib   vdd  vdd  pmos_lvt  l=20n nfin=2   $ 2 fins: diode for the 10 uA input
+Nb_cn    vcn  ib   vdd  vdd  pmos_lvt  l=20n nfin=2   $ 2 fins: 10 uA copy into the NMOS reference
+Rb_cn    vcn  vbn  {15k*rspread}
+Nb_dn    vbn  vbn  vss  vss  nmos_lvt  l=20n nfin=4   $ 4 fins: 2.5 uA a fin, as the sink and its cascodes
+Nb_cp    vcp  vbn  vss  vss  nmos_lvt  l=20n nfin=4   $ 4 fins: 10 uA into the PMOS reference
+Rb_cp    vbp  vcp  {20k*rspread}
+Nb_dp    vbp  vbp  vdd  vdd  pmos_lvt  l=20n nfin=4   $ 4 fins: 2.5 uA a fin, as the source and its cascodes
+
+* common-mode reference
+Rr_top   vdd  vref {480k*rspread}
+Rr_bot   vref vss  {360k*rspread}
+Cr       vref vss  {50f*cspread}
+
+* enable
+Ne_p     enb  en   vdd  vdd  pmos_lvt  l=20n nfin=1   $ minimum
+Ne_n     enb  en   vss  vss  nmos_lvt  l=20n nfin=1   $ minimum
+
+* source half
+Np_en    pe   enb  vdd  vdd  pmos_lvt  l=20n nfin=20  $ 20 fins: a few mV at 45 uA
+Np_src   sp   vbp  pe   vdd  pmos_lvt  l=20n nfin=18  $ 18 fins: 45 uA, puts the common mode near vref at tt
+Np_swp   cpp  out  sp   vdd  pmos_lvt  l=20n nfin=6   $ 6 fins: on while out is low, charges xp
+Np_swn   cnp  outb sp   vdd  pmos_lvt  l=20n nfin=6   $ 6 fins: on while outb is low, charges xn
+Np_cap   xp   vcp  cpp  vdd  pmos_lvt  l=20n nfin=16  $ 16 fins: cascode at the source density
+Np_can   xn   vcp  cnp  vdd  pmos_lvt  l=20n nfin=16  $ 16 fins: same
+
+* sink half
+Nn_en    ne   en   vss  vss  nmos_lvt  l=20n nfin=20  $ 20 fins: a few mV at 50 uA
+Nn_src   sn   vbn  ne   vss  nmos_lvt  l=20n nfin=20  $ 20 fins: 50 uA, the feedback pair supplies the rest
+Nn_swp   cpn  out  sn   vss  nmos_lvt  l=20n nfin=6   $ 6 fins: on while out is high, discharges xp
+Nn_swn   cnn  outb sn   vss  nmos_lvt  l=20n nfin=6   $ 6 fins: on while outb is high, discharges xn
+Nn_cap   xp   vcn  cpn  vss  nmos_lvt  l=20n nfin=20  $ 20 fins: cascode at the sink density
+Nn_can   xn   vcn  cnn  vss  nmos_lvt  l=20n nfin=20  $ 20 fins: same
+
+* common-mode feedback
+* The sensing pair returns its current into the sink node below the steering
+* switches, so it is steered with the pump current and adds no differential leak.
+Nc_en    ce   enb  vdd  vdd  pmos_lvt  l=20n nfin=8   $ 8 fins: a few mV at 20 uA
+Nc_tail  ct   vbp  ce   vdd  pmos_lvt  l=20n nfin=8   $ 8 fins: 20 uA
+Nc_sp    sn   xp   ct   vdd  pmos_slvt l=20n nfin=2   $ 2 fins: half of the sensing side
+Nc_sn    sn   xn   ct   vdd  pmos_slvt l=20n nfin=2   $ 2 fins: other half
+Nc_ref   vss  vref ct   vdd  pmos_slvt l=20n nfin=4   $ 4 fins: matches the sensing side
+
+* reset to the common mode
+Nr_x     xp   enb  xn   vss  nmos_lvt  l=20n nfin=4   $ 4 fins: shorts the pump nodes together
+Nr_p     xp   enb  vref vss  nmos_lvt  l=20n nfin=2   $ 2 fins: common mode only
+Nr_n     xn   enb  vref vss  nmos_lvt  l=20n nfin=2   $ 2 fins: same
+
+* integrator and ripple filter
+C1_p     xp   vss  {55f*cspread}
+C1_n     xn   vss  {55f*cspread}
+R2_p     xp   vdp  {33k*rspread}
+R2_n     xn   vdn  {33k*rspread}
+C2_p     vdp  vss  {60f*cspread}
+C2_n     vdn  vss  {60f*cspread}
+
+* wire loads
+Cw_vcn   vcn  vss  {cwire}
+Cw_vbn   vbn  vss  {cwire}
+Cw_vcp   vcp  vss  {cwire}
+Cw_vbp   vbp  vss  {cwire}
+Cw_vref  vref vss  {cwire}
+Cw_enb   enb  vss  {cwire}
+Cw_pe    pe   vss  {cwire}
+Cw_sp    sp   vss  {cwire}
+Cw_cpp   cpp  vss  {cwire}
+Cw_cnp   cnp  vss  {cwire}
+Cw_ne    ne   vss  {cwire}
+Cw_sn    sn   vss  {cwire}
+Cw_cpn   cpn  vss  {cwire}
+Cw_cnn   cnn  vss  {cwire}
+Cw_ce    ce   vss  {cwire}
+Cw_ct    ct   vss  {cwire}
+Cw_xp    xp   vss  {cwire}
+Cw_xn    xn   vss  {cwire}
+Cw_vdp   vdp  vss  {cwire}
+Cw_vdn   vdn  vss  {cwire}
+.ends
