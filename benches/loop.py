@@ -15,12 +15,14 @@ FREF = 250e6
 NDIV = 16
 PHASE_STEP = 100e-12
 START = 2e-9
+VDCC = 0.55
 
-# preset codes and control voltage a corner
+# preset codes and control voltage a corner, from the vco bench at 4 GHz
+# (band and vctrl) and a 14 to 16 MHz crossover with its Kvco (icp)
 PRESETS = {
-    "tt": {"band": 8, "icp": 6, "vctrl": 0.39},
-    "ss": {"band": 8, "icp": 6, "vctrl": 0.39},
-    "ff": {"band": 8, "icp": 6, "vctrl": 0.39},
+    "tt": {"band": 4,  "icp": 3, "vctrl": 0.388},
+    "ss": {"band": 0,  "icp": 5, "vctrl": 0.404},
+    "ff": {"band": 15, "icp": 2, "vctrl": 0.404},
 }
 DIVIDER = {14: (3, 2), 15: (3, 3), 16: (4, 0), 17: (4, 1), 18: (4, 2)}
 
@@ -30,7 +32,10 @@ def bits(value, width):
 
 
 def deck_body(context, preset, ref_delay, stop):
+    """The whole deck; the pump starts half a reference cycle after the first
+    compared edges, so start-up states of the detector pump no charge."""
     vdd = context.vdd
+    pump_on = ref_delay + 0.5 / FREF
     level = {0: "vss", 1: "vdd"}
     pdiv, sdiv = DIVIDER[NDIV]
     band = " ".join(level[b] for b in bits(preset["band"], 4))
@@ -52,8 +57,9 @@ rref   refsrc ref 50
 * sequencer outputs held for the run
 vstart start 0 pwl(0 0 {START} 0 {START + 20e-12:.4g} {vdd})
 vrst   rst_n 0 pwl(0 0 {START} 0 {START + 20e-12:.4g} {vdd})
+vpump  pump_en 0 pwl(0 0 {pump_on} 0 {pump_on + 20e-12:.4g} {vdd})
 
-xpll vdd vss ref out outb vdd vdd vdd vdd start vss vss
+xpll vdd vss ref out outb vdd vdd pump_en vdd start vss vss
 + {band} {icp} {pbits} {sbits}
 + c0 c1 c2 c3 c4 c5 c6
 + fbclk sarclk phase_ok cmp_up cmp_dn vctrl pll_top
@@ -62,7 +68,8 @@ cload out 0 100f
 * duty SAR through the co-simulation bridge
 xsar vdd vss sarclk rst_n vdd vss cmp_up cmp_dn c0 c1 c2 c3 c4 c5 c6 done duty_sar_cosim
 
-.ic v(vctrl)={preset['vctrl']} v(xpll.vc1)={preset['vctrl']}
+.ic v(vctrl)={preset['vctrl']} v(xpll.vc1)={preset['vctrl']} v(xpll.vreg)={preset['vctrl']}
++ v(xpll.vdcc)={VDCC}
 .options method=trap reltol=1e-3 klu
 .tran 5p {stop:.4g} uic
 """
@@ -85,8 +92,8 @@ def main():
 
     # first divided edge after start, with the reference held off
     probe, _ = spice.run(
-        context, "loop_probe", deck_body(context, preset, 1e-6, 14e-9),
-        f"run\nmeas tran tfb when v(fbclk)={half} rise=1\necho \"probe.tfb = $&tfb\"",
+        context, "loop_probe", deck_body(context, preset, 1e-6, START + 7e-9),
+        f"run\nmeas tran tfb when v(fbclk)={half} rise=1 td={START:g}\necho \"probe.tfb = $&tfb\"",
         expect=["probe.tfb"])
     ref_delay = probe["probe.tfb"] - PHASE_STEP
 

@@ -88,6 +88,8 @@ class Context:
                 self.temp = temp
         else:
             self.corner = corner or "tt"
+            if self.corner not in corners():
+                raise SpiceError(f"corner {self.corner!r} is not in {LIMITS.name}")
             table = corners()[self.corner]
             self.header = corner_header(self.corner, temp, overrides)
             self.netlist = circuit_netlist()
