@@ -4,17 +4,17 @@
 * pump are XSPICE and controlled sources around the real loop filter.
 * ----------------------------------------------------------------------------
 .param vdd=0.7 rspread=1 cspread=1 cwire=0.15f
-.param ndiv=16 kvco=10e9 f0=4e9 v0=0.39 icp=92u perr=100p
+.param ndiv=16 kvco=20.3e9 f0=4e9 v0=0.388 icp=60.8u perr=100p fb0=128.5p
 .include ../../circuits/lf.sp
 
 * reference and its phase step
-vref refa 0 pulse(0 0.7 {1n+perr} 10p 10p 1.99n 4n)
+vref refa 0 pulse(0 0.7 {fb0-perr} 10p 10p 1.99n 4n)
 aref [refa] [ref] adc
 .model adc adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1p fall_delay=1p)
 
 * oscillator and divider
 aosc vctrl ckvco vco
-.model vco d_osc(cntl_array=[0 0.8] freq_array=[{f0-kvco*v0} {f0+kvco*(0.8-v0)}] duty_cycle=0.5
+.model vco d_osc(cntl_array=[{v0-0.15} {v0+0.15}] freq_array=[{f0-0.15*kvco} {f0+0.15*kvco}] duty_cycle=0.5
 + init_phase=0 rise_delay=1p fall_delay=1p)
 adiv ckvco fb div
 .model div d_fdiv(div_factor={ndiv} high_cycles={ndiv/2} i_count=0 rise_delay=1p fall_delay=1p)

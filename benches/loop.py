@@ -57,7 +57,7 @@ rref   refsrc ref 50
 * sequencer outputs held for the run
 vstart start 0 pwl(0 0 {START} 0 {START + 20e-12:.4g} {vdd})
 vrst   rst_n 0 pwl(0 0 {START} 0 {START + 20e-12:.4g} {vdd})
-vpump  pump_en 0 pwl(0 0 {pump_on} 0 {pump_on + 20e-12:.4g} {vdd})
+vpump  pump_en 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 20e-12:.6e} {vdd})
 
 xpll vdd vss ref out outb vdd vdd pump_en vdd start vss vss
 + {band} {icp} {pbits} {sbits}
@@ -70,8 +70,8 @@ xsar vdd vss sarclk rst_n vdd vss cmp_up cmp_dn c0 c1 c2 c3 c4 c5 c6 done duty_s
 
 .ic v(vctrl)={preset['vctrl']} v(xpll.vc1)={preset['vctrl']} v(xpll.vreg)={preset['vctrl']}
 + v(xpll.vdcc)={VDCC}
-.options method=trap reltol=1e-3 klu
-.tran 5p {stop:.4g} uic
+.options method=trap reltol=1e-3 klu rshunt=1e12
+.tran 3p {stop:.4g} uic
 """
 
 
