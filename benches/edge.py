@@ -1,0 +1,260 @@
+# ----------------------------------------------------------------------------
+# edge.py  code-to-duty transfer of the edge array and buffer
+# ----------------------------------------------------------------------------
+import argparse
+import re
+import sys
+import resource
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure, spice  # noqa: E402
+
+BENCH = "edge"
+VDCC = 0.55
+IB = 10e-6
+LOAD = 100e-15
+TAP_LOAD = 3e-15
+CODE_TIME = 1.0e-9
+SETTLE = 0.45e-9
+LEAD = 1.0e-9
+STEP = 2e-12
+EDGE = 10e-12
+SIGMA = 25e-3
+SEED = 11
+SKEW = 20e-12
+CELLS = ("edge_array", "outbuf")
+
+
+def code_sources(codes, vdd):
+    """One PWL source a bit, holding each code for CODE_TIME."""
+    lines = []
+    for bit in range(7):
+        points = []
+        level = None
+        for index, code in enumerate(codes):
+            value = vdd if (code >> bit) & 1 else 0.0
+            start = LEAD + index * CODE_TIME
+            if level is None:
+                points.append((0.0, value))
+            elif value != level:
+                points.append((start, level))
+                points.append((start + EDGE, value))
+            level = value
+        text = " ".join(f"{t:.4e} {v:g}" for t, v in points)
+        lines.append(f"Vc{bit} c{bit} 0 pwl({text})")
+    return lines
+
+
+def skew_sources(steps, vdd, skew):
+    """Bits for a list of (time, code, msb_early) steps, the top bit moved by SKEW against the rest."""
+    lines = []
+    for bit in range(7):
+        code = steps[0][1]
+        points = [(0.0, vdd if (code >> bit) & 1 else 0.0)]
+        for when, new, msb_early in steps[1:]:
+            old_value = vdd if (code >> bit) & 1 else 0.0
+            value = vdd if (new >> bit) & 1 else 0.0
+            if value != old_value:
+                shift = (0.0 if msb_early else skew) if bit == 6 else (skew if msb_early else 0.0)
+                points += [(when + shift, old_value), (when + shift + EDGE, value)]
+            code = new
+        text = " ".join(f"{t:.4e} {v:g}" for t, v in points)
+        lines.append(f"Vc{bit} c{bit} 0 pwl({text})")
+    return lines
+
+
+def mismatch(netlist, seed):
+    """Copies of the array and buffer with a threshold offset on every device."""
+    generator = np.random.default_rng(seed)
+    copies = []
+    for cell in CELLS:
+        match = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", netlist)
+        if match is None:
+            raise spice.SpiceError(f"subcircuit {cell} is not in the netlist")
+        lines = []
+        for line in match.group(0).splitlines():
+            if line.startswith(".subckt"):
+                line = line.replace(f".subckt {cell} ", f".subckt {cell}_mc ", 1)
+            elif line[:1] in ("N", "n"):
+                fins = re.search(r"nfin=(\d+)", line)
+                if fins is None:
+                    raise spice.SpiceError(f"no nfin on device line: {line}")
+                offset = generator.normal(0.0, SIGMA / np.sqrt(int(fins.group(1))))
+                device, _, comment = line.partition("$")
+                line = f"{device.rstrip()} delvtrand={offset:.5f}"
+            lines.append(line)
+        copies.append("\n".join(lines))
+    return "\n".join(copies) + "\n"
+
+
+def deck(context, frequency, codes, suffix=""):
+    period = 1.0 / frequency
+    stop = LEAD + len(codes) * CODE_TIME
+    body = [
+        f"Vdd    vdd   0 {context.vdd}",
+        f"Vdcce  vdcce 0 {VDCC}",
+        f"Vdccb  vdccb 0 {VDCC}",
+        f"Vdrive vdrv  0 {VDCC}",
+        f"Ib     ib    0 dc {IB:g}",
+        f"Vsrc   src   0 pulse(0 {VDCC} {period / 4:.4e} {EDGE:g} {EDGE:g} {period / 2 - EDGE:.4e} {period:.4e})",
+        "Ndrv_n ck src 0    0    nmos_lvt l=20n nfin=6",
+        "Ndrv_p ck src vdrv vdrv pmos_lvt l=20n nfin=8",
+        f"Xedge  vdcce 0 ck c0 c1 c2 c3 c4 c5 c6 ib eo edge_array{suffix}",
+        f"Xbuf   vdd vdccb 0 eo out outb outbuf{suffix}",
+        f"Cload  out  0 {LOAD:g}",
+        f"Ctap   outb 0 {TAP_LOAD:g}",
+    ]
+    body += code_sources(codes, context.vdd)
+    body.append(f".tran {STEP:g} {stop:.4e}")
+    control = [
+        "run",
+        "wrdata edge_wave.txt v(out) v(outb) v(eo) i(Vdcce) i(Vdccb) i(Vdd)",
+        "let tstop_reached = time[length(time)-1]",
+        "echo \"tstop_reached = $&tstop_reached\"",
+    ]
+    return "\n".join(body), "\n".join(control), stop, period
+
+
+def transfer(context, frequency, codes, name, suffix="", extra=""):
+    """Duty of out in each code's window, and the supply powers."""
+    body, control, stop, period = deck(context, frequency, codes, suffix)
+    figures, folder = spice.run(context, name, extra + body, control, expect=["tstop_reached"])
+    if figures["tstop_reached"] < stop * 0.999:
+        raise spice.SpiceError(f"{name}: transient stopped at {figures['tstop_reached']:g} s")
+    time, (out, outb, eo, i_edge, i_bufcc, i_bufdd) = spice.read_wrdata(folder / "edge_wave.txt", 6)
+    duties, tap_duties = [], []
+    for index in range(len(codes)):
+        start = LEAD + index * CODE_TIME + SETTLE
+        stop_window = LEAD + (index + 1) * CODE_TIME
+        try:
+            duties.append(measure.duty(time, out, context.vdd / 2, start, stop_window, "out"))
+            tap_duties.append(measure.duty(time, outb, context.vdd / 2, start, stop_window, "outb"))
+        except measure.MeasureError:
+            # A pulse lost in this code's window: the code is counted and left out.
+            duties.append(np.nan)
+            tap_duties.append(np.nan)
+    start, end = LEAD, stop
+    power = {
+        "edge": -measure.average_power(time, i_edge, VDCC, start, end, "edge array vdcc"),
+        "buf_vdcc": -measure.average_power(time, i_bufcc, VDCC, start, end, "buffer vdcc"),
+        "buf_vdd": -measure.average_power(time, i_bufdd, context.vdd, start, end, "buffer vdd"),
+    }
+    return np.array(duties) * 100, np.array(tap_duties) * 100, power, period
+
+
+def skew_case(context, frequency):
+    """Steps 63 to 64 and back with the top bit 20 ps early or late, at eight clock phases.
+
+    Returns the largest excursion of a single pulse outside the band between
+    the settled duties of the two codes, in % of duty.
+    """
+    period = 1.0 / frequency
+    hold = 4 * period
+    # The deck starts at code 0, whose operating point converges at every corner.
+    steps, when = [(0.0, 0, True), (hold, 63, True)], 3 * hold
+    for phase in range(8):
+        for code, msb_early in ((64, True), (63, True), (64, False), (63, False)):
+            steps.append((when + phase * period / 8, code, msb_early))
+            when += hold
+    stop = when + hold
+    body, _, _, _ = deck(context, frequency, [63])
+    body = "\n".join(line for line in body.splitlines() if not line.startswith(("Vc", ".tran")))
+    body += "\n" + "\n".join(skew_sources(steps, context.vdd, SKEW)) + f"\n.tran {STEP:g} {stop:.4e}"
+    control = "run\nwrdata edge_wave.txt v(out)\nlet tstop_reached = time[length(time)-1]\necho \"tstop_reached = $&tstop_reached\""
+    figures, folder = spice.run(context, "edge_skew", body, control, expect=["tstop_reached"])
+    if figures["tstop_reached"] < stop * 0.999:
+        raise spice.SpiceError(f"edge_skew: transient stopped at {figures['tstop_reached']:g} s")
+    time, (out,) = spice.read_wrdata(folder / "edge_wave.txt", 1)
+    rises = measure.crossings(time, out, context.vdd / 2, "rise", "out")
+    rises = rises[rises > 2 * hold]
+    pulses = [measure.duty(time, out, context.vdd / 2, first - 1e-13, second + 1e-13, "out") * 100
+              for first, second in zip(rises[:-1], rises[1:])]
+    settled = {0: [], 63: [], 64: []}
+    for (start, code, _), (end, _, _) in zip(steps, steps[1:] + [(stop, None, None)]):
+        settled[code] += [duty for duty, edge in zip(pulses, rises) if start + 2 * period < edge < end - period]
+    low = min(np.median(settled[63]), np.median(settled[64]))
+    high = max(np.median(settled[63]), np.median(settled[64]))
+    return float(max(max(low - duty, duty - high, 0.0) for duty in pulses))
+
+
+def steps_of(duties):
+    """Least and greatest step and reversals over the codes that kept their pulses."""
+    steps = np.diff(duties)
+    steps = steps[np.isfinite(steps)]
+    if steps.size == 0:
+        raise measure.MeasureError("no code step kept its pulses")
+    return float(steps.min()), float(steps.max()), int(np.count_nonzero(steps < 0))
+
+
+def finite(figures):
+    """Figures that were measured, and the names of those that were not."""
+    kept = {key: value for key, value in figures.items() if np.isfinite(value)}
+    return kept, sorted(set(figures) - set(kept))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--frequencies", default="4e9", help="comma-separated clock frequencies")
+    parser.add_argument("--no-mismatch", action="store_true")
+    args = parser.parse_args()
+
+    context = spice.Context(corner=args.corner)
+    codes = list(range(128))
+    figures = {}
+    frequencies = [float(text) for text in args.frequencies.split(",")]
+    for frequency in frequencies:
+        tag = "" if frequency == 4e9 else f"_{frequency / 1e9:g}ghz".replace(".", "p")
+        duties, tap, power, period = transfer(context, frequency, codes, f"edge_sweep{tag}")
+        step_min, step_max, reversals = steps_of(duties)
+        span = duties[127] - duties[0]
+        load = LOAD * context.vdd ** 2 * frequency
+        figures.update({
+            f"step_min_pct{tag}": step_min,
+            f"step_max_pct{tag}": step_max,
+            f"lost_codes{tag}": int(np.count_nonzero(~np.isfinite(duties))),
+            f"reversals{tag}": reversals,
+            f"range_pct{tag}": span,
+            f"duty_code0_pct{tag}": duties[0],
+            f"duty_code64_pct{tag}": duties[64],
+            f"duty_code127_pct{tag}": duties[127],
+            f"lsb_ps{tag}": span / 127 / 100 * period * 1e12,
+            f"tap_error_pct{tag}": float(np.nanmax(np.abs(duties + tap - 100))),
+            f"power_mw{tag}": power["edge"] * 1e3,
+            f"buf_power_mw{tag}": (power["buf_vdcc"] + power["buf_vdd"] - load) * 1e3,
+            f"load_power_mw{tag}": load * 1e3,
+        })
+        if not args.no_mismatch and frequency == 4e9:
+            extra = mismatch(context.netlist, SEED)
+            duties, _, _, _ = transfer(context, frequency, codes, "edge_seed", "_mc", extra)
+            step_min, step_max, reversals = steps_of(duties)
+            figures.update({"mc_step_min_pct": step_min, "mc_step_max_pct": step_max,
+                            "mc_reversals": reversals, "mc_range_pct": duties[127] - duties[0],
+                            "mc_lost_codes": int(np.count_nonzero(~np.isfinite(duties)))})
+    failures = []
+    if 4e9 in frequencies:
+        try:
+            figures["skew_glitch_pct"] = skew_case(context, 4e9)
+        except (spice.SpiceError, measure.MeasureError) as error:
+            failures.append(str(error))
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    figures, missing = finite(figures)
+    spice.emit(BENCH, figures)
+    if missing:
+        failures.append(f"not measured, pulses lost: {', '.join(missing)}")
+    if failures:
+        sys.exit(f"{BENCH}: " + "; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, measure.MeasureError) as error:
+        sys.exit(f"{BENCH}: {error}")

@@ -1,0 +1,215 @@
+* ----------------------------------------------------------------------------
+* cp.sp  current-steering charge pump with dump regulators
+* ----------------------------------------------------------------------------
+.subckt cp vdd vss up upb dn dnb ib icp0 icp1 icp2 icp3 en out
+
+* enable and code decoding
+Nl1   enb  en   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum
+Nl2   enb  en   vss  vss nmos_lvt l=20n nfin=1  $ minimum
+Nl3   s0b  icp0 vdd  vdd pmos_lvt l=20n nfin=1  $ minimum nand
+Nl4   s0b  en   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum nand
+Nl5   s0b  icp0 l1   vss nmos_lvt l=20n nfin=1  $ minimum nand
+Nl6   l1   en   vss  vss nmos_lvt l=20n nfin=1  $ minimum nand
+Nl7   s1b  icp1 vdd  vdd pmos_lvt l=20n nfin=1  $ minimum nand
+Nl8   s1b  en   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum nand
+Nl9   s1b  icp1 l2   vss nmos_lvt l=20n nfin=1  $ minimum nand
+Nl10  l2   en   vss  vss nmos_lvt l=20n nfin=1  $ minimum nand
+Nl11  cbb  en   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum or-and-invert
+Nl12  l3   icp3 vdd  vdd pmos_lvt l=20n nfin=1  $ minimum or-and-invert
+Nl13  cbb  icp2 l3   vdd pmos_lvt l=20n nfin=1  $ minimum or-and-invert
+Nl14  cbb  en   l4   vss nmos_lvt l=20n nfin=1  $ minimum or-and-invert
+Nl15  l4   icp3 vss  vss nmos_lvt l=20n nfin=1  $ minimum or-and-invert
+Nl16  l4   icp2 vss  vss nmos_lvt l=20n nfin=1  $ minimum or-and-invert
+Nl17  ccb  en   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum nand
+Nl18  ccb  icp3 vdd  vdd pmos_lvt l=20n nfin=1  $ minimum nand
+Nl19  ccb  en   l5   vss nmos_lvt l=20n nfin=1  $ minimum nand
+Nl20  l5   icp3 vss  vss nmos_lvt l=20n nfin=1  $ minimum nand
+Nl21  cdb  en   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum nand
+Nl22  cdb  icp3 vdd  vdd pmos_lvt l=20n nfin=1  $ minimum nand
+Nl23  cdb  icp2 vdd  vdd pmos_lvt l=20n nfin=1  $ minimum nand
+Nl24  cdb  en   l6   vss nmos_lvt l=20n nfin=1  $ minimum nand
+Nl25  l6   icp3 l7   vss nmos_lvt l=20n nfin=1  $ minimum nand
+Nl26  l7   icp2 vss  vss nmos_lvt l=20n nfin=1  $ minimum nand
+Nl27  cb   cbb  vdd  vdd pmos_lvt l=20n nfin=1  $ minimum
+Nl28  cb   cbb  vss  vss nmos_lvt l=20n nfin=1  $ minimum
+Nl29  cc   ccb  vdd  vdd pmos_lvt l=20n nfin=1  $ minimum
+Nl30  cc   ccb  vss  vss nmos_lvt l=20n nfin=1  $ minimum
+Nl31  cd   cdb  vdd  vdd pmos_lvt l=20n nfin=1  $ minimum
+Nl32  cd   cdb  vss  vss nmos_lvt l=20n nfin=1  $ minimum
+
+* bias input
+Nb1   ib   ib   vdd  vdd pmos_lvt l=20n nfin=10 $ 1 uA a fin from the 10 uA reference
+
+* fine step mirror
+Nb2   b1   ib   vdd  vdd pmos_lvt l=20n nfin=20 $ 20 uA base
+Nb3   vbm  enb  b1   vdd pmos_lvt l=20n nfin=4  $ enable switch
+Nb4   b2   ib   vdd  vdd pmos_lvt l=20n nfin=4  $ icp0 adds 15% after compression
+Nb5   vbm  s0b  b2   vdd pmos_lvt l=20n nfin=1  $ code switch
+Nb6   b3   ib   vdd  vdd pmos_lvt l=20n nfin=9  $ icp1 adds 37% after compression
+Nb7   vbm  s1b  b3   vdd pmos_lvt l=20n nfin=2  $ code switch
+Nb8   vbm  vbm  vss  vss nmos_lvt l=20n nfin=16 $ 1.3 to 1.9 uA a fin
+Nb9   vbm  enb  vss  vss nmos_lvt l=20n nfin=1  $ holds the mirror off
+Nb10  vbp  vbm  vss  vss nmos_lvt l=20n nfin=16 $ 1 to 1
+Nb11  vbp  vbp  vdd  vdd pmos_lvt l=20n nfin=16 $ two pump units
+Nb12  vbp  en   vdd  vdd pmos_lvt l=20n nfin=1  $ holds the up slices off
+Cb1   vbp  vdd  {0.2p*cspread}                   $ filters the up slice bias
+
+* amplifier tail bias
+Nb13  b4   ib   vdd  vdd pmos_lvt l=20n nfin=10 $ 10 uA
+Nb14  vbt  enb  b4   vdd pmos_lvt l=20n nfin=4  $ enable switch
+Nb15  vbt  vbt  vss  vss nmos_lvt l=20n nfin=4  $ 2.5 uA a fin
+Nb16  vbt  enb  vss  vss nmos_lvt l=20n nfin=1  $ holds the tails off
+
+* up dump regulator
+Na1   at   vbt  vss  vss nmos_lvt l=20n nfin=4  $ 10 uA tail
+Na2   ad   dp   at   vss nmos_slvt l=20n nfin=10 $ weak inversion down to 0.25 V input
+Na3   ga   out  at   vss nmos_slvt l=20n nfin=10 $ weak inversion down to 0.25 V input
+Na4   ad   ad   vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair saturated
+Na5   ga   ad   vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair saturated
+Na6   dp   ga   vss  vss nmos_rvt l=20n nfin=24 $ RVT keeps its gate within the OTA output range
+Na7   a1   ib   vdd  vdd pmos_lvt l=20n nfin=40 $ 40 uA keeps the shunt conducting
+Na8   dp   enb  a1   vdd pmos_lvt l=20n nfin=8  $ enable switch
+Na9   ga   enb  vss  vss nmos_lvt l=20n nfin=1  $ holds the shunt off
+Ca1   ga   vss  {2p*cspread}                     $ dominant pole of the regulator
+Ca2   dp   vss  {0.5p*cspread}                   $ holds the dump node through a pulse
+
+* down dump regulator
+Nc1   ct   vbt  vss  vss nmos_lvt l=20n nfin=4  $ 10 uA tail
+Nc2   cd1  dn1  ct   vss nmos_slvt l=20n nfin=10 $ weak inversion down to 0.25 V input
+Nc3   gc   out  ct   vss nmos_slvt l=20n nfin=10 $ weak inversion down to 0.25 V input
+Nc4   cd1  cd1  vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair saturated
+Nc5   gc   cd1  vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair saturated
+Nc6   dn1  gc   vdd  vdd pmos_slvt l=20n nfin=80 $ SLVT keeps its gate within the OTA output range
+Nc7   dn1  vbt  vss  vss nmos_lvt l=20n nfin=16 $ 40 uA keeps the shunt conducting
+Nc8   gc   en   vdd  vdd pmos_lvt l=20n nfin=1  $ holds the shunt off
+Cc1   gc   vdd  {2p*cspread}                     $ dominant pole of the regulator
+Cc2   dn1  vss  {0.5p*cspread}                   $ holds the dump node through a pulse
+
+* matching amplifier
+Nm1   mt   vbt  vss  vss nmos_lvt l=20n nfin=4  $ 10 uA tail
+Nm2   md   mid  mt   vss nmos_slvt l=20n nfin=10 $ weak inversion down to 0.25 V input
+Nm3   vbn  out  mt   vss nmos_slvt l=20n nfin=10 $ weak inversion down to 0.25 V input
+Nm4   md   md   vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair saturated
+Nm5   vbn  md   vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair saturated
+Nm6   vbn  enb  vss  vss nmos_lvt l=20n nfin=1  $ holds the down slices off
+Cm1   vbn  vss  {1p*cspread}                     $ dominant pole of the matching loop
+
+* replica unit
+Nr1   r1   vbp  vdd  vdd pmos_lvt l=20n nfin=8  $ one up unit
+Nr2   mid  vss  r1   vdd pmos_lvt l=20n nfin=2  $ closed switch
+Nr3   mid  vdd  r2   vss nmos_lvt l=20n nfin=2  $ closed switch
+Nr4   r2   vbn  vss  vss nmos_lvt l=20n nfin=1  $ one down unit
+
+* slice group 1
+Ng11  gn1  en   vbn  vss nmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng12  gn1  enb  vbn  vdd pmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng13  gn1  enb  vss  vss nmos_lvt l=20n nfin=1  $ holds the slice off
+Ng14  gp1  en   vbp  vss nmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng15  gp1  enb  vbp  vdd pmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng16  gp1  en   vdd  vdd pmos_lvt l=20n nfin=1  $ holds the slice off
+Nn11  sn1  gn1  vss  vss nmos_lvt l=20n nfin=4  $ 4 units of 10 uA
+Nn12  out  dn   sn1  vss nmos_lvt l=20n nfin=8  $ two fins a unit: one fin dropped 0.14 V at ss
+Nn13  dn1  dnb  sn1  vss nmos_lvt l=20n nfin=8  $ matches the output switch
+Np11  sp1  gp1  vdd  vdd pmos_lvt l=20n nfin=32 $ eight fins a unit for headroom
+Np12  out  upb  sp1  vdd pmos_lvt l=20n nfin=8  $ two fins a unit for headroom at the window top
+Np13  dp   up   sp1  vdd pmos_lvt l=20n nfin=8  $ matches the output switch
+
+* slice group 2
+Ng21  gn2  cb   vbn  vss nmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng22  gn2  cbb  vbn  vdd pmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng23  gn2  cbb  vss  vss nmos_lvt l=20n nfin=1  $ holds the slice off
+Ng24  gp2  cb   vbp  vss nmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng25  gp2  cbb  vbp  vdd pmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng26  gp2  cb   vdd  vdd pmos_lvt l=20n nfin=1  $ holds the slice off
+Nn21  sn2  gn2  vss  vss nmos_lvt l=20n nfin=3  $ 3 units of 10 uA
+Nn22  out  dn   sn2  vss nmos_lvt l=20n nfin=6  $ two fins a unit: one fin dropped 0.14 V at ss
+Nn23  dn1  dnb  sn2  vss nmos_lvt l=20n nfin=6  $ matches the output switch
+Np21  sp2  gp2  vdd  vdd pmos_lvt l=20n nfin=24 $ eight fins a unit for headroom
+Np22  out  upb  sp2  vdd pmos_lvt l=20n nfin=6  $ two fins a unit for headroom at the window top
+Np23  dp   up   sp2  vdd pmos_lvt l=20n nfin=6  $ matches the output switch
+
+* slice group 3
+Ng31  gn3  cc   vbn  vss nmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng32  gn3  ccb  vbn  vdd pmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng33  gn3  ccb  vss  vss nmos_lvt l=20n nfin=1  $ holds the slice off
+Ng34  gp3  cc   vbp  vss nmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng35  gp3  ccb  vbp  vdd pmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng36  gp3  cc   vdd  vdd pmos_lvt l=20n nfin=1  $ holds the slice off
+Nn31  sn3  gn3  vss  vss nmos_lvt l=20n nfin=5  $ 5 units of 10 uA
+Nn32  out  dn   sn3  vss nmos_lvt l=20n nfin=10 $ two fins a unit: one fin dropped 0.14 V at ss
+Nn33  dn1  dnb  sn3  vss nmos_lvt l=20n nfin=10 $ matches the output switch
+Np31  sp3  gp3  vdd  vdd pmos_lvt l=20n nfin=40 $ eight fins a unit for headroom
+Np32  out  upb  sp3  vdd pmos_lvt l=20n nfin=10 $ two fins a unit for headroom at the window top
+Np33  dp   up   sp3  vdd pmos_lvt l=20n nfin=10 $ matches the output switch
+
+* slice group 4
+Ng41  gn4  cd   vbn  vss nmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng42  gn4  cdb  vbn  vdd pmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng43  gn4  cdb  vss  vss nmos_lvt l=20n nfin=1  $ holds the slice off
+Ng44  gp4  cd   vbp  vss nmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng45  gp4  cdb  vbp  vdd pmos_lvt l=20n nfin=1  $ gate pass, no dc current
+Ng46  gp4  cd   vdd  vdd pmos_lvt l=20n nfin=1  $ holds the slice off
+Nn41  sn4  gn4  vss  vss nmos_lvt l=20n nfin=9  $ 9 units of 10 uA
+Nn42  out  dn   sn4  vss nmos_lvt l=20n nfin=18 $ two fins a unit: one fin dropped 0.14 V at ss
+Nn43  dn1  dnb  sn4  vss nmos_lvt l=20n nfin=18 $ matches the output switch
+Np41  sp4  gp4  vdd  vdd pmos_lvt l=20n nfin=72 $ eight fins a unit for headroom
+Np42  out  upb  sp4  vdd pmos_lvt l=20n nfin=18 $ two fins a unit for headroom at the window top
+Np43  dp   up   sp4  vdd pmos_lvt l=20n nfin=18 $ matches the output switch
+
+* wire loads
+Cw_enb   enb   vss {cwire}
+Cw_s0b   s0b   vss {cwire}
+Cw_s1b   s1b   vss {cwire}
+Cw_cbb   cbb   vss {cwire}
+Cw_ccb   ccb   vss {cwire}
+Cw_cdb   cdb   vss {cwire}
+Cw_cb    cb    vss {cwire}
+Cw_cc    cc    vss {cwire}
+Cw_cd    cd    vss {cwire}
+Cw_l1    l1    vss {cwire}
+Cw_l2    l2    vss {cwire}
+Cw_l3    l3    vss {cwire}
+Cw_l4    l4    vss {cwire}
+Cw_l5    l5    vss {cwire}
+Cw_l6    l6    vss {cwire}
+Cw_l7    l7    vss {cwire}
+Cw_b1    b1    vss {cwire}
+Cw_b2    b2    vss {cwire}
+Cw_b3    b3    vss {cwire}
+Cw_b4    b4    vss {cwire}
+Cw_vbm   vbm   vss {cwire}
+Cw_vbp   vbp   vss {cwire}
+Cw_vbt   vbt   vss {cwire}
+Cw_vbn   vbn   vss {cwire}
+Cw_at    at    vss {cwire}
+Cw_ad    ad    vss {cwire}
+Cw_md    md    vss {cwire}
+Cw_mt    mt    vss {cwire}
+Cw_mid   mid   vss {cwire}
+Cw_r1    r1    vss {cwire}
+Cw_r2    r2    vss {cwire}
+Cw_dp    dp    vss {cwire}
+Cw_dn1   dn1   vss {cwire}
+Cw_ga    ga    vss {cwire}
+Cw_gc    gc    vss {cwire}
+Cw_a1    a1    vss {cwire}
+Cw_ct    ct    vss {cwire}
+Cw_cd1   cd1   vss {cwire}
+Cw_out   out   vss {cwire}
+Cw_gn1   gn1   vss {cwire}
+Cw_gp1   gp1   vss {cwire}
+Cw_sn1   sn1   vss {cwire}
+Cw_sp1   sp1   vss {cwire}
+Cw_gn2   gn2   vss {cwire}
+Cw_gp2   gp2   vss {cwire}
+Cw_sn2   sn2   vss {cwire}
+Cw_sp2   sp2   vss {cwire}
+Cw_gn3   gn3   vss {cwire}
+Cw_gp3   gp3   vss {cwire}
+Cw_sn3   sn3   vss {cwire}
+Cw_sp3   sp3   vss {cwire}
+Cw_gn4   gn4   vss {cwire}
+Cw_gp4   gp4   vss {cwire}
+Cw_sn4   sn4   vss {cwire}
+Cw_sp4   sp4   vss {cwire}
+.ends

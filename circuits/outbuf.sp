@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* outbuf.sp  output inverter chain with complement tap
+* ----------------------------------------------------------------------------
+.subckt outbuf vdd vdcc vss in out outb
+
+* stages on vdcc
+No1_n    o1   in   vss  vss  nmos_lvt l=20n nfin=3     $ 3 fins: light load on the edge array
+No1_p    o1   in   vdcc vdcc pmos_lvt l=20n nfin=4     $ 4 fins: rise equal to fall
+No2_n    o2   o1   vss  vss  nmos_lvt l=20n nfin=8     $ 8 fins: drives the level step
+No2_p    o2   o1   vdcc vdcc pmos_lvt l=20n nfin=10    $ 10 fins: same
+
+* level step onto vdd
+No3_n    o3   o2   vss  vss  nmos_lvt l=20n nfin=20    $ 20 fins: taper of three into the last stage
+No3_p    o3   o2   vdd  vdd  pmos_lvt l=20n nfin=30    $ 30 fins: gate swings only to vdcc, so wider
+
+* last stage
+No4_n    out  o3   vss  vss  nmos_lvt l=20n nfin=64    $ 64 fins: 100 fF in about 15 ps
+No4_p    out  o3   vdd  vdd  pmos_lvt l=20n nfin=80    $ 80 fins: rise equal to fall
+
+* complement tap
+Nb2_n    b2   o1   vss  vss  nmos_lvt l=20n nfin=3     $ 3 fins: light load on o1
+Nb2_p    b2   o1   vdcc vdcc pmos_lvt l=20n nfin=4     $ 4 fins: rise equal to fall
+Nb3_n    outb b2   vss  vss  nmos_lvt l=20n nfin=4     $ 4 fins: delay matched to the out path
+Nb3_p    outb b2   vdd  vdd  pmos_lvt l=20n nfin=6     $ 6 fins: gate swings only to vdcc, so wider
+
+* wire loads
+Cw_o1    o1   vss  {cwire}
+Cw_o2    o2   vss  {cwire}
+Cw_o3    o3   vss  {cwire}
+Cw_b2    b2   vss  {cwire}
+Cw_out   out  vss  {cwire}
+Cw_outb  outb vss  {cwire}
+.ends
