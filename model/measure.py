@@ -160,11 +160,14 @@ def tone(time, value, frequency, start, cycles, name="signal"):
     return complex(2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * (grid - start))))
 
 
-def tie(edges, name="clock"):
+def tie(edges, name="clock", tone=None):
     """Time-interval error of each edge against a clock of the fitted mean period.
 
     The ideal clock is the least-squares line through the edge times against
-    their index, so a constant offset and the mean period do not count.
+    their index, so a constant offset and the mean period do not count. Over
+    a few periods of a known modulation the line alone tilts with the
+    modulation's phase, so with tone (Hz) the fit also carries that tone and
+    its second and third harmonics, and only the line is removed.
     """
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 3:
@@ -174,8 +177,20 @@ def tie(edges, name="clock"):
     if np.any(np.diff(edges) <= 0):
         raise MeasureError(f"{name}: edge times do not rise")
     index = np.arange(edges.size, dtype=float)
-    slope, offset = np.polyfit(index, edges, 1)
-    return edges - (slope * index + offset)
+    columns = [np.ones_like(index), index]
+    if tone is not None:
+        if not tone > 0:
+            raise MeasureError(f"{name}: tone must be a positive frequency, not {tone!r}")
+        if edges.size < 9:
+            raise MeasureError(f"{name}: a fit with a tone needs at least nine edges")
+        for harmonic in (1, 2, 3):
+            phase = 2 * np.pi * harmonic * tone * (edges - edges[0])
+            columns += [np.sin(phase), np.cos(phase)]
+    matrix = np.column_stack(columns)
+    scale = np.abs(matrix).max(axis=0)
+    solution, *_ = np.linalg.lstsq(matrix / scale, edges, rcond=None)
+    solution = solution / scale
+    return edges - (solution[0] + solution[1] * index)
 
 
 def peak_to_peak(values, name="values"):
