@@ -28,6 +28,18 @@ POWER_RATIO = 16
 SETTLING = 10
 LEAD = 18
 
+# ring at band 0 and the top of the control window
+WINDOW_TOP_DROP = 0.17
+RING_SETTLE = 2.0e-9
+COUNT_SETTLE = 8.0e-9
+RING_WINDOW = 1.0e-9
+RING_AGREEMENT = 0.01
+RING_STEP = 4e-12
+FREQUENCY_STEP = 2e-12
+RING_POINTS = 40
+RESTART = 8
+MARGIN = 4
+
 
 def clock_source(frequency):
     half = 0.5 / frequency - EDGE
@@ -49,13 +61,168 @@ def divider_deck(frequency, ratios):
              "Vhigh high  0 {vdd}\n",
              f"Vstart start 0 pulse(0 {{vdd}} {START:g} {EDGE:g} {EDGE:g} 1 2)\n"]
     for n in ratios:
-        p, s = SETTINGS[n]
-        bits = [(p >> 0) & 1, (p >> 1) & 1, (p >> 2) & 1, s & 1, (s >> 1) & 1]
-        levels = " ".join("high" if bit else "0" for bit in bits)
+        levels = " ".join("high" if bit else "0" for bit in setting_bits(n))
         lines.append(f"Vdd{n} vdd{n} 0 {{vdd}}\n")
         lines.append(driver(f"n{n}", f"ck{n}"))
         lines.append(f"Xdivider{n} vdd{n} 0 ck{n} {levels} start fb{n} divider\n")
     return spice.parent("divider") + "".join(lines)
+
+
+def ring_deck(vdd, loads):
+    """Regulator, ring at band 0 and ring tap at the top of the control window."""
+    return ("Vdd    vdd    0 {vdd}\n"
+            "Vload  vload  0 {vdd}\n"
+            "Ven    en     0 {vdd}\n"
+            "Ib     ib     0 dc 10u\n"
+            f"Vc     vctrl  0 dc {vdd - WINDOW_TOP_DROP:.6g}\n"
+            "Xreg   vdd 0 vctrl ib en vreg reg\n"
+            "Xring  vreg 0 0 0 0 0 n1 n2 n3 ring\n"
+            "Xtap   vdd vreg 0 n1 n2 n3 ckdiv ckdcc ring_tap\n"
+            + loads +
+            "\n* start kick, the ring otherwise rests at its metastable point\n"
+            "Ik     0 n1 pulse(0 300u 50p 5p 5p 30p 1)\n")
+
+
+# The loads of the vco bench, whose deck starts from its operating point at
+# every corner. With other stand-ins the operating point at ff failed at the
+# regulator bias node.
+STAND_IN = ("\n* prescaler clock input, dcc splitter and div64\n"
+            "Nload1  l1 ckdiv 0     0     nmos_lvt l=20n nfin=4\n"
+            "Nload1p l1 ckdiv vload vload pmos_lvt l=20n nfin=4\n"
+            "Nload2  l2 ckdcc 0     0     nmos_lvt l=20n nfin=4\n"
+            "Nload2p l2 ckdcc vload vload pmos_lvt l=20n nfin=4\n"
+            "Nload3  l3 ckdcc 0     0     nmos_lvt l=20n nfin=4\n"
+            "Nload3p l3 ckdcc vload vload pmos_lvt l=20n nfin=4\n"
+            "Cl1 l1 0 1f\nCl2 l2 0 1f\nCl3 l3 0 1f\n")
+
+DIVIDERS = ("\n* divider on ckdiv, div64 and the splitter input stage on ckdcc\n"
+            "Xdivider vdd 0 ckdiv p0 p1 p2 s0 s1 start fbclk divider\n"
+            "Xdiv64   vdd 0 ckdcc sarclk div64\n"
+            "Nsplitn  l1 ckdcc 0     0     nmos_rvt  l=20n nfin=5\n"
+            "Nsplitp  l1 ckdcc vload vload pmos_slvt l=20n nfin=5\n"
+            "Cl1      l1 0 {cwire}\n")
+
+# Nodes whose mean level starts the count run. The tap inputs settle through
+# 1 Mohm and 16 fF, so from rest the taps would miss edges for several ns.
+START_NODES = ("vreg", "xreg.gate", "xreg.d1", "xreg.tail", "xreg.m1", "xreg.m2", "ib",
+               "xtap.a1", "xtap.y1", "xtap.a2", "xtap.y2", "xtap.a3", "xtap.y3")
+
+
+def setting_bits(ratio):
+    p, s = SETTINGS[ratio]
+    return [(p >> 0) & 1, (p >> 1) & 1, (p >> 2) & 1, s & 1, (s >> 1) & 1]
+
+
+def setting_sources(vdd, schedule):
+    """p, s and start as PWL sources, each ratio set halfway through its start low time."""
+    lines = []
+    for index, name in enumerate(["p0", "p1", "p2", "s0", "s1"]):
+        points = []
+        for ratio, low, high in schedule:
+            level = setting_bits(ratio)[index] * vdd
+            if points:
+                middle = (low + high) / 2
+                points += [(middle, points[-1][1]), (middle + EDGE, level)]
+            else:
+                points.append((0.0, level))
+        lines.append(pwl(name, points))
+
+    points = [(0.0, 0.0)]
+    for index, (_, low, high) in enumerate(schedule):
+        if index > 0:
+            points += [(low, vdd), (low + EDGE, 0.0)]
+        points += [(high, 0.0), (high + EDGE, vdd)]
+    lines.append(pwl("start", points))
+    return lines
+
+
+def pwl(name, points):
+    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    return f"V{name} {name} 0 pwl({text})\n"
+
+
+def ring_schedule(frequency):
+    """Start low and ratio change, then a skipped period, the checked ones and one spare, for each ratio."""
+    schedule = []
+    time = COUNT_SETTLE
+    for ratio in sorted(SETTINGS):
+        low = time
+        high = low + RESTART / frequency
+        time = high + ((SKIPPED + PERIODS + 1) * ratio + MARGIN) / frequency
+        schedule.append((ratio, low, high, time))
+    return schedule
+
+
+def ring_step(frequency):
+    return min(RING_STEP, 1 / (RING_POINTS * frequency))
+
+
+def ring_frequency(context):
+    """Frequency on ckdiv after the regulator has settled, and the mean levels of START_NODES.
+
+    The deck holds no dynamic logic, so it starts from its operating point.
+    """
+    stop = RING_SETTLE + RING_WINDOW
+    body = ring_deck(context.vdd, STAND_IN) + f".tran {FREQUENCY_STEP:g} {stop + 0.013e-9:g}\n"
+    probes = " ".join(f"v({node})" for node in START_NODES)
+    _, folder = spice.run(context, f"{BENCH}_ring_frequency", body, f"run\nwrdata ring.txt v(ckdiv) {probes}\n")
+    time, (clock, *nodes) = spice.read_wrdata(folder / "ring.txt", 1 + len(START_NODES))
+    if time[-1] < stop:
+        raise spice.SpiceError(f"ring frequency run stopped at {time[-1]:g} s")
+
+    middle = RING_SETTLE + RING_WINDOW / 2
+    first = measure.frequency(time, clock, context.vdd / 2, RING_SETTLE, middle, name="ckdiv")
+    second = measure.frequency(time, clock, context.vdd / 2, middle, stop, name="ckdiv")
+    if abs(second - first) > RING_AGREEMENT * second:
+        raise measure.MeasureError(f"ring not settled: {first / 1e9:.3f} then {second / 1e9:.3f} GHz")
+    frequency = measure.frequency(time, clock, context.vdd / 2, RING_SETTLE, stop, name="ckdiv")
+    levels = {node: measure.average(time, wave, RING_SETTLE, stop, name=node)
+              for node, wave in zip(START_NODES, nodes)}
+    return frequency, levels
+
+
+def run_ring(context, frequency, levels):
+    """Count errors of all ratios and of div64, both clocked by the ring taps at frequency.
+
+    The dynamic logic needs uic, and the regulator and the tap inputs start
+    from their mean levels in the frequency run. Even so the regulator dips
+    as the ring starts, and the ring reaches its frequency only after about
+    6 ns, so the counts begin at COUNT_SETTLE.
+    """
+    schedule = ring_schedule(frequency)
+    stop = schedule[-1][3]
+    start = " ".join(f"v({node})={value:.5g}" for node, value in levels.items())
+    body = (spice.parent("divider") + ring_deck(context.vdd, DIVIDERS)
+            + "".join(setting_sources(context.vdd, [entry[:3] for entry in schedule]))
+            + f".ic {start}\n"
+            + f".tran {ring_step(frequency):g} {stop + 0.013e-9:g} uic\n")
+    control = "run\nwrdata ringcount.txt v(ckdiv) v(fbclk) v(ckdcc) v(sarclk)\n"
+    _, folder = spice.run(context, f"{BENCH}_ring_count", body, control)
+    time, (clock, fbclk, clock_dcc, sarclk) = spice.read_wrdata(folder / "ringcount.txt", 4)
+    if time[-1] < stop:
+        raise spice.SpiceError(f"ring count run stopped at {time[-1]:g} s")
+
+    level = context.vdd / 2
+    for ratio, low, _, end in schedule:
+        tested = measure.frequency(time, clock, level, low, end, name="ckdiv")
+        if abs(tested - frequency) > RING_AGREEMENT * frequency:
+            raise measure.MeasureError(f"ckdiv ran at {tested / 1e9:.3f} GHz while N = {ratio} was counted, "
+                                       f"not at {frequency / 1e9:.3f} GHz")
+
+    edges = measure.crossings(time, clock, level, "rise", name="ckdiv")
+    marks = measure.crossings(time, fbclk, level, "rise", name="fbclk")
+    count_errors = 0
+    for ratio, _, high, end in schedule:
+        inside = marks[(marks > high) & (marks <= end)]
+        if not check_counts(f"ring N={ratio}", inside, edges, ratio, SKIPPED, PERIODS):
+            count_errors += 1
+
+    sar_edges = measure.crossings(time, clock_dcc, level, "rise", name="ckdcc")
+    sar_marks = measure.crossings(time, sarclk, level, "rise", name="sarclk")
+    sar_marks = sar_marks[sar_marks > COUNT_SETTLE]
+    sar_periods = int((stop - COUNT_SETTLE) * frequency) // 64 - 2
+    div64_errors = 0 if check_counts("ring sarclk", sar_marks, sar_edges, 64, 1, sar_periods) else 1
+    return count_errors, div64_errors
 
 
 def input_edges(time, frequency):
@@ -122,18 +289,17 @@ def run_div64(context, frequency, tag):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--fmax", type=float, default=6.5, help="highest band frequency in GHz")
     parser.add_argument("--fnominal", type=float, default=4.5, help="upper end of the output range in GHz")
     args = parser.parse_args()
     context = spice.Context(corner=None if os.environ.get("SIGNOFF_HEADER") else args.corner)
 
-    frequencies = [args.fnominal * 1e9, args.fmax * 1e9]
-    count_errors = 0
-    div64_errors = 0
+    nominal = args.fnominal * 1e9
     try:
-        for index, frequency in enumerate(frequencies):
-            count_errors += run_ratios(context, frequency, f"ratios{index}")
-            div64_errors += run_div64(context, frequency, f"div64_{index}")
+        fmax, levels = ring_frequency(context)
+        print(f"# ring at band 0 and vctrl = vdd - {WINDOW_TOP_DROP} V: {fmax / 1e9:.3f} GHz")
+        count_errors, div64_errors = run_ring(context, fmax, levels)
+        count_errors += run_ratios(context, nominal, "ratios")
+        div64_errors += run_div64(context, nominal, "div64")
         power = run_power(context)
     except (spice.SpiceError, measure.MeasureError) as error:
         print(f"{BENCH}: {error}", file=sys.stderr)
@@ -143,7 +309,7 @@ def main():
     spice.emit(BENCH, {
         "count_errors": count_errors,
         "n_checked": len(SETTINGS),
-        "fmax_ghz_tested": max(frequencies) / 1e9,
+        "fmax_ghz_tested": fmax / 1e9,
         "power_mw": power,
         "div64_errors": div64_errors,
         "cpu_s": usage.ru_utime + usage.ru_stime,

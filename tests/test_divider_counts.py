@@ -56,3 +56,42 @@ def test_stopped_output_fails():
         divider.check_counts("n14", np.array([]), edges, 14, 1, 4)
     with pytest.raises(measure.MeasureError):
         divider.check_counts("n14", np.array([1e-9]), edges, 14, 1, 4)
+
+
+def level_at(line, time):
+    values = [float(value) for value in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    times, levels = values[0::2], values[1::2]
+    return float(np.interp(time, times, levels))
+
+
+def test_ring_schedule_leaves_room_for_each_ratio():
+    frequency = 12.5e9
+    schedule = divider.ring_schedule(frequency)
+    assert [entry[0] for entry in schedule] == [14, 15, 16, 17, 18]
+    for ratio, low, high, end in schedule:
+        assert high - low == pytest.approx(divider.RESTART / frequency)
+        cycles = (end - high) * frequency
+        assert cycles >= (divider.SKIPPED + divider.PERIODS + 1) * ratio
+    assert all(a[3] == b[1] for a, b in zip(schedule[:-1], schedule[1:]))
+
+
+def test_setting_sources_known_answer():
+    vdd = 0.7
+    lines = divider.setting_sources(vdd, [(14, 1e-9, 2e-9), (18, 5e-9, 6e-9)])
+    source = {line.split()[1]: line for line in lines}
+
+    # N = 14 is P = 3, S = 2 and N = 18 is P = 4, S = 2, set halfway through start low
+    expected = {"p0": (1, 0), "p1": (1, 0), "p2": (0, 1), "s0": (0, 0), "s1": (1, 1)}
+    for name, (before, after) in expected.items():
+        assert level_at(source[name], 3e-9) == pytest.approx(before * vdd)
+        assert level_at(source[name], 5.4e-9) == pytest.approx(before * vdd)
+        assert level_at(source[name], 5.6e-9) == pytest.approx(after * vdd)
+
+    start = source["start"]
+    for time, high in ((0.5e-9, 0), (1.9e-9, 0), (2.1e-9, 1), (4.9e-9, 1), (5.5e-9, 0), (6.1e-9, 1)):
+        assert level_at(start, time) == pytest.approx(high * vdd)
+
+
+def test_ring_step_follows_the_period():
+    assert divider.ring_step(12.5e9) == pytest.approx(2e-12)
+    assert divider.ring_step(5.3e9) == pytest.approx(divider.RING_STEP)
