@@ -25,6 +25,7 @@ PRESETS = {
     "ff": {"band": 15, "icp": 2, "vctrl": 0.404},
 }
 DIVIDER = {14: (3, 2), 15: (3, 3), 16: (4, 0), 17: (4, 1), 18: (4, 2)}
+WRITE = "wrdata loop.txt v(ref) v(fbclk) v(out) v(vctrl) i(vsup)"
 
 
 def bits(value, width):
@@ -65,8 +66,15 @@ xpll vdd vss ref out outb vdd vdd pump_en vdd start vss vss
 + fbclk sarclk phase_ok cmp_up cmp_dn vctrl pll_top
 cload out 0 100f
 
-* duty SAR through the co-simulation bridge
-xsar vdd vss sarclk rst_n vdd vss cmp_up cmp_dn c0 c1 c2 c3 c4 c5 c6 done duty_sar_cosim
+* duty SAR through the co-simulation bridge, code lines through driver impedance
+xsar vdd vss sarclk rst_n vdd vss cmp_up cmp_dn d0 d1 d2 d3 d4 d5 d6 done duty_sar_cosim
+rc0 d0 c0 1k
+rc1 d1 c1 1k
+rc2 d2 c2 1k
+rc3 d3 c3 1k
+rc4 d4 c4 1k
+rc5 d5 c5 1k
+rc6 d6 c6 1k
 
 .ic v(vctrl)={preset['vctrl']} v(xpll.vc1)={preset['vctrl']} v(xpll.vreg)={preset['vctrl']}
 + v(xpll.vdcc)={VDCC}
@@ -78,7 +86,7 @@ xsar vdd vss sarclk rst_n vdd vss cmp_up cmp_dn c0 c1 c2 c3 c4 c5 c6 done duty_s
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--stop", type=float, default=360e-9)
+    parser.add_argument("--stop", type=float, default=200e-9)
     args = parser.parse_args()
 
     vvp = ROOT / "build" / "rtl" / "duty_sar.vvp"
@@ -90,17 +98,19 @@ def main():
     preset = PRESETS[context.corner]
     half = context.vdd / 2
 
-    # first divided edge after start, with the reference held off
+    # first divided edge after start, with the reference held off; the probe
+    # writes the same vectors as the run, so a wrong name fails in seconds
     probe, _ = spice.run(
         context, "loop_probe", deck_body(context, preset, 1e-6, START + 7e-9),
-        f"run\nmeas tran tfb when v(fbclk)={half} rise=1 td={START:g}\necho \"probe.tfb = $&tfb\"",
+        f"run\n{WRITE}\nmeas tran tfb when v(fbclk)={half} rise=1 td={START:g}\n"
+        "echo \"probe.tfb = $&tfb\"",
         expect=["probe.tfb"])
     ref_delay = probe["probe.tfb"] - PHASE_STEP
 
     stop = args.stop
     _, folder = spice.run(
         context, "loop_run", deck_body(context, preset, ref_delay, stop),
-        "run\nwrdata loop.txt v(ref) v(fbclk) v(out) v(xpll.vctrl) i(vsup)",
+        f"run\n{WRITE}",
         expect=[])
     time, (ref, fbclk, out, vctrl, supply) = spice.read_wrdata(folder / "loop.txt", 5)
 

@@ -1,0 +1,299 @@
+# ----------------------------------------------------------------------------
+# refstop.py  loop with a stopped reference, fbclk edges counted
+# ----------------------------------------------------------------------------
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure, spice
+
+BENCH = "refstop"
+TARGET = 4.5e9
+DIVIDE = 18
+BANDS = 16
+WINDOW_LOW = 0.25
+WINDOW_TOP_DROP = 0.17
+REFERENCE_EDGES = 3
+START = 2e-9
+SEGMENT = 2.5e-9
+SETTLE = 0.8e-9
+LEVEL_STEP = 0.035
+LEVEL_SEGMENT = 3e-9
+REFERENCE_HIGH = 2e-9
+EDGE = 15e-12
+
+# The run after the last reference edge holds about eight fbclk periods with
+# the ring at its floor near 430 MHz in the 4.5 GHz band at tt, with margin
+# for the first few periods, in which the ring is still slowing down.
+AFTER_STOP = 300e-9
+
+# P = 4 and S = 2 give N = 5S + 4(P - S) = 18
+DIVIDER_BITS = {"p0": 0, "p1": 0, "p2": 1, "s0": 0, "s1": 1}
+
+# Steps above 3 ps ended in a time step too small in the oscillator benches.
+STEP = "3p"
+
+
+def oscillator(vctrl, bands):
+    """Regulator, ring, taps and the tap loads; bands is one source line a bit."""
+    return (f"Vc vctrl 0 {vctrl}\n" if vctrl else "") + bands + (
+        "Xreg vdd 0 vctrl ibr en vreg reg\n"
+        "Xring vreg 0 b0 b1 b2 b3 n1 n2 n3 ring\n"
+        "Xtap vdd vreg 0 n1 n2 n3 ckdiv ckdcc ring_tap\n"
+        "\n"
+        "* dcc splitter and div64 inputs on ckdcc\n"
+        "Nload2  l2 ckdcc 0   0   nmos_lvt l=20n nfin=4\n"
+        "Nload2p l2 ckdcc vdd vdd pmos_lvt l=20n nfin=4\n"
+        "Nload3  l3 ckdcc 0   0   nmos_lvt l=20n nfin=4\n"
+        "Nload3p l3 ckdcc vdd vdd pmos_lvt l=20n nfin=4\n"
+        "Cl2 l2 0 1f\nCl3 l3 0 1f\n"
+        "\n"
+        "* start kick, the ring otherwise rests at its metastable point\n"
+        "Ik 0 n1 pulse(0 300u 50p 5p 5p 30p 1)\n")
+
+
+def supplies():
+    return ("Vdd vdd 0 {vdd}\n"
+            "Ven en 0 {vdd}\n"
+            "Ibr ibr 0 dc 10u\n"
+            "Cibr ibr 0 10f\n")
+
+
+def fixed_band(vdd, band):
+    return "".join(f"Vb{bit} b{bit} 0 {((band >> bit) & 1) * vdd:g}\n" for bit in range(4))
+
+
+def prescaler_load():
+    return ("* prescaler clock input\n"
+            "Nload1  l1 ckdiv 0   0   nmos_lvt l=20n nfin=4\n"
+            "Nload1p l1 ckdiv vdd vdd pmos_lvt l=20n nfin=4\n"
+            "Cl1 l1 0 1f\n")
+
+
+def divider(vdd):
+    lines = "".join(f"V{name} {name} 0 {value * vdd:g}\n" for name, value in DIVIDER_BITS.items())
+    lines += f"Vstart start 0 pwl(0 0 {START:g} 0 {START + EDGE:g} {vdd:g})\n"
+    lines += "Xdiv vdd 0 ckdiv p0 p1 p2 s0 s1 start fbclk divider\n" + spice.parent("divider")
+
+    # uic leaves the output flop low, which would raise fbclk at once and
+    # set dn before the first reference edge
+    return lines + f".ic v(xdiv.xpscnt.fs2)={vdd:g} v(fbclk)=0\n"
+
+
+def options():
+    return ".options method=trap rshunt=1e12\n"
+
+
+def simulate(context, name, body, stop, signals, uic=False):
+    # A stop time on a whole number of steps can end in a time step too
+    # small at the last point, so each run stops a little past it.
+    control = f"tran {STEP} {stop + 0.213e-9:.6g}{' uic' if uic else ''}\nwrdata {name}.txt {' '.join(signals)}\n"
+    tag = f"{BENCH}_{name}_t{context.temp:g}".replace("-", "m")
+    _, folder = spice.run(context, tag, body, control)
+    time, waves = spice.read_wrdata(folder / f"{name}.txt", len(signals))
+    if time[-1] < stop:
+        raise spice.SpiceError(f"{tag}: run stopped at {time[-1]:g} s")
+    return time, waves
+
+
+def choose_band(context):
+    """The band whose frequency at the window centre is nearest the target."""
+    vdd = context.vdd
+    centre = (WINDOW_LOW + vdd - WINDOW_TOP_DROP) / 2
+    lines = []
+    for bit in range(4):
+        points = ["0 0"]
+        for band in range(1, BANDS):
+            time = START + band * SEGMENT
+            before, after = ((band - 1) >> bit) & 1, (band >> bit) & 1
+            points += [f"{time - 10e-12:.10g} {before * vdd:g}", f"{time + 10e-12:.10g} {after * vdd:g}"]
+        lines.append(f"Vb{bit} b{bit} 0 pwl({' '.join(points)})")
+    body = supplies() + oscillator(f"dc {centre:.6g}", "\n".join(lines) + "\n") + prescaler_load() + options()
+    time, (clock,) = simulate(context, "bands", body, START + BANDS * SEGMENT, ["v(ckdiv)"])
+    frequencies = []
+    for band in range(BANDS):
+        begin = START + band * SEGMENT
+        frequencies.append(measure.frequency(time, clock, vdd / 2, begin + SETTLE, begin + SEGMENT,
+                                             name=f"ckdiv band {band}"))
+    return int(np.argmin(np.abs(np.log(np.array(frequencies) / TARGET)))), frequencies
+
+
+def target_level(levels, frequencies, target):
+    """Control level for target on a rising curve, linear between neighbours."""
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if levels.size < 2 or levels.shape != frequencies.shape or np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasureError("the frequency does not rise with the control level")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise measure.MeasureError(f"{target / 1e9:g} GHz lies outside {frequencies[0] / 1e9:.3f} to "
+                                   f"{frequencies[-1] / 1e9:.3f} GHz")
+    return float(np.interp(target, frequencies, levels))
+
+
+def choose_level(context, band):
+    vdd = context.vdd
+    centre = (WINDOW_LOW + vdd - WINDOW_TOP_DROP) / 2
+    levels = centre + LEVEL_STEP * np.arange(-2, 3)
+    points = [f"0 {levels[0]:.6g}"]
+    for index in range(1, levels.size):
+        time = START + index * LEVEL_SEGMENT
+        points += [f"{time - 50e-12:.10g} {levels[index - 1]:.6g}", f"{time + 50e-12:.10g} {levels[index]:.6g}"]
+    body = supplies() + oscillator(f"pwl({' '.join(points)})", fixed_band(vdd, band)) + prescaler_load() + options()
+    time, (clock,) = simulate(context, "levels", body, START + levels.size * LEVEL_SEGMENT, ["v(ckdiv)"])
+    frequencies = []
+    for index in range(levels.size):
+        begin = START + index * LEVEL_SEGMENT
+        frequencies.append(measure.frequency(time, clock, vdd / 2, begin + SETTLE, begin + LEVEL_SEGMENT,
+                                             name=f"ckdiv level {index}"))
+    return target_level(levels, frequencies, TARGET), frequencies
+
+
+def operating_point(context, band, level):
+    """Node voltages of detector, pump, regulator, ring and taps with vctrl held.
+
+    The dynamic divider needs uic, so the runs with the divider start from
+    these levels instead of an operating point of their own. The ring's
+    metastable point, given as a hint, lets the operating point converge at ff.
+    """
+    vdd = context.vdd
+    body = (supplies() + "Ibp ibp 0 dc 10u\nCibp ibp 0 10f\nVref ref 0 0\nVfb fbclk 0 0\n" + detector_and_pump()
+            + oscillator(f"dc {level:.6g}", fixed_band(vdd, band)) + options()
+            + ".nodeset v(n1)=0.2 v(n2)=0.2 v(n3)=0.2\n")
+    figures, _ = spice.run(context, f"{BENCH}_op_t{context.temp:g}".replace("-", "m"), body, "op\nprint all")
+    if figures.get("up", vdd) > vdd / 2 or figures.get("dn", vdd) > vdd / 2:
+        raise measure.MeasureError("the detector rests with up or dn set")
+    driven = {"vdd", "en", "ref", "fbclk", "vctrl", "b0", "b1", "b2", "b3"}
+    levels = {node: value for node, value in figures.items() if node not in driven and not node.startswith("n.")}
+    if "xreg.gate" not in levels or "vc1" not in levels:
+        raise measure.MeasureError("the operating point lacks the regulator or filter nodes")
+    return levels
+
+
+def initial(levels, names):
+    chosen = [f"v({node})={value:.6g}" for node, value in levels.items() if node.split(".")[0] in names]
+    return "".join(f".ic {' '.join(chosen[index:index + 8])}\n" for index in range(0, len(chosen), 8))
+
+
+OSCILLATOR_NODES = {"xreg", "xring", "xtap", "vreg", "ibr", "n1", "n2", "n3", "ckdiv", "ckdcc", "l2", "l3"}
+
+
+def feedback_edges(context, band, level, levels):
+    """First fbclk edges with vctrl held, which the reference edges copy."""
+    vdd = context.vdd
+    body = (supplies() + oscillator(f"dc {level:.6g}", fixed_band(vdd, band)) + divider(vdd)
+            + initial(levels, OSCILLATOR_NODES) + options())
+    stop = START + (REFERENCE_EDGES + 2) * DIVIDE / TARGET
+    time, (fbclk,) = simulate(context, "prerun", body, stop, ["v(fbclk)"], uic=True)
+    edges = measure.crossings(time, fbclk, vdd / 2, "rise", "fbclk")
+    edges = edges[edges > START]
+    if edges.size < REFERENCE_EDGES:
+        raise measure.MeasureError(f"fbclk gave {edges.size} edges before the reference stops")
+    return edges[:REFERENCE_EDGES]
+
+
+def detector_and_pump():
+    return ("Xpfd vdd 0 ref fbclk up upb dn dnb pfd\n"
+            "Xcp vdd 0 up upb dn dnb ibp en en en en en vctrl cp\n"
+            "Xlf vctrl vc1 0 lf\n")
+
+
+def reference_source(vdd, edges):
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - EDGE / 2:.10g} 0", f"{edge + EDGE / 2:.10g} {vdd:g}",
+                   f"{edge + REFERENCE_HIGH - EDGE / 2:.10g} {vdd:g}",
+                   f"{edge + REFERENCE_HIGH + EDGE / 2:.10g} 0"]
+    return f"Vref refs 0 pwl({' '.join(points)})\nRref refs ref 50\n"
+
+
+def loop_run(context, band, level, edges, levels):
+    vdd = context.vdd
+    levels = dict(levels, **{"vctrl": level, "vc1": level})
+    body = (supplies()
+            + "Ibp ibp 0 dc 10u\nCibp ibp 0 10f\n"
+            + reference_source(vdd, edges)
+            + detector_and_pump()
+            + oscillator("", fixed_band(vdd, band))
+            + divider(vdd)
+            + initial(levels, OSCILLATOR_NODES | {"xpfd", "xcp", "vc1", "vctrl", "ibp", "up", "upb", "dn", "dnb"})
+            + options())
+    stop = edges[-1] + AFTER_STOP
+    signals = ["v(ref)", "v(fbclk)", "v(ckdiv)", "v(vctrl)", "v(vreg)"]
+    return simulate(context, "loop", body, stop, signals, uic=True)
+
+
+def edges_after(edges, time):
+    """Number of edges later than time.
+
+    The fbclk edge that the last reference edge was compared with lands a
+    few ps after it, so the caller passes a time half a reference period
+    later to leave that edge out.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not np.isfinite(time) or np.any(~np.isfinite(edges)):
+        raise measure.MeasureError("edge times that are not finite")
+    return int(np.count_nonzero(edges > time))
+
+
+def lowest_frequency(edges, start, stop):
+    """Lowest frequency from the periods between start and stop.
+
+    The open interval from the last edge to stop counts as a period too, so a
+    ring that stops reads as slow rather than as its last running value.
+    """
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise measure.MeasureError(f"fewer than two edges between {start:g} and {stop:g} s")
+    longest = max(np.max(np.diff(edges)), stop - edges[-1])
+    return 1 / longest
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--temp", type=float, default=None)
+    args = parser.parse_args()
+    context = spice.Context(corner=args.corner, temp=args.temp)
+    vdd = context.vdd
+    try:
+        band, band_frequencies = choose_band(context)
+        level, level_frequencies = choose_level(context, band)
+        print(f"band {band}, vctrl {level:.4f} V for {TARGET / 1e9:g} GHz "
+              f"(band at the centre {band_frequencies[band] / 1e9:.3f} GHz, levels "
+              f"{' '.join(f'{value / 1e9:.3f}' for value in level_frequencies)} GHz)", file=sys.stderr)
+        levels = operating_point(context, band, level)
+        references = feedback_edges(context, band, level, levels)
+        time, (ref, fbclk, clock, vctrl, vreg) = loop_run(context, band, level, references, levels)
+
+        ref_edges = measure.crossings(time, ref, vdd / 2, "rise", "ref")
+        if ref_edges.size != REFERENCE_EDGES:
+            raise measure.MeasureError(f"ref shows {ref_edges.size} edges, not {REFERENCE_EDGES}")
+        stopped = ref_edges[-1]
+        fb_edges = measure.crossings(time, fbclk, vdd / 2, "rise", "fbclk")
+        ring_edges = measure.crossings(time, clock, vdd / 2, "rise", "ckdiv")
+        after = time >= stopped
+        results = {
+            "fbclk_edges_after_stop": edges_after(fb_edges, stopped + DIVIDE / TARGET / 2),
+            "vctrl_min_v": float(np.min(vctrl[after])),
+            "vreg_min_v": float(np.min(vreg[after])),
+            "f_ring_min_ghz": lowest_frequency(ring_edges, stopped, time[-1]) / 1e9,
+            "band": band,
+            "vctrl_start_v": level,
+        }
+    except (spice.SpiceError, measure.MeasureError) as error:
+        print(f"{BENCH}: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results["cpu_s"] = usage.ru_utime + usage.ru_stime
+    spice.emit(BENCH, results)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
