@@ -9,6 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from model import measure, spice  # noqa: E402
 
 FREF = 250e6
@@ -25,7 +27,7 @@ PRESETS = {
     "ff": {"band": 15, "icp": 2, "vctrl": 0.404},
 }
 DIVIDER = {14: (3, 2), 15: (3, 3), 16: (4, 0), 17: (4, 1), 18: (4, 2)}
-WRITE = "wrdata loop.txt v(ref) v(fbclk) v(out) v(vctrl) i(vsup)"
+WRITE = "wrdata loop.txt v(ref) v(fbclk) v(xpll.ckdiv) v(out) v(vctrl) i(vsup)"
 
 
 def bits(value, width):
@@ -112,8 +114,21 @@ def main():
         context, "loop_run", deck_body(context, preset, ref_delay, stop),
         f"run\n{WRITE}",
         expect=[])
-    time, (ref, fbclk, out, vctrl, supply) = spice.read_wrdata(folder / "loop.txt", 5)
+    time, waves = spice.read_wrdata(folder / "loop.txt", 6)
+    figures = analyse(time, *waves, context.vdd)
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.emit("loop", figures)
 
+
+def analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, vdd):
+    """Figures over the last ten reference cycles of a loop run.
+
+    The frequency error is taken on the ring tap's clock, ahead of the
+    corrector, because a code step of the duty SAR moves the edges of out by
+    a few ps and would read as a frequency error. out must still carry one
+    edge for each ring edge.
+    """
+    half = vdd / 2
     ref_edges = measure.crossings(time, ref, half, "rise", "ref")
     fb_edges = measure.crossings(time, fbclk, half, "rise", "fbclk")
     errors = measure.phase_errors(ref_edges, fb_edges, 1 / FREF)
@@ -121,20 +136,25 @@ def main():
         raise measure.MeasureError(f"only {errors.size} reference cycles were compared")
     for edge, error in zip(ref_edges, errors):
         print(f"# {edge * 1e9:8.2f} ns  {error * 1e12:9.2f} ps")
+
     window_start = ref_edges[-11]
     window_stop = ref_edges[-1]
+    ring_edges = measure.crossings(time, ckdiv, half, "rise", "ckdiv")
+    out_edges = measure.crossings(time, out, half, "rise", "out")
+    ring_count = np.count_nonzero((ring_edges >= window_start) & (ring_edges < window_stop))
+    out_count = np.count_nonzero((out_edges >= window_start) & (out_edges < window_stop))
+    f_ring = measure.frequency(time, ckdiv, half, window_start, window_stop, "ckdiv")
     f_out = measure.frequency(time, out, half, window_start, window_stop, "out")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.emit("loop", {
+    return {
         "initial_phase_ps": errors[0] * 1e12,
         "lock_phase_ps": float(max(abs(errors[-10:]))) * 1e12,
-        "lock_freq_ppm": abs(f_out / (NDIV * FREF) - 1) * 1e6,
-        "power_mw": -measure.average_power(time, supply, context.vdd, window_start, window_stop) * 1e3,
+        "lock_freq_ppm": abs(f_ring / (NDIV * FREF) - 1) * 1e6,
+        "out_freq_ppm": abs(f_out / (NDIV * FREF) - 1) * 1e6,
+        "out_missing_edges": ring_count - out_count,
+        "power_mw": -measure.average_power(time, supply, vdd, window_start, window_stop) * 1e3,
         "duty_pct": measure.duty(time, out, half, window_start, window_stop, "out") * 100,
         "vctrl_v": float(vctrl[-1]),
-        "cpu_s": cpu,
-    })
-
+    }
 
 if __name__ == "__main__":
     main()

@@ -47,3 +47,6 @@ Detector state left by start-up pumped charge
 .. include:: failures.d/edge_array.rst
 .. include:: failures.d/duty_sense.rst
 .. include:: failures.d/duty_sar.rst
+.. include:: failures.d/dcc_loop.rst
+.. include:: failures.d/refstop.rst
+.. include:: failures.d/benches_dr9_dr11.rst

@@ -167,6 +167,9 @@ def read_wrdata(path, columns):
 
 
 def emit(bench, figures):
+    """Print figures as 'name = value', the form that signoff reads as
+    BENCH.name; bench names the group in the comment line above them."""
+    print(f"# {bench}")
     for key, value in figures.items():
-        print(f"{bench}.{key} = {value:.6g}")
+        print(f"{key} = {value:.6g}")
     sys.stdout.flush()

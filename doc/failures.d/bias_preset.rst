@@ -1,5 +1,5 @@
-bias, preset and reg_dcc
-========================
+Bias, preset and corrector regulator
+------------------------------------
 
 Instance names
    The first bias netlist named its PMOS devices with a leading P. The kit's

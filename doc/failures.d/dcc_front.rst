@@ -1,5 +1,5 @@
-dcc_front
-=========
+Corrector front end
+-------------------
 
 The notes below come from ``benches/dcc_front.py`` and from short
 characterisation decks of single inverters and of the amplifier's operating

@@ -1,5 +1,5 @@
-dcc closed loop
-==============
+Corrector closed loop (dcc bench)
+---------------------------------
 
 The notes below come from ``benches/dcc.py``, the ``dcc`` parent on
 transistors with wire loads, reg_dcc on the bias block, a 100 fF load and the

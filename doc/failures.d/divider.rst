@@ -1,5 +1,5 @@
 Divider
-=======
+-------
 
 Operating point of the TSPC stages
     The first prescaler deck at ff (-40 C) stopped in the operating point

@@ -1,5 +1,5 @@
 Duty SAR
-========
+--------
 
 Stale comparator decisions
 --------------------------

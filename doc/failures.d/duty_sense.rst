@@ -1,5 +1,5 @@
 Duty charge pump and window comparator
-======================================
+--------------------------------------
 
 Pump nodes out of saturation
     The first pump used a 12 kOhm shift between the diode references and the

@@ -1,5 +1,5 @@
-edge_array and outbuf
-=====================
+Edge array and output buffer
+----------------------------
 
 The notes below come from transistor runs of the schematic with wire loads
 (``benches/edge.py`` and shorter runs of the same deck with fewer codes).

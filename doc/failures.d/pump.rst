@@ -1,5 +1,5 @@
 Detector, pump and lock window
-==============================
+------------------------------
 
 The first pump had one dump node shared by both halves and a single-stage
 unity-gain buffer with a 20 uA tail. With only one half switched to the output,

@@ -1,0 +1,303 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  4 GHz clock PLL with duty-cycle corrector
+.. ----------------------------------------------------------------------------
+
+==============================================================
+4 GHz clock PLL with duty-cycle corrector, ASAP7 (pre-layout)
+==============================================================
+
+1. Description
+==============
+
+The IP multiplies a 250 MHz reference by an integer N of 14 to 18 and
+delivers a 3.5 to 4.5 GHz clock with a corrected duty cycle into a 100 fF
+load. It is built for the write-strobe and clock path of an 8 Gb/s DRAM PHY.
+Every block is a hand-written transistor subcircuit on the ASAP7 predictive
+FinFET models. Resistors and capacitors are ideal with a ±20% spread over
+corners, and every local net carries a wire capacitance. No block is drawn,
+so every figure below comes from schematics with wire loads.
+
+The loop is a charge-pump PLL. The filter voltage vctrl is the reference of
+a regulator whose output vreg supplies a three-stage inverter ring. The ring
+has a 4-bit switched-capacitor band bank, and a band bit set to 1 adds
+capacitance, so band 0 is the fastest. The corrector runs on its own
+regulated rail vdcc of 0.55 V. Its fast path is a trim pair in the duty
+amplifier, steered by a differential duty charge pump on the final output.
+Its slow path is a 7-bit edge array set by a SAR, which searches in binary
+from code 64 after reset and then tracks by one code when the window
+comparator leaves its dead band. The SAR code is the duty monitor's readout.
+
+2. Ports
+========
+
+The top level ``pll_top`` has the ports below. The control inputs are CMOS
+levels from the control logic, active high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 0.7 V ±5%
+   * - ref
+     - in
+     - 250 MHz reference
+   * - out, outb
+     - out
+     - corrected clock into 100 fF, and its complement tap
+   * - bias_en, reg_en, pump_en, dcc_en
+     - in
+     - block enables
+   * - start
+     - in
+     - synchronous start of the feedback counter
+   * - psel0, psel1
+     - in
+     - filter preset: off, vlo, vmid, vhi
+   * - b0 to b3
+     - in
+     - band code
+   * - icp0 to icp3
+     - in
+     - pump current code, 43 to 345 µA at tt
+   * - p0 to p2, s0, s1
+     - in
+     - N = 4P + S, with P = 3 or 4 and S = 0 to 3
+   * - c0 to c6
+     - in
+     - edge-array code from the duty SAR
+   * - fbclk, sarclk
+     - out
+     - divided clock and ring clock / 64 for the logic
+   * - phase_ok, cmp_up, cmp_dn
+     - out
+     - lock window and duty comparator decisions
+   * - vctrl
+     - out
+     - filter voltage, for test
+
+The bias block's current outputs differ from the first plan, which had one
+output for the whole corrector. It has one 10 µA sink for each consumer
+(pump, regulator, corrector regulator, preset, duty amplifier, edge array
+and duty pump).
+
+3. Results
+==========
+
+The table below gives the specification's rows that have a figure so far,
+at the typical corner. The range, spur, divider and refstop figures come
+from the benches under ``signoff sim`` at tt. The lock and power figures
+come from the loop bench at tt, a 200 ns run of the whole transistor deck of
+``pll_top`` with the duty SAR acting through d_cosim. Every one of them is a
+schematic figure with wire loads. The full sign-off run repeats them at tt,
+ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Source
+   * - range_low
+     - ≤ 3.5 GHz
+     - 0.56 GHz (−40 °C), 1.25 GHz (105 °C)
+     - vco bench, transistors
+   * - range_high
+     - ≥ 4.5 GHz
+     - 8.70 GHz (−40 °C), 7.79 GHz (105 °C)
+     - vco bench, transistors
+   * - band_overlap
+     - ≥ 3%
+     - 150% (−40 °C), 98.8% (105 °C)
+     - vco bench, transistors
+   * - ref_spur
+     - ≤ −35 dBc
+     - −83.0 dBc
+     - spur bench, transistors
+   * - lock_tt_phase
+     - ≤ 10 ps
+     - 1.65 ps
+     - loop bench, transistors with logic
+   * - lock_tt_freq
+     - ≤ 100 ppm
+     - 2.7 ppm, from the mean fbclk period
+     - loop bench, transistors with logic
+   * - power
+     - ≤ 20 mW
+     - 2.08 mW
+     - loop bench, transistors with logic
+   * - duty_low, duty_high
+     - 48 to 52%
+     - 50.53% and 50.34%, nominal devices only
+     - dcc bench (make target), transistors with logic
+
+Kvco at the 4 GHz point is 20 GHz/V at tt, above the 5 to 15 GHz/V that the
+plan assumed, so the loop bench uses pump code 3 (about 61 µA) for a
+crossover near 15 MHz at N = 16. The power figure is well under the plan's
+budget because the ring runs near 0.39 V.
+
+4. Block figures
+================
+
+The block benches run outside sign-off with ``make blocks`` (``CORNER=tt``,
+``ss`` or ``ff``). Every figure in the table below comes from those benches
+on schematics with wire loads, run at the corner's own temperature while the
+blocks were designed. The duty and ripple benches used 10 µA sinks and a
+0.55 V vdcc source in place of the bias block where the table says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - tt
+     - ss
+     - ff
+   * - pump
+     - current at code 0 / 15, up (µA)
+     - 42.9 / 344.7
+     - 40.8 / 308.5
+     - 45.7 / 370.8
+   * - pump
+     - up/down mismatch over the window (%)
+     - 1.5
+     - 2.9
+     - 2.5
+   * - pump
+     - lock_win window (ps)
+     - 50
+     - 95
+     - 30
+   * - preset
+     - vc1 error 32 ns after a step, worst (mV)
+     - 0.22
+     - 0.33
+     - 0.30
+   * - preset
+     - settling from vlo to vhi within 2 mV (ns)
+     - 12.3
+     - 23.0
+     - 6.3
+   * - bias
+     - pump reference sink (µA)
+     - 10.26
+     - 8.96
+     - 11.10
+   * - bias
+     - vdcc under a 2 mA load (V)
+     - 0.557
+     - 0.528
+     - 0.554
+   * - divider
+     - wrong counts, N = 14 to 18, at 4.5 GHz and the highest ring frequency
+     - 0 at 8.15 GHz
+     - 0 at 5.27 GHz
+     - 0 at 12.53 GHz
+   * - dcc_front
+     - trim gain at 4 GHz, 3.5 / 4.5 GHz (% per V)
+     - 4.78 / 6.17
+     - 5.62 / 7.25
+     - 4.50 / 5.81
+   * - duty_sense
+     - comparator window (mV)
+     - +101 / −99
+     - +95 / −95
+     - +107 / −105
+   * - edge
+     - step min / max at 4 GHz (% of duty)
+     - 0.343 / 0.545
+     - 0.406 / 4.67 (codes lost)
+     - 0.199 / 0.428
+   * - ripple_paths
+     - ring / forward / last stages, 20 mV at 100 MHz (ps pp)
+     - 2.37 / 0.80 / 0.43
+     - 3.32 / 0.50 / 0.82
+     - 2.01 / 0.39 / 0.16
+   * - sarclk
+     - sarclk stopped through codes 0 and 127 at 4.5 GHz
+     - no
+     - no
+     - run failed (time step)
+   * - refstop
+     - fbclk edges after the reference stops (run length)
+     - 7 (200 ns)
+     - 13 (300 ns)
+     - 5 (300 ns)
+   * - dcc
+     - corrected duty for 34.8 / 64.8% input at 4 GHz, from reset (%)
+     - 50.53 / 50.34
+     - not run
+     - not run
+
+The ripple_paths figures were taken before the regulator gained its floor.
+The dcc cases ran with the bias block and reg_dcc, at nominal devices only.
+
+5. Bench CPU time
+=================
+
+Every bench prints its own CPU time. The table below gives the CPU seconds
+of one run at a corner on one core, as printed by the runs named in
+section 4 and by the loop runs of section 3. The machine was shared by
+several runs at the time, so the figures are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - In sign-off
+     - CPU a corner (s)
+   * - vco (each temperature)
+     - yes
+     - 115 to 155
+   * - spur
+     - yes
+     - 120 to 180
+   * - divider
+     - yes
+     - 306 to 386
+   * - refstop
+     - yes
+     - 570 to 860
+   * - loop
+     - yes
+     - 2299 (200 ns)
+   * - pump
+     - no
+     - 87 to 131
+   * - preset
+     - no
+     - 41 to 45
+   * - bias
+     - no
+     - 44 to 64
+   * - dcc_front
+     - no
+     - 73 to 105
+   * - duty_sense
+     - no
+     - 99 to 114
+   * - edge
+     - no
+     - 262 to 529
+   * - sarclk
+     - no
+     - 519 to 547
+   * - ripple_paths
+     - no
+     - 293 to 335
+   * - dcc (one case)
+     - no
+     - about 2300
+
+6. Open items
+=============
+
+Every row of the specification that is not met or not built yet stands in
+``signoff/pending`` with its reason, and CI prints that list. The main open
+parts are the z-domain model with its jitter estimate, the control logic
+``pll_ctrl`` with its bench, reset test and flow, the monitor bench, and the
+corrector rows over corners and mismatch.
