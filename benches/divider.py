@@ -26,7 +26,7 @@ DIV64_STEP = 3e-12
 POWER_FREQUENCY = 4e9
 POWER_RATIO = 16
 SETTLING = 10
-LEAD = 18
+SETTLE_IN = 18
 
 # ring at band 0 and the top of the control window
 WINDOW_TOP_DROP = 0.17
@@ -245,7 +245,7 @@ def check_counts(name, marks, edges, expected, skipped, periods):
 
 def run_ratios(context, frequency, tag):
     ratios = sorted(SETTINGS)
-    stop = START + ((SKIPPED + PERIODS) * max(ratios) + LEAD) / frequency
+    stop = START + ((SKIPPED + PERIODS) * max(ratios) + SETTLE_IN) / frequency
     body = divider_deck(frequency, ratios) + f".tran {STEP:g} {stop:g} uic\n"
     probes = " ".join(f"v(fb{n})" for n in ratios)
     _, folder = spice.run(context, f"{BENCH}_{tag}", body, f"run\nwrdata {tag}.txt {probes}\n")
@@ -262,7 +262,7 @@ def run_ratios(context, frequency, tag):
 def run_power(context):
     """Mean supply power of prescaler and counters at 4 GHz, N = 16, over whole fbclk periods."""
     frequency = POWER_FREQUENCY
-    stop = START + (2 * POWER_RATIO + LEAD) / frequency
+    stop = START + (2 * POWER_RATIO + SETTLE_IN) / frequency
     body = divider_deck(frequency, [POWER_RATIO]) + f".tran {STEP:g} {stop:g} uic\n"
     control = f"run\nwrdata power.txt v(fb{POWER_RATIO}) i(Vdd{POWER_RATIO})\n"
     _, folder = spice.run(context, f"{BENCH}_power", body, control)

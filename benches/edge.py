@@ -21,7 +21,7 @@ LOAD = 100e-15
 TAP_LOAD = 3e-15
 CODE_TIME = 1.0e-9
 SETTLE = 0.45e-9
-LEAD = 1.0e-9
+RUN_IN = 1.0e-9
 STEP = 2e-12
 EDGE = 10e-12
 SIGMA = 25e-3
@@ -38,7 +38,7 @@ def code_sources(codes, vdd):
         level = None
         for index, code in enumerate(codes):
             value = vdd if (code >> bit) & 1 else 0.0
-            start = LEAD + index * CODE_TIME
+            start = RUN_IN + index * CODE_TIME
             if level is None:
                 points.append((0.0, value))
             elif value != level:
@@ -94,7 +94,7 @@ def mismatch(netlist, seed):
 
 def deck(context, frequency, codes, suffix=""):
     period = 1.0 / frequency
-    stop = LEAD + len(codes) * CODE_TIME
+    stop = RUN_IN + len(codes) * CODE_TIME
     body = [
         f"Vdd    vdd   0 {context.vdd}",
         f"Vdcce  vdcce 0 {VDCC}",
@@ -129,8 +129,8 @@ def transfer(context, frequency, codes, name, suffix="", extra=""):
     time, (out, outb, eo, i_edge, i_bufcc, i_bufdd) = spice.read_wrdata(folder / "edge_wave.txt", 6)
     duties, tap_duties = [], []
     for index in range(len(codes)):
-        start = LEAD + index * CODE_TIME + SETTLE
-        stop_window = LEAD + (index + 1) * CODE_TIME
+        start = RUN_IN + index * CODE_TIME + SETTLE
+        stop_window = RUN_IN + (index + 1) * CODE_TIME
         try:
             duties.append(measure.duty(time, out, context.vdd / 2, start, stop_window, "out"))
             tap_duties.append(measure.duty(time, outb, context.vdd / 2, start, stop_window, "outb"))
@@ -138,7 +138,7 @@ def transfer(context, frequency, codes, name, suffix="", extra=""):
             # A pulse lost in this code's window: the code is counted and left out.
             duties.append(np.nan)
             tap_duties.append(np.nan)
-    start, end = LEAD, stop
+    start, end = RUN_IN, stop
     power = {
         "edge": -measure.average_power(time, i_edge, VDCC, start, end, "edge array vdcc"),
         "buf_vdcc": -measure.average_power(time, i_bufcc, VDCC, start, end, "buffer vdcc"),

@@ -73,7 +73,7 @@ def test_code_sources_hold_each_code():
     lines = edge.code_sources([5, 64, 127], 0.7)
     assert len(lines) == 7
     for index, code in enumerate([5, 64, 127]):
-        middle = edge.LEAD + (index + 0.5) * edge.CODE_TIME
+        middle = edge.RUN_IN + (index + 0.5) * edge.CODE_TIME
         bits = [level_at(pwl_points(line), middle) for line in lines]
         assert sum(1 << bit for bit, value in enumerate(bits) if value > 0.35) == code
 
