@@ -144,17 +144,24 @@ def analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, vdd):
     ring_count = np.count_nonzero((ring_edges >= window_start) & (ring_edges < window_stop))
     out_count = np.count_nonzero((out_edges >= window_start) & (out_edges < window_stop))
     f_ring = measure.frequency(time, ckdiv, half, window_start, window_stop, "ckdiv")
-    f_out = measure.frequency(time, out, half, window_start, window_stop, "out")
-    return {
+    figures = {
         "initial_phase_ps": errors[0] * 1e12,
         "lock_phase_ps": float(max(abs(errors[-10:]))) * 1e12,
         "lock_freq_ppm": abs(f_ring / (NDIV * FREF) - 1) * 1e6,
-        "out_freq_ppm": abs(f_out / (NDIV * FREF) - 1) * 1e6,
         "out_missing_edges": ring_count - out_count,
         "power_mw": -measure.average_power(time, supply, vdd, window_start, window_stop) * 1e3,
-        "duty_pct": measure.duty(time, out, half, window_start, window_stop, "out") * 100,
         "vctrl_v": float(vctrl[-1]),
     }
+
+    # A corrector that loses the output must not hide the loop's figures;
+    # out_missing_edges reports it and duty is then not given.
+    if out_count == ring_count:
+        f_out = measure.frequency(time, out, half, window_start, window_stop, "out")
+        figures["out_freq_ppm"] = abs(f_out / (NDIV * FREF) - 1) * 1e6
+        figures["duty_pct"] = measure.duty(time, out, half, window_start, window_stop, "out") * 100
+    else:
+        print(f"# out lost {ring_count - out_count} of {ring_count} edges in the last ten cycles")
+    return figures
 
 if __name__ == "__main__":
     main()

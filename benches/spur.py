@@ -165,6 +165,7 @@ Nl1   l1 ckdiv 0 0 nmos_lvt l=20n nfin=4
 Nl2   l1 ckdiv vdd vdd pmos_lvt l=20n nfin=4
 Cl1   l1 0 1f
 Ik    0 n1 pulse(0 300u 50p 5p 5p 30p 1)
+.options rshunt=1e12
 """
     control = f"tran {step} 4.713e-9\nwrdata ring.txt v(ckdiv)\n"
     return body, control

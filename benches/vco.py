@@ -67,7 +67,7 @@ def deck_body(vdd, level, segment):
             "\n"
             "* start kick, the ring otherwise rests at its metastable point\n"
             "Ik 0 n1 pulse(0 300u 50p 5p 5p 30p 1)\n"
-            ".options method=trap\n")
+            ".options method=trap rshunt=1e12\n")
 
 
 def run_level(context, index):

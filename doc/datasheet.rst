@@ -88,12 +88,11 @@ and duty pump).
 ==========
 
 The table below gives the specification's rows that have a figure so far,
-at the typical corner. The range, spur, divider and refstop figures come
-from the benches under ``signoff sim`` at tt. The lock and power figures
-come from the loop bench at tt, a 200 ns run of the whole transistor deck of
-``pll_top`` with the duty SAR acting through d_cosim. Every one of them is a
-schematic figure with wire loads. The full sign-off run repeats them at tt,
-ss and ff.
+at the typical corner, from the last whole sign-off run. The lock and power
+figures come from the loop bench, a 200 ns run of the whole transistor deck
+of ``pll_top`` with the duty SAR acting through d_cosim. Every one of them is
+a schematic figure with wire loads. The README gives the figures at ss and
+ff.
 
 .. list-table::
    :header-rows: 1
@@ -124,11 +123,11 @@ ss and ff.
      - loop bench, transistors with logic
    * - lock_tt_freq
      - ≤ 100 ppm
-     - 2.7 ppm, from the mean fbclk period
+     - 1.09 ppm, on the ring tap's clock
      - loop bench, transistors with logic
    * - power
      - ≤ 20 mW
-     - 2.08 mW
+     - 2.06 mW
      - loop bench, transistors with logic
    * - duty_low, duty_high
      - 48 to 52%
@@ -264,7 +263,7 @@ several runs at the time, so the figures are upper bounds.
      - 570 to 860
    * - loop
      - yes
-     - 2299 (200 ns)
+     - 2254 to 2299 (200 ns)
    * - pump
      - no
      - 87 to 131

@@ -70,3 +70,11 @@ def test_missing_divided_clock_fails():
     time, ref, fbclk, ckdiv, out, vctrl, supply = waves()
     with pytest.raises(measure.MeasureError):
         loop.analyse(time, ref, np.zeros_like(fbclk), ckdiv, out, vctrl, supply, VDD)
+
+
+def test_lost_output_keeps_loop_figures():
+    time, ref, fbclk, ckdiv, out, vctrl, supply = waves()
+    figures = loop.analyse(time, ref, fbclk, ckdiv, np.zeros_like(out), vctrl, supply, VDD)
+    assert figures["lock_phase_ps"] == pytest.approx(5.0, abs=0.1)
+    assert figures["out_missing_edges"] >= 150
+    assert "duty_pct" not in figures

@@ -40,28 +40,35 @@ yet are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Corner | Source and run |
 |---|---|---|---|---|
-| range_low | ≤ 3.5 GHz | 0.56 to 1.25 GHz | tt at −40 and 105 °C | transistors, vco bench under `signoff sim` |
-| range_high | ≥ 4.5 GHz | 7.79 to 8.70 GHz | tt at −40 and 105 °C | transistors, vco bench under `signoff sim` |
-| band_overlap | ≥ 3% | 98.8 to 150% | tt at −40 and 105 °C | transistors, vco bench under `signoff sim` |
-| ref_spur | ≤ −35 dBc | −83.0 dBc | tt | transistors, spur bench under `signoff sim` |
-| lock_tt_phase | ≤ 10 ps | 1.65 ps | tt | transistors with logic, loop bench (200 ns) |
-| lock_tt_freq | ≤ 100 ppm | 2.7 ppm (from fbclk) | tt | transistors with logic, loop bench (200 ns) |
-| power | ≤ 20 mW | 2.08 mW | tt | transistors with logic, loop bench (200 ns) |
-| divider_count (own) | 0 | 0 at 8.15 GHz and 4.5 GHz | tt | transistors, divider bench under `signoff sim` |
-| refstop_watchdog (own) | ≥ 8 edges | 9 | tt | transistors, refstop bench under `signoff sim` |
+| range_low | ≤ 3.5 GHz | 0.36 to 1.89 GHz | tt, ss, ff at −40 and 105 °C (ff −40 °C in a separate bench run) | transistors, vco bench, sign-off run |
+| range_high | ≥ 4.5 GHz | 5.27 to 12.51 GHz | as above | transistors, vco bench, sign-off run |
+| band_overlap | ≥ 3% | 97.3 to 150% | as above | transistors, vco bench, sign-off run |
+| ref_spur | ≤ −35 dBc | −83.0, −75.7, −71.3 dBc | tt, ss, ff (ff in a separate bench run) | transistors, spur bench, sign-off run |
+| lock_tt_phase | ≤ 10 ps | 1.65 ps | tt | transistors with logic, loop bench, sign-off run |
+| lock_tt_freq | ≤ 100 ppm | 1.09 ppm | tt | transistors with logic, loop bench, sign-off run |
+| power | ≤ 20 mW | 2.06 mW | tt | transistors with logic, loop bench, sign-off run |
+| divider_count (own) | 0 | 0 at 8.15, 5.27 and 12.53 GHz and at 4.5 GHz | tt, ss, ff | transistors, divider bench, sign-off run |
+| refstop_watchdog (own) | ≥ 8 edges | 9, 13, 5 (unmet at ff) | tt, ss, ff | transistors, refstop bench, sign-off run |
 | duty_low, duty_high | 48 to 52% | 50.53 and 50.34% | tt, nominal devices | transistors with logic, `benches/dcc.py` (not in sign-off) |
 
-The loop run behind the lock rows started from band 4, pump code 3 and
-vctrl at 0.388 V with a 90 ps phase error at the detector. The error
-stayed under 10 ps from 52 ns after the first compare, and it was 1.5 to
-1.7 ps over the last ten cycles.
-The corrector started from reset in the same run, and its SAR was still
-searching at the end, so the output duty there (32%) is not a corrected
-figure. That run took its frequency error on `out`, where a code step of the
-SAR moves the edges by about 2 ps and read as 333 ppm. The bench now takes
-the frequency on the ring tap's clock ahead of the corrector. The 2.7 ppm in
-the table is the mean fbclk period of the same run over the last ten cycles,
-and the sign-off run replaces it with the figure on the ring tap.
+The sign-off run's loop bench at tt started from band 4, pump code 3 and
+vctrl at 0.388 V with a 90 ps phase error at the detector. The error stayed
+under 10 ps from 52 ns after the first compare and was 1.5 to 1.7 ps over
+the last ten of its 50 reference cycles. The frequency error is taken on the
+ring tap's clock ahead of the corrector. The corrector started from reset in
+the same run, and its SAR was still searching at the end of the 200 ns run,
+so the output duty there (18.8%) is not a corrected figure. In the same run
+the output kept one edge for each ring edge.
+
+At ss the loop locked to 2.3 ps in the sign-off run, but the corrector's
+search drove the edge array to codes where the output stops, and that
+version of the bench stopped on the missing output before it printed. The
+bench now prints the loop's figures and the count of lost output edges. At
+ff the bench's first short run found no divided edge within 7 ns of start,
+so the ff loop did not run. The vco and spur runs at ff found no operating
+point in the sign-off run. Both benches now put 1 TΩ from every node to
+ground, and their ff figures above come from runs of the benches alone
+after that change.
 
 The rows of the model (cold start, jitter, bandwidth, phase margin and the
 model's agreement), the monitor rows, the ripple row, the loop at ss and ff,
@@ -96,7 +103,7 @@ kept in the locked `signoff/pll.limits.toml`. Only a last line of
 `SIGNOFF PASS` is signed off. Until every row is met, the run ends in
 `SIGNOFF OPEN`, with each open item in `signoff/pending` and its reason.
 
-The last whole CI run on a clean clone took CIMIN minutes of wall time on 8 cores.
+The last whole CI run on a clean clone took 50 minutes of wall time on 8 cores, and the loop bench took 38 CPU-minutes a corner of it.
 
 ## Documents
 
