@@ -59,10 +59,11 @@ def pump_cases(vdd):
     return cases
 
 
-def pump_deck(vdd):
+def pump_deck(vdd, cases=None, reference="Ib    ib   0    dc 10u"):
+    """Operating points of the pump for CASES, biased by the REFERENCE lines."""
     body = f"""
 Vdd   vdd  0    {vdd}
-Ib    ib   0    dc 10u
+{reference}
 Vout  out  0    dc 0.39
 Vup   up   0    dc 0
 Vupb  upb  0    dc {vdd}
@@ -81,7 +82,7 @@ Xcp   vdd 0 up upb dn dnb ib icp0 icp1 icp2 icp3 en out cp
 .options rshunt=1e12
 """
     lines = []
-    for name, code, volts, mode in pump_cases(vdd):
+    for name, code, volts, mode in (pump_cases(vdd) if cases is None else cases):
         up = mode in ("up", "off_up")
         dn = mode in ("dn", "off_dn")
         enable = not mode.startswith("off")

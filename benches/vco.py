@@ -46,12 +46,17 @@ def band_sources(vdd, segment):
 
 
 def deck_body(vdd, level, segment):
+    return ring_body(f"Vc vctrl 0 dc {level:.6g}\n", band_sources(vdd, segment))
+
+
+def ring_body(control, bands):
+    """Regulator, ring and tap with their loads, on the given vctrl and band sources."""
     return ("Vdd vdd 0 {vdd}\n"
             "Vload vload 0 {vdd}\n"
-            f"Vc vctrl 0 dc {level:.6g}\n"
+            + control +
             "Ven en 0 {vdd}\n"
             "Ib ib 0 dc 10u\n"
-            + band_sources(vdd, segment) +
+            + bands +
             "Xreg vdd 0 vctrl ib en vreg reg\n"
             "Xring vreg 0 b0 b1 b2 b3 n1 n2 n3 ring\n"
             "Xtap vdd vreg 0 n1 n2 n3 ckdiv ckdcc ring_tap\n"

@@ -1,0 +1,445 @@
+# ----------------------------------------------------------------------------
+# characterise.py  block runs that give the loop model its parameters
+# ----------------------------------------------------------------------------
+import importlib.util
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model import measure, spice
+from model.loop import BANDS, CODES, ModelError, Parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+FREF = 250e6
+WINDOW_LOW = 0.25
+WINDOW_TOP_DROP = 0.17
+
+
+def _bench(name):
+    """A bench script as a module, for its deck builders."""
+    module = sys.modules.get(f"bench_{name}")
+    if module is None:
+        spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
+        module = importlib.util.module_from_spec(spec)
+        sys.modules[f"bench_{name}"] = module
+        spec.loader.exec_module(module)
+    return module
+
+
+vco = _bench("vco")
+pump = _bench("pump")
+divider = _bench("divider")
+
+
+def window(vdd):
+    return WINDOW_LOW, vdd - WINDOW_TOP_DROP
+
+
+# ----------------------------------------------------------------------------
+# Ring tuning curves
+# ----------------------------------------------------------------------------
+
+# Four levels a band, each a deck that steps through the bands. The lowest
+# level runs near 1 GHz, so its segments hold three ring periods after settling.
+TUNING_LEVELS = 4
+TUNING_SEGMENTS = (4.0e-9, 2.0e-9, 1.5e-9, 1.5e-9)
+TUNING_STEPS = ("3p", "3p", "2.5p", "2.5p")
+
+
+def tuning_levels(vdd):
+    low, high = window(vdd)
+    return np.linspace(low, high, TUNING_LEVELS)
+
+
+def tuning_level(context, index):
+    level = tuning_levels(context.vdd)[index]
+    segment = TUNING_SEGMENTS[index]
+    stop = vco.START + BANDS * segment
+    control = (f"tran {TUNING_STEPS[index]} {stop + 0.213e-9:.6g}\n"
+               f"wrdata tuning{index}.txt v(ckdiv)\n")
+    _, folder = spice.run(context, f"tuning{index}", vco.deck_body(context.vdd, level, segment), control)
+    time, (clock,) = spice.read_wrdata(folder / f"tuning{index}.txt", 1)
+    if time[-1] < stop:
+        raise spice.SpiceError(f"tuning{index}: run stopped at {time[-1]:g} s")
+    frequencies = []
+    for band in range(BANDS):
+        begin = vco.START + band * segment
+        frequencies.append(measure.frequency(time, clock, context.vdd / 2, begin + vco.SETTLE,
+                                             begin + segment, name=f"ckdiv band {band} at {level:.3f} V"))
+    return frequencies
+
+
+# ----------------------------------------------------------------------------
+# Pump currents over the control window
+# ----------------------------------------------------------------------------
+
+PUMP_LEVELS = 3
+
+
+def bias_lines(sink, node, enable="bias_en"):
+    """The bias block with one current sink on NODE and the others into vdd."""
+    ports = ["ib_cp", "ib_reg", "ib_regdcc", "ib_preset", "ib_amp", "ib_edge", "ib_dcp"]
+    nets = [node if port == sink else f"spare_{port}" for port in ports]
+    lines = [f"V{enable} {enable} 0 {{vdd}}",
+             f"Xbias vdd 0 {enable} {' '.join(nets)} vlo vmid vhi vref_dcc bias"]
+    lines += [f"Vs_{port} vdd spare_{port} 0" for port in ports if port != sink]
+    return "\n".join(lines)
+
+
+def pump_levels(vdd):
+    low, high = window(vdd)
+    return np.linspace(low, high, PUMP_LEVELS)
+
+
+def pump_currents(context):
+    """Up and down current of every code at each level, with the bias block's pump sink."""
+    vdd = context.vdd
+    levels = pump_levels(vdd)
+    body, _ = pump.pump_deck(vdd, [], reference=bias_lines("ib_cp", "ib"))
+
+    # One dc sweep of the output a code and direction, which converges far
+    # faster than an operating point for each level.
+    lines, names = [], []
+    for code in range(CODES):
+        for mode in ("up", "dn"):
+            up, dn = mode == "up", mode == "dn"
+            settings = {"vup": vdd * up, "vupb": vdd * (not up), "vdn": vdd * dn, "vdnb": vdd * (not dn),
+                        "ven": vdd}
+            settings.update({f"vc{bit}": vdd * ((code >> bit) & 1) for bit in range(4)})
+            lines += [f"alter {source} dc = {value:.4f}" for source, value in settings.items()]
+            step = (levels[-1] - levels[0]) / (PUMP_LEVELS - 1)
+            lines.append(f"dc vout {levels[0]:.6f} {levels[-1] + 0.1 * step:.6f} {step:.6f}")
+            for index in range(PUMP_LEVELS):
+                name = f"{mode}_{code}_{index}"
+                lines += [f"let {name} = vout#branch[{index}]", f"echo \"{name} = $&{name}\""]
+                names.append(name)
+    figures, _ = spice.run(context, "pump_window", body, "\n".join(lines), expect=names)
+    up = np.array([[figures[f"up_{code}_{k}"] for k in range(PUMP_LEVELS)] for code in range(CODES)])
+    dn = -np.array([[figures[f"dn_{code}_{k}"] for k in range(PUMP_LEVELS)] for code in range(CODES)])
+    for name, table in (("up", up), ("down", dn)):
+        if np.any(table <= 0):
+            code, level = np.unravel_index(np.argmin(table), table.shape)
+            raise ModelError(f"pump {name} current of code {code} is {table[code, level]:g} A "
+                             f"at {levels[level]:.3f} V")
+    return levels, up, dn
+
+
+def pump_figures(levels, up, dn):
+    """Mean current of each code at the window's middle, its spread and its curve."""
+    mean = 0.5 * (up + dn)
+    middle = PUMP_LEVELS // 2
+    icp = mean[:, middle]
+    spread = np.max(np.abs(np.concatenate([up, dn], axis=1) / icp[:, None] - 1), axis=1)
+    return list(map(float, icp)), list(map(float, spread)), list(map(float, levels)), mean.tolist()
+
+
+# ----------------------------------------------------------------------------
+# Loop filter
+# ----------------------------------------------------------------------------
+
+FILTER_FREQUENCY = 30e6
+
+
+def filter_values(context):
+    """R1, C1 and C2 of the lf block from one small-signal point.
+
+    With vctrl driven, H = vc1/vctrl = 1/(1 + jw R1 C1) and the admittance is
+    Y = jw (C2 + C1 H), so one frequency gives all three.
+    """
+    body = ("Vs vctrl 0 dc 0.39 ac 1\n"
+            "Xlf vctrl vc1 0 lf\n")
+    control = (f"ac lin 1 {FILTER_FREQUENCY:g} {FILTER_FREQUENCY:g}\n"
+               "let y = -vs#branch\n"
+               "let y_re = real(y)\nlet y_im = imag(y)\n"
+               "let h_re = real(v(vc1))\nlet h_im = imag(v(vc1))\n"
+               "echo \"y_re = $&y_re\"\necho \"y_im = $&y_im\"\n"
+               "echo \"h_re = $&h_re\"\necho \"h_im = $&h_im\"\n")
+    figures, _ = spice.run(context, "filter", body, control, expect=["y_re", "y_im", "h_re", "h_im"])
+    return filter_from_response(complex(figures["y_re"], figures["y_im"]),
+                                complex(figures["h_re"], figures["h_im"]), FILTER_FREQUENCY)
+
+
+def filter_from_response(admittance, transfer, frequency):
+    omega = 2 * math.pi * frequency
+    if abs(transfer.imag) < 1e-6 or transfer == 0:
+        raise ModelError(f"vc1 does not lag vctrl at {frequency:g} Hz, so the filter has no R1 C1 zero")
+    capacitance = admittance / (1j * omega)
+    c1 = capacitance.imag / transfer.imag
+    c2 = capacitance.real - c1 * transfer.real
+    tau = ((1 / transfer - 1) / (1j * omega)).real
+    if c1 <= 0 or c2 <= 0 or tau <= 0:
+        raise ModelError(f"filter values out of range: C1 {c1:g} F, C2 {c2:g} F, R1 C1 {tau:g} s")
+    return tau / c1, c1, c2
+
+
+# ----------------------------------------------------------------------------
+# Preset levels and settling
+# ----------------------------------------------------------------------------
+
+PRESET_STEP_AT = 5e-9
+PRESET_RUN = 45e-9
+PRESET_BAND = 2e-3
+
+
+def preset_run(context):
+    """Bias operating point of vlo, vmid and vhi, then vc1 forced from vlo to vhi."""
+    at = PRESET_STEP_AT
+    body = ("Vdd vdd 0 {vdd}\n"
+            + bias_lines("ib_preset", "ib") + "\n"
+            "Vpsel0 psel0 0 {vdd}\n"
+            f"Vpsel1 psel1 0 pwl(0 0 {at:.6g} 0 {at + 20e-12:.6g} {{vdd}})\n"
+            "Xpreset vdd 0 ib vlo vmid vhi psel0 psel1 vc1 preset\n"
+            "Xlf vctrl vc1 0 lf\n")
+    control = ("op\n"
+               "let lo = v(vlo)\nlet mid = v(vmid)\nlet hi = v(vhi)\n"
+               "echo \"vlo = $&lo\"\necho \"vmid = $&mid\"\necho \"vhi = $&hi\"\n"
+               f"tran 20p {at + PRESET_RUN:.6g}\n"
+               "wrdata preset.txt v(vc1) v(vhi)\n")
+    figures, folder = spice.run(context, "preset", body, control, expect=["vlo", "vmid", "vhi"])
+    time, (vc1, vhi) = spice.read_wrdata(folder / "preset.txt", 2)
+    if time[-1] < at + PRESET_RUN * 0.999:
+        raise spice.SpiceError(f"preset: run stopped at {time[-1]:g} s")
+    tau = preset_tau(time, vc1, vhi, at)
+    return figures["vlo"], figures["vmid"], figures["vhi"], tau
+
+
+def preset_tau(time, vc1, target, at):
+    """Time constant that settles the step to 2 mV in the time vc1 took."""
+    start = float(np.interp(at, time, vc1 - target))
+    deviation = np.abs(vc1 - target)
+    if abs(start) <= 5 * PRESET_BAND:
+        raise ModelError(f"preset step of {start * 1e3:.1f} mV is too small to time")
+    after = time >= at
+    outside = np.nonzero(after & (deviation > PRESET_BAND))[0]
+    if outside.size == 0 or outside[-1] >= time.size - 1:
+        raise ModelError("vc1 does not settle within 2 mV of the preset level")
+    settle = time[outside[-1] + 1] - at
+    return settle / math.log(abs(start) / PRESET_BAND)
+
+
+# ----------------------------------------------------------------------------
+# Lock window
+# ----------------------------------------------------------------------------
+
+# The latches sit still for most of each cycle, so a long largest step costs
+# nothing in accuracy and halves the run. A run that stops with a time step
+# too small is repeated with the next step.
+LOCK_STEPS = ("6p", "5.5p", "6.5p")
+
+
+def lock_window(context, sign):
+    """Shortest up (sign 1) or dn (sign -1) pulse that clears phase_ok."""
+    name = "lockwin_up" if sign > 0 else "lockwin_dn"
+    for step in LOCK_STEPS:
+        body, control, errors = pump.lockwin_deck(context.vdd, sign, step)
+        try:
+            _, folder = spice.run(context, name, body, control)
+        except spice.SpiceError as error:
+            if "Timestep too small" not in str(error) or step == LOCK_STEPS[-1]:
+                raise
+            continue
+        drop, _ = pump.lockwin_figures(folder, context.vdd, errors)
+        return drop
+
+
+# ----------------------------------------------------------------------------
+# Loop delay: detector and pump, then the divider
+# ----------------------------------------------------------------------------
+
+DELAY_CODE = 6
+DELAY_PULSE = 200e-12
+DELAY_START = 1.0e-9
+PERIOD = 1 / FREF
+
+
+def pump_delay(context):
+    """Delay of the pump charge's centroid behind the middle of the detector's input pulse."""
+    vdd = context.vdd
+    bits = "\n".join(f"Vc{bit} icp{bit} 0 dc {((DELAY_CODE >> bit) & 1) * vdd:g}" for bit in range(4))
+    fb_period = PERIOD - 2 * DELAY_PULSE
+    body = (f"Vdd vdd 0 {{vdd}}\n"
+            "Ib ib 0 dc 10u\n"
+            "Ven en 0 {vdd}\n"
+            "Vout out 0 dc 0.39\n"
+            f"Vr rs 0 pulse(0 {vdd} {DELAY_START:.6e} 15p 15p {PERIOD / 2 - 15e-12:.6e} {PERIOD:.6e})\n"
+            f"Vf fs 0 pulse(0 {vdd} {DELAY_START + DELAY_PULSE:.6e} 15p 15p {0.45 * PERIOD:.6e} "
+            f"{fb_period:.6e})\n"
+            + pump.clock_driver("ref", "rs") + pump.clock_driver("fb", "fs") + bits + "\n"
+            "Xpfd vdd 0 ref fb up upb dn dnb pfd\n"
+            "Xcp vdd 0 up upb dn dnb ib icp0 icp1 icp2 icp3 en out cp\n"
+            ".options rshunt=1e12\n")
+    stop = DELAY_START + 2 * PERIOD - 0.5e-9
+    control = f"tran 5p {stop:.6e}\nwrdata delay.txt v(ref) v(fb) i(vout)\n"
+    _, folder = spice.run(context, "pump_delay", body, control)
+    time, (ref, fb, current) = spice.read_wrdata(folder / "delay.txt", 3)
+    if time[-1] < stop * 0.999:
+        raise spice.SpiceError(f"pump_delay: run stopped at {time[-1]:g} s")
+    return charge_delay(time, ref, fb, current, vdd / 2)
+
+
+def charge_delay(time, ref, fb, current, level):
+    """Mean delay of the net pump charge behind the middle of each input pulse."""
+    refs = measure.crossings(time, ref, level, "rise", "ref")
+    fbs = measure.crossings(time, fb, level, "rise", "fb")
+    if refs.size < 2 or fbs.size < 2:
+        raise ModelError(f"pump delay run has {refs.size} reference and {fbs.size} feedback edges, not two")
+    quiet = (time > refs[0] - 0.6e-9) & (time < refs[0] - 0.1e-9)
+    if np.count_nonzero(quiet) < 3:
+        raise ModelError("pump delay run has no quiet time before the first edge")
+    idle = float(np.mean(current[quiet]))
+    delays = []
+    for k in range(2):
+        middle = 0.5 * (refs[k] + fbs[k])
+        span = (time > min(refs[k], fbs[k]) - 0.3e-9) & (time < max(refs[k], fbs[k]) + 0.8e-9)
+        t, i = time[span], current[span] - idle
+        charge = np.trapezoid(i, t)
+        if abs(charge) < 1e-3 * 1e-6 * DELAY_PULSE:
+            raise ModelError(f"pump delivers no charge for pulse {k}")
+        delays.append(np.trapezoid(i * t, t) / charge - middle)
+    return float(np.mean(delays)), delays
+
+
+DIVIDER_FREQUENCY = 4e9
+DIVIDER_N = 16
+
+
+def divider_latency(context):
+    """Time from the ring-side clock edge that ends a count to the fbclk edge."""
+    frequency, ratio = DIVIDER_FREQUENCY, DIVIDER_N
+    stop = divider.START + (2 * ratio + divider.SETTLE_IN) / frequency
+    body = divider.divider_deck(frequency, [ratio]) + f".tran {divider.STEP:g} {stop:g} uic\n"
+    control = f"run\nwrdata latency.txt v(ck{ratio}) v(xdivider{ratio}.pck) v(fb{ratio})\n"
+    _, folder = spice.run(context, "divider_latency", body, control)
+    time, (clock, prescaled, fbclk) = spice.read_wrdata(folder / "latency.txt", 3)
+    if time[-1] < stop * 0.999:
+        raise spice.SpiceError(f"divider_latency: run stopped at {time[-1]:g} s")
+    return edge_latency(time, clock, prescaled, fbclk, context.vdd / 2, divider.START)
+
+
+def edge_latency(time, clock, prescaled, fbclk, level, after):
+    """fbclk edge less the clock edge that caused it, through the prescaler's last edge."""
+    clocks = measure.crossings(time, clock, level, "rise", "ck")
+    stages = np.sort(np.concatenate([measure.crossings(time, prescaled, level, "rise", "pck"),
+                                     measure.crossings(time, prescaled, level, "fall", "pck")]))
+    marks = measure.crossings(time, fbclk, level, "rise", "fbclk")
+    marks = marks[marks > after]
+    latencies = []
+    for mark in marks:
+        stage = stages[stages < mark]
+        if stage.size == 0:
+            continue
+        cause = clocks[clocks < stage[-1]]
+        if cause.size == 0:
+            continue
+        latencies.append(mark - cause[-1])
+    if not latencies:
+        raise ModelError("no fbclk edge with a clock edge before it in the divider run")
+    return float(max(latencies))
+
+
+# ----------------------------------------------------------------------------
+# Regulator response
+# ----------------------------------------------------------------------------
+
+REG_STEP = 0.01
+REG_AT = 2.5e-9
+REG_RUN = 5.0e-9
+REG_TAIL = 1.0e-9
+
+
+def regulator_response(context, band, level):
+    """Mean delay of the ring frequency after a small vctrl step, through reg and ring."""
+    bits = "".join(f"Vb{bit} b{bit} 0 dc {((band >> bit) & 1) * context.vdd:g}\n" for bit in range(4))
+    control_line = (f"Vc vctrl 0 pwl(0 {level:.6g} {REG_AT:.6e} {level:.6g} "
+                    f"{REG_AT + 10e-12:.6e} {level + REG_STEP:.6g})\n")
+    stop = REG_AT + REG_RUN
+    control = f"tran 2p {stop + 0.013e-9:.6e}\nwrdata regstep.txt v(ckdiv)\n"
+    _, folder = spice.run(context, "regulator", vco.ring_body(control_line, bits), control)
+    time, (clock,) = spice.read_wrdata(folder / "regstep.txt", 1)
+    if time[-1] < stop:
+        raise spice.SpiceError(f"regulator: run stopped at {time[-1]:g} s")
+    edges = measure.crossings(time, clock, context.vdd / 2, "rise", "ckdiv")
+    return mean_delay(edges, vco.START, REG_AT, stop, REG_TAIL)
+
+
+def mean_delay(edges, settled, step, stop, tail):
+    """Area between a frequency step and the response, over the step's size.
+
+    The ring's cycle count is its phase, so the area is the phase that the
+    response lost against an instant step, divided by the change of frequency.
+    """
+    edges = np.asarray(edges, dtype=float)
+    before = edges[(edges >= settled) & (edges <= step)]
+    after = edges[edges >= stop - tail]
+    if before.size < 3 or after.size < 3:
+        raise ModelError("regulator run holds too few ring edges before or after the step")
+    f0 = (before.size - 1) / (before[-1] - before[0])
+    f1 = (after.size - 1) / (after[-1] - after[0])
+    if f1 <= f0:
+        raise ModelError(f"ring frequency does not rise with vctrl ({f0:.4g} to {f1:.4g} Hz)")
+    index = np.arange(edges.size, dtype=float)
+    phase_step = np.interp(step, edges, index)
+    phase_end = np.interp(after[-1], edges, index)
+    lost = f1 * (after[-1] - step) - (phase_end - phase_step)
+    return lost / (f1 - f0), f0, f1
+
+
+# ----------------------------------------------------------------------------
+# Whole characterisation
+# ----------------------------------------------------------------------------
+
+def characterise(context, log=None):
+    """Every figure of Parameters at the context's corner, at most two runs at once."""
+    vdd = context.vdd
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tuning = [pool.submit(tuning_level, context, index) for index in range(TUNING_LEVELS)]
+        pumps = pool.submit(pump_currents, context)
+        windows = [pool.submit(lock_window, context, sign) for sign in (1, -1)]
+        presets = pool.submit(preset_run, context)
+        filters = pool.submit(filter_values, context)
+        delays = pool.submit(pump_delay, context)
+        latency = pool.submit(divider_latency, context)
+
+        levels = tuning_levels(vdd)
+        table = np.array([job.result() for job in tuning]).T
+        bands = [(list(map(float, levels)), list(map(float, table[band]))) for band in range(BANDS)]
+        band, vctrl = reference_point(levels, table, 16 * FREF, vdd)
+        response = pool.submit(regulator_response, context, band, vctrl)
+
+        pump_window, up, dn = pumps.result()
+        icp, spread, pump_at, curves = pump_figures(pump_window, up, dn)
+        window_up, window_dn = (job.result() for job in windows)
+        vlo, vmid, vhi, tau = presets.result()
+        r1, c1, c2 = filters.result()
+        pump_lag, pump_lags = delays.result()
+        divider_lag = latency.result()
+        reg_delay, f0, f1 = response.result()
+
+    parameters = Parameters(
+        corner=context.corner, vdd=vdd, fref=FREF, r1=r1, c1=c1, c2=c2, icp=icp, icp_spread=spread,
+        bands=bands, vlo=vlo, vmid=vmid, vhi=vhi, window=window(vdd), delay=pump_lag + divider_lag,
+        reg_pole=1 / (2 * math.pi * reg_delay), lock_window=min(window_up, window_dn), preset_tau=tau,
+        pump_levels=pump_at, pump_curves=curves)
+    parameters.validate()
+    details = {"lock_window_up_ps": window_up * 1e12, "lock_window_dn_ps": window_dn * 1e12,
+               "pump_delay_ps": pump_lag * 1e12, "divider_latency_ps": divider_lag * 1e12,
+               "regulator_delay_ps": reg_delay * 1e12, "regulator_band": band,
+               "regulator_vctrl_v": vctrl, "preset_tau_ns": tau * 1e9}
+    return parameters, details
+
+
+def reference_point(levels, table, target, vdd):
+    """Band whose curve reaches target nearest the window's middle, and the vctrl there."""
+    middle = 0.5 * sum(window(vdd))
+    best = None
+    for band, curve in enumerate(table):
+        if curve[0] <= target <= curve[-1]:
+            level = float(np.interp(target, curve, levels))
+            if best is None or abs(level - middle) < abs(best[1] - middle):
+                best = (band, level)
+    if best is None:
+        raise ModelError(f"no band reaches {target / 1e9:g} GHz inside the window")
+    return best
