@@ -695,9 +695,11 @@ module pll_ctrl #(
             sar_override_code <= CODE_RESET;
         end else begin
             override_sync <= {override_sync[1:0], duty_toggle};
+            // A release keeps the last override code, because the SAR takes
+            // the code for two more clocks while its own synchroniser drops.
             if (override_sync[2] != override_sync[1]) begin
-                sar_override      <= duty_override;
-                sar_override_code <= duty_value;
+                sar_override <= duty_override;
+                if (duty_override) sar_override_code <= duty_value;
             end
         end
     end
