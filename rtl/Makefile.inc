@@ -7,11 +7,11 @@ VVP       ?= vvp
 VERILATOR ?= verilator
 RTL_BUILD ?= build/rtl
 
-.PHONY: rtl rtl-test rtl-lint duty-sar-test duty-sar-lint
+.PHONY: rtl rtl-test rtl-lint duty-sar-test duty-sar-lint logic reset pll-ctrl-reset-test pll-ctrl-lint
 
 rtl: $(RTL_BUILD)/duty_sar.vvp
-rtl-test: duty-sar-test
-rtl-lint: duty-sar-lint
+rtl-test: duty-sar-test pll-ctrl-reset-test
+rtl-lint: duty-sar-lint pll-ctrl-lint
 
 $(RTL_BUILD):
 	mkdir -p $@
@@ -34,3 +34,20 @@ duty-sar-test: $(RTL_BUILD)/tb_duty_sar.vvp
 duty-sar-lint:
 	$(VERILATOR) --lint-only -Wall --top-module duty_sar_cosim_top rtl/duty_sar_cosim_top.sv rtl/duty_sar.sv
 	$(VERILATOR) --lint-only -Wall --timing --top-module tb_duty_sar rtl/tb_duty_sar.sv rtl/duty_sar.sv
+
+# control logic benches
+logic:
+	$(PYTHON) benches/logic.py --folder build/logic
+
+reset:
+	$(PYTHON) benches/reset.py --folder build/reset
+
+pll-ctrl-reset-test:
+	$(PYTHON) benches/reset.py --folder build/reset | tee $(RTL_BUILD)/reset.log
+	grep -q '^unknown_outputs = 0$$' $(RTL_BUILD)/reset.log
+
+# Yosys's abc hangs under a long TMPDIR, so it gets a short one in the build.
+pll-ctrl-lint:
+	$(VERILATOR) --lint-only -Wall --top-module pll_ctrl rtl/pll_ctrl.sv rtl/duty_sar.sv
+	mkdir -p build/tmp
+	TMPDIR=build/tmp yosys -q -p "read_slang rtl/pll_ctrl.sv rtl/duty_sar.sv; synth -top pll_ctrl"
