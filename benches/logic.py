@@ -18,8 +18,15 @@ CASES_MODULE = "cases"
 COLD_START_MODULE = "cold_start_case"
 FIGURES = ("cold_start_n14_us", "cold_start_n18_us", "watchdog_fb_edges")
 
-for path in (str(BENCH_DIR), str(ROOT)):
-    if path not in sys.path:
+
+
+def paths_first():
+    """Puts the project root and the case modules at the head of sys.path,
+    which the runner hands to the simulator's Python. A script in benches/
+    would otherwise shadow the model package with benches/model.py."""
+    for path in (str(BENCH_DIR), str(ROOT)):
+        while path in sys.path:
+            sys.path.remove(path)
         sys.path.insert(0, path)
 
 
@@ -74,6 +81,7 @@ def parse_results(path, expected):
 def build(build_dir):
     from cocotb_tools.runner import get_runner
 
+    paths_first()
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=build_dir, timescale=("1ps", "1ps"),
                  build_args=["-g2012"], always=True)

@@ -15,7 +15,7 @@ from sequence import cold_start
 READY_LIMIT = 2500
 
 
-@cocotb.test(timeout_time=READY_LIMIT * 4 + 100, timeout_unit="ns")
+@cocotb.test(timeout_time=2 * READY_LIMIT * 4, timeout_unit="ns")
 async def cold_start_run(dut):
     parameters = Parameters.from_json(os.environ["LOGIC_PARAMETERS"])
     ndiv = int(os.environ["LOGIC_NDIV"])

@@ -68,6 +68,7 @@ class Plant:
         self.fb_edges = 0
         self.states = []
         self.last_cycle = None
+        self.trace = []
         self.running = False
         self.task = None
 
@@ -157,6 +158,8 @@ class Plant:
         origin = loop.time
         cycle = loop.cycle()
         self.last_cycle = cycle
+        self.trace.append((now, band, psel, int(pump_en), int(start), cycle.vctrl, cycle.frequency,
+                           cycle.phase_error))
         self._phase_ok = int(cycle.phase_ok)
 
         if start:

@@ -14,7 +14,8 @@ RELEASE_CYCLES = 4
 
 async def cold_start(plant, ndiv, limit=READY_LIMIT):
     """Reset, set N during BIAS and wait for ready. Returns the time from the
-    release of reset to ready in us, or None if ready never came."""
+    release of reset to ready in us, or None if cal_fail came first or ready
+    never came."""
     dut = plant.dut
     await reset(plant)
     released = get_sim_time("ps")
@@ -22,8 +23,8 @@ async def cold_start(plant, ndiv, limit=READY_LIMIT):
     # The write waits for the reference domain's reset release.
     await wait_cycles(plant, RELEASE_CYCLES)
     await write(dut, ADDR_NDIV, ndiv)
-    waited = await wait_until(plant, lambda: level(dut.ready) == 1, limit)
-    if waited is None:
+    waited = await wait_until(plant, lambda: level(dut.ready) == 1 or level(dut.cal_fail) == 1, limit)
+    if waited is None or level(dut.ready) != 1:
         return None
     return (get_sim_time("ps") - released) * 1e-6
 
