@@ -60,6 +60,9 @@ PFD_LOAD = "4f"
 STAGES = 3
 
 
+NOTE = "estimate from simulated sensitivities and device noise, not a measured random jitter"
+
+
 class JitterError(ValueError):
     pass
 
@@ -672,18 +675,24 @@ def choose_codes(parameters, ndiv, target=14e6):
 
 
 def main():
-    from model import loop
+    from model import characterise, loop
 
     parser = argparse.ArgumentParser(description="jitter estimate at one corner, for development")
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--parameters", required=True, help="model parameters (JSON) at that corner")
+    parser.add_argument("--parameters", default=None,
+                        help="model parameters (JSON) at that corner; characterised afresh when absent")
     parser.add_argument("--ndiv", type=int, default=16)
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--icp", type=int, default=None)
     args = parser.parse_args()
     try:
-        context = spice.Context(corner=args.corner)
-        parameters = loop.Parameters.from_json(args.parameters)
+        context = spice.Context(corner=args.corner, folder=None if args.corner is None
+                                else spice.ROOT / "build" / "jitter" / args.corner)
+        if args.parameters:
+            parameters = loop.Parameters.from_json(args.parameters)
+        else:
+            parameters, _ = characterise.characterise(context)
+            parameters.to_json(context.folder / "parameters.json")
         band, code = choose_codes(parameters, args.ndiv)
         band = band if args.band is None else args.band
         code = code if args.icp is None else args.icp
@@ -691,10 +700,11 @@ def main():
     except (JitterError, loop.ModelError, spice.SpiceError, measure.MeasureError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1
-    print("# estimate from simulated sensitivities and device noise, not a measured random jitter")
+    print(f"# {NOTE}")
     print(f"# reference {REFERENCE_FLOOR:g}, divider {DIVIDER_FLOOR:g} and corrector with buffer "
           f"{FORWARD_FLOOR:g} dBc/Hz are stated floors")
-    print(f"# corner {context.corner}, band {band}, icp code {code}, N = {args.ndiv}")
+    print(f"# corner {context.corner}, band {band}, icp code {code}, N = {args.ndiv}, "
+          f"parameters {'from ' + args.parameters if args.parameters else 'characterised in this run'}")
     spice.emit("jitter", result)
     return 0
 
