@@ -31,6 +31,7 @@ WATCHDOG_EARLIEST = 6
 BAND_END = 64 + 4 * 48
 GAIN_CYCLES = 2 * 72
 LOCK_TIMEOUT = 500
+DUTY_TIMEOUT = 256
 SAR_CYCLE = 4
 
 # Outputs are registered from the state, one reference cycle behind it.
@@ -506,3 +507,22 @@ async def duty_override(dut):
     await wait_cycles(plant, 40 * SAR_CYCLE)
     code = level(dut.code)
     assert 20 < code <= searched, f"code {code} after release, searched {searched}"
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def duty_without_sarclk(dut):
+    """With no SAR clock DUTY ends on its timeout: ready, but no dcc_done."""
+    plant = begin(dut)
+    plant.sar_clock = False
+    await reset(plant)
+    await wait_cycles(plant, RELEASE_CYCLES)
+    await write(dut, ADDR_BAND, OVERRIDE | 4)
+    await write(dut, ADDR_ICP, OVERRIDE | 3)
+    await until_state(plant, "DUTY", 400)
+    entered = plant.cycles
+    await until_state(plant, "READY", DUTY_TIMEOUT + 10)
+    assert abs(plant.cycles - entered - DUTY_TIMEOUT) <= 2, "DUTY did not end on its timeout"
+    await wait_cycles(plant, OUTPUT_LAG)
+    status = await read(dut, ADDR_STATUS)
+    assert status == STATUS_READY | STATUS_LOCK, f"STATUS {status:#04x}"
+    assert level(dut.code) == 64 and level(dut.dcc_en) == 1

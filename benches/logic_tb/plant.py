@@ -62,6 +62,7 @@ class Plant:
         self.phase_ok_forced = None
         self.drop_edges = 0
         self.duty_in_pct = 50.0
+        self.sar_clock = True
 
         # record
         self.cycles = 0
@@ -176,7 +177,7 @@ class Plant:
         first = self._sar_phase
         last = first + step
         half = math.floor(2 * first) + 1
-        while half <= 2 * last and step > 0:
+        while half <= 2 * last and step > 0 and self.sar_clock:
             time = now + round((half / 2 - first) / step * self.period_ps)
             value = 1 if half % 2 == 0 else 0
             events.append((time, "sarclk", value))
