@@ -138,15 +138,15 @@ def clock_driver(name, source):
             f"Nd4{name} {name} {name}i 0 0 nmos_lvt l=20n nfin=8\n")
 
 
-def window_errors(sign):
+def window_errors(sign, start=WINDOW_START, increment=WINDOW_STEP, cycles=WINDOW_CYCLES):
     """Phase error of each cycle: fb runs off frequency, so the error grows by one step a cycle."""
-    return [sign * (WINDOW_START + cycle * WINDOW_STEP) for cycle in range(WINDOW_CYCLES)]
+    return [sign * (start + cycle * increment) for cycle in range(cycles)]
 
 
-def lockwin_deck(vdd, sign, step):
-    errors = window_errors(sign)
+def lockwin_deck(vdd, sign, step, start=WINDOW_START, increment=WINDOW_STEP, cycles=WINDOW_CYCLES):
+    errors = window_errors(sign, start, increment, cycles)
     loads = "\n".join(f"Cl{index} {net} 0 {PUMP_GATE_LOAD}" for index, net in enumerate(("up", "upb", "dn", "dnb")))
-    fb_period = REF_PERIOD + sign * WINDOW_STEP
+    fb_period = REF_PERIOD + sign * increment
     body = f"""
 Vpfd  vpfd 0    pwl(0 0 100p {vdd})
 Vwin  vwin 0    pwl(0 0 100p {vdd})
@@ -158,7 +158,7 @@ Xpfd  vpfd 0 ref fb up upb dn dnb pfd
 Xwin  vwin 0 up dn ref phase_ok lock_win
 {loads}
 """
-    stop = CLOCK_START + WINDOW_CYCLES * REF_PERIOD - 0.1e-9
+    stop = CLOCK_START + cycles * REF_PERIOD - 0.1e-9
     # The latches have no unique operating point, and at -40 C its search
     # fails, so the supplies ramp up from zero and the first cycle settles.
     control = (f"tran {step} {stop:.6e} uic\n"

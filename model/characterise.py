@@ -224,17 +224,22 @@ def preset_tau(time, vc1, target, at):
 # Lock window
 # ----------------------------------------------------------------------------
 
-# The latches sit still for most of each cycle, so a long largest step costs
-# nothing in accuracy and halves the run. A run that stops with a time step
-# too small is repeated with the next step.
+# The latches sit still for most of each cycle, so a longer largest step
+# costs nothing in accuracy. A run that stops with a time step too small is
+# repeated with the next step. The sweep runs from 22.5 to 112.5 ps after a
+# first cycle that settles the latches, which spans the window at every corner.
 LOCK_STEPS = ("6p", "5.5p", "6.5p")
+LOCK_START = 15e-12
+LOCK_INCREMENT = 7.5e-12
+LOCK_CYCLES = 14
 
 
 def lock_window(context, sign):
     """Shortest up (sign 1) or dn (sign -1) pulse that clears phase_ok."""
     name = "lockwin_up" if sign > 0 else "lockwin_dn"
     for step in LOCK_STEPS:
-        body, control, errors = pump.lockwin_deck(context.vdd, sign, step)
+        body, control, errors = pump.lockwin_deck(context.vdd, sign, step, LOCK_START, LOCK_INCREMENT,
+                                                  LOCK_CYCLES)
         try:
             _, folder = spice.run(context, name, body, control)
         except spice.SpiceError as error:
@@ -346,8 +351,9 @@ def edge_latency(time, clock, prescaled, fbclk, level, after):
 
 REG_STEP = 0.01
 REG_AT = 2.5e-9
-REG_RUN = 5.0e-9
+REG_RUN = 3.5e-9
 REG_TAIL = 1.0e-9
+REG_STEPS = ("2p", "1.9p", "2.1p")
 
 
 def regulator_response(context, band, level):
@@ -356,8 +362,17 @@ def regulator_response(context, band, level):
     control_line = (f"Vc vctrl 0 pwl(0 {level:.6g} {REG_AT:.6e} {level:.6g} "
                     f"{REG_AT + 10e-12:.6e} {level + REG_STEP:.6g})\n")
     stop = REG_AT + REG_RUN
-    control = f"tran 2p {stop + 0.013e-9:.6e}\nwrdata regstep.txt v(ckdiv)\n"
-    _, folder = spice.run(context, "regulator", vco.ring_body(control_line, bits), control)
+
+    # As in the vco bench, the run stops a little past its last point, and a
+    # run that ends in a time step too small is repeated with the next step.
+    for step in REG_STEPS:
+        control = f"tran {step} {stop + 0.213e-9:.6e}\nwrdata regstep.txt v(ckdiv)\n"
+        try:
+            _, folder = spice.run(context, "regulator", vco.ring_body(control_line, bits), control)
+            break
+        except spice.SpiceError as error:
+            if "Timestep too small" not in str(error) or step == REG_STEPS[-1]:
+                raise
     time, (clock,) = spice.read_wrdata(folder / "regstep.txt", 1)
     if time[-1] < stop:
         raise spice.SpiceError(f"regulator: run stopped at {time[-1]:g} s")

@@ -296,10 +296,13 @@ def bench():
 
 def test_summary_takes_the_worst_in_both_orders():
     module = bench()
-    a = {"cold_start_us": 2.1, "bandwidth_mhz": 9.0, "phase_margin_deg": 61.0}
-    b = {"cold_start_us": 2.9, "bandwidth_mhz": 17.0, "phase_margin_deg": 55.0}
+    a = {"cold_start_us": 2.1, "bandwidth_mhz": 9.0, "phase_margin_deg": 61.0, "kvco_ghz_per_v": 25.0}
+    b = {"cold_start_us": 2.9, "bandwidth_mhz": 17.0, "phase_margin_deg": 55.0, "kvco_ghz_per_v": 19.0}
+    c = {"cold_start_us": 2.5, "bandwidth_mhz": 12.0, "phase_margin_deg": 58.0, "kvco_ghz_per_v": 30.0}
     for order in ({14: a, 15: b}, {14: b, 15: a}):
         figures = module.summary(order)
         assert figures == {"cold_start_us": 2.9, "bandwidth_min_mhz": 9.0, "bandwidth_max_mhz": 17.0,
                            "phase_margin_min_deg": 55.0}
-        assert order[module.worst_ratio(order)] is a
+        assert [order[ndiv] for ndiv in module.jitter_cases(order)] == [a]
+    for order in ({14: a, 15: c}, {14: c, 15: a}):
+        assert sorted(id(order[ndiv]) for ndiv in module.jitter_cases(order)) == sorted([id(a), id(c)])
