@@ -208,3 +208,48 @@ def test_garbled_noise_output_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(jitter.JitterError):
         jitter.read_noise(path, "regulator")
+
+
+# kicked ring waveforms
+
+def ring_waveforms(gamma, frequency=CARRIER, stop_at=None, current=700e-6):
+    """Three sine nodes whose phase jumps by gamma * dq / q_max at each kick."""
+    period = 1 / CARRIER
+    kicks = jitter.kick_times(period)
+    time = np.arange(0.0, kicks[-1] + 4 * period, 1e-12)
+    q_max = current / (3 * frequency)
+    theta = 2 * np.pi * frequency * time
+    for start in kicks:
+        centre = start + jitter.KICK_RISE + 0.5 * jitter.KICK_FLAT
+        phase = (np.interp(centre, time, theta) / (2 * np.pi)) % 1.0
+        theta = theta + np.where(time > centre, gamma(phase) * jitter.KICK_CHARGE / q_max, 0.0)
+    nodes = [0.2 + 0.2 * np.sin(theta - 2 * np.pi * k / 3) for k in range(3)]
+    if stop_at is not None:
+        nodes = [np.where(time > stop_at, node[np.searchsorted(time, stop_at)], node) for node in nodes]
+    vreg = np.full_like(time, 0.4)
+    supply = np.full_like(time, current)
+    return time, nodes + [vreg, supply], kicks
+
+
+def test_kicked_ring_gives_its_isf_and_q_max():
+    time, waves, kicks = ring_waveforms(lambda x: 0.3 + math.sin(2 * math.pi * x))
+    result = jitter.analyse_ring(time, waves, kicks, CARRIER)
+    rms, dc = jitter.isf_moments(result["phases"], result["gamma"])
+    assert dc == pytest.approx(0.3, abs=0.03)
+    assert rms == pytest.approx(math.sqrt(0.09 + 0.5), rel=0.03)
+    assert result["q_max"] == pytest.approx(700e-6 / (3 * CARRIER), rel=0.01)
+    assert result["states"].shape == (jitter.PHASE_POINTS, 3)
+    assert result["states"][0][0] == pytest.approx(0.2, abs=0.01)
+
+
+@pytest.mark.parametrize("frequency", [3e9, 4.4e9])
+def test_ring_off_frequency_fails(frequency):
+    time, waves, kicks = ring_waveforms(lambda x: math.sin(2 * math.pi * x), frequency=frequency)
+    with pytest.raises(jitter.JitterError):
+        jitter.analyse_ring(time, waves, kicks, CARRIER)
+
+
+def test_stopped_ring_fails():
+    time, waves, kicks = ring_waveforms(lambda x: math.sin(2 * math.pi * x), stop_at=10e-9)
+    with pytest.raises(jitter.JitterError):
+        jitter.analyse_ring(time, waves, kicks, CARRIER)
