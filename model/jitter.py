@@ -635,6 +635,7 @@ def estimate(context, parameters, band, icp_code, ndiv):
         "gamma_dc": gamma_dc,
         "q_max_fc": isf["q_max"] * 1e15,
         "isf_fit_residual_fs": isf["residual"] * 1e15,
+        "ring_free_1mhz_dbc": 10 * math.log10(ring_free[0]),
         "kvco_ghz_per_v": kvco / 1e9,
         "kvco_vreg_ghz_per_v": kvco_reg / 1e9,
         "reg_gain": reg_gain,
