@@ -18,6 +18,11 @@ BENCH = "model"
 RATIOS = range(14, 19)
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime + time.process_time()
+
+
 def logic_bench():
     spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
     if spec is None or not (ROOT / "benches" / "logic.py").exists():
@@ -67,6 +72,7 @@ def main():
     context = spice.Context(corner=args.corner)
 
     parameters, details = characterise.characterise(context)
+    characterised = cpu_seconds()
     path = context.folder / "parameters.json"
     parameters.to_json(path)
 
@@ -80,6 +86,7 @@ def main():
             raise ModelError(f"cold start at N = {ndiv} did not reach ready ({result})")
         starts[ndiv] = {key: result[key] for key in ("cold_start_us", "band", "icp")}
     figures = loop_figures(parameters, starts)
+    started = cpu_seconds()
 
     estimates = {ndiv: jitter.estimate(context, parameters, figures[ndiv]["band"], figures[ndiv]["icp"], ndiv)
                  for ndiv in jitter_cases(figures)}
@@ -101,8 +108,10 @@ def main():
     for ndiv, entry in figures.items():
         for key, value in entry.items():
             results[f"n{ndiv}_{key}"] = value
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results["cpu_s"] = usage.ru_utime + usage.ru_stime + time.process_time()
+    results["characterise_cpu_s"] = characterised
+    results["cold_start_cpu_s"] = started - characterised
+    results["jitter_cpu_s"] = cpu_seconds() - started
+    results["cpu_s"] = cpu_seconds()
     spice.emit(BENCH, results)
     return 0
 
