@@ -247,7 +247,15 @@ def lock_window(context, sign):
                 raise
             continue
         drop, _ = pump.lockwin_figures(folder, context.vdd, errors)
-        return drop
+        return window_from_drop(drop, LOCK_INCREMENT)
+
+
+def window_from_drop(drop, increment):
+    """Middle of the step in which phase_ok fell: the window lies between the
+    last error that kept phase_ok and the first that cleared it."""
+    if drop <= increment:
+        raise ModelError(f"phase_ok fell at {drop * 1e12:.1f} ps, within the first step of the sweep")
+    return drop - 0.5 * increment
 
 
 # ----------------------------------------------------------------------------

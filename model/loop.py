@@ -228,8 +228,14 @@ class Parameters:
         unknown = [name for name in record if name not in known]
         if unknown:
             raise ModelError(f"parameters file {path} holds unknown figures {', '.join(unknown)}")
-        record["window"] = tuple(record["window"])
-        record["bands"] = [(list(levels), list(frequency)) for levels, frequency in record["bands"]]
+        try:
+            record["window"] = tuple(record["window"])
+        except TypeError as error:
+            raise ModelError(f"parameters file {path}: window is not a pair of levels") from error
+        try:
+            record["bands"] = [(list(levels), list(frequency)) for levels, frequency in record["bands"]]
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"parameters file {path}: bands are not (vctrl, frequency) pairs") from error
         parameters = cls(**record)
         parameters.validate()
         return parameters

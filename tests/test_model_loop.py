@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import loop  # noqa: E402
-from model.characterise import charge_delay, filter_from_response, mean_delay, preset_tau  # noqa: E402
+from model.characterise import (charge_delay, filter_from_response, mean_delay, preset_tau,  # noqa: E402
+                                window_from_drop)
 from model.loop import ModelError, Parameters, SampledLoop  # noqa: E402
 
 LEVELS = [0.25, 0.32, 0.39, 0.46, 0.53]
@@ -226,6 +227,16 @@ def test_truncated_json_fails(tmp_path):
         Parameters.from_json(path)
 
 
+def test_json_garbled_bands_fail(tmp_path):
+    path = tmp_path / "parameters.json"
+    parameters().to_json(path)
+    record = json.loads(path.read_text())
+    record["bands"][3] = [0.25, 0.53, 4e9]
+    path.write_text(json.dumps(record))
+    with pytest.raises(ModelError, match="bands"):
+        Parameters.from_json(path)
+
+
 def test_json_missing_figure_fails(tmp_path):
     path = tmp_path / "parameters.json"
     parameters().to_json(path)
@@ -266,6 +277,12 @@ def test_mean_delay_of_a_first_order_ring():
     delay, low, high = mean_delay(edges, 1.0e-9, step, 8e-9, 1e-9)
     assert delay == pytest.approx(lag, rel=0.03)
     assert (low, high) == pytest.approx((f0, f1), rel=1e-3)
+
+
+def test_lock_window_is_the_middle_of_the_step_that_cleared_phase_ok():
+    assert window_from_drop(52.5e-12, 7.5e-12) == pytest.approx(48.75e-12)
+    with pytest.raises(ModelError, match="first step"):
+        window_from_drop(7.5e-12, 7.5e-12)
 
 
 def test_charge_delay_of_a_shifted_pulse():
