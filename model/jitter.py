@@ -685,6 +685,8 @@ def main():
     parser.add_argument("--ndiv", type=int, default=16)
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--icp", type=int, default=None)
+    parser.add_argument("--forward", action="store_true",
+                        help="also kick the edge array and buffer, a check on their stated floor")
     args = parser.parse_args()
     try:
         context = spice.Context(corner=args.corner, folder=None if args.corner is None
@@ -707,6 +709,30 @@ def main():
     print(f"# corner {context.corner}, band {band}, icp code {code}, N = {args.ndiv}, "
           f"parameters {'from ' + args.parameters if args.parameters else 'characterised in this run'}")
     spice.emit("jitter", result)
+    if args.forward:
+        return forward_check(context, args.ndiv * parameters.fref)
+    return 0
+
+
+def forward_check(context, carrier):
+    """Edge array and buffer from kicks and held .noise, against the stated floor."""
+    from model import edge_noise
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    offsets = offset_grid()
+    try:
+        ssb, figures = edge_noise.estimate(context, carrier, offsets)
+    except (edge_noise.EdgeNoiseError, JitterError, spice.SpiceError, measure.MeasureError) as error:
+        print(f"jitter: forward path: {error}", file=sys.stderr)
+        return 1
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["edge_jitter_ps"] = rms_jitter(offsets, ssb, carrier) * 1e12
+    figures["edge_floor_10mhz_dbc"] = 10 * math.log10(float(np.interp(10e6, offsets, ssb)))
+    figures["stated_floor_jitter_ps"] = rms_jitter(offsets, np.full_like(offsets, dbc(FORWARD_FLOOR)), carrier) * 1e12
+    figures["cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print("# edge array at mid code and buffer on an ideal vdcc; the splitter, duty amplifier and "
+          "level converter are not in this check")
+    spice.emit("jitter_forward", figures)
     return 0
 
 

@@ -253,3 +253,31 @@ def test_stopped_ring_fails():
     time, waves, kicks = ring_waveforms(lambda x: math.sin(2 * math.pi * x), stop_at=10e-9)
     with pytest.raises(jitter.JitterError):
         jitter.analyse_ring(time, waves, kicks, CARRIER)
+
+
+# edge array and buffer
+
+def test_white_edge_noise_gives_a_flat_floor():
+    from model import edge_noise
+    points = [(0, k * 1e-12, 1e-12) for k in range(10)]
+    frequency = np.logspace(5, 10, 26)
+    spectra = [(frequency, np.full_like(frequency, 1e-22))] * 10
+    offsets = np.array([1e6, 1e7])
+    ssb, sigma = edge_noise.edge_ssb(offsets, CARRIER, points, np.full(10, 1e3), spectra)
+    assert sigma == pytest.approx(math.sqrt(10 * 1e6 * 1e-22 / 2 * 1e-12), rel=1e-6)
+    assert ssb == pytest.approx((2 * math.pi * CARRIER) ** 2 * sigma ** 2 / CARRIER, rel=1e-6)
+
+
+def test_edge_flicker_moves_edges_together():
+    from model import edge_noise
+    points = [(0, k * 1e-12, 1e-12) for k in range(10)] + [(1, k * 1e-12, 1e-12) for k in range(10)]
+    frequency = np.logspace(5, 10, 26)
+    white, corner = 1e-22, 1e7
+    spectra = [(frequency, white * (1 + corner / frequency))] * 20
+    offsets = np.array([1e6])
+    sensitivity = np.concatenate((np.full(10, 1e3), np.full(10, -1e3)))
+    ssb, sigma = edge_noise.edge_ssb(offsets, CARRIER, points, sensitivity, spectra)
+    excess = white * corner / 1e6 - white * corner / CARRIER
+    slow = 2 * (10 * 1e3 * 1e-12) ** 2 * excess
+    expected = (2 * math.pi * CARRIER) ** 2 * (2 * sigma ** 2 / CARRIER + slow) / 2
+    assert ssb == pytest.approx([expected], rel=1e-3)

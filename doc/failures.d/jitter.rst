@@ -27,3 +27,10 @@ Detector operating point at -40 C
    The detector deck stopped at ff with "Transient op failed" because its
    latches have no unique operating point. The supply now ramps from zero
    with ``uic``, as in the pump bench.
+
+Edge array check against a drifting baseline
+   The first check of the edge array and buffer compared each kicked cycle
+   with six clean cycles before the kicks. The path's delay still rose by
+   about 5 fs a cycle after 3 ns (tt, code 64), so kicks with no effect read
+   as shifts of up to 114 fs. Every kicked cycle now has a clean cycle on
+   either side, and its shift is taken against their mean.
