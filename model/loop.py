@@ -72,7 +72,7 @@ class Parameters:
     reg_pole: float
     lock_window: float
 
-    # settling time constant of vc1 under the preset buffer (0 forces it at once)
+    # settling time constant of vc1 under the preset buffer, 0 forcing it at once
     preset_tau: float = 0.0
 
     # pump current of every code against vctrl, where measured
@@ -358,14 +358,14 @@ class SampledLoop:
         self.vctrl = self.vc1 = self.vreg = float(vctrl)
         self.time = 0.0
 
-        # detector state: +1 up, -1 dn, 0 idle, and its delayed copy at the pump
+        # detector state (+1 up, -1 dn, 0 idle) and its delayed copy at the pump
         self.state = 0
         self.pulse_start = None
         self.drive = 0
         self.pending = []
 
-        # divider: ring cycles counted and the count of the next fbclk edge
-        # so that the first edge lands PHASE after the first reference edge
+        # The divider counts ring cycles. Its first edge lands PHASE after the
+        # first reference edge.
         period = 1 / parameters.fref
         self.count = 0.0
         self.next_edge = parameters.frequency(band, vctrl) * (0.5 * period + phase)
@@ -448,7 +448,7 @@ class SampledLoop:
             gained = 0.5 * (f0 + f1) * h
 
             if self.count + gained >= self.next_edge:
-                # fbclk edge inside the step: solve the quadratic phase for its time
+                # fbclk edge inside the step, timed on the quadratic phase
                 need = self.next_edge - self.count
                 slope = (f1 - f0) / h
                 if abs(slope) * h < 1e-9 * max(f0, 1.0):

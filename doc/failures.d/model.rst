@@ -9,10 +9,11 @@ gave the same currents in 23 s. The lock window runs took 124 s at a 4 ps
 largest step, and 99 s at 6 ps. The window sweep then went from 5 ps steps
 over 18 cycles to 7.5 ps steps over 14 cycles, and the regulator step run
 from 5 to 3.5 ns after the step. With two jitter estimates (the N of the
-lowest crossover and the N of the highest ring gain) the bench took 415 s at
-ss, 395 s at ff and 395 s at tt with the R1 fault. The budget is still
-missed, mostly by the four tuning decks (about 115 s) and the lock window
-(about 70 s).
+lowest crossover and the N of the highest ring gain) the bench then took
+383 s at tt, 387 s at ss and 456 s at ff. Of these the characterisation took
+255, 253 and 305 s, the five cold starts 26 to 30 s and the jitter estimates
+101 to 124 s. The budget is still missed, mostly by the four tuning decks
+(about 115 s at tt), the lock window (about 70 s) and the jitter estimates.
 
 The lock window deck stopped with a time step too small at the reference
 driver (node refi) with a largest step of 9, 10 and 11 ps, so it runs at
