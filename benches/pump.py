@@ -16,8 +16,16 @@ from model import measure, spice
 BENCH = "pump"
 WINDOW_LOW = 0.25
 WINDOW_TOP = 0.17
+WINDOW_POINTS = 7
 NOMINAL_CODE = 6
 REF_PERIOD = 4e-9
+
+# enable run
+ENABLE_CODE = 3
+ENABLE_VOLTS = 0.39
+ENABLE_TIME = 1e-9
+ENABLE_DELAYS = (1e-9, 2e-9, 5e-9, 20e-9)
+ENABLE_AFTER = 22e-9
 
 # Gate load of the pump's switches on each detector output, 42 PMOS fins on upb
 PUMP_GATE_LOAD = "4f"
@@ -37,26 +45,28 @@ def window(vdd):
     return WINDOW_LOW, vdd - WINDOW_TOP
 
 
+def window_volts(vdd):
+    return np.linspace(*window(vdd), WINDOW_POINTS)
+
+
 def code_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def pump_cases(vdd):
-    low, top = window(vdd)
-    cases = []
-    for code in range(16):
-        cases.append((f"up_{code}_mid", code, 0.39, "up"))
-        cases.append((f"dn_{code}_mid", code, 0.39, "dn"))
-    for code in (0, NOMINAL_CODE, 15):
-        for name, volts in (("low", low), ("top", top)):
-            cases.append((f"up_{code}_{name}", code, volts, "up"))
-            cases.append((f"dn_{code}_{name}", code, volts, "dn"))
-    cases.append(("off_up", 15, 0.39, "off_up"))
-    cases.append(("off_dn", 15, 0.39, "off_dn"))
-    cases.append(("idle_0", 0, 0.39, "idle"))
-    cases.append((f"idle_{NOMINAL_CODE}", NOMINAL_CODE, 0.39, "idle"))
-    cases.append(("idle_15", 15, 0.39, "idle"))
-    return cases
+def switch_levels(vdd, mode):
+    up = mode in ("up", "off_up")
+    dn = mode in ("dn", "off_dn")
+    return {"vup": vdd * up, "vupb": vdd * (not up), "vdn": vdd * dn, "vdnb": vdd * (not dn)}
+
+
+def static_cases():
+    return [("off_up", 15, "off_up"), ("off_dn", 15, "off_dn"), ("idle_0", 0, "idle"),
+            (f"idle_{NOMINAL_CODE}", NOMINAL_CODE, "idle"), ("idle_15", 15, "idle")]
+
+
+def sweep_names():
+    return [f"{side}_{code}_{point}" for code in range(16) for side in ("up", "dn")
+            for point in range(WINDOW_POINTS)]
 
 
 def pump_deck(vdd):
@@ -80,54 +90,164 @@ Xcp   vdd 0 up upb dn dnb ib icp0 icp1 icp2 icp3 en out cp
 * settles them.
 .options rshunt=1e12
 """
+    low, top = window(vdd)
+    step = (top - low) / (WINDOW_POINTS - 1)
     lines = []
-    for name, code, volts, mode in pump_cases(vdd):
-        up = mode in ("up", "off_up")
-        dn = mode in ("dn", "off_dn")
-        enable = not mode.startswith("off")
-        settings = {"vout": volts, "vup": vdd * up, "vupb": vdd * (not up), "vdn": vdd * dn,
-                    "vdnb": vdd * (not dn), "ven": vdd * enable}
+
+    # window sweeps
+    for code in range(16):
+        for side in ("up", "dn"):
+            settings = dict(switch_levels(vdd, side), ven=vdd)
+            settings.update({f"vc{bit}": vdd * value for bit, value in enumerate(code_bits(code))})
+            lines += [f"alter {source} dc = {value:.4f}" for source, value in settings.items()]
+            lines += [f"dc vout {low:.6f} {top + 0.1 * step:.6f} {step:.6f}", "let cur = vout#branch",
+                      "let points = length(cur)", f"echo \"{side}_{code}_points = $&points\""]
+            for point in range(WINDOW_POINTS):
+                lines += [f"let value = cur[{point}]", f"echo \"{side}_{code}_{point} = $&value\""]
+
+    # off and idle supply
+    lines.append("alter vout dc = 0.39")
+    for name, code, mode in static_cases():
+        settings = dict(switch_levels(vdd, mode), ven=vdd * (not mode.startswith("off")))
         settings.update({f"vc{bit}": vdd * value for bit, value in enumerate(code_bits(code))})
         lines += [f"alter {source} dc = {value:.4f}" for source, value in settings.items()]
-        lines += ["op", f"let cur = vout#branch", f"let sup = -vdd#branch",
+        lines += ["op", "let cur = vout#branch", "let sup = -vdd#branch",
                   f"echo \"{name} = $&cur\"", f"echo \"{name}_supply = $&sup\""]
     return body, "\n".join(lines)
 
 
-def pump_figures(figures, vdd):
-    def up(key):
-        return figures[f"up_{key}"] * 1e6
+def window_currents(figures):
+    """Pumped current magnitude of each side and code at each window point."""
+    currents = {}
+    for code in range(16):
+        for side, sign in (("up", 1), ("dn", -1)):
+            points = figures[f"{side}_{code}_points"]
+            if points != WINDOW_POINTS:
+                raise measure.MeasureError(f"{side} code {code}: {points:g} sweep points, expected {WINDOW_POINTS}")
+            values = np.array([sign * figures[f"{side}_{code}_{point}"] for point in range(WINDOW_POINTS)])
+            if not np.all(np.isfinite(values)) or np.any(values <= 0):
+                raise measure.MeasureError(f"{side} code {code}: a current of the wrong sign or not finite")
+            currents[side, code] = values
+    return currents
 
-    def dn(key):
-        return -figures[f"dn_{key}"] * 1e6
+
+def window_deviation(currents):
+    """Largest departure from the window centre's current, in percent, and where it falls."""
+    if not currents:
+        raise measure.MeasureError("no window currents")
+    worst, where = -1.0, None
+    for key, values in currents.items():
+        values = np.asarray(values, dtype=float)
+        if values.size < 3 or values.size % 2 == 0:
+            raise measure.MeasureError(f"{key}: {values.size} window points, an odd number of three or more is needed")
+        deviation = np.abs(values / values[values.size // 2] - 1) * 100
+        if not np.all(np.isfinite(deviation)):
+            raise measure.MeasureError(f"{key}: deviation is not finite")
+        if deviation.max() > worst:
+            worst, where = float(deviation.max()), (*key, int(deviation.argmax()))
+    return worst, where
+
+
+def pump_figures(figures, vdd):
+    currents = window_currents(figures)
+    centre = WINDOW_POINTS // 2
+    last = WINDOW_POINTS - 1
+
+    def ua(side, code, point=centre):
+        return currents[side, code][point] * 1e6
 
     result = {
-        "i_up_min_ua": up("0_mid"),
-        "i_dn_min_ua": dn("0_mid"),
-        "i_up_max_ua": up("15_mid"),
-        "i_dn_max_ua": dn("15_mid"),
+        "i_up_min_ua": ua("up", 0),
+        "i_dn_min_ua": ua("dn", 0),
+        "i_up_max_ua": ua("up", 15),
+        "i_dn_max_ua": ua("dn", 15),
     }
+    for code in (0, 15):
+        for side in ("up", "dn"):
+            result[f"i_{side}_{code}_low_ua"] = ua(side, code, 0)
+            result[f"i_{side}_{code}_top_ua"] = ua(side, code, last)
+    worst, (side, code, point) = window_deviation(currents)
+    result["window_dev_max_pct"] = worst
+    result["window_dev_code"] = code
+    result["window_dev_volts"] = window_volts(vdd)[point]
+    result["window_dev_up"] = 1 if side == "up" else 0
+
     mismatch = []
-    for code in (0, NOMINAL_CODE, 15):
-        for end in ("low", "top"):
-            a, b = up(f"{code}_{end}"), dn(f"{code}_{end}")
-            mismatch.append(abs(a - b) / (0.5 * (a + b)) * 100)
+    for code in range(16):
+        up, dn = currents["up", code], currents["dn", code]
+        mismatch += list(np.abs(up - dn) / (0.5 * (up + dn)) * 100)
     result["mismatch_max_pct"] = measure.worst(mismatch, "max")
     steps = []
     for code in range(15):
-        for side in (up, dn):
-            steps.append((side(f"{code + 1}_mid") / side(f"{code}_mid") - 1) * 100)
+        for side in ("up", "dn"):
+            steps.append((ua(side, code + 1) / ua(side, code) - 1) * 100)
     result["step_min_pct"] = measure.worst(steps, "min")
     result["step_max_pct"] = measure.worst(steps, "max")
-    result["i_nominal_ua"] = up(f"{NOMINAL_CODE}_mid")
+    result["i_nominal_ua"] = ua("up", NOMINAL_CODE)
     result["i_off_na"] = max(abs(figures["off_up"]), abs(figures["off_dn"])) * 1e9
     overhead = []
     for code in (0, 15):
-        pumped = (up(f"{code}_mid") + dn(f"{code}_mid")) * 1e-6
+        pumped = (ua("up", code) + ua("dn", code)) * 1e-6
         overhead.append((figures[f"idle_{code}_supply"] - pumped) * vdd * 1e6)
     result["power_uw"] = measure.worst(overhead, "max")
     result["supply_nominal_uw"] = (figures[f"idle_{NOMINAL_CODE}_supply"]) * vdd * 1e6
     return result
+
+
+def enable_deck(vdd, step):
+    """Both switches closed into a held output, then the pump enabled through a gate."""
+    code = "\n".join(f"Vc{bit} icp{bit} 0 dc {vdd * value}" for bit, value in enumerate(code_bits(ENABLE_CODE)))
+    body = f"""
+Vdd   vdd  0    {vdd}
+Ib    ib   0    dc 10u
+Vout  out  0    dc {ENABLE_VOLTS}
+Vup   up   0    dc {vdd}
+Vupb  upb  0    dc 0
+Vdn   dn   0    dc {vdd}
+Vdnb  dnb  0    dc 0
+Vens  ens  0    pulse(0 {vdd} {ENABLE_TIME - 10e-12:.6e} 20p 20p 1 2)
+{code}
+{clock_driver('en', 'ens')}
+Xcp   vdd 0 up upb dn dnb ib icp0 icp1 icp2 icp3 en out cp
+.options rshunt=1e12
+"""
+    stop = ENABLE_TIME + ENABLE_AFTER
+    control = f"tran {step} {stop:.6e}\nwrdata enable.txt v(en) i(vout)\n"
+    return body, control
+
+
+def enable_balance(time_, net, enable_time, delays):
+    """Net output current at each delay after enable, and the largest beyond the first delay but one."""
+    time_ = np.asarray(time_, dtype=float)
+    net = np.asarray(net, dtype=float)
+    if time_.size < 3 or net.shape != time_.shape or not np.all(np.isfinite(net)):
+        raise measure.MeasureError("enable run: waveform is short or garbled")
+    if len(delays) < 2:
+        raise measure.MeasureError("enable run: two delays or more are needed")
+    if enable_time + max(delays) > time_[-1] or enable_time < time_[0]:
+        raise measure.MeasureError("enable run: a sampling time lies outside the run")
+    samples = [float(np.interp(enable_time + delay, time_, net)) for delay in delays]
+    later = (time_ >= enable_time + delays[1]) & (time_ <= enable_time + max(delays))
+    return samples, float(np.max(np.abs(net[later])))
+
+
+def run_enable(context):
+    for step in STEPS:
+        body, control = enable_deck(context.vdd, step)
+        try:
+            _, folder = spice.run(context, "pump_enable", body, control)
+            break
+        except spice.SpiceError as error:
+            if "Timestep too small" not in str(error) or step == STEPS[-1]:
+                raise
+            print(f"{BENCH}: pump_enable stopped with a time step too small at {step}, rerun", file=sys.stderr)
+    time_, (enable, current) = spice.read_wrdata(folder / "enable.txt", 2)
+    rises = measure.crossings(time_, enable, context.vdd / 2, "rise", "en")
+    if rises.size != 1:
+        raise measure.MeasureError(f"enable run: {rises.size} rising edges of en")
+
+    # Current leaving the pump into the held output is positive
+    return enable_balance(time_, current, rises[0], ENABLE_DELAYS)
 
 
 def clock_driver(name, source):
@@ -213,13 +333,20 @@ def main():
 
     body, control = pump_deck(vdd)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        windows = [pool.submit(run_lockwin, context, sign) for sign in (1, -1)]
         currents = pool.submit(spice.run, context, "pump_dc", body, control,
-                               expect=[name for name, *_ in pump_cases(vdd)])
-        (up_window, up_power), (dn_window, dn_power) = [job.result() for job in windows]
+                               expect=sweep_names() + [name for name, *_ in static_cases()])
+        enable = pool.submit(run_enable, context)
+        windows = [pool.submit(run_lockwin, context, sign) for sign in (1, -1)]
         figures, _ = currents.result()
+        samples, later = enable.result()
+        (up_window, up_power), (dn_window, dn_power) = [job.result() for job in windows]
 
     result = pump_figures(figures, vdd)
+    for delay, value in zip(ENABLE_DELAYS, samples):
+        result[f"enable_net_{delay * 1e9:g}ns_ua"] = value * 1e6
+    result["enable_net_max_ua"] = later * 1e6
+    pumped = window_currents(figures)["up", ENABLE_CODE][WINDOW_POINTS // 2]
+    result["enable_net_max_pct"] = later / pumped * 100
     result["lockwin_window_ps"] = min(up_window, dn_window) * 1e12
     result["lockwin_window_up_ps"] = up_window * 1e12
     result["lockwin_window_dn_ps"] = dn_window * 1e12

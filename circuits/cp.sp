@@ -6,14 +6,10 @@
 * enable and code decoding
 Nl1   enb  en   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum
 Nl2   enb  en   vss  vss nmos_lvt l=20n nfin=1  $ minimum
-Nl3   s0b  icp0 vdd  vdd pmos_lvt l=20n nfin=1  $ minimum nand
-Nl4   s0b  en   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum nand
-Nl5   s0b  icp0 l1   vss nmos_lvt l=20n nfin=1  $ minimum nand
-Nl6   l1   en   vss  vss nmos_lvt l=20n nfin=1  $ minimum nand
-Nl7   s1b  icp1 vdd  vdd pmos_lvt l=20n nfin=1  $ minimum nand
-Nl8   s1b  en   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum nand
-Nl9   s1b  icp1 l2   vss nmos_lvt l=20n nfin=1  $ minimum nand
-Nl10  l2   en   vss  vss nmos_lvt l=20n nfin=1  $ minimum nand
+Nl3   s0b  icp0 vdd  vdd pmos_lvt l=20n nfin=1  $ minimum
+Nl5   s0b  icp0 vss  vss nmos_lvt l=20n nfin=1  $ minimum
+Nl7   s1b  icp1 vdd  vdd pmos_lvt l=20n nfin=1  $ minimum
+Nl9   s1b  icp1 vss  vss nmos_lvt l=20n nfin=1  $ minimum
 Nl11  cbb  en   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum or-and-invert
 Nl12  l3   icp3 vdd  vdd pmos_lvt l=20n nfin=1  $ minimum or-and-invert
 Nl13  cbb  icp2 l3   vdd pmos_lvt l=20n nfin=1  $ minimum or-and-invert
@@ -40,25 +36,42 @@ Nl32  cd   cdb  vss  vss nmos_lvt l=20n nfin=1  $ minimum
 * bias input
 Nb1   ib   ib   vdd  vdd pmos_lvt l=20n nfin=10 $ 1 uA a fin from the 10 uA reference
 
-* fine step mirror
+* fine step reference
+* The reference stays on with the pump disabled, so the sources are biased
+* before the first pumped cycle.
 Nb2   b1   ib   vdd  vdd pmos_lvt l=20n nfin=20 $ 20 uA base
-Nb3   vbm  enb  b1   vdd pmos_lvt l=20n nfin=4  $ enable switch
+Nb3   vbm  vss  b1   vdd pmos_lvt l=20n nfin=4  $ matches the code switches
 Nb4   b2   ib   vdd  vdd pmos_lvt l=20n nfin=4  $ icp0 adds 15% after compression
 Nb5   vbm  s0b  b2   vdd pmos_lvt l=20n nfin=1  $ code switch
 Nb6   b3   ib   vdd  vdd pmos_lvt l=20n nfin=9  $ icp1 adds 37% after compression
 Nb7   vbm  s1b  b3   vdd pmos_lvt l=20n nfin=2  $ code switch
-Nb8   vbm  vbm  vss  vss nmos_lvt l=20n nfin=16 $ 1.3 to 1.9 uA a fin
-Nb9   vbm  enb  vss  vss nmos_lvt l=20n nfin=1  $ holds the mirror off
-Nb10  vbp  vbm  vss  vss nmos_lvt l=20n nfin=16 $ 1 to 1
-Nb11  vbp  vbp  vdd  vdd pmos_lvt l=20n nfin=16 $ two pump units
-Nb12  vbp  en   vdd  vdd pmos_lvt l=20n nfin=1  $ holds the up slices off
-Cb1   vbp  vdd  {0.2p*cspread}                   $ filters the up slice bias
+Nb8   vbm  vbm  m1   vss nmos_lvt l=20n nfin=16 $ stack of three for a 60 nm channel
+Nb9   m1   vbm  m2   vss nmos_lvt l=20n nfin=16 $ stack of three for a 60 nm channel
+Nb10  m2   vbm  vss  vss nmos_lvt l=20n nfin=16 $ stack of three for a 60 nm channel
+
+* up source regulation
+* The up sources' gate is set so that a replica of two units, its drain
+* held at the output voltage, carries the reference current. The sources
+* then keep their current over the window although they leave saturation
+* at its top.
+Nq1   q1   vbp  vdd  vdd pmos_lvt l=20n nfin=16 $ two up units
+Nq2   rx   vss  q1   vdd pmos_lvt l=20n nfin=4  $ closed switch, two units
+Nq3   rx   vbm  q2   vss nmos_lvt l=20n nfin=16 $ copies the reference stack
+Nq4   q2   vbm  q3   vss nmos_lvt l=20n nfin=16 $ copies the reference stack
+Nq5   q3   vbm  vss  vss nmos_lvt l=20n nfin=16 $ copies the reference stack
+Nu1   ut   vbt  vss  vss nmos_lvt l=20n nfin=4  $ 10 uA tail
+Nu2   ud   out  ut   vss nmos_slvt l=20n nfin=10 $ weak inversion down to 0.25 V input
+Nu3   uo   rx   ut   vss nmos_slvt l=20n nfin=10 $ weak inversion down to 0.25 V input
+Nu4   ud   ud   vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair saturated
+Nu5   uo   ud   vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair saturated
+Nu6   vbp  uo   u1   vss nmos_rvt l=20n nfin=8  $ RVT stack of two keeps its gate within the first stage's range
+Nu7   u1   uo   vss  vss nmos_rvt l=20n nfin=8  $ RVT stack of two keeps its gate within the first stage's range
+Nb11  vbp  vbp  vdd  vdd pmos_lvt l=20n nfin=16 $ two up units, low impedance gate node
+Cu1   uo   vss  {1p*cspread}                     $ dominant pole of the source loop
 
 * amplifier tail bias
-Nb13  b4   ib   vdd  vdd pmos_lvt l=20n nfin=10 $ 10 uA
-Nb14  vbt  enb  b4   vdd pmos_lvt l=20n nfin=4  $ enable switch
+Nb13  vbt  ib   vdd  vdd pmos_lvt l=20n nfin=10 $ 10 uA
 Nb15  vbt  vbt  vss  vss nmos_lvt l=20n nfin=4  $ 2.5 uA a fin
-Nb16  vbt  enb  vss  vss nmos_lvt l=20n nfin=1  $ holds the tails off
 
 * up dump regulator
 Na1   at   vbt  vss  vss nmos_lvt l=20n nfin=4  $ 10 uA tail
@@ -67,9 +80,7 @@ Na3   ga   out  at   vss nmos_slvt l=20n nfin=10 $ weak inversion down to 0.25 V
 Na4   ad   ad   vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair saturated
 Na5   ga   ad   vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair saturated
 Na6   dp   ga   vss  vss nmos_rvt l=20n nfin=24 $ RVT keeps its gate within the OTA output range
-Na7   a1   ib   vdd  vdd pmos_lvt l=20n nfin=40 $ 40 uA keeps the shunt conducting
-Na8   dp   enb  a1   vdd pmos_lvt l=20n nfin=8  $ enable switch
-Na9   ga   enb  vss  vss nmos_lvt l=20n nfin=1  $ holds the shunt off
+Na7   dp   ib   vdd  vdd pmos_lvt l=20n nfin=40 $ 40 uA keeps the shunt conducting
 Ca1   ga   vss  {2p*cspread}                     $ dominant pole of the regulator
 Ca2   dp   vss  {0.5p*cspread}                   $ holds the dump node through a pulse
 
@@ -81,7 +92,6 @@ Nc4   cd1  cd1  vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair
 Nc5   gc   cd1  vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair saturated
 Nc6   dn1  gc   vdd  vdd pmos_slvt l=20n nfin=80 $ SLVT keeps its gate within the OTA output range
 Nc7   dn1  vbt  vss  vss nmos_lvt l=20n nfin=16 $ 40 uA keeps the shunt conducting
-Nc8   gc   en   vdd  vdd pmos_lvt l=20n nfin=1  $ holds the shunt off
 Cc1   gc   vdd  {2p*cspread}                     $ dominant pole of the regulator
 Cc2   dn1  vss  {0.5p*cspread}                   $ holds the dump node through a pulse
 
@@ -91,7 +101,6 @@ Nm2   md   mid  mt   vss nmos_slvt l=20n nfin=10 $ weak inversion down to 0.25 V
 Nm3   vbn  out  mt   vss nmos_slvt l=20n nfin=10 $ weak inversion down to 0.25 V input
 Nm4   md   md   vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair saturated
 Nm5   vbn  md   vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair saturated
-Nm6   vbn  enb  vss  vss nmos_lvt l=20n nfin=1  $ holds the down slices off
 Cm1   vbn  vss  {1p*cspread}                     $ dominant pole of the matching loop
 
 * replica unit
@@ -166,8 +175,6 @@ Cw_cdb   cdb   vss {cwire}
 Cw_cb    cb    vss {cwire}
 Cw_cc    cc    vss {cwire}
 Cw_cd    cd    vss {cwire}
-Cw_l1    l1    vss {cwire}
-Cw_l2    l2    vss {cwire}
 Cw_l3    l3    vss {cwire}
 Cw_l4    l4    vss {cwire}
 Cw_l5    l5    vss {cwire}
@@ -176,8 +183,17 @@ Cw_l7    l7    vss {cwire}
 Cw_b1    b1    vss {cwire}
 Cw_b2    b2    vss {cwire}
 Cw_b3    b3    vss {cwire}
-Cw_b4    b4    vss {cwire}
 Cw_vbm   vbm   vss {cwire}
+Cw_m1    m1    vss {cwire}
+Cw_m2    m2    vss {cwire}
+Cw_q1    q1    vss {cwire}
+Cw_q2    q2    vss {cwire}
+Cw_q3    q3    vss {cwire}
+Cw_rx    rx    vss {cwire}
+Cw_ut    ut    vss {cwire}
+Cw_ud    ud    vss {cwire}
+Cw_uo    uo    vss {cwire}
+Cw_u1    u1    vss {cwire}
 Cw_vbp   vbp   vss {cwire}
 Cw_vbt   vbt   vss {cwire}
 Cw_vbn   vbn   vss {cwire}
@@ -192,7 +208,6 @@ Cw_dp    dp    vss {cwire}
 Cw_dn1   dn1   vss {cwire}
 Cw_ga    ga    vss {cwire}
 Cw_gc    gc    vss {cwire}
-Cw_a1    a1    vss {cwire}
 Cw_ct    ct    vss {cwire}
 Cw_cd1   cd1   vss {cwire}
 Cw_out   out   vss {cwire}
