@@ -41,24 +41,26 @@ Nb1   ib   ib   vdd  vdd pmos_lvt l=20n nfin=10 $ 1 uA a fin from the 10 uA refe
 * before the first pumped cycle.
 Nb2   b1   ib   vdd  vdd pmos_lvt l=20n nfin=20 $ 20 uA base
 Nb3   vbm  vss  b1   vdd pmos_lvt l=20n nfin=4  $ matches the code switches
-Nb4   b2   ib   vdd  vdd pmos_lvt l=20n nfin=4  $ icp0 adds 15% after compression
+Nb4   b2   ib   vdd  vdd pmos_lvt l=20n nfin=3  $ icp0 adds 15%
 Nb5   vbm  s0b  b2   vdd pmos_lvt l=20n nfin=1  $ code switch
-Nb6   b3   ib   vdd  vdd pmos_lvt l=20n nfin=9  $ icp1 adds 37% after compression
+Nb6   b3   ib   vdd  vdd pmos_lvt l=20n nfin=7  $ icp1 adds 34%, so every step is 11 to 18%
 Nb7   vbm  s1b  b3   vdd pmos_lvt l=20n nfin=2  $ code switch
-Nb8   vbm  vbm  m1   vss nmos_lvt l=20n nfin=16 $ stack of three for a 60 nm channel
+Nb8   vbm  vbm  m1   vss nmos_slvt l=20n nfin=16 $ SLVT cascode on the gate voltage
 Nb9   m1   vbm  m2   vss nmos_lvt l=20n nfin=16 $ stack of three for a 60 nm channel
-Nb10  m2   vbm  vss  vss nmos_lvt l=20n nfin=16 $ stack of three for a 60 nm channel
+Nb10  m2   vbm  m3   vss nmos_lvt l=20n nfin=16 $ stack of three for a 60 nm channel
+Nb12  m3   vbm  vss  vss nmos_lvt l=20n nfin=16 $ stack of three for a 60 nm channel
 
 * up source regulation
-* The up sources' gate is set so that a replica of two units, its drain
+* The up sources' gate is set so that a replica unit, its drain
 * held at the output voltage, carries the reference current. The sources
 * then keep their current over the window although they leave saturation
 * at its top.
-Nq1   q1   vbp  vdd  vdd pmos_lvt l=20n nfin=16 $ two up units
-Nq2   rx   vss  q1   vdd pmos_lvt l=20n nfin=4  $ closed switch, two units
-Nq3   rx   vbm  q2   vss nmos_lvt l=20n nfin=16 $ copies the reference stack
-Nq4   q2   vbm  q3   vss nmos_lvt l=20n nfin=16 $ copies the reference stack
-Nq5   q3   vbm  vss  vss nmos_lvt l=20n nfin=16 $ copies the reference stack
+Nq1   q1   vbp  vdd  vdd pmos_lvt l=20n nfin=8  $ one up unit
+Nq2   rx   vss  q1   vdd pmos_lvt l=20n nfin=2  $ closed switch
+Nq3   rx   vbm  q2   vss nmos_slvt l=20n nfin=8 $ cascode holds the stack's drain over the window
+Nq4   q2   vbm  q3   vss nmos_lvt l=20n nfin=8  $ half the reference stack, one unit
+Nq5   q3   vbm  q4   vss nmos_lvt l=20n nfin=8  $ half the reference stack, one unit
+Nq6   q4   vbm  vss  vss nmos_lvt l=20n nfin=8  $ half the reference stack, one unit
 Nu1   ut   vbt  vss  vss nmos_lvt l=20n nfin=4  $ 10 uA tail
 Nu2   ud   out  ut   vss nmos_slvt l=20n nfin=10 $ weak inversion down to 0.25 V input
 Nu3   uo   rx   ut   vss nmos_slvt l=20n nfin=10 $ weak inversion down to 0.25 V input
@@ -186,9 +188,11 @@ Cw_b3    b3    vss {cwire}
 Cw_vbm   vbm   vss {cwire}
 Cw_m1    m1    vss {cwire}
 Cw_m2    m2    vss {cwire}
+Cw_m3    m3    vss {cwire}
 Cw_q1    q1    vss {cwire}
 Cw_q2    q2    vss {cwire}
 Cw_q3    q3    vss {cwire}
+Cw_q4    q4    vss {cwire}
 Cw_rx    rx    vss {cwire}
 Cw_ut    ut    vss {cwire}
 Cw_ud    ud    vss {cwire}
