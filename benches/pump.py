@@ -31,9 +31,9 @@ ENABLE_AFTER = 22e-9
 PUMP_GATE_LOAD = "4f"
 
 CLOCK_START = 1.0e-9
-WINDOW_START = 15e-12
-WINDOW_STEP = 5e-12
-WINDOW_CYCLES = 18
+WINDOW_START = 5e-12
+WINDOW_STEP = 2.5e-12
+WINDOW_CYCLES = 24
 
 # ngspice with the BSIM-CMG models can stop with a time step too small (near
 # 1e-24 s) at a point that moves with the step. Such a run is repeated with

@@ -10,18 +10,15 @@ Nx3   xb   up   vss  vss nmos_lvt l=20n nfin=1  $ minimum
 Nx4   xb   dn   vss  vss nmos_lvt l=20n nfin=1  $ minimum
 
 * window delay
-Nd1   d1   xb   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum, sets the window
-Nd2   d1   xb   vss  vss nmos_lvt l=20n nfin=1  $ minimum, sets the window
-Nd3   d2   d1   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum, sets the window
-Nd4   d2   d1   vss  vss nmos_lvt l=20n nfin=1  $ minimum, sets the window
-Nd5   d3   d2   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum, sets the window
-Nd6   d3   d2   vss  vss nmos_lvt l=20n nfin=1  $ minimum, sets the window
-Nd7   d4   d3   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum, sets the window
-Nd8   d4   d3   vss  vss nmos_lvt l=20n nfin=1  $ minimum, sets the window
-Cd1   d1   vss  {1.1f*cspread}                   $ window near 100 ps after the pulse starts
-Cd2   d2   vss  {1.1f*cspread}                   $ window near 100 ps after the pulse starts
-Cd3   d3   vss  {1.1f*cspread}                   $ window near 100 ps after the pulse starts
-Cd4   d4   vss  {1.1f*cspread}                   $ window near 100 ps after the pulse starts
+* An RC delay sets the window because it spreads less over the corners than
+* inverter delays. The detector's reset overlap, which grows at the slow
+* corner, is taken from the delay, so the window spreads less again.
+Nd1   d1   xb   vdd  vdd pmos_lvt l=20n nfin=2  $ driver small against the resistor
+Nd2   d1   xb   vss  vss nmos_lvt l=20n nfin=2  $ driver small against the resistor
+Rd1   d1   d2   {15k*rspread}                    $ window near 20 ps at tt
+Cd2   d2   vss  {2.5f*cspread}                   $ window near 20 ps at tt
+Nd3   d4   d2   vdd  vdd pmos_lvt l=20n nfin=1  $ minimum
+Nd4   d4   d2   vss  vss nmos_lvt l=20n nfin=1  $ minimum
 
 * pulse outlasts the window
 Nw1   w1   xb   vdd  vdd pmos_lvt l=20n nfin=2  $ series pair, doubled for the stack
@@ -91,7 +88,6 @@ Cw_x1   x1   vss {cwire}
 Cw_xb   xb   vss {cwire}
 Cw_d1   d1   vss {cwire}
 Cw_d2   d2   vss {cwire}
-Cw_d3   d3   vss {cwire}
 Cw_d4   d4   vss {cwire}
 Cw_w1   w1   vss {cwire}
 Cw_long long vss {cwire}
