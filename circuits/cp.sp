@@ -43,7 +43,7 @@ Nb2   b1   ib   vdd  vdd pmos_lvt l=20n nfin=20 $ 20 uA base
 Nb3   vbm  vss  b1   vdd pmos_lvt l=20n nfin=4  $ matches the code switches
 Nb4   b2   ib   vdd  vdd pmos_lvt l=20n nfin=3  $ icp0 adds 15%
 Nb5   vbm  s0b  b2   vdd pmos_lvt l=20n nfin=1  $ code switch
-Nb6   b3   ib   vdd  vdd pmos_lvt l=20n nfin=7  $ icp1 adds 34%, so every step is 11 to 18%
+Nb6   b3   ib   vdd  vdd pmos_lvt l=20n nfin=7  $ icp1 adds 34%, steps of 10 to 19%
 Nb7   vbm  s1b  b3   vdd pmos_lvt l=20n nfin=2  $ code switch
 Nb8   vbm  vbm  m1   vss nmos_slvt l=20n nfin=16 $ SLVT cascode on the gate voltage
 Nb9   m1   vbm  m2   vss nmos_lvt l=20n nfin=16 $ stack of three for a 60 nm channel
@@ -51,10 +51,9 @@ Nb10  m2   vbm  m3   vss nmos_lvt l=20n nfin=16 $ stack of three for a 60 nm cha
 Nb12  m3   vbm  vss  vss nmos_lvt l=20n nfin=16 $ stack of three for a 60 nm channel
 
 * up source regulation
-* The up sources' gate is set so that a replica unit, its drain
-* held at the output voltage, carries the reference current. The sources
-* then keep their current over the window although they leave saturation
-* at its top.
+* The up sources' gate is set so that a replica unit, its drain held at the
+* output voltage, carries the reference current. The sources then keep their
+* current over the window although they leave saturation at its top.
 Nq1   q1   vbp  vdd  vdd pmos_lvt l=20n nfin=8  $ one up unit
 Nq2   rx   vss  q1   vdd pmos_lvt l=20n nfin=2  $ closed switch
 Nq3   rx   vbm  q2   vss nmos_slvt l=20n nfin=8 $ cascode holds the stack's drain over the window

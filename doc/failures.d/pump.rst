@@ -64,3 +64,51 @@ and is not held against the corners.
 The lock window decks at ff failed their operating point, since the latches
 have none that is unique. They now start from zero with the supplies ramped
 over 100 ps, and the first cycle is not read.
+
+The pump's amplifiers, dump regulators and current mirror were switched by
+pump_en. After enable the down sources' gate and the dump nodes took 30 to
+80 ns to settle, so with both switches closed at code 3 and tt the net
+current was +64 uA at 5 ns and +23 uA at 20 ns. Only the output slices'
+gate passes and the coarse code gates now take pump_en, and the fine code
+bits no longer do, so the reference, the loops and the dump regulators stay
+biased whenever the bias current is there. The pump bench's enable run
+(transistors, code 3, output held at 0.39 V) gives a net current of -0.17,
++0.69 and -0.14 uA 2 ns after enable at tt, ss and ff, and at most 0.3, 1.2
+and 0.3% of the code's current from 2 to 22 ns.
+
+At ss code 15 gave 336, 308 and 249 uA at 0.25, 0.39 and 0.495 V. The up
+sources took their gate from a fixed diode, and near the window top they
+leave saturation, with 0.17 V for the source and its switch. The up sources'
+gate now comes from a loop that holds a replica unit, its drain at the
+output voltage through a closed switch, at the reference current. The
+matching loop then sets the down sources against the same replica.
+
+The first loop drove the up gate from an OTA through one RVT device of 8
+fins into the diode. The OTA's output could not fall low enough at the
+window top, and at ss code 0 rose 6.2% and the down side 7.0% there. A stack
+of two 4-fin devices moved the OTA's output above its upper limit for the
+high fine codes, which then fell 14% at the window top at ss. A stack of two
+8-fin devices gave a worst deviation of 5.0% at ss and 4.9% at ff. A fixed
+base of three quarters of the reference current beside the loop device left
+that device nearly off at the low fine codes, so the loop gain fell and the
+deviation grew to 6.9% at ss. The base was removed.
+
+Most of the remaining slope came from the reference sink, a stack of three,
+whose current rose 4.6% over the window at ff with its drain on the output
+voltage. The sink and its diode now sit under an SLVT cascode on the same
+gate voltage. The pump bench gives a worst deviation from the window centre
+of 2.2, 2.9 and 3.0% at tt, ss and ff over every code, up and down.
+
+With the stacked reference the fine steps came out at 6 to 20%. The fine
+mirror went from 4 and 9 fins to 3 and 7, which gives steps of 10 to 19%
+over the corners and codes from 40 to 317 uA at tt. The replica went from
+two units to one to save supply current. The idle pump draws 297 uW at the
+nominal code at tt, just under its 0.3 mW budget, and 321 uW at ff.
+
+The lock window followed four inverter delays and read 30 ps at ff, 50 to
+55 ps at tt and 95 ps at ss. The window delay is now an RC of 15 kOhm and
+2.5 fF behind a two-fin driver. The kit's passives spread by 0.64 to 1.44
+in RC against about 3 to 1 for the inverters, and the detector's reset
+overlap, which is longest at ss, is taken from the delay. The pump bench
+reads the window in 2.5 ps steps at 12.5, 20 and 32.5 ps at ff, tt and ss.
+With 20 kOhm it read 17.5, 30 and 47.5 ps.
