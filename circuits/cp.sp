@@ -68,7 +68,8 @@ Nu5   uo   ud   vdd  vdd pmos_slvt l=20n nfin=4  $ low drop keeps the input pair
 Nu6   vbp  uo   u1   vss nmos_rvt l=20n nfin=8  $ RVT stack of two keeps its gate within the first stage's range
 Nu7   u1   uo   vss  vss nmos_rvt l=20n nfin=8  $ RVT stack of two keeps its gate within the first stage's range
 Nb11  vbp  vbp  vdd  vdd pmos_lvt l=20n nfin=16 $ two up units, low impedance gate node
-Cu1   uo   vss  {1p*cspread}                     $ dominant pole of the source loop
+Cu1   uz   vss  {0.3p*cspread}                   $ dominant pole of the source loop
+Ru1   uo   uz   {1k*rspread}                     $ zero against the pole at the replica drain
 
 * amplifier tail bias
 Nb13  vbt  ib   vdd  vdd pmos_lvt l=20n nfin=10 $ 10 uA
@@ -196,6 +197,7 @@ Cw_rx    rx    vss {cwire}
 Cw_ut    ut    vss {cwire}
 Cw_ud    ud    vss {cwire}
 Cw_uo    uo    vss {cwire}
+Cw_uz    uz    vss {cwire}
 Cw_u1    u1    vss {cwire}
 Cw_vbp   vbp   vss {cwire}
 Cw_vbt   vbt   vss {cwire}
