@@ -27,6 +27,14 @@ ENABLE_TIME = 1e-9
 ENABLE_DELAYS = (1e-9, 2e-9, 5e-9, 20e-9)
 ENABLE_AFTER = 22e-9
 
+# window step run
+STEP_CODE = 15
+STEP_TIMES = (2e-9, 14e-9)
+STEP_HOLD = 12e-9
+STEP_EDGE = 0.1e-9
+STEP_TOLERANCE = 0.02
+STEP_FINAL = 1e-9
+
 # Gate load of the pump's switches on each detector output, 42 PMOS fins on upb
 PUMP_GATE_LOAD = "4f"
 
@@ -231,6 +239,67 @@ def enable_balance(time_, net, enable_time, delays):
     return samples, float(np.max(np.abs(net[later])))
 
 
+def step_deck(vdd, side, step):
+    """Output held at the window centre, then stepped to the top and to the bottom."""
+    low, top = window(vdd)
+    centre = 0.5 * (low + top)
+    (first, second), edge = STEP_TIMES, STEP_EDGE
+    points = [(0, centre), (first, centre), (first + edge, top), (second, top), (second + edge, low)]
+    wave = " ".join(f"{when:.4e} {volts:.4f}" for when, volts in points)
+    switches = "\n".join(f"V{name[1:]} {name[1:]} 0 dc {value:.4f}" for name, value in switch_levels(vdd, side).items())
+    code = "\n".join(f"Vc{bit} icp{bit} 0 dc {vdd * value}" for bit, value in enumerate(code_bits(STEP_CODE)))
+    body = f"""
+Vdd   vdd  0    {vdd}
+Ib    ib   0    dc 10u
+Ven   en   0    dc {vdd}
+Vout  out  0    pwl({wave})
+{switches}
+{code}
+Xcp   vdd 0 up upb dn dnb ib icp0 icp1 icp2 icp3 en out cp
+.options rshunt=1e12
+"""
+    stop = second + STEP_HOLD
+    control = f"tran {step} {stop:.6e}\nwrdata step.txt i(vout)\n"
+    return body, control
+
+
+def settle_time(time_, current, start, stop, tolerance=STEP_TOLERANCE, final=STEP_FINAL):
+    """Time from start after which the current stays within tolerance of its mean over the last stretch."""
+    time_ = np.asarray(time_, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time_.size < 3 or current.shape != time_.shape or not np.all(np.isfinite(current)):
+        raise measure.MeasureError("step run: waveform is short or garbled")
+    if start < time_[0] or stop > time_[-1] or stop - start <= 2 * final:
+        raise measure.MeasureError("step run: the segment lies outside the run or is too short")
+    segment = (time_ >= start) & (time_ <= stop)
+    settled = measure.average(time_, current, stop - final, stop, "step current")
+    if settled == 0:
+        raise measure.MeasureError("step run: no current at the end of the segment")
+    outside = np.abs(current[segment] / settled - 1) > tolerance
+    tail = (time_[segment] >= stop - final)
+    if np.any(outside & tail):
+        raise measure.MeasureError("step run: the current is still moving at the end of the segment")
+    if not np.any(outside):
+        return 0.0
+    return float(time_[segment][np.nonzero(outside)[0][-1] + 1] - start)
+
+
+def run_step(context, side):
+    name = f"pump_step_{side}"
+    for step in STEPS:
+        body, control = step_deck(context.vdd, side, step)
+        try:
+            _, folder = spice.run(context, name, body, control)
+            break
+        except spice.SpiceError as error:
+            if "Timestep too small" not in str(error) or step == STEPS[-1]:
+                raise
+            print(f"{BENCH}: {name} stopped with a time step too small at {step}, rerun", file=sys.stderr)
+    time_, (current,) = spice.read_wrdata(folder / "step.txt", 1)
+    return [settle_time(time_, current, when + STEP_EDGE, when + STEP_EDGE + STEP_HOLD - STEP_EDGE)
+            for when in STEP_TIMES]
+
+
 def run_enable(context):
     for step in STEPS:
         body, control = enable_deck(context.vdd, step)
@@ -336,9 +405,11 @@ def main():
         currents = pool.submit(spice.run, context, "pump_dc", body, control,
                                expect=sweep_names() + [name for name, *_ in static_cases()])
         enable = pool.submit(run_enable, context)
+        steps = {side: pool.submit(run_step, context, side) for side in ("up", "dn")}
         windows = [pool.submit(run_lockwin, context, sign) for sign in (1, -1)]
         figures, _ = currents.result()
         samples, later = enable.result()
+        settling = {side: job.result() for side, job in steps.items()}
         (up_window, up_power), (dn_window, dn_power) = [job.result() for job in windows]
 
     result = pump_figures(figures, vdd)
@@ -347,6 +418,10 @@ def main():
     result["enable_net_max_ua"] = later * 1e6
     pumped = window_currents(figures)["up", ENABLE_CODE][WINDOW_POINTS // 2]
     result["enable_net_max_pct"] = later / pumped * 100
+    for side, (rising, falling) in settling.items():
+        result[f"step_{side}_settle_top_ns"] = rising * 1e9
+        result[f"step_{side}_settle_low_ns"] = falling * 1e9
+    result["step_settle_max_ns"] = measure.worst([value for pair in settling.values() for value in pair], "max") * 1e9
     result["lockwin_window_ps"] = min(up_window, dn_window) * 1e12
     result["lockwin_window_up_ps"] = up_window * 1e12
     result["lockwin_window_dn_ps"] = dn_window * 1e12

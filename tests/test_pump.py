@@ -124,3 +124,31 @@ def test_enable_balance_refuses_short_or_garbled_runs():
         pump.enable_balance(time, net, 1e-9, (1e-9, 2e-9))
     with pytest.raises(MeasureError):
         pump.enable_balance(time[:2], net[:2], 1e-9, (1e-9, 2e-9))
+
+
+# settling after a window step
+def test_settle_time_known_answer_from_below_and_above():
+    time = np.linspace(0, 12e-9, 12001)
+    tau = 1e-9
+    for sign in (1, -1):
+        current = 100e-6 * (1 - sign * 0.5 * np.exp(-time / tau))
+        settled = pump.settle_time(time, current, 0.0, 12e-9, tolerance=0.02)
+        assert settled == pytest.approx(tau * np.log(25), rel=0.01)
+
+
+def test_settle_time_counts_from_the_segment_start():
+    time = np.linspace(0, 14e-9, 14001)
+    current = np.where(time < 2e-9, 50e-6, 100e-6 * (1 - 0.5 * np.exp(-(time - 2e-9) / 1e-9)))
+    assert pump.settle_time(time, current, 2e-9, 14e-9) == pytest.approx(1e-9 * np.log(25), rel=0.01)
+
+
+def test_settle_time_refuses_a_moving_or_garbled_current():
+    time = np.linspace(0, 12e-9, 12001)
+    with pytest.raises(MeasureError):
+        pump.settle_time(time, 100e-6 * (1 + time / 12e-9), 0.0, 12e-9)
+    current = np.full_like(time, 100e-6)
+    current[100] = np.nan
+    with pytest.raises(MeasureError):
+        pump.settle_time(time, current, 0.0, 12e-9)
+    with pytest.raises(MeasureError):
+        pump.settle_time(time, np.full_like(time, 100e-6), 0.0, 20e-9)
