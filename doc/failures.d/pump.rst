@@ -119,6 +119,6 @@ output from 0.565 to 0.25 V at ff and code 15 the replica drain rang at
 about 2 GHz for 2 ns. With 0.25 pF on the loop alone it rang for the whole
 10 ns run. A 1 kOhm resistor in series with a 0.3 pF loop capacitor adds a
 zero, and the pump bench's step run gives no ringing. It reads settling
-times of at most 1.2, 6.8 and 0.4 ns at tt, ss and ff, within 2%, for both
+times of at most 2.1, 6.8 and 0.4 ns at tt, ss and ff, within 2%, for both
 sides at code 15. The slowest is the slew of the source loop to the window
 top at ss, and of the matching loop to the window bottom.
