@@ -102,13 +102,16 @@ Xcp   vdd 0 up upb dn dnb ib icp0 icp1 icp2 icp3 en out cp
     step = (top - low) / (WINDOW_POINTS - 1)
     lines = []
 
+    # A sweep or operating point that fails leaves the last plot's vectors in
+    # place, so every plot is destroyed first and a failed one cannot print.
+
     # window sweeps
     for code in range(16):
         for side in ("up", "dn"):
             settings = dict(switch_levels(vdd, side), ven=vdd)
             settings.update({f"vc{bit}": vdd * value for bit, value in enumerate(code_bits(code))})
             lines += [f"alter {source} dc = {value:.4f}" for source, value in settings.items()]
-            lines += [f"dc vout {low:.6f} {top + 0.1 * step:.6f} {step:.6f}", "let cur = vout#branch",
+            lines += ["destroy all", f"dc vout {low:.6f} {top + 0.1 * step:.6f} {step:.6f}", "let cur = vout#branch",
                       "let points = length(cur)", f"echo \"{side}_{code}_points = $&points\""]
             for point in range(WINDOW_POINTS):
                 lines += [f"let value = cur[{point}]", f"echo \"{side}_{code}_{point} = $&value\""]
@@ -119,7 +122,7 @@ Xcp   vdd 0 up upb dn dnb ib icp0 icp1 icp2 icp3 en out cp
         settings = dict(switch_levels(vdd, mode), ven=vdd * (not mode.startswith("off")))
         settings.update({f"vc{bit}": vdd * value for bit, value in enumerate(code_bits(code))})
         lines += [f"alter {source} dc = {value:.4f}" for source, value in settings.items()]
-        lines += ["op", "let cur = vout#branch", "let sup = -vdd#branch",
+        lines += ["destroy all", "op", "let cur = vout#branch", "let sup = -vdd#branch",
                   f"echo \"{name} = $&cur\"", f"echo \"{name}_supply = $&sup\""]
     return body, "\n".join(lines)
 
