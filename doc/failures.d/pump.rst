@@ -72,8 +72,8 @@ current was +64 uA at 5 ns and +23 uA at 20 ns. Only the output slices'
 gate passes and the coarse code gates now take pump_en, and the fine code
 bits no longer do, so the reference, the loops and the dump regulators stay
 biased whenever the bias current is there. The pump bench's enable run
-(transistors, code 3, output held at 0.39 V) gives a net current of -0.17,
-+0.69 and -0.14 uA 2 ns after enable at tt, ss and ff, and at most 0.3, 1.2
+(transistors, code 3, output held at 0.39 V) gives a net current of -0.13,
++0.60 and -0.14 uA 2 ns after enable at tt, ss and ff, and at most 0.2, 1.1
 and 0.3% of the code's current from 2 to 22 ns.
 
 At ss code 15 gave 336, 308 and 249 uA at 0.25, 0.39 and 0.495 V. The up
