@@ -98,7 +98,7 @@ def pump_currents(context):
     """Up and down current of every code at each level, with the bias block's pump sink."""
     vdd = context.vdd
     levels = pump_levels(vdd)
-    body, _ = pump.pump_deck(vdd, [], reference=bias_lines("ib_cp", "ib"))
+    body, _ = pump.pump_deck(vdd, reference=bias_lines("ib_cp", "ib"))
 
     # One dc sweep of the output a code and direction, which converges far
     # faster than an operating point for each level.
@@ -226,12 +226,13 @@ def preset_tau(time, vc1, target, at):
 
 # The latches sit still for most of each cycle, so a longer largest step
 # costs nothing in accuracy. A run that stops with a time step too small is
-# repeated with the next step. The sweep runs from 22.5 to 112.5 ps after a
-# first cycle that settles the latches, which spans the window at every corner.
+# repeated with the next step. The sweep runs from 5 to 50 ps in 2.5 ps steps
+# after a first cycle that settles the latches, which spans the window at
+# every corner.
 LOCK_STEPS = ("6p", "5.5p", "6.5p")
-LOCK_START = 15e-12
-LOCK_INCREMENT = 7.5e-12
-LOCK_CYCLES = 14
+LOCK_START = 2.5e-12
+LOCK_INCREMENT = 2.5e-12
+LOCK_CYCLES = 20
 
 
 def lock_window(context, sign):
