@@ -28,6 +28,7 @@ TAP_LOAD = 3e-15
 INPUT_EDGE = 10e-12
 SETTLE_CYCLES = 12
 POINTS = 7
+SPACING = 3
 STEPS_PER_CYCLE = 200
 NOISE_SWEEP = "dec 5 1e5 1e10"
 
@@ -135,19 +136,21 @@ def kick_points(time_, waves, start, delay, period):
 
 
 def edge_shifts(context, period, points, start):
-    """Output edge shift of each kicked cycle against the mean of the clean
-    cycles either side of it.
+    """Output edge shift of each kicked cycle against the clean cycles before
+    and after it.
 
     The path's delay still drifts by a few fs a cycle long after start-up,
-    so every kicked cycle has clean neighbours instead of one clean block.
+    so every kicked cycle is compared with clean cycles on both sides. Near
+    a period of delay (ss) a kick also moves the next output edge, so that
+    cycle is skipped as a reference.
     """
     first = SETTLE_CYCLES + 1
     lag = start - period / 4 - round((start - period / 4) / period) * period
     kicks = []
     for count, (index, offset, _) in enumerate(points):
-        centre = period / 4 + (first + 2 * count) * period + lag + offset
+        centre = period / 4 + (first + SPACING * count) * period + lag + offset
         kicks.append((centre - KICK_RISE - 0.5 * KICK_FLAT, index))
-    stop = (first + 2 * len(points) + 1) * period + 0.0113e-9
+    stop = (first + SPACING * len(points) + 1) * period + 0.0113e-9
     control = f"tran {period / STEPS_PER_CYCLE:.4g} {stop:.6e}\nwrdata kicked.txt v(ck) v(out)\n"
     _, folder = spice.run(context, "jitter_edge_kicked", path_body(context.vdd, period, kicks), control)
     time_, (ck, out) = spice.read_wrdata(folder / "kicked.txt", 2)
@@ -161,13 +164,15 @@ def edge_shifts(context, period, points, start):
 
     shifts, drift = [], []
     for count in range(len(points)):
-        cycle = first + 2 * count
-        if any(key not in delays for key in (cycle - 1, cycle, cycle + 1)):
-            raise EdgeNoiseError(f"kicked cycle {count} or a neighbour has no output edge")
-        shifts.append(delays[cycle] - 0.5 * (delays[cycle - 1] + delays[cycle + 1]))
-        drift.append(delays[cycle + 1] - delays[cycle - 1])
+        cycle = first + SPACING * count
+        before, after = cycle - 1, cycle + SPACING - 1
+        if any(key not in delays for key in (before, cycle, after)):
+            raise EdgeNoiseError(f"kicked cycle {count} or a clean neighbour has no output edge")
+        weight = 1 / SPACING
+        shifts.append(delays[cycle] - ((1 - weight) * delays[before] + weight * delays[after]))
+        drift.append(delays[after] - delays[before])
     if np.max(np.abs(drift)) > 50e-15:
-        raise EdgeNoiseError(f"clean cycles either side of a kick differ by {np.max(np.abs(drift)) * 1e15:.1f} fs")
+        raise EdgeNoiseError(f"clean cycles around a kick differ by {np.max(np.abs(drift)) * 1e15:.1f} fs")
     return np.array(shifts), float(np.max(np.abs(drift)))
 
 

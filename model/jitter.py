@@ -36,7 +36,11 @@ POINTS_PER_DECADE = 200
 # stated floors, dBc/Hz
 REFERENCE_FLOOR = -150.0      # at the 250 MHz reference
 DIVIDER_FLOOR = -155.0        # at the reference, divider and detector edges
-FORWARD_FLOOR = -145.0        # at the output, corrector and buffer gates
+FORWARD_FLOOR = -132.5        # at the output, corrector and buffer gates
+
+# The forward floor is the --forward check's worst figure for the edge array
+# and buffer (-135.6 dBc/Hz at ss, mid code) with 3 dB added for the splitter,
+# duty amplifier and level converter, which the check leaves out.
 
 # charge kicks
 KICKS = 30

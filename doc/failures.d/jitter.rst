@@ -34,3 +34,10 @@ Edge array check against a drifting baseline
    about 5 fs a cycle after 3 ns (tt, code 64), so kicks with no effect read
    as shifts of up to 114 fs. Every kicked cycle now has a clean cycle on
    either side, and its shift is taken against their mean.
+
+Edge array check at the slow corner
+   At ss the path's delay is 223 ps, close to a period, and a kick on the
+   first ramp node near the input edge also moved the next cycle's output
+   edge, so the clean cycles either side of that kick differed by 376 fs.
+   Kicks now come every third cycle, and each kicked cycle is compared with
+   the clean cycles before it and two after it.
