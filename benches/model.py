@@ -112,6 +112,7 @@ def main():
     results["cold_start_cpu_s"] = started - characterised
     results["jitter_cpu_s"] = cpu_seconds() - started
     results["cpu_s"] = cpu_seconds()
+    print(f"# jitter: {jitter.NOTE}")
     spice.emit(BENCH, results)
     return 0
 
