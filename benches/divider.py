@@ -17,8 +17,9 @@ SETTINGS = {14: (3, 2), 15: (3, 3), 16: (4, 0), 17: (4, 1), 18: (4, 2)}
 START = 0.3e-9
 EDGE = 15e-12
 DELAY = 100e-12
-SKIPPED = 1
+SKIPPED = 0
 PERIODS = 4
+LATENCY = 12
 SAR_PERIODS = 2
 STEP = 4e-12
 # ngspice loses convergence in div64 at ff with a 4 ps step
@@ -26,19 +27,18 @@ DIV64_STEP = 3e-12
 POWER_FREQUENCY = 4e9
 POWER_RATIO = 16
 SETTLING = 10
-SETTLE_IN = 18
 
 # ring at band 0 and the top of the control window
 WINDOW_TOP_DROP = 0.17
 RING_SETTLE = 2.0e-9
-COUNT_SETTLE = 8.0e-9
+COUNT_SETTLE = 0.5e-9
 RING_WINDOW = 1.0e-9
 RING_AGREEMENT = 0.01
 RING_STEP = 4e-12
 FREQUENCY_STEP = 2e-12
 RING_POINTS = 40
 RESTART = 8
-MARGIN = 4
+STATE_POINTS = 4
 
 
 def clock_source(frequency):
@@ -55,6 +55,15 @@ def driver(name, out):
             f"Cr_{name}  {out} 0 {{3*cwire}}\n")
 
 
+def supply_start(nodes):
+    """Initial conditions that hold supply nodes at vdd from the first time point.
+
+    With uic every node that no .ic names starts at 0 V, supplies included,
+    so without these a capacitor to a supply would start charged wrongly.
+    """
+    return ".ic " + " ".join(f"v({node})={{vdd}}" for node in nodes) + "\n"
+
+
 def divider_deck(frequency, ratios):
     lines = [clock_source(frequency),
              "Vdrv  vdrv  0 {vdd}\n",
@@ -65,12 +74,13 @@ def divider_deck(frequency, ratios):
         lines.append(f"Vdd{n} vdd{n} 0 {{vdd}}\n")
         lines.append(driver(f"n{n}", f"ck{n}"))
         lines.append(f"Xdivider{n} vdd{n} 0 ck{n} {levels} start fb{n} divider\n")
+    lines.append(supply_start(["vdrv", "high"] + [f"vdd{n}" for n in ratios] + [f"ck{n}" for n in ratios]))
     return spice.parent("divider") + "".join(lines)
 
 
-def ring_deck(vdd, loads):
+def ring_deck(vdd, loads, kick=True):
     """Regulator, ring at band 0 and ring tap at the top of the control window."""
-    return ("Vdd    vdd    0 {vdd}\n"
+    deck = ("Vdd    vdd    0 {vdd}\n"
             "Vload  vload  0 {vdd}\n"
             "Ven    en     0 {vdd}\n"
             "Ib     ib     0 dc 10u\n"
@@ -78,9 +88,11 @@ def ring_deck(vdd, loads):
             "Xreg   vdd 0 vctrl ib en vreg reg\n"
             "Xring  vreg 0 0 0 0 0 n1 n2 n3 ring\n"
             "Xtap   vdd vreg 0 n1 n2 n3 ckdiv ckdcc ring_tap\n"
-            + loads +
-            "\n* start kick, the ring otherwise rests at its metastable point\n"
-            "Ik     0 n1 pulse(0 300u 50p 5p 5p 30p 1)\n")
+            + loads)
+    if kick:
+        deck += ("\n* start kick, the ring otherwise rests at its metastable point\n"
+                 "Ik     0 n1 pulse(0 300u 50p 5p 5p 30p 1)\n")
+    return deck
 
 
 # The loads of the vco bench, whose deck starts from its operating point at
@@ -102,10 +114,12 @@ DIVIDERS = ("\n* divider on ckdiv, div64 and the splitter input stage on ckdcc\n
             "Nsplitp  l1 ckdcc vload vload pmos_slvt l=20n nfin=5\n"
             "Cl1      l1 0 {cwire}\n")
 
-# Nodes whose mean level starts the count run. The tap inputs settle through
-# 1 Mohm and 16 fF, so from rest the taps would miss edges for several ns.
-START_NODES = ("vreg", "xreg.gate", "xreg.d1", "xreg.tail", "xreg.m1", "xreg.m2", "ib",
-               "xtap.a1", "xtap.y1", "xtap.a2", "xtap.y2", "xtap.a3", "xtap.y3")
+# Nodes whose state at the end of the frequency run starts the count run,
+# named by their top level. The tap inputs settle through 1 Mohm and 16 fF,
+# and the regulator dips as a ring starts from rest, so from rest the counts
+# would have to wait several ns.
+OSCILLATOR_NODES = {"xreg", "xring", "xtap", "vreg", "ib", "n1", "n2", "n3", "ckdiv", "ckdcc",
+                    "vdd", "vload", "en", "vctrl"}
 
 
 def setting_bits(ratio):
@@ -142,13 +156,13 @@ def pwl(name, points):
 
 
 def ring_schedule(frequency):
-    """Start low and ratio change, then a skipped period, the checked ones and one spare, for each ratio."""
+    """Start low and ratio change, then the first divided edge and the checked periods, for each ratio."""
     schedule = []
     time = COUNT_SETTLE
     for ratio in sorted(SETTINGS):
         low = time
         high = low + RESTART / frequency
-        time = high + ((SKIPPED + PERIODS + 1) * ratio + MARGIN) / frequency
+        time = high + ((SKIPPED + PERIODS) * ratio + LATENCY) / frequency
         schedule.append((ratio, low, high, time))
     return schedule
 
@@ -157,18 +171,62 @@ def ring_step(frequency):
     return min(RING_STEP, 1 / (RING_POINTS * frequency))
 
 
+def final_state(path):
+    """Time and node voltages of the last point of an ngspice ascii raw file.
+
+    Device-internal nodes (names with #) and branch currents are left out,
+    since .ic cannot name them.
+    """
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise spice.SpiceError(f"state file {path.name} is missing or empty")
+    lines = path.read_text().splitlines()
+    try:
+        first = lines.index("Variables:") + 1
+        values = lines.index("Values:")
+    except ValueError as error:
+        raise spice.SpiceError(f"state file {path.name} lacks its variables or values") from error
+    names = [line.split()[1] for line in lines[first:values]]
+    tokens = " ".join(lines[values + 1:]).split()
+    if not names or names[0] != "time" or not tokens or len(tokens) % (len(names) + 1):
+        raise spice.SpiceError(f"state file {path.name} holds {len(tokens)} values for {len(names)} vectors")
+    try:
+        last = [float(token) for token in tokens[-len(names):]]
+    except ValueError as error:
+        raise spice.SpiceError(f"state file {path.name} holds a value that is not a number") from error
+    state = {name[2:-1]: value for name, value in zip(names[1:], last[1:])
+             if name.startswith("v(") and "#" not in name}
+    return last[0], state
+
+
+def initial_conditions(state, tops):
+    """.ic lines for the nodes of state whose top-level name is in tops."""
+    chosen = [f"v({node})={value:.6g}" for node, value in state.items() if node.split(".")[0] in tops]
+    if not chosen:
+        raise spice.SpiceError("no state for the chosen nodes")
+    return "".join(f".ic {' '.join(chosen[index:index + 8])}\n" for index in range(0, len(chosen), 8))
+
+
+def state_control(data):
+    """Control lines that write DATA in full and the state on a coarse grid whose last point is the end."""
+    return f"run\nwrdata {data}\nlinearize\nset filetype=ascii\nwrite state.raw\n"
+
+
 def ring_frequency(context):
-    """Frequency on ckdiv after the regulator has settled, and the mean levels of START_NODES.
+    """Frequency on ckdiv after the regulator has settled, and the state at the end of the run.
 
     The deck holds no dynamic logic, so it starts from its operating point.
     """
     stop = RING_SETTLE + RING_WINDOW
-    body = ring_deck(context.vdd, STAND_IN) + f".tran {FREQUENCY_STEP:g} {stop + 0.013e-9:g}\n"
-    probes = " ".join(f"v({node})" for node in START_NODES)
-    _, folder = spice.run(context, f"{BENCH}_ring_frequency", body, f"run\nwrdata ring.txt v(ckdiv) {probes}\n")
-    time, (clock, *nodes) = spice.read_wrdata(folder / "ring.txt", 1 + len(START_NODES))
+    end = stop + 0.013e-9
+    body = ring_deck(context.vdd, STAND_IN) + f".tran {end / STATE_POINTS:g} {end:g} 0 {FREQUENCY_STEP:g}\n"
+    _, folder = spice.run(context, f"{BENCH}_ring_frequency", body, state_control("ring.txt v(ckdiv)"))
+    time, (clock,) = spice.read_wrdata(folder / "ring.txt", 1)
     if time[-1] < stop:
         raise spice.SpiceError(f"ring frequency run stopped at {time[-1]:g} s")
+    last, state = final_state(folder / "state.raw")
+    if abs(last - end) > 1e-15:
+        raise spice.SpiceError(f"ring frequency state taken at {last:g} s, not at the end {end:g} s")
 
     middle = RING_SETTLE + RING_WINDOW / 2
     first = measure.frequency(time, clock, context.vdd / 2, RING_SETTLE, middle, name="ckdiv")
@@ -176,25 +234,24 @@ def ring_frequency(context):
     if abs(second - first) > RING_AGREEMENT * second:
         raise measure.MeasureError(f"ring not settled: {first / 1e9:.3f} then {second / 1e9:.3f} GHz")
     frequency = measure.frequency(time, clock, context.vdd / 2, RING_SETTLE, stop, name="ckdiv")
-    levels = {node: measure.average(time, wave, RING_SETTLE, stop, name=node)
-              for node, wave in zip(START_NODES, nodes)}
-    return frequency, levels
+    return frequency, state
 
 
-def run_ring(context, frequency, levels):
+def run_ring(context, frequency, state):
     """Count errors of all ratios and of div64, both clocked by the ring taps at frequency.
 
-    The dynamic logic needs uic, and the regulator and the tap inputs start
-    from their mean levels in the frequency run. Even so the regulator dips
-    as the ring starts, and the ring reaches its frequency only after about
-    6 ns, so the counts begin at COUNT_SETTLE.
+    The dynamic logic needs uic. The regulator, ring and taps start running
+    from their state at the end of the frequency run, and the divider inputs
+    from their first levels, so the counts can begin at once.
     """
     schedule = ring_schedule(frequency)
     stop = schedule[-1][3]
-    start = " ".join(f"v({node})={value:.5g}" for node, value in levels.items())
-    body = (spice.parent("divider") + ring_deck(context.vdd, DIVIDERS)
+    first = setting_bits(schedule[0][0])
+    inputs = " ".join(f"v({name})={bit * context.vdd:g}" for name, bit in zip(["p0", "p1", "p2", "s0", "s1"], first))
+    body = (spice.parent("divider") + ring_deck(context.vdd, DIVIDERS, kick=False)
             + "".join(setting_sources(context.vdd, [entry[:3] for entry in schedule]))
-            + f".ic {start}\n"
+            + initial_conditions(state, OSCILLATOR_NODES)
+            + f".ic {inputs} v(start)=0\n"
             + f".tran {ring_step(frequency):g} {stop + 0.013e-9:g} uic\n")
     control = "run\nwrdata ringcount.txt v(ckdiv) v(fbclk) v(ckdcc) v(sarclk)\n"
     _, folder = spice.run(context, f"{BENCH}_ring_count", body, control)
@@ -245,7 +302,7 @@ def check_counts(name, marks, edges, expected, skipped, periods):
 
 def run_ratios(context, frequency, tag):
     ratios = sorted(SETTINGS)
-    stop = START + ((SKIPPED + PERIODS) * max(ratios) + SETTLE_IN) / frequency
+    stop = START + ((SKIPPED + PERIODS) * max(ratios) + LATENCY) / frequency
     body = divider_deck(frequency, ratios) + f".tran {STEP:g} {stop:g} uic\n"
     probes = " ".join(f"v(fb{n})" for n in ratios)
     _, folder = spice.run(context, f"{BENCH}_{tag}", body, f"run\nwrdata {tag}.txt {probes}\n")
@@ -262,7 +319,7 @@ def run_ratios(context, frequency, tag):
 def run_power(context):
     """Mean supply power of prescaler and counters at 4 GHz, N = 16, over whole fbclk periods."""
     frequency = POWER_FREQUENCY
-    stop = START + (2 * POWER_RATIO + SETTLE_IN) / frequency
+    stop = START + (2 * POWER_RATIO + LATENCY) / frequency
     body = divider_deck(frequency, [POWER_RATIO]) + f".tran {STEP:g} {stop:g} uic\n"
     control = f"run\nwrdata power.txt v(fb{POWER_RATIO}) i(Vdd{POWER_RATIO})\n"
     _, folder = spice.run(context, f"{BENCH}_power", body, control)
@@ -278,7 +335,8 @@ def run_power(context):
 def run_div64(context, frequency, tag):
     stop = ((SAR_PERIODS + 1) * 64 + SETTLING + 8) / frequency
     body = (clock_source(frequency) + "Vdrv vdrv 0 {vdd}\nVsar vsar 0 {vdd}\n" + driver("sar", "cksar")
-            + "Xdiv64 vsar 0 cksar sarclk div64\n" + f".tran {DIV64_STEP:g} {stop:g} uic\n")
+            + "Xdiv64 vsar 0 cksar sarclk div64\n" + supply_start(["vdrv", "vsar", "cksar"])
+            + f".tran {DIV64_STEP:g} {stop:g} uic\n")
     _, folder = spice.run(context, f"{BENCH}_{tag}", body, f"run\nwrdata {tag}.txt v(sarclk)\n")
     time, (wave,) = spice.read_wrdata(folder / f"{tag}.txt", 1)
     marks = measure.crossings(time, wave, context.vdd / 2, "rise", name="sarclk")
@@ -295,9 +353,9 @@ def main():
 
     nominal = args.fnominal * 1e9
     try:
-        fmax, levels = ring_frequency(context)
+        fmax, state = ring_frequency(context)
         print(f"# ring at band 0 and vctrl = vdd - {WINDOW_TOP_DROP} V: {fmax / 1e9:.3f} GHz")
-        count_errors, div64_errors = run_ring(context, fmax, levels)
+        count_errors, div64_errors = run_ring(context, fmax, state)
         count_errors += run_ratios(context, nominal, "ratios")
         div64_errors += run_div64(context, nominal, "div64")
         power = run_power(context)

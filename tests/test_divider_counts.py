@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import divider  # noqa: E402
-from model import measure  # noqa: E402
+from model import measure, spice  # noqa: E402
 
 FREQUENCY = 4.5e9
 
@@ -71,7 +71,8 @@ def test_ring_schedule_leaves_room_for_each_ratio():
     for ratio, low, high, end in schedule:
         assert high - low == pytest.approx(divider.RESTART / frequency)
         cycles = (end - high) * frequency
-        assert cycles >= (divider.SKIPPED + divider.PERIODS + 1) * ratio
+        assert cycles == pytest.approx((divider.SKIPPED + divider.PERIODS) * ratio + divider.LATENCY)
+        assert divider.LATENCY < min(divider.SETTINGS)
     assert all(a[3] == b[1] for a, b in zip(schedule[:-1], schedule[1:]))
 
 
@@ -95,3 +96,45 @@ def test_setting_sources_known_answer():
 def test_ring_step_follows_the_period():
     assert divider.ring_step(12.5e9) == pytest.approx(2e-12)
     assert divider.ring_step(5.3e9) == pytest.approx(divider.RING_STEP)
+
+
+def raw_text(points, names=("time", "v(n1)", "v(xreg.gate)", "v(n.xring.nn1a#di)", "i(vdd)")):
+    lines = ["Title: * state", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, values in enumerate(points):
+        lines.append(f" {index}\t{values[0]:.16e}")
+        lines += [f"\t{value:.16e}" for value in values[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_final_state_takes_the_last_point(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(raw_text([(0.0, 0.1, 0.2, 0.3, 1e-3), (1e-9, 0.4, 0.5, 0.6, 2e-3), (2e-9, 0.7, 0.15, 0.9, 3e-3)]))
+    time, state = divider.final_state(path)
+    assert time == pytest.approx(2e-9)
+    assert state == {"n1": pytest.approx(0.7), "xreg.gate": pytest.approx(0.15)}
+
+
+def test_final_state_refuses_missing_or_garbled_files(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        divider.final_state(tmp_path / "none.raw")
+    path = tmp_path / "state.raw"
+    text = raw_text([(0.0, 0.1, 0.2, 0.3, 1e-3), (1e-9, 0.4, 0.5, 0.6, 2e-3)])
+    path.write_text(text.rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(spice.SpiceError):
+        divider.final_state(path)
+    path.write_text(text.replace("Values:", "Points:"))
+    with pytest.raises(spice.SpiceError):
+        divider.final_state(path)
+    path.write_text(text.replace("4.0000000000000002e-01", "nonsense"))
+    with pytest.raises(spice.SpiceError):
+        divider.final_state(path)
+
+
+def test_initial_conditions_pick_blocks_by_top_name():
+    lines = divider.initial_conditions({"n1": 0.25, "xreg.gate": 0.5, "xdivider.ck": 0.7, "n10": 0.1}, {"n1", "xreg"})
+    assert lines == ".ic v(n1)=0.25 v(xreg.gate)=0.5\n"
+    with pytest.raises(spice.SpiceError):
+        divider.initial_conditions({"xdivider.ck": 0.7}, {"xreg"})
