@@ -35,8 +35,12 @@ AFTER_STOP = 300e-9
 # P = 4 and S = 2 give N = 5S + 4(P - S) = 18
 DIVIDER_BITS = {"p0": 0, "p1": 0, "p2": 1, "s0": 0, "s1": 1}
 
-# Steps above 3 ps ended in a time step too small in the oscillator benches.
+# Steps above 3 ps ended in a time step too small in the oscillator benches,
+# and 6 ps or more still ends there at a ring or divider edge from a settled
+# start. The runs with the divider lock at 4.5 GHz, where 4 ps is more than
+# 50 points a cycle.
 STEP = "3p"
+LOOP_STEP = "4p"
 
 
 def oscillator(vctrl, bands):
@@ -75,6 +79,19 @@ def prescaler_load():
             "Cl1 l1 0 1f\n")
 
 
+def source_start(vdd, band):
+    """Initial conditions of the source nodes at their levels at time 0.
+
+    With uic every node that no .ic names starts at 0 V, supplies included,
+    and the bias capacitor of the regulator, which ties ibr to vdd, would
+    then lift ibr to about 1 V at the first step.
+    """
+    levels = {"vdd": vdd, "en": vdd, "start": 0.0}
+    levels.update({f"b{bit}": ((band >> bit) & 1) * vdd for bit in range(4)})
+    levels.update({name: value * vdd for name, value in DIVIDER_BITS.items()})
+    return ".ic " + " ".join(f"v({node})={value:g}" for node, value in levels.items()) + "\n"
+
+
 def divider(vdd):
     lines = "".join(f"V{name} {name} 0 {value * vdd:g}\n" for name, value in DIVIDER_BITS.items())
     lines += f"Vstart start 0 pwl(0 0 {START:g} 0 {START + EDGE:g} {vdd:g})\n"
@@ -89,10 +106,10 @@ def options():
     return ".options method=trap rshunt=1e12\n"
 
 
-def simulate(context, name, body, stop, signals, uic=False):
+def simulate(context, name, body, stop, signals, uic=False, step=STEP):
     # A stop time on a whole number of steps can end in a time step too
     # small at the last point, so each run stops a little past it.
-    control = f"tran {STEP} {stop + 0.213e-9:.6g}{' uic' if uic else ''}\nwrdata {name}.txt {' '.join(signals)}\n"
+    control = f"tran {step} {stop + 0.213e-9:.6g}{' uic' if uic else ''}\nwrdata {name}.txt {' '.join(signals)}\n"
     tag = f"{BENCH}_{name}_t{context.temp:g}".replace("-", "m")
     _, folder = spice.run(context, tag, body, control)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", len(signals))
@@ -186,9 +203,11 @@ def feedback_edges(context, band, level, levels):
     """First fbclk edges with vctrl held, which the reference edges copy."""
     vdd = context.vdd
     body = (supplies() + oscillator(f"dc {level:.6g}", fixed_band(vdd, band)) + divider(vdd)
-            + initial(levels, OSCILLATOR_NODES) + options())
-    stop = START + (REFERENCE_EDGES + 2) * DIVIDE / TARGET
-    time, (fbclk,) = simulate(context, "prerun", body, stop, ["v(fbclk)"], uic=True)
+            + initial(levels, OSCILLATOR_NODES) + source_start(vdd, band) + options())
+
+    # the first divided edge comes less than one period after start
+    stop = START + (REFERENCE_EDGES + 0.5) * DIVIDE / TARGET
+    time, (fbclk,) = simulate(context, "prerun", body, stop, ["v(fbclk)"], uic=True, step=LOOP_STEP)
     edges = measure.crossings(time, fbclk, vdd / 2, "rise", "fbclk")
     edges = edges[edges > START]
     if edges.size < REFERENCE_EDGES:
@@ -221,10 +240,11 @@ def loop_run(context, band, level, edges, levels):
             + oscillator("", fixed_band(vdd, band))
             + divider(vdd)
             + initial(levels, OSCILLATOR_NODES | {"xpfd", "xcp", "vc1", "vctrl", "ibp", "up", "upb", "dn", "dnb"})
+            + source_start(vdd, band) + ".ic v(refs)=0 v(ref)=0\n"
             + options())
     stop = edges[-1] + AFTER_STOP
     signals = ["v(ref)", "v(fbclk)", "v(ckdiv)", "v(vctrl)", "v(vreg)"]
-    return simulate(context, "loop", body, stop, signals, uic=True)
+    return simulate(context, "loop", body, stop, signals, uic=True, step=LOOP_STEP)
 
 
 def edges_after(edges, time):

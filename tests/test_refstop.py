@@ -68,3 +68,11 @@ def test_target_level_refuses_falling_or_short_curves():
         refstop.target_level([0.30, 0.35], [3.5e9, 4.0e9], 4.5e9)
     with pytest.raises(MeasureError):
         refstop.target_level([0.30], [4.5e9], 4.5e9)
+
+
+def test_source_start_sets_band_and_ratio_bits():
+    line = refstop.source_start(0.7, 2)
+    levels = dict(item[2:].split(")=") for item in line.split()[1:])
+    assert {name: float(value) for name, value in levels.items()} == pytest.approx(
+        {"vdd": 0.7, "en": 0.7, "start": 0.0, "b0": 0.0, "b1": 0.7, "b2": 0.0, "b3": 0.0,
+         "p0": 0.0, "p1": 0.0, "p2": 0.7, "s0": 0.0, "s1": 0.7})
