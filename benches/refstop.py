@@ -35,12 +35,9 @@ AFTER_STOP = 300e-9
 # P = 4 and S = 2 give N = 5S + 4(P - S) = 18
 DIVIDER_BITS = {"p0": 0, "p1": 0, "p2": 1, "s0": 0, "s1": 1}
 
-# Steps above 3 ps ended in a time step too small in the oscillator benches,
-# and 6 ps or more still ends there at a ring or divider edge from a settled
-# start. The runs with the divider lock at 4.5 GHz, where 4 ps is more than
-# 50 points a cycle.
+# Steps above 3 ps ended in a time step too small in the oscillator benches.
+# From a settled start 4 ps still ends there in the prerun at ff.
 STEP = "3p"
-LOOP_STEP = "4p"
 
 
 def oscillator(vctrl, bands):
@@ -106,10 +103,10 @@ def options():
     return ".options method=trap rshunt=1e12\n"
 
 
-def simulate(context, name, body, stop, signals, uic=False, step=STEP):
+def simulate(context, name, body, stop, signals, uic=False):
     # A stop time on a whole number of steps can end in a time step too
     # small at the last point, so each run stops a little past it.
-    control = f"tran {step} {stop + 0.213e-9:.6g}{' uic' if uic else ''}\nwrdata {name}.txt {' '.join(signals)}\n"
+    control = f"tran {STEP} {stop + 0.213e-9:.6g}{' uic' if uic else ''}\nwrdata {name}.txt {' '.join(signals)}\n"
     tag = f"{BENCH}_{name}_t{context.temp:g}".replace("-", "m")
     _, folder = spice.run(context, tag, body, control)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", len(signals))
@@ -207,7 +204,7 @@ def feedback_edges(context, band, level, levels):
 
     # the first divided edge comes less than one period after start
     stop = START + (REFERENCE_EDGES + 0.5) * DIVIDE / TARGET
-    time, (fbclk,) = simulate(context, "prerun", body, stop, ["v(fbclk)"], uic=True, step=LOOP_STEP)
+    time, (fbclk,) = simulate(context, "prerun", body, stop, ["v(fbclk)"], uic=True)
     edges = measure.crossings(time, fbclk, vdd / 2, "rise", "fbclk")
     edges = edges[edges > START]
     if edges.size < REFERENCE_EDGES:
@@ -244,7 +241,7 @@ def loop_run(context, band, level, edges, levels):
             + options())
     stop = edges[-1] + AFTER_STOP
     signals = ["v(ref)", "v(fbclk)", "v(ckdiv)", "v(vctrl)", "v(vreg)"]
-    return simulate(context, "loop", body, stop, signals, uic=True, step=LOOP_STEP)
+    return simulate(context, "loop", body, stop, signals, uic=True)
 
 
 def edges_after(edges, time):
