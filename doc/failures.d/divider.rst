@@ -90,3 +90,91 @@ Results
     in the frequency run of ``python3 benches/divider.py --corner C``
     (transistors with wire loads). The prescaler and div64 needed no
     change.
+
+Simulation time against the CPU budget
+    The budget is 1.5 CPU-minutes a corner. ``python3 benches/divider.py
+    --corner tt`` on the version before this change took 501 CPU seconds in
+    five ngspice sessions, measured while other runs shared the machine. The
+    table below gives each run of that measurement. In the count run 99% of
+    the steps sat at the bound, so the cost follows the simulated time over
+    the bound.
+
+    ============  ========================  =======  ======  =====
+    Run           Transient                 Bound    Points  CPU s
+    ============  ========================  =======  ======  =====
+    frequency     3.0 ns from the op        2 ps     1513      3.3
+    ring count    74.2 ns, uic              3.07 ps  24322     283
+    ratios        24.3 ns, uic, 4.5 GHz     4 ps     7448      153
+    div64         46.7 ns, uic, 4.5 GHz     3 ps     18068      50
+    power         12.8 ns, uic, 4 GHz       4 ps     3805       12
+    ============  ========================  =======  ======  =====
+
+Supplies at 0 V at the start of uic runs
+    With ``uic`` every node that no ``.ic`` names starts at 0 V, and the
+    supplies are among them. In the count run the bias capacitor of the
+    regulator, which ties ib to vdd, lifted ib to 1.04 V at the first step,
+    and its 10 uA source brought it back at only 0.1 V/ns. The ring was
+    started by a kick from
+    the mean levels of the frequency run, so the counts waited 8 ns. The
+    frequency run now writes the state of every node at its last point
+    (``linearize`` and ``write``), and the count run starts from that state
+    of the regulator, ring and taps with the supplies and divider inputs set
+    from time 0 and no kick. ckdiv ran within 0.7% of its later frequency
+    from 0.5 ns at every corner, and the counts now begin there. The 4.5 GHz
+    runs hold their supplies at vdd from time 0 too.
+
+Step bounds above 4 ps
+    Larger bounds were tried on the count deck from the settled start. With
+    6.1 ps (20 points a cycle at tt) ngspice stopped with "timestep too
+    small" between 0.02 and 1.5 ns in every variant tried: gear integration,
+    ``xmu`` 0.4, Sparse 1.3 in place of KLU, ``itl4`` 100, ``trtol`` 1,
+    ``abstol`` 1e-10 with ``vntol`` 1e-5, ``rshunt`` 1 Mohm, and a bound of
+    6 ps given apart from the print step. The named node changed from run to
+    run (ib, the regulator tail, vdd, a ring node). The frequency deck alone
+    ran 3 ns at 6 ps from its operating point but stopped at 2.8 ns at
+    6.13 ps, and the ring with an ideal supply stopped at 0.13 ns at 8 ps.
+    Every failure ended after 14 or 15 rejected points, at any step size, which
+    points at the state after one failed Newton step rather than at the
+    step. The cause was not found, so the bounds stay at 1/40 of the ring
+    period (at most 4 ps), 4 ps and 3 ps.
+
+Shorter runs
+    The first divided period after start is now checked instead of
+    skipped, so each ratio still has four checked periods, and each window
+    ends 12 input cycles after its last checked edge can come. The first
+    edge came 6 to 8.5 input cycles after start at tt. The table below gives
+    the runs of ``python3 benches/divider.py --corner C`` after the change
+    (transistors with wire loads, CPU seconds).
+
+    ============  =====  =====  =====
+    Run           tt     ss     ff
+    ============  =====  =====  =====
+    frequency       4.3    2.8    3.8
+    ring count      240    244    225
+    ratios          130    133    129
+    div64            51     64     63
+    power            10     12     12
+    whole bench     435    456    433
+    ============  =====  =====  =====
+
+    The count run now covers 52.0 ns at tt, 80.2 ns at ss and 34.0 ns at
+    ff, in 17063, 20156 and 17176 points against 24322, about 27600 and
+    about 25500 before (the last two from the run length and bound of the
+    earlier version). The ratio run fell from 7448 to 5816 points. CPU times
+    on the shared machine moved by up to 20% between runs of one deck, so
+    the points are the firmer measure of the change.
+
+    All five ratios counted right at 8.154, 5.268 and 12.526 GHz and at
+    4.5 GHz, and div64 counted 64, so count_errors is 0 at every corner. The
+    power figure at tt was 0.00627621 mW before and after. With
+    ``tests/cases/divider_mc_stuck.patch`` applied to a copy the tt run gave
+    count_errors = 8, with N = 14 and 15 counting 12 and N = 17 and 18
+    counting 16 at both frequencies.
+
+Budget still missed
+    The bench takes 7 to 8 CPU-minutes a corner on the shared machine against
+    1.5. Counting four periods of every ratio after a start needs about 420
+    input cycles at the highest frequency, and at 40 points a cycle and
+    about 14 ms a point for the 271 devices of the count deck that run alone
+    takes about 4 minutes. Meeting the budget needs a step bound above 4 ps,
+    which fails as above, or fewer checked periods, which was not done.
