@@ -175,7 +175,7 @@ def final_state(path):
     """Time and node voltages of the last point of an ngspice ascii raw file.
 
     Device-internal nodes (names with #) and branch currents are left out,
-    since .ic cannot name them.
+    so the state holds only node voltages for .ic lines.
     """
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
@@ -246,8 +246,9 @@ def run_ring(context, frequency, state):
     """
     schedule = ring_schedule(frequency)
     stop = schedule[-1][3]
-    first = setting_bits(schedule[0][0])
-    inputs = " ".join(f"v({name})={bit * context.vdd:g}" for name, bit in zip(["p0", "p1", "p2", "s0", "s1"], first))
+    names = ["p0", "p1", "p2", "s0", "s1"]
+    inputs = " ".join(f"v({name})={bit * context.vdd:g}"
+                      for name, bit in zip(names, setting_bits(schedule[0][0])))
     body = (spice.parent("divider") + ring_deck(context.vdd, DIVIDERS, kick=False)
             + "".join(setting_sources(context.vdd, [entry[:3] for entry in schedule]))
             + initial_conditions(state, OSCILLATOR_NODES)
