@@ -92,3 +92,83 @@ Fast corner, cold
    would need about 650 ns. The row misses at this corner with this run
    length. A higher floor or a longer run are the choices, and neither was
    tried.
+
+Simulation time against the CPU budget
+   The budget is 2 CPU-minutes a corner. ``python3 benches/refstop.py
+   --corner tt`` on the version before this change took 1255 CPU seconds in
+   five ngspice sessions, measured while other runs shared the machine. The
+   table below gives each run of that measurement. The loop run alone took
+   93% of it, with 99% of its steps at the 3 ps bound.
+
+   ========  ========================  =====  ======  =====
+   Run       Transient                 Bound  Points  CPU s
+   ========  ========================  =====  ======  =====
+   bands     42.2 ns from the op       3 ps   14192      30
+   levels    17.2 ns from the op       3 ps   5782       12
+   op        operating point           none   none      1.1
+   prerun    22.2 ns, uic              3 ps   7439       42
+   loop      313.4 ns, uic             3 ps   104547   1170
+   ========  ========================  =====  ======  =====
+
+Supplies at 0 V at the start of uic runs
+   The prerun and the loop run set the nodes of the oscillator, detector
+   and pump from their operating point, but not the source nodes. With
+   ``uic`` those start at 0 V, so at the first step vdd rose by 0.7 V and
+   the bias capacitor of the regulator, which ties ibr to vdd, lifted ibr
+   to about 1 V (shown in a divider deck with the same regulator). Both
+   runs now set every source node from time 0. With ibr settled the ring ran
+   at speed sooner, and the first divided edge came at 3.48 ns instead of
+   4.83 ns at tt.
+
+Step bound
+   A continuation of the loop run from the state of every node at 53 ns,
+   with the ring close to its floor, stopped with "timestep too small" at 0.1 to
+   1.7 ns with bounds of 10 and 40 ps (nodes ibr and ref). The divider
+   notes give the same failure at 6 ps and above in other decks. With 4 ps,
+   which is more than 50 points a cycle at 4.5 GHz, the prerun and the loop
+   run finished at tt and ss and gave 9 and 13 edges, but each point took
+   more Newton iterations (13.4 ms a point against 11.2 ms at 3 ps), so the
+   loop run fell only from 1170 to 1043 CPU seconds at tt. At ff the prerun
+   stopped with "timestep too small" at 0.2 ns (node ibr) with 4 ps and ran
+   through with 3 ps, so both runs keep 3 ps. The prerun now stops half a
+   period after the third divided edge can come.
+
+Count taken from the floor period
+   A run that stops once the ring has reached its floor, with the rest of
+   the 300 ns counted in ring cycles at the floor period, would take about a
+   quarter of the time. It was not used. The ring keeps slowing for the
+   whole window (at tt its period rose from 2.319 ns 50 to 70 ns after the
+   stop to 2.334 ns at the end), so a count from an earlier period is an
+   upper bound, while the row is a minimum.
+
+After the change
+   The table below gives the runs of ``python3 benches/refstop.py --corner
+   C`` after the change (transistors with wire loads, CPU seconds). The
+   loop run at tt took 103965 points against 104547 before, and the prerun
+   5436 against 7439. The same decks took up to 20% more CPU time per point
+   than in the first measurement on the equally busy machine, so the saving
+   of about 2% does not show in the CPU times.
+
+   ============  =====  =====  =====
+   Run           tt     ss     ff
+   ============  =====  =====  =====
+   bands          34.8   27.8   39.1
+   levels         12.4    8.3   14.1
+   op              1.0    0.7    6.0
+   prerun         40.5   33.5   41.4
+   loop           1419   1148   1272
+   whole bench    1508   1218   1373
+   ============  =====  =====  =====
+
+   The counts did not move. They were 9 edges at tt, 13 at ss and 5 at ff,
+   with the ring at no less than 428, 637 and 201 MHz and vreg at no less
+   than 0.1825, 0.1721 and 0.1954 V. The bands chosen were 2, 0 and 12 at 0.391,
+   0.437 and 0.407 V. The row stays unmet at ff.
+
+Budget still missed
+   The bench takes 20 to 25 CPU-minutes a corner on the shared machine
+   against 2. The 300 ns after the stop are about 104000 points of the
+   366-device loop deck at the 3 ps bound that converges, and 2 minutes
+   would cover about 30 ns of them. Meeting the budget needs a shorter
+   window or a count from the floor period with a proven bound on how far
+   the ring still slows. Neither was done.
