@@ -36,6 +36,7 @@ AFTER_STOP = 300e-9
 DIVIDER_BITS = {"p0": 0, "p1": 0, "p2": 1, "s0": 0, "s1": 1}
 
 # Steps above 3 ps ended in a time step too small in the oscillator benches.
+# From a settled start 4 ps still ends there in the prerun at ff.
 STEP = "3p"
 
 
@@ -73,6 +74,19 @@ def prescaler_load():
             "Nload1  l1 ckdiv 0   0   nmos_lvt l=20n nfin=4\n"
             "Nload1p l1 ckdiv vdd vdd pmos_lvt l=20n nfin=4\n"
             "Cl1 l1 0 1f\n")
+
+
+def source_start(vdd, band):
+    """Initial conditions of the source nodes at their levels at time 0.
+
+    With uic every node that no .ic names starts at 0 V, supplies included,
+    and the bias capacitor of the regulator, which ties ibr to vdd, would
+    then lift ibr to about 1 V at the first step.
+    """
+    levels = {"vdd": vdd, "en": vdd, "start": 0.0}
+    levels.update({f"b{bit}": ((band >> bit) & 1) * vdd for bit in range(4)})
+    levels.update({name: value * vdd for name, value in DIVIDER_BITS.items()})
+    return ".ic " + " ".join(f"v({node})={value:g}" for node, value in levels.items()) + "\n"
 
 
 def divider(vdd):
@@ -186,8 +200,10 @@ def feedback_edges(context, band, level, levels):
     """First fbclk edges with vctrl held, which the reference edges copy."""
     vdd = context.vdd
     body = (supplies() + oscillator(f"dc {level:.6g}", fixed_band(vdd, band)) + divider(vdd)
-            + initial(levels, OSCILLATOR_NODES) + options())
-    stop = START + (REFERENCE_EDGES + 2) * DIVIDE / TARGET
+            + initial(levels, OSCILLATOR_NODES) + source_start(vdd, band) + options())
+
+    # the first divided edge comes less than one period after start
+    stop = START + (REFERENCE_EDGES + 0.5) * DIVIDE / TARGET
     time, (fbclk,) = simulate(context, "prerun", body, stop, ["v(fbclk)"], uic=True)
     edges = measure.crossings(time, fbclk, vdd / 2, "rise", "fbclk")
     edges = edges[edges > START]
@@ -221,6 +237,7 @@ def loop_run(context, band, level, edges, levels):
             + oscillator("", fixed_band(vdd, band))
             + divider(vdd)
             + initial(levels, OSCILLATOR_NODES | {"xpfd", "xcp", "vc1", "vctrl", "ibp", "up", "upb", "dn", "dnb"})
+            + source_start(vdd, band) + ".ic v(refs)=0 v(ref)=0\n"
             + options())
     stop = edges[-1] + AFTER_STOP
     signals = ["v(ref)", "v(fbclk)", "v(ckdiv)", "v(vctrl)", "v(vreg)"]
