@@ -200,3 +200,19 @@ def peak_to_peak(values, name="values"):
     if not np.all(np.isfinite(values)):
         raise MeasureError(f"{name}: values that are not finite")
     return float(values.max() - values.min())
+
+
+def model_error_pct(transistor_errors, model_errors, step):
+    """Largest difference between the transistor and model phase errors,
+    taken edge by edge after a phase step, in percent of the step."""
+    transistor = np.asarray(transistor_errors, dtype=float)
+    model = np.asarray(model_errors, dtype=float)
+    if transistor.ndim != 1 or model.ndim != 1 or transistor.size == 0:
+        raise MeasureError("model agreement needs two one-dimensional series of phase errors")
+    if transistor.size != model.size:
+        raise MeasureError(f"{transistor.size} transistor phase errors against {model.size} from the model")
+    if not np.all(np.isfinite(transistor)) or not np.all(np.isfinite(model)):
+        raise MeasureError("phase errors that are not finite")
+    if not (np.isfinite(step) and step != 0):
+        raise MeasureError(f"the phase step must be finite and not zero, not {step!r}")
+    return float(np.max(np.abs(transistor - model)) / abs(step) * 100)

@@ -78,3 +78,81 @@ def test_lost_output_keeps_loop_figures():
     assert figures["lock_phase_ps"] == pytest.approx(5.0, abs=0.1)
     assert figures["out_missing_edges"] >= 150
     assert "duty_pct" not in figures
+
+
+def test_output_gap_counted_over_the_whole_run():
+    time, ref, fbclk, ckdiv, out, vctrl, supply = waves()
+    gap = (time > 30e-9) & (time < 40e-9)
+    out = np.where(gap, 0.0, out)
+    figures = loop.analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, VDD)
+    assert figures["out_missing_edges"] == 40
+    assert figures["out_extra_edges"] == 0
+    assert "duty_pct" not in figures
+
+
+def test_split_output_pulse_counted():
+    time, ref, fbclk, ckdiv, out, vctrl, supply = waves()
+    split = (time > 50.10e-9) & (time < 50.11e-9)
+    out = np.where(split, 0.0, out)
+    figures = loop.analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, VDD)
+    assert figures["out_missing_edges"] == 0
+    assert figures["out_extra_edges"] == 1
+
+
+def test_lost_edges_at_the_ends():
+    ring = np.arange(0, 100) * 250e-12
+    out = ring[10:90] + 60e-12
+    missing, extra = loop.lost_edges(ring, out, 0.0, ring[-1])
+    assert missing == 19
+    assert extra == 0
+    assert loop.lost_edges(ring, np.array([]), 0.0, ring[-1]) == (100, 0)
+
+
+def test_lost_edges_needs_ring_edges():
+    with pytest.raises(measure.MeasureError):
+        loop.lost_edges(np.array([1e-9]), np.array([1e-9]), 0.0, 2e-9)
+
+
+def code_waves(shift, code_after=loop.MID_CODE, stop=40e-9):
+    time = np.arange(0, stop, STEP)
+    named = {"fbclk": square(time, 4e-9, 1e-9 + shift)}
+    for index, name in enumerate(loop.CODE_BITS):
+        level = (loop.MID_CODE >> index) & 1
+        late = (code_after >> index) & 1
+        named[name] = np.where(time < 30e-9, level * VDD, late * VDD)
+    return time, named
+
+
+def test_code_step_known_shift():
+    time, held = code_waves(0.0)
+    step_axis = np.arange(0, 40e-9, STEP)
+    shifted = np.where(step_axis > 20e-9, 0.6e-12, 0.0)
+    stepped = {"fbclk": square(step_axis - shifted, 4e-9, 1e-9)}
+    figures = loop.code_step_effect(time, held, step_axis, stepped, 20e-9, 30e-9, VDD)
+    assert figures["code_step_phase_ps"] == pytest.approx(0.6, abs=0.02)
+    assert figures["code_step_floor_ps"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_code_step_sign_free_and_ordered():
+    time, held = code_waves(0.0)
+    step_axis = np.arange(0, 40e-9, STEP)
+    shifted = np.where(step_axis > 20e-9, -1.5e-12, 0.0)
+    stepped = {"fbclk": square(step_axis - shifted, 4e-9, 1e-9)}
+    figures = loop.code_step_effect(time, held, step_axis, stepped, 20e-9, 30e-9, VDD)
+    assert figures["code_step_phase_ps"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_code_step_refuses_a_moving_sar():
+    time, held = code_waves(0.0, code_after=96)
+    step_axis = np.arange(0, 40e-9, STEP)
+    stepped = {"fbclk": square(step_axis, 4e-9, 1e-9)}
+    with pytest.raises(measure.MeasureError):
+        loop.code_step_effect(time, held, step_axis, stepped, 20e-9, 35e-9, VDD)
+
+
+def test_code_step_refuses_unpaired_edges():
+    time, held = code_waves(0.0)
+    step_axis = np.arange(0, 40e-9, STEP)
+    stepped = {"fbclk": np.zeros_like(step_axis)}
+    with pytest.raises(measure.MeasureError):
+        loop.code_step_effect(time, held, step_axis, stepped, 20e-9, 30e-9, VDD)
