@@ -144,31 +144,59 @@ def node_values(names, row):
     return values
 
 
-def operating_point(context, preset):
-    _, folder = spice.run(context, "loop_op", settle_body(context, preset, True),
-                          "op\nset filetype=binary\nwrite op.raw")
+def operating_point(context, preset, guess=None):
+    body = settle_body(context, preset, True)
+    if guess:
+        body += ".nodeset\n" + "".join(f"+ v({node})={value:.6g}\n" for node, value in guess.items()
+                                         if node not in PORTS)
+    _, folder = spice.run(context, "loop_op", body, "op\nset filetype=binary\nwrite op.raw")
     names, data = read_raw(folder / "op.raw")
     return node_values(names, data[-1])
+
+
+def start_point(context, preset):
+    """The operating point of the analog blocks at the corner, found from
+    the typical corner's when Newton fails on its own, or the typical
+    corner's itself when both fail. The second element names the source."""
+    try:
+        return operating_point(context, preset), 2
+    except spice.SpiceError as error:
+        print(f"# operating point at {context.corner} failed: {str(error).splitlines()[0]}")
+    typical_context = spice.Context(corner="tt", folder=context.folder / "typical")
+    typical = operating_point(typical_context, preset_codes("tt"))
+    try:
+        return operating_point(context, preset, typical), 1
+    except spice.SpiceError as error:
+        print(f"# operating point from the typical guess failed: {str(error).splitlines()[0]}")
+    start = dict(typical)
+    start["vdd"] = context.vdd
+    start["vctrl"] = preset["vctrl"]
+    for name, level in zip(CODE_BITS, bits(MID_CODE, 7)):
+        start[name] = level * context.vdd
+    return start, 0
 
 
 def settled_state(context, preset):
     """Node voltages at the end of a short run of the analog blocks started
     from their operating point, and the ring tap's frequency over its last
     nanoseconds."""
-    start = operating_point(context, preset)
+    start, source = start_point(context, preset)
     start["n1"] = 0.0
     body = settle_body(context, preset) + initial_conditions(start)
-    control = (f"tran {STEP:g} {SETTLE:g} {SETTLE - SNAPSHOT:g} uic\n"
+    settle = SETTLE if source else 2 * SETTLE
+    control = (f"tran {STEP:g} {settle:g} {settle - SNAPSHOT:g} uic\n"
                "set filetype=binary\nwrite settle.raw")
     _, folder = spice.run(context, "loop_settle", body, control)
     names, data = read_raw(folder / "settle.raw")
     keys = [name.lower() for name in names]
     time = data[:, keys.index("time")]
-    if time[-1] < SETTLE * 0.999:
+    if time[-1] < settle * 0.999:
         raise spice.SpiceError(f"loop_settle stopped at {time[-1]:g} s")
     ckdiv = data[:, keys.index("v(ckdiv)")]
     ring = measure.frequency(time, ckdiv, context.vdd / 2, time[0], time[-1], "ckdiv")
-    return node_values(names, data[-1]), ring
+    drift = {name: float(data[-1, keys.index(f"v({name})")] - data[0, keys.index(f"v({name})")])
+             for name in ("vref_dcc", "vdcc", "vreg")}
+    return node_values(names, data[-1]), ring, source, drift
 
 
 # Nets of the settling deck that are ports of pll_top, and so keep their
@@ -272,6 +300,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     parser.add_argument("--cycles", type=int, default=STOP_CYCLES)
+    parser.add_argument("--no-code-step", action="store_true",
+                        help="leave out the comparison run of one code step")
     args = parser.parse_args()
 
     vvp = ROOT / "build" / "rtl" / "duty_sar.vvp"
@@ -281,9 +311,11 @@ def main():
     preset = preset_codes(context.corner)
     half = context.vdd / 2
 
-    state, ring = settled_state(context, preset)
+    state, ring, source, drift = settled_state(context, preset)
     print(f"# settled: ring {ring * 1e-9:.4f} GHz, vreg {state['vreg']:.4f} V, "
           f"vdcc {state['vdcc']:.4f} V, vref_dcc {state['vref_dcc']:.4f} V")
+    print("# drift over the last " + f"{SNAPSHOT * 1e9:g} ns of settling: "
+          + ", ".join(f"{name} {value * 1e3:+.2f} mV" for name, value in drift.items()))
 
     # first divided edge after start, with the reference held off, waited
     # for over a count of divided periods at the settled ring frequency
@@ -303,8 +335,14 @@ def main():
     figures = analyse(time, named["ref"], named["fbclk"], named["xpll.ckdiv"], named["out"],
                       named["vctrl"], named["vsup"], context.vdd)
     figures.update(supplies(time, named))
+    figures["start_source"] = source
+    figures["settle_ring_ghz"] = ring * 1e-9
     figures["run_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.emit("loop", figures)
+    if args.no_code_step:
+        print("# the code-step comparison was not run")
+        spice.emit("loop cpu", {"cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime})
+        return
 
     # the same start with the code stepped once from the reset code, against
     # the loop run while its SAR still holds the reset code

@@ -1,0 +1,65 @@
+Closed loop on transistors (loop bench)
+---------------------------------------
+
+The notes below come from ``benches/loop.py``, the whole ``pll_top`` deck on
+transistors with wire loads and the duty SAR acting through d_cosim. Each
+run is named by its corner.
+
+Corrector starved from a start at rest
+   The loop run started from ``uic`` with only vctrl, vc1, vreg and vdcc
+   set. vref_dcc charged its 2 pF from the bias current and reached 0.28 V
+   at 50 ns, vdcc sat at 0.26 to 0.48 V through the SAR search, out lost
+   every edge from about 35 to 85 ns at tt, and the power row was measured
+   with the corrector starved. The bench now finds the operating point of
+   the analog blocks (bias, pump, filter, preset, regulator, ring, taps,
+   reg_dcc and the corrector with its input held low and the duty pump in
+   its reset state) and runs them for 10 ns with the ring started, vctrl
+   held at its preset and the divider held. Every node of that run at its
+   end becomes an ``.ic`` of the loop run, so the loop starts with every
+   slow node settled and the ring running.
+
+Whole deck has no operating point
+   The deck of every analog block found no operating point. With the edge
+   array in, Newton stopped on singular matrices at its code latches and
+   switched loads, whose nodes float while the array's clock sits at mid
+   level. The operating point is therefore taken with the corrector's input
+   held low and without the edge array, which starts from rest inside the
+   10 ns settling run. Even so the operating point at ss and ff fails on
+   its own after gmin, source and transient stepping, at nodes that change
+   from run to run (the bias start-up node, the pump's regulator gate, the
+   preset buffer). At ss it is found from the typical corner's operating
+   point as a starting guess. Where that fails too, the settling run starts
+   from the typical corner's operating point itself and runs 20 ns, and the
+   bench prints ``start_source`` (2 for the corner's own operating point, 1
+   for one found from the typical guess, 0 for the typical one).
+
+Capacitors to the supply charged wrongly under uic
+   Under ``uic`` ngspice charges every capacitor from the ``.ic`` values with
+   the sources at zero. The pump's 2 pF regulator capacitor from its gate to
+   vdd therefore started at 0.7 V, and the gate stood at 1.4 V when the
+   supply came up. Every capacitor to vdd (the pump, both regulators' bias
+   gates, the edge array's mirror) had the same error. The ``.ic`` list now
+   holds vdd and every driven net at its value as well.
+
+Time step too small above 4 ps
+   At 5 ps the settling deck stopped with "timestep too small" within the
+   first nanosecond, and so did the loop deck started from the settled
+   state (at 0.56 ns, "cause unrecorded"). The settling deck holds no
+   XSPICE part, so the co-simulation bridges are not the cause. A deck of
+   bias, regulator, ring and ring tap alone stops at 5 ps with trap
+   integration at an edge of the tap's output ckdcc, which a 6-fin inverter
+   drives rail to rail within one step. Gear integration carries that deck
+   but stops once reg_dcc is added. A tolerance of 50 on the truncation
+   error, a relative tolerance of 5e-4, 40 iterations a time point and
+   damped trap integration (xmu 0.4) all stopped in the same way. Every
+   accepted step of these runs sits at the bound: the probe took 3725 points
+   for 14 ns at 4 ps, so the BSIM-CMG devices add no truncation-error limit
+   and the bound alone sets the cost. The loop bench runs at 4 ps, which
+   carried the settling, probe and loop runs at tt.
+
+Loop probe at ff found no divided edge
+   From rest the ring and its regulator took longer than the probe's 7 ns
+   at ff. With the settled start the ring runs at its preset frequency from
+   the first step, and the probe now waits two divided periods at the ring
+   frequency that the settling run measured. At tt the first divided edge
+   came 1.53 ns after start.
