@@ -260,8 +260,10 @@ vclk   refsrc 0 pulse(0 {vdd} {ref_delay} 20p 20p {0.5 / FREF - 20e-12:.4g} {1 /
 rref   refsrc ref 50
 
 * sequencer outputs held for the run
+* The SAR's reset falls just after the start, so the logic sees an edge of
+* its asynchronous reset and drives the reset code from the first steps.
 vstart start 0 pwl(0 0 {START} 0 {START + 20e-12:.4g} {vdd})
-vrst   rst_n 0 pwl(0 0 {START} 0 {START + 20e-12:.4g} {vdd})
+vrst   rst_n 0 pwl(0 {vdd} 1p {vdd} 21p 0 {START} 0 {START + 20e-12:.4g} {vdd})
 vpump  pump_en 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 20e-12:.6e} {vdd})
 
 xpll vdd vss ref out outb vdd vdd pump_en vdd start vss vss

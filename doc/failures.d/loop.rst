@@ -63,3 +63,31 @@ Loop probe at ff found no divided edge
    the first step, and the probe now waits two divided periods at the ring
    frequency that the settling run measured. At tt the first divided edge
    came 1.53 ns after start.
+
+Loop at tt with the settled start
+   The run at tt (transistors with logic, 4 ps bound, 36 reference cycles)
+   kept vdcc between 0.562 and 0.564 V and vref_dcc at 0.553 V from the first
+   step to the end, and vreg at 0.391 V. out kept one edge for each ring edge
+   over the whole run, through the SAR's steps from 64 to 96, 80 and 72. The
+   phase error fell from 90 ps to 0.3 ps at 15 ns, rose to 31 ps at 47 ns
+   and was 2.9 to 3.5 ps over the last ten cycles (23 ppm on the ring tap,
+   2.06 mW). The second rise comes from the preset: the settling run put
+   the ring at 3.996 GHz at the preset vctrl of 0.388 V, 0.1% under
+   4 GHz, and the loop took vctrl to 0.3885 V.
+
+Code step against a held code
+   A second run at tt from the same settled start drove the code lines
+   from sources through the same 1 kOhm and stepped them from 64 to 63, all
+   seven lines at once, 4 ns after the first compared edge. Against the
+   loop run, whose SAR still held 64, the divided edges moved by 0.02,
+   0.18, 0.46 and 0.84 ps at the four reference edges after the step. The
+   two runs already differed by 0.31 ps at the first divided edge, before
+   any difference between them, so the comparison resolves no better than
+   about 0.3 ps. The shift was still growing at the end of the 20 ns
+   window, so its peak was not seen and the 1 ps limit is not shown.
+
+Time step too small at ss at the SAR's first step
+   The run at ss stopped at 55.4 ns with "timestep too small" at the 4 ps
+   bound, on the sarclk edge where the SAR moved the code from 64 to 96 and
+   the code lines had just risen. By then out had stopped: the duty pump
+   stood at its rails (vdp 0.67 V, vdn 0.03 V) at code 64.
