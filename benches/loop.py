@@ -23,7 +23,7 @@ SNAPSHOT   = 3e-9
 PROBE_EDGES = 2
 STOP_CYCLES = 36
 CODE_STEP_AFTER  = 1
-CODE_STEP_CYCLES = 5
+CODE_STEP_CYCLES = 11
 CODE_BITS  = ("c0", "c1", "c2", "c3", "c4", "c5", "c6")
 MID_CODE   = 64
 
@@ -155,20 +155,31 @@ def operating_point(context, preset, guess=None):
 
 
 def start_point(context, preset):
-    """The operating point of the analog blocks at the corner, found from
-    the typical corner's when Newton fails on its own, or the typical
-    corner's itself when both fail. The second element names the source."""
+    """The operating point of the analog blocks at the corner. Where Newton
+    fails on its own, it starts from a guess: the same corner at 25 C, then
+    the typical corner. Where that fails too, the settling run starts from
+    the first guess itself. The second element names the source: 2 for the
+    corner's own operating point, 1 for one found from a guess, 0 for a
+    guess."""
     try:
         return operating_point(context, preset), 2
     except spice.SpiceError as error:
         print(f"# operating point at {context.corner} failed: {str(error).splitlines()[0]}")
-    typical_context = spice.Context(corner="tt", folder=context.folder / "typical")
-    typical = operating_point(typical_context, preset_codes("tt"))
-    try:
-        return operating_point(context, preset, typical), 1
-    except spice.SpiceError as error:
-        print(f"# operating point from the typical guess failed: {str(error).splitlines()[0]}")
-    start = dict(typical)
+    guesses = []
+    if context.temp != 25:
+        warm = spice.Context(corner=context.corner, temp=25, folder=context.folder / "warm")
+        try:
+            guesses.append(operating_point(warm, preset))
+        except spice.SpiceError as error:
+            print(f"# operating point at {context.corner} and 25 C failed: {str(error).splitlines()[0]}")
+    typical = spice.Context(corner="tt", folder=context.folder / "typical")
+    guesses.append(operating_point(typical, preset_codes("tt")))
+    for guess in guesses:
+        try:
+            return operating_point(context, preset, guess), 1
+        except spice.SpiceError as error:
+            print(f"# operating point from a guess failed: {str(error).splitlines()[0]}")
+    start = dict(guesses[0])
     start["vdd"] = context.vdd
     start["vctrl"] = preset["vctrl"]
     for name, level in zip(CODE_BITS, bits(MID_CODE, 7)):
@@ -247,7 +258,9 @@ def deck_body(context, preset, ref_delay, stop, start_state, code_step=None):
     if code_step is None:
         sar = "xsar vdd vss sarclk rst_n vdd vss cmp_up cmp_dn d0 d1 d2 d3 d4 d5 d6 done duty_sar_cosim"
     else:
-        sar = code_drivers(vdd, code_step)
+        # ngspice lowers trtol to 1 when the deck holds XSPICE parts, so the
+        # run without the SAR takes the same and the two runs step alike.
+        sar = code_drivers(vdd, code_step) + "\n.options trtol=1"
     return f"""
 {spice.parent("divider")}{spice.parent("dcc")}{spice.parent("pll_top")}
 .include {ROOT / "benches" / "cosim" / "duty_sar_cosim.sp"}

@@ -28,10 +28,12 @@ Whole deck has no operating point
    its own after gmin, source and transient stepping, at nodes that change
    from run to run (the bias start-up node, the pump's regulator gate, the
    preset buffer). At ss it is found from the typical corner's operating
-   point as a starting guess. Where that fails too, the settling run starts
-   from the typical corner's operating point itself and runs 20 ns, and the
-   bench prints ``start_source`` (2 for the corner's own operating point, 1
-   for one found from the typical guess, 0 for the typical one).
+   point as a starting guess. At ff and -40 C it was found neither alone,
+   nor from the ff operating point at 25 C (which converges), nor from the
+   typical one, nor from a chain of guesses at 0 and -20 C. The bench then
+   starts the settling run from the first guess and runs it 20 ns, and
+   prints ``start_source`` (2 for the corner's own operating point, 1 for
+   one found from a guess, 0 for a guess).
 
 Capacitors to the supply charged wrongly under uic
    Under ``uic`` ngspice charges every capacitor from the ``.ic`` values with
@@ -86,8 +88,15 @@ Code step against a held code
    about 0.3 ps. The shift was still growing at the end of the 20 ns
    window, so its peak was not seen and the 1 ps limit is not shown.
 
-Time step too small at ss at the SAR's first step
-   The run at ss stopped at 55.4 ns with "timestep too small" at the 4 ps
-   bound, on the sarclk edge where the SAR moved the code from 64 to 96 and
-   the code lines had just risen. By then out had stopped: the duty pump
-   stood at its rails (vdp 0.67 V, vdn 0.03 V) at code 64.
+SAR out of reset only on its first clock at ss
+   In the run at ss the code lines fell from their settled code 64 to 0
+   within 0.1 ns of the start and stayed there until the first search step
+   to 96 at 55 ns. The SAR's reset input was low from time zero, so the
+   logic saw no edge of its asynchronous reset, and its code stayed unknown
+   (read as 0) until a clock edge. At code 0 the edge array at ss passes no
+   edge, and out stayed low through the whole run while the duty pump ran
+   to its rails (vdp 0.67 V, vdn 0.03 V). The run then stopped at 55.4 ns
+   with "timestep too small" at the 4 ps bound, on the sarclk edge where the
+   code lines rose to 96. The bench now holds the reset input high for 1 ps
+   and drops it, so the logic drives code 64 from the first steps. At tt the
+   same run had read code 64 from the start.
