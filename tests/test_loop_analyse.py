@@ -156,3 +156,12 @@ def test_code_step_refuses_unpaired_edges():
     stepped = {"fbclk": np.zeros_like(step_axis)}
     with pytest.raises(measure.MeasureError):
         loop.code_step_effect(time, held, step_axis, stepped, 20e-9, 30e-9, VDD)
+
+
+def test_code_drivers_step_from_reset_code_to_the_one_below():
+    lines = loop.code_drivers(VDD, 10e-9).splitlines()
+    assert len(lines) == 7
+    before = [float(line.split()[4]) for line in lines]
+    after = [float(line.split()[-1].rstrip(")")) for line in lines]
+    assert loop.code_value(before, VDD) == loop.MID_CODE
+    assert loop.code_value(after, VDD) == loop.MID_CODE - 1
