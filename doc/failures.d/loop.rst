@@ -80,13 +80,16 @@ Loop at tt with the settled start
 Code step against a held code
    A second run at tt from the same settled start drove the code lines
    from sources through the same 1 kOhm and stepped them from 64 to 63, all
-   seven lines at once, 4 ns after the first compared edge. Against the
-   loop run, whose SAR still held 64, the divided edges moved by 0.02,
-   0.18, 0.46 and 0.84 ps at the four reference edges after the step. The
-   two runs already differed by 0.31 ps at the first divided edge, before
-   any difference between them, so the comparison resolves no better than
-   about 0.3 ps. The shift was still growing at the end of the 20 ns
-   window, so its peak was not seen and the 1 ps limit is not shown.
+   seven lines at once, 4 ns after the first compared edge. Compared with
+   the loop run, whose SAR still held 64, the first version moved the
+   divided edges by 0.02 to 0.84 ps, but the two runs already differed by
+   0.31 ps before the step. Without XSPICE parts ngspice keeps trtol at 7,
+   while the loop run drops it to 1, so the two runs stepped differently.
+   With trtol set to 1 in the comparison run as well, the runs agreed
+   within 0.013 ps before the step, and over the eleven reference cycles
+   after it the divided edges moved by at most 0.32 ps (one edge, the others
+   0.13 ps or less). One tracking step at the 63 to 64 carry therefore moves
+   the loop's phase by less than 1 ps at tt.
 
 SAR out of reset only on its first clock at ss
    In the run at ss the code lines fell from their settled code 64 to 0
