@@ -56,8 +56,12 @@ Time step too small above 4 ps
    damped trap integration (xmu 0.4) all stopped in the same way. Every
    accepted step of these runs sits at the bound: the probe took 3725 points
    for 14 ns at 4 ps, so the BSIM-CMG devices add no truncation-error limit
-   and the bound alone sets the cost. The loop bench runs at 4 ps, which
-   carried the settling, probe and loop runs at tt.
+   and the bound alone sets the cost. At 4.5 ps the loop deck at tt,
+   started from the settled state, stopped at 5.7 ns ("cause unrecorded").
+   The loop bench runs at 4 ps, which carried the settling, probe, loop and
+   comparison runs at tt. At ss the loop run at 4 ps stopped at 55 ns (see
+   below), and at ff the settling run stopped at 0.4 ns at 4 ps and at
+   3.4 ns at 3 ps, so the bound that holds at ff is below 3 ps.
 
 Loop probe at ff found no divided edge
    From rest the ring and its regulator took longer than the probe's 7 ns
