@@ -107,3 +107,14 @@ SAR out of reset only on its first clock at ss
    code lines rose to 96. The bench now holds the reset input high for 1 ps
    and drops it, so the logic drives code 64 from the first steps. At tt the
    same run had read code 64 from the start.
+
+Run cost over the budget
+   The bench at tt took 2632 CPU-seconds (44 minutes) against the 18 of the
+   budget: about 130 s for the operating point and settling run, 150 s for
+   the probe, 2050 s for the loop run of 39295 points (52 ms a point) and
+   295 s for a five-cycle comparison run. The comparison run of eleven
+   cycles that gave the figure above took 617 s. The comparison deck, which
+   has no co-simulation, cost 42 ms a point against 52 ms for the loop
+   deck. These rates were taken with the machine's eight cores loaded by
+   eight to ten processes. At 4 ps every step sits at the bound, so the
+   cost follows the run length over the bound, and 5 ps does not hold.
