@@ -68,7 +68,12 @@ Loop probe at ff found no divided edge
    at ff. With the settled start the ring runs at its preset frequency from
    the first step, and the probe now waits two divided periods at the ring
    frequency that the settling run measured. At tt the first divided edge
-   came 1.53 ns after start.
+   came 1.52 ns after start. At ff, with a 2 ps bound, the settling run
+   started from the ff operating point at 25 C ran the ring at 4.006 GHz at
+   the preset vctrl, and the first divided edge came 1.19 ns after start.
+   vref_dcc and vdcc were still falling by about 0.45 mV/ns at the end of
+   that 20 ns run, since the operating point at -40 C was never found, so
+   the ff start is not settled. The ff loop run itself was not made.
 
 Loop at tt with the settled start
    The run at tt (transistors with logic, 4 ps bound, 36 reference cycles)
