@@ -13,19 +13,23 @@ import numpy as np  # noqa: E402
 
 from model import measure, spice  # noqa: E402
 
-FREF       = 250e6
-NDIV       = 16
-PHASE_STEP = 100e-12
-START      = 2e-9
-STEP       = 4e-12
-SETTLE     = 10e-9
-SNAPSHOT   = 3e-9
-PROBE_EDGES = 2
-STOP_CYCLES = 36
+FREF             = 250e6
+NDIV             = 16
+PHASE_STEP       = 100e-12
+START            = 2e-9
+STEP             = 4e-12
+SETTLE           = 10e-9
+SNAPSHOT         = 3e-9
+PROBE_EDGES      = 2
+STOP_CYCLES      = 36
 CODE_STEP_AFTER  = 1
 CODE_STEP_CYCLES = 11
-CODE_BITS  = ("c0", "c1", "c2", "c3", "c4", "c5", "c6")
-MID_CODE   = 64
+CODE_BITS        = ("c0", "c1", "c2", "c3", "c4", "c5", "c6")
+MID_CODE         = 64
+
+# Step bound a corner. Above it ngspice stops with a time step too small at
+# fast CMOS edges: 4.5 ps failed at tt, and 4 and 3 ps failed at ff.
+STEPS = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
 
 # preset codes and control voltage a corner, from the vco bench at 4 GHz
 # (band and vctrl) and a 14 to 16 MHz crossover with its Kvco (icp)
@@ -325,6 +329,8 @@ def main():
     context = spice.Context(corner=args.corner)
     preset = preset_codes(context.corner)
     half = context.vdd / 2
+    global STEP
+    STEP = STEPS.get(context.corner, STEP)
 
     state, ring, source, drift = settled_state(context, preset)
     print(f"# settled: ring {ring * 1e-9:.4f} GHz, vreg {state['vreg']:.4f} V, "
