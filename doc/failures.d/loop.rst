@@ -1,0 +1,125 @@
+Closed loop on transistors (loop bench)
+---------------------------------------
+
+The notes below come from ``benches/loop.py``, the whole ``pll_top`` deck on
+transistors with wire loads and the duty SAR acting through d_cosim. Each
+run is named by its corner.
+
+Corrector starved from a start at rest
+   The loop run started from ``uic`` with only vctrl, vc1, vreg and vdcc
+   set. vref_dcc charged its 2 pF from the bias current and reached 0.28 V
+   at 50 ns, vdcc sat at 0.26 to 0.48 V through the SAR search, out lost
+   every edge from about 35 to 85 ns at tt, and the power row was measured
+   with the corrector starved. The bench now finds the operating point of
+   the analog blocks (bias, pump, filter, preset, regulator, ring, taps,
+   reg_dcc and the corrector with its input held low and the duty pump in
+   its reset state) and runs them for 10 ns with the ring started, vctrl
+   held at its preset and the divider held. Every node of that run at its
+   end becomes an ``.ic`` of the loop run, so the loop starts with every
+   slow node settled and the ring running.
+
+Whole deck has no operating point
+   The deck of every analog block found no operating point. With the edge
+   array in, Newton stopped on singular matrices at its code latches and
+   switched loads, whose nodes float while the array's clock sits at mid
+   level. The operating point is therefore taken with the corrector's input
+   held low and without the edge array, which starts from rest inside the
+   10 ns settling run. Even so the operating point at ss and ff fails on
+   its own after gmin, source and transient stepping, at nodes that change
+   from run to run (the bias start-up node, the pump's regulator gate, the
+   preset buffer). At ss it is found from the typical corner's operating
+   point as a starting guess. At ff and -40 C it was found neither alone,
+   nor from the ff operating point at 25 C (which converges), nor from the
+   typical one, nor from a chain of guesses at 0 and -20 C. The bench then
+   starts the settling run from the first guess and runs it 20 ns, and
+   prints ``start_source`` (2 for the corner's own operating point, 1 for
+   one found from a guess, 0 for a guess).
+
+Capacitors to the supply charged wrongly under uic
+   Under ``uic`` ngspice charges every capacitor from the ``.ic`` values with
+   the sources at zero. The pump's 2 pF regulator capacitor from its gate to
+   vdd therefore started at 0.7 V, and the gate stood at 1.4 V when the
+   supply came up. Every capacitor to vdd (the pump, both regulators' bias
+   gates, the edge array's mirror) had the same error. The ``.ic`` list now
+   holds vdd and every driven net at its value as well.
+
+Time step too small above 4 ps
+   At 5 ps the settling deck stopped with "timestep too small" within the
+   first nanosecond, and so did the loop deck started from the settled
+   state (at 0.56 ns, "cause unrecorded"). The settling deck holds no
+   XSPICE part, so the co-simulation bridges are not the cause. A deck of
+   bias, regulator, ring and ring tap alone stops at 5 ps with trap
+   integration at an edge of the tap's output ckdcc, which a 6-fin inverter
+   drives rail to rail within one step. Gear integration carries that deck
+   but stops once reg_dcc is added. A tolerance of 50 on the truncation
+   error, a relative tolerance of 5e-4, 40 iterations a time point and
+   damped trap integration (xmu 0.4) all stopped in the same way. Every
+   accepted step of these runs sits at the bound: the probe took 3725 points
+   for 14 ns at 4 ps, so the BSIM-CMG devices add no truncation-error limit
+   and the bound alone sets the cost. At 4.5 ps the loop deck at tt,
+   started from the settled state, stopped at 5.7 ns ("cause unrecorded").
+   The loop bench runs at 4 ps, which carried the settling, probe, loop and
+   comparison runs at tt. At ss the loop run at 4 ps stopped at 55 ns (see
+   below), and at ff the settling run stopped at 0.4 ns at 4 ps and at
+   3.4 ns at 3 ps, so the bound that holds at ff is below 3 ps.
+
+Loop probe at ff found no divided edge
+   From rest the ring and its regulator took longer than the probe's 7 ns
+   at ff. With the settled start the ring runs at its preset frequency from
+   the first step, and the probe now waits two divided periods at the ring
+   frequency that the settling run measured. At tt the first divided edge
+   came 1.52 ns after start. At ff, with a 2 ps bound, the settling run
+   started from the ff operating point at 25 C ran the ring at 4.006 GHz at
+   the preset vctrl, and the first divided edge came 1.19 ns after start.
+   vref_dcc and vdcc were still falling by about 0.45 mV/ns at the end of
+   that 20 ns run, since the operating point at -40 C was never found, so
+   the ff start is not settled. The ff loop run itself was not made.
+
+Loop at tt with the settled start
+   The run at tt (transistors with logic, 4 ps bound, 36 reference cycles)
+   kept vdcc between 0.562 and 0.564 V and vref_dcc at 0.553 V from the first
+   step to the end, and vreg at 0.391 V. out kept one edge for each ring edge
+   over the whole run, through the SAR's steps from 64 to 96, 80 and 72. The
+   phase error fell from 90 ps to 0.3 ps at 15 ns, rose to 31 ps at 47 ns
+   and was 2.9 to 3.5 ps over the last ten cycles (23 ppm on the ring tap,
+   2.06 mW). The second rise comes from the preset: the settling run put
+   the ring at 3.996 GHz at the preset vctrl of 0.388 V, 0.1% under
+   4 GHz, and the loop took vctrl to 0.3885 V.
+
+Code step against a held code
+   A second run at tt from the same settled start drove the code lines
+   from sources through the same 1 kOhm and stepped them from 64 to 63, all
+   seven lines at once, 4 ns after the first compared edge. Compared with
+   the loop run, whose SAR still held 64, the first version moved the
+   divided edges by 0.02 to 0.84 ps, but the two runs already differed by
+   0.31 ps before the step. Without XSPICE parts ngspice keeps trtol at 7,
+   while the loop run drops it to 1, so the two runs stepped differently.
+   With trtol set to 1 in the comparison run as well, the runs agreed
+   within 0.013 ps before the step, and over the eleven reference cycles
+   after it the divided edges moved by at most 0.32 ps (one edge, the others
+   0.13 ps or less). One tracking step at the 63 to 64 carry therefore moves
+   the loop's phase by less than 1 ps at tt.
+
+SAR out of reset only on its first clock at ss
+   In the run at ss the code lines fell from their settled code 64 to 0
+   within 0.1 ns of the start and stayed there until the first search step
+   to 96 at 55 ns. The SAR's reset input was low from time zero, so the
+   logic saw no edge of its asynchronous reset, and its code stayed unknown
+   (read as 0) until a clock edge. At code 0 the edge array at ss passes no
+   edge, and out stayed low through the whole run while the duty pump ran
+   to its rails (vdp 0.67 V, vdn 0.03 V). The run then stopped at 55.4 ns
+   with "timestep too small" at the 4 ps bound, on the sarclk edge where the
+   code lines rose to 96. The bench now holds the reset input high for 1 ps
+   and drops it, so the logic drives code 64 from the first steps. At tt the
+   same run had read code 64 from the start.
+
+Run cost over the budget
+   The bench at tt took 2632 CPU-seconds (44 minutes) against the 18 of the
+   budget: about 130 s for the operating point and settling run, 150 s for
+   the probe, 2050 s for the loop run of 39295 points (52 ms a point) and
+   295 s for a five-cycle comparison run. The comparison run of eleven
+   cycles that gave the figure above took 617 s. The comparison deck, which
+   has no co-simulation, cost 42 ms a point against 52 ms for the loop
+   deck. These rates were taken with the machine's eight cores loaded by
+   eight to ten processes. At 4 ps every step sits at the bound, so the
+   cost follows the run length over the bound, and 5 ps does not hold.
