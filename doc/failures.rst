@@ -86,3 +86,7 @@ Output lost at ss in the loop run
 .. include:: failures.d/dcc_loop.rst
 .. include:: failures.d/refstop.rst
 .. include:: failures.d/benches_dr9_dr11.rst
+.. include:: failures.d/loop.rst
+.. include:: failures.d/model.rst
+.. include:: failures.d/jitter.rst
+.. include:: failures.d/logic.rst
