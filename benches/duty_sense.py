@@ -19,15 +19,21 @@ EDGE = 15e-12
 SAR_PERIOD = 64 * PERIOD
 DUTIES = (49.4, 50.0, 50.6, 45.0, 55.0)
 RELEASE = 1e-9
-PUMP_STOP = 13e-9
+PUMP_STOP = 25e-9
 SLOPE_WINDOW = (RELEASE + 2e-9, RELEASE + 10e-9)
 LARGE_WINDOW = (RELEASE + 2e-9, RELEASE + 4e-9)
 RIPPLE_WINDOW = (RELEASE + 4e-9, RELEASE + 11e-9)
+SWEEP_WINDOW = (RELEASE + 1e-9, PUMP_STOP)
 CLOCK_DELAY = 2e-9
 CMP_STEP = 2e-12
-RAMP_PERIOD = 1e-9
-RAMP_LEVELS = np.concatenate((np.arange(-0.14, -0.0599, 0.002), np.arange(0.06, 0.1401, 0.002)))
+RAMP_PERIOD = 0.5e-9
+RAMP_LEVELS = np.concatenate((np.arange(-0.30, -0.0199, 0.004), np.arange(0.02, 0.3001, 0.004)))
+COMMONS = (None, 0.38, 0.45)
 HOLD_LEVELS = (0.15, 0.0, -0.15, 0.0)
+TAP_VDCC = 0.55
+TAP_FREQUENCIES = (3.5e9, 4.5e9)
+TAP_SETTLE = 6
+TAP_CYCLES = 12
 
 
 class BenchError(RuntimeError):
@@ -36,6 +42,11 @@ class BenchError(RuntimeError):
 
 def common_mode(vdd):
     return 0.3 * vdd / 0.7
+
+
+def commons(vdd):
+    """Common modes of the window runs: the pump's held level, then fixed levels above it."""
+    return [common_mode(vdd) if middle is None else middle for middle in COMMONS]
 
 
 def driver(name, source, node):
@@ -75,11 +86,10 @@ def clock(period, vdd):
             "Nck_n ck cka 0 0 nmos_lvt l=20n nfin=3"]
 
 
-def stepped(levels, period, stop, vdd):
-    """PWL sources for vdp and vdn around the pump's common mode, one level a clock."""
-    middle = common_mode(vdd)
+def stepped(levels, period, stop, middle, suffix=""):
+    """PWL sources for vdp and vdn around a common mode, one level a clock."""
     lines = []
-    for sign, node in ((1, "p"), (-1, "n")):
+    for sign, node in ((1, f"p{suffix}"), (-1, f"n{suffix}")):
         values = [middle + sign * level / 2 for level in levels]
         points = [f"0 {values[0]}"]
         for index in range(1, len(values)):
@@ -92,24 +102,28 @@ def stepped(levels, period, stop, vdd):
 
 
 def ramp_deck(vdd):
-    """One comparator on a staircase of vdp - vdn across both thresholds.
+    """A comparator at each common mode on a staircase of vdp - vdn across both thresholds.
 
     The latch resets every cycle, so its threshold does not depend on the
-    clock period and this run steps the staircase once a nanosecond. The
+    clock period and this run steps the staircase every half nanosecond. The
     hold over a whole SAR clock is checked in hold_deck.
     """
     stop = CLOCK_DELAY + RAMP_PERIOD * (len(RAMP_LEVELS) + 0.5)
     lines = [f"Vdrv vdrv 0 {vdd}", f"Vrest vrest 0 {vdd}"] + clock(RAMP_PERIOD, vdd)
-    lines += stepped(RAMP_LEVELS, RAMP_PERIOD, stop, vdd)
-    lines += ["Xramp vrest 0 ck p n up dn duty_cmp", f".tran {CMP_STEP} {stop:.6g}"]
-    return "\n".join(lines), "run\nwrdata ramp.txt v(ck) v(up) v(dn)"
+    vectors = ["v(ck)"]
+    for index, middle in enumerate(commons(vdd)):
+        lines += stepped(RAMP_LEVELS, RAMP_PERIOD, stop, middle, suffix=index)
+        lines.append(f"Xramp{index} vrest 0 ck p{index} n{index} up{index} dn{index} duty_cmp")
+        vectors += [f"v(up{index})", f"v(dn{index})"]
+    lines.append(f".tran {CMP_STEP} {stop:.6g}")
+    return "\n".join(lines), f"run\nwrdata ramp.txt {' '.join(vectors)}"
 
 
 def hold_deck(vdd):
     """One comparator on the SAR clock, its input stepped through up, none, dn, none."""
     stop = CLOCK_DELAY + SAR_PERIOD * len(HOLD_LEVELS) + 0.5e-9
     lines = [f"Vdrv vdrv 0 {vdd}", f"Vcmp vcmp 0 {vdd}"] + clock(SAR_PERIOD, vdd)
-    lines += stepped(HOLD_LEVELS, SAR_PERIOD, stop, vdd)
+    lines += stepped(HOLD_LEVELS, SAR_PERIOD, stop, common_mode(vdd))
     lines += ["Xhold vcmp 0 ck p n up dn duty_cmp", f".tran {CMP_STEP} {stop:.6g}"]
     return "\n".join(lines), "run\nwrdata hold.txt v(ck) v(up) v(dn) i(Vcmp)"
 
@@ -184,21 +198,59 @@ def run_pump(context, figures):
     middle = DUTIES.index(50.0)
     mask = (time >= RIPPLE_WINDOW[0]) & (time <= RIPPLE_WINDOW[1])
     figures["cm_mv"] = 1e3 * float(np.mean((values[2 * middle] + values[2 * middle + 1])[mask]) / 2)
+
+    # common mode while the difference runs out to its limits
+    middles = [(values[2 * index] + values[2 * index + 1]) / 2 for index in range(len(DUTIES))]
+    low, high = common_range(time, middles, SWEEP_WINDOW)
+    figures["cm_min_mv"] = 1e3 * low
+    figures["cm_max_mv"] = 1e3 * high
+    figures["diff_max_mv"] = 1e3 * float(np.max(differences[45.0][time >= SWEEP_WINDOW[0]]))
+    figures["diff_min_mv"] = 1e3 * float(np.min(differences[55.0][time >= SWEEP_WINDOW[0]]))
+
     current = -values[-1]
     return measure.average_power(time, current, context.vdd, *RIPPLE_WINDOW, name="duty_cp supply")
+
+
+def windows(levels, ups, dns):
+    """Thresholds of up (positive) and dn (negative) along a staircase of vdp - vdn."""
+    levels = np.asarray(levels, dtype=float)
+    positive = levels > 0
+    high = threshold(levels[positive], ups[positive])
+    low = -threshold(-levels[~positive][::-1], dns[~positive][::-1])
+    wrong = bool(np.any(ups[~positive]) or np.any(dns[positive]))
+    return high, low, wrong
+
+
+def common_range(time, middles, window):
+    """Lowest and highest common mode over all waveforms inside the window."""
+    mask = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(mask) < 10:
+        raise BenchError(f"fewer than ten points between {window[0]:g} and {window[1]:g} s")
+    values = np.concatenate([np.asarray(middle)[mask] for middle in middles])
+    if not np.all(np.isfinite(values)):
+        raise BenchError("the common mode holds values that are not finite")
+    return float(np.min(values)), float(np.max(values))
 
 
 def run_comparator(context, figures):
     body, control = ramp_deck(context.vdd)
     _, folder = spice.run(context, f"{BENCH}_ramp", body, control)
-    time, values = spice.read_wrdata(folder / "ramp.txt", 3)
+    time, values = spice.read_wrdata(folder / "ramp.txt", 1 + 2 * len(COMMONS))
     edges = rising_edges(time, values[0], context.vdd, len(RAMP_LEVELS))
-    up, up_stable = held(time, values[1], edges, RAMP_PERIOD, context.vdd)
-    dn, dn_stable = held(time, values[2], edges, RAMP_PERIOD, context.vdd)
-    positive = RAMP_LEVELS > 0
-    figures["cmp_thr_pos_mv"] = 1e3 * threshold(RAMP_LEVELS[positive], up[positive])
-    figures["cmp_thr_neg_mv"] = -1e3 * threshold(-RAMP_LEVELS[~positive][::-1], dn[~positive][::-1])
-    decisions = [up_stable, dn_stable, not np.any(up[~positive]), not np.any(dn[positive])]
+    decisions, failures = [], []
+    for index, middle in enumerate(commons(context.vdd)):
+        label = "held" if COMMONS[index] is None else f"{1e3 * middle:.0f}"
+        up, up_stable = held(time, values[1 + 2 * index], edges, RAMP_PERIOD, context.vdd)
+        dn, dn_stable = held(time, values[2 + 2 * index], edges, RAMP_PERIOD, context.vdd)
+        try:
+            high, low, wrong = windows(RAMP_LEVELS, up, dn)
+        except BenchError as error:
+            failures.append(f"common mode {label} mV: {error}")
+            continue
+        suffix = "" if COMMONS[index] is None else f"_{label}"
+        figures[f"cmp_thr_pos_mv{suffix}"] = 1e3 * high
+        figures[f"cmp_thr_neg_mv{suffix}"] = 1e3 * low
+        decisions += [up_stable, dn_stable, not wrong]
 
     body, control = hold_deck(context.vdd)
     _, folder = spice.run(context, f"{BENCH}_hold", body, control)
@@ -208,10 +260,63 @@ def run_comparator(context, figures):
     dn, dn_stable = held(time, values[2], edges, SAR_PERIOD, context.vdd)
     levels = np.array(HOLD_LEVELS)
     decisions += [up_stable, dn_stable, np.all(up == (levels > 0.1)), np.all(dn == (levels < -0.1))]
-    figures["cmp_decision_ok"] = float(all(decisions))
+    figures["cmp_decision_ok"] = float(all(decisions) and not failures)
 
     current = -values[3]
-    return measure.average_power(time, current, context.vdd, edges[0], edges[-1], name="duty_cmp supply")
+    power = measure.average_power(time, current, context.vdd, edges[0], edges[-1], name="duty_cmp supply")
+    return power, failures
+
+
+def tap_deck(vdd):
+    """The output buffer at each band end, from a vdcc driver into 100 fF and the duty pump."""
+    lines = [f"Vdd vdd 0 {vdd}", f"Vdcc vdcc 0 {TAP_VDCC}", f"Ven en 0 {vdd}"]
+    vectors = []
+    stop = 0.0
+    for index, frequency in enumerate(TAP_FREQUENCIES):
+        period = 1 / frequency
+        width = period / 2 - EDGE
+        lines += [
+            f"Vs{index} s{index} 0 PULSE(0 {TAP_VDCC} {period / 4:.6g} {EDGE} {EDGE} {width:.6g} {period:.6g})",
+            f"Nt{index}n d{index} s{index} 0 0 nmos_lvt l=20n nfin=3",
+            f"Nt{index}p d{index} s{index} vdcc vdcc pmos_lvt l=20n nfin=4",
+            f"Ntt{index}n in{index} d{index} 0 0 nmos_lvt l=20n nfin=3",
+            f"Ntt{index}p in{index} d{index} vdcc vdcc pmos_lvt l=20n nfin=4",
+            f"Cwd{index} d{index} 0 {{cwire}}",
+            f"Cwi{index} in{index} 0 {{cwire}}",
+            f"Xbuf{index} vdd vdcc 0 in{index} out{index} outb{index} outbuf",
+            f"Cl{index} out{index} 0 100f",
+            f"Ib{index} ib{index} 0 dc 10u",
+            f"Xcp{index} vdd 0 out{index} outb{index} ib{index} en vdp{index} vdn{index} duty_cp",
+        ]
+        vectors += [f"v(out{index})", f"v(outb{index})"]
+        stop = max(stop, (TAP_SETTLE + TAP_CYCLES + 1) * period)
+    lines.append(f".tran 1p {stop:.6g}")
+    control = ("run\nlet stop_time = time[length(time) - 1]\n"
+               f"echo \"sim_stop = $&stop_time\"\nwrdata tap.txt {' '.join(vectors)}")
+    return "\n".join(lines), control, stop
+
+
+def duty_sum(time, out, outb, level, start, stop):
+    """Duty of out plus duty of outb, in percent."""
+    return 100 * (measure.duty(time, out, level, start, stop, "out")
+                  + measure.duty(time, outb, level, start, stop, "outb"))
+
+
+def run_tap(context, figures):
+    body, control, stop = tap_deck(context.vdd)
+    printed, folder = spice.run(context, f"{BENCH}_tap", body, control, expect=["sim_stop"])
+    if printed["sim_stop"] < stop * 0.999:
+        raise BenchError(f"tap run stopped at {printed['sim_stop']:g} s of {stop:g} s")
+    time, values = spice.read_wrdata(folder / "tap.txt", 2 * len(TAP_FREQUENCIES))
+    sums = []
+    for index, frequency in enumerate(TAP_FREQUENCIES):
+        period = 1 / frequency
+        start = TAP_SETTLE * period
+        total = duty_sum(time, values[2 * index], values[2 * index + 1], context.vdd / 2,
+                         start, start + TAP_CYCLES * period)
+        figures[f"duty_sum_pct_{frequency * 1e-9:.1f}".replace(".", "p")] = total
+        sums.append(total)
+    figures["duty_sum_err_pct"] = max((total - 100 for total in sums), key=abs)
 
 
 def main():
@@ -222,7 +327,8 @@ def main():
 
     figures = {}
     pump_power = run_pump(context, figures)
-    comparator_power = run_comparator(context, figures)
+    comparator_power, failures = run_comparator(context, figures)
+    run_tap(context, figures)
     figures["cp_power_mw"] = pump_power * 1e3
     figures["cmp_power_mw"] = comparator_power * 1e3
     figures["power_mw"] = (pump_power + comparator_power) * 1e3
@@ -230,6 +336,8 @@ def main():
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figures["cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)
     spice.emit(BENCH, figures)
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -30,21 +30,30 @@ Np_cap   xp   vcp  cpp  vdd  pmos_lvt  l=20n nfin=16  $ 16 fins: cascode at the 
 Np_can   xn   vcp  cnp  vdd  pmos_lvt  l=20n nfin=16  $ 16 fins: same
 
 * sink half
-Nn_en    ne   en   vss  vss  nmos_lvt  l=20n nfin=20  $ 20 fins: a few mV at 50 uA
-Nn_src   sn   vbn  ne   vss  nmos_lvt  l=20n nfin=20  $ 20 fins: 50 uA, the feedback pair supplies the rest
+Nn_en    ne   en   vss  vss  nmos_lvt  l=20n nfin=24  $ 24 fins: a few mV at 60 uA
+Nn_src   sn   vbn  ne   vss  nmos_lvt  l=20n nfin=24  $ 24 fins: 60 uA, half the feedback tail over the source
 Nn_swp   cpn  out  sn   vss  nmos_lvt  l=20n nfin=6   $ 6 fins: on while out is high, discharges xp
 Nn_swn   cnn  outb sn   vss  nmos_lvt  l=20n nfin=6   $ 6 fins: on while outb is high, discharges xn
 Nn_cap   xp   vcn  cpn  vss  nmos_lvt  l=20n nfin=20  $ 20 fins: cascode at the sink density
 Nn_can   xn   vcn  cnn  vss  nmos_lvt  l=20n nfin=20  $ 20 fins: same
 
+* common-mode sense
+* Resistors average xp and xn, so the sensed level stays the common mode at
+* any difference. Two PMOS gates on xp and xn add a current that rises with
+* the square of the difference and lift the common mode with it.
+Rs_p     xp   vcs  {2meg*rspread}                    $ differential leak under 0.1% of duty at full range
+Rs_n     xn   vcs  {2meg*rspread}                    $ same
+Cs_p     xp   vcs  {5f*cspread}                      $ carries the sense above 20 MHz
+Cs_n     xn   vcs  {5f*cspread}                      $ same
+
 * common-mode feedback
-* The sensing pair returns its current into the sink node below the steering
-* switches, so it is steered with the pump current and adds no differential leak.
-Nc_en    ce   enb  vdd  vdd  pmos_lvt  l=20n nfin=8   $ 8 fins: a few mV at 20 uA
-Nc_tail  ct   vbp  ce   vdd  pmos_lvt  l=20n nfin=8   $ 8 fins: 20 uA
-Nc_sp    sn   xp   ct   vdd  pmos_slvt l=20n nfin=2   $ 2 fins: half of the sensing side
-Nc_sn    sn   xn   ct   vdd  pmos_slvt l=20n nfin=2   $ 2 fins: other half
-Nc_ref   vss  vref ct   vdd  pmos_slvt l=20n nfin=4   $ 4 fins: matches the sensing side
+* The sensing device returns its current into the sink node below the
+* steering switches, so it is steered with the pump current and adds no
+* differential leak.
+Nc_en    ce   enb  vdd  vdd  pmos_lvt  l=20n nfin=16  $ 16 fins: a few mV at 40 uA
+Nc_tail  ct   vbp  ce   vdd  pmos_lvt  l=20n nfin=16  $ 16 fins: 40 uA
+Nc_s     sn   vcs  ct   vdd  pmos_slvt l=20n nfin=8   $ 8 fins: sensing side, leaves the tail 0.1 V at ss
+Nc_ref   vss  vref ct   vdd  pmos_slvt l=20n nfin=8   $ 8 fins: matches the sensing side
 
 * reset to the common mode
 Nr_x     xp   enb  xn   vss  nmos_lvt  l=20n nfin=4   $ 4 fins: shorts the pump nodes together
@@ -78,6 +87,7 @@ Cw_ce    ce   vss  {cwire}
 Cw_ct    ct   vss  {cwire}
 Cw_xp    xp   vss  {cwire}
 Cw_xn    xn   vss  {cwire}
+Cw_vcs   vcs  vss  {cwire}
 Cw_vdp   vdp  vss  {cwire}
 Cw_vdn   vdn  vss  {cwire}
 .ends

@@ -18,16 +18,16 @@ No4_n    out  o3   vss  vss  nmos_lvt l=20n nfin=64    $ 64 fins: 100 fF in abou
 No4_p    out  o3   vdd  vdd  pmos_lvt l=20n nfin=80    $ 80 fins: rise equal to fall
 
 * complement tap
-Nb2_n    b2   o1   vss  vss  nmos_lvt l=20n nfin=3     $ 3 fins: light load on o1
-Nb2_p    b2   o1   vdcc vdcc pmos_lvt l=20n nfin=4     $ 4 fins: rise equal to fall
-Nb3_n    outb b2   vss  vss  nmos_lvt l=20n nfin=4     $ 4 fins: delay matched to the out path
-Nb3_p    outb b2   vdd  vdd  pmos_lvt l=20n nfin=6     $ 6 fins: gate swings only to vdcc, so wider
+* The tap inverts out itself, so the duty pump sees the buffer's own
+* distortion on both inputs. The slvt ratio gave the closest sum of the two
+* duties over corners among lvt, slvt and rvt sizings.
+Nb_n     outb out  vss  vss  nmos_slvt l=20n nfin=4    $ 4 fins: fast edges into the pump's 12 fins of gate
+Nb_p     outb out  vdd  vdd  pmos_slvt l=20n nfin=5    $ 5 fins: duties of out and outb add closest to 100% at tt, ss and ff
 
 * wire loads
 Cw_o1    o1   vss  {cwire}
 Cw_o2    o2   vss  {cwire}
 Cw_o3    o3   vss  {cwire}
-Cw_b2    b2   vss  {cwire}
 Cw_out   out  vss  {cwire}
 Cw_outb  outb vss  {cwire}
 .ends
