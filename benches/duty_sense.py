@@ -28,7 +28,8 @@ CLOCK_DELAY = 2e-9
 CMP_STEP = 2e-12
 RAMP_PERIOD = 0.5e-9
 RAMP_LEVELS = np.concatenate((np.arange(-0.30, -0.0199, 0.004), np.arange(0.02, 0.3001, 0.004)))
-COMMONS = (None, 0.38, 0.45)
+TRIM_RANGE = 0.25
+FIXED_COMMONS = (0.38, 0.45)
 HOLD_LEVELS = (0.15, 0.0, -0.15, 0.0)
 TAP_VDCC = 0.55
 TAP_FREQUENCIES = (3.5e9, 4.5e9)
@@ -44,9 +45,15 @@ def common_mode(vdd):
     return 0.3 * vdd / 0.7
 
 
-def commons(vdd):
-    """Common modes of the window runs: the pump's held level, then fixed levels above it."""
-    return [common_mode(vdd) if middle is None else middle for middle in COMMONS]
+def commons(vdd, held_range):
+    """Labelled common modes of the window runs.
+
+    The reference level, the lowest and highest level the pump held, and
+    fixed levels above them.
+    """
+    levels = {"": common_mode(vdd), "_cmlow": held_range[0], "_cmhigh": held_range[1]}
+    levels.update({f"_{1e3 * middle:.0f}": middle for middle in FIXED_COMMONS})
+    return levels
 
 
 def driver(name, source, node):
@@ -101,7 +108,7 @@ def stepped(levels, period, stop, middle, suffix=""):
     return lines
 
 
-def ramp_deck(vdd):
+def ramp_deck(vdd, middles):
     """A comparator at each common mode on a staircase of vdp - vdn across both thresholds.
 
     The latch resets every cycle, so its threshold does not depend on the
@@ -111,7 +118,7 @@ def ramp_deck(vdd):
     stop = CLOCK_DELAY + RAMP_PERIOD * (len(RAMP_LEVELS) + 0.5)
     lines = [f"Vdrv vdrv 0 {vdd}", f"Vrest vrest 0 {vdd}"] + clock(RAMP_PERIOD, vdd)
     vectors = ["v(ck)"]
-    for index, middle in enumerate(commons(vdd)):
+    for index, middle in enumerate(middles):
         lines += stepped(RAMP_LEVELS, RAMP_PERIOD, stop, middle, suffix=index)
         lines.append(f"Xramp{index} vrest 0 ck p{index} n{index} up{index} dn{index} duty_cmp")
         vectors += [f"v(up{index})", f"v(dn{index})"]
@@ -204,6 +211,11 @@ def run_pump(context, figures):
     low, high = common_range(time, middles, SWEEP_WINDOW)
     figures["cm_min_mv"] = 1e3 * low
     figures["cm_max_mv"] = 1e3 * high
+    inside = [np.where(np.abs(differences[duty]) <= TRIM_RANGE, middle, np.nan)
+              for duty, middle in zip(DUTIES, middles)]
+    trim_low, trim_high = common_range(time, inside, SWEEP_WINDOW, partial=True)
+    figures["cm_trim_min_mv"] = 1e3 * trim_low
+    figures["cm_trim_max_mv"] = 1e3 * trim_high
     figures["diff_max_mv"] = 1e3 * float(np.max(differences[45.0][time >= SWEEP_WINDOW[0]]))
     figures["diff_min_mv"] = 1e3 * float(np.min(differences[55.0][time >= SWEEP_WINDOW[0]]))
 
@@ -221,33 +233,37 @@ def windows(levels, ups, dns):
     return high, low, wrong
 
 
-def common_range(time, middles, window):
-    """Lowest and highest common mode over all waveforms inside the window."""
+def common_range(time, middles, window, partial=False):
+    """Lowest and highest common mode over all waveforms inside the window.
+
+    With partial, points set to NaN are left out, and at least ten must remain.
+    """
     mask = (time >= window[0]) & (time <= window[1])
     if np.count_nonzero(mask) < 10:
         raise BenchError(f"fewer than ten points between {window[0]:g} and {window[1]:g} s")
-    values = np.concatenate([np.asarray(middle)[mask] for middle in middles])
-    if not np.all(np.isfinite(values)):
-        raise BenchError("the common mode holds values that are not finite")
+    values = np.concatenate([np.asarray(middle, dtype=float)[mask] for middle in middles])
+    if partial:
+        values = values[~np.isnan(values)]
+    if values.size < 10 or not np.all(np.isfinite(values)):
+        raise BenchError("the common mode holds values that are not finite, or too few")
     return float(np.min(values)), float(np.max(values))
 
 
-def run_comparator(context, figures):
-    body, control = ramp_deck(context.vdd)
+def run_comparator(context, figures, held_range):
+    levels = commons(context.vdd, held_range)
+    body, control = ramp_deck(context.vdd, list(levels.values()))
     _, folder = spice.run(context, f"{BENCH}_ramp", body, control)
-    time, values = spice.read_wrdata(folder / "ramp.txt", 1 + 2 * len(COMMONS))
+    time, values = spice.read_wrdata(folder / "ramp.txt", 1 + 2 * len(levels))
     edges = rising_edges(time, values[0], context.vdd, len(RAMP_LEVELS))
     decisions, failures = [], []
-    for index, middle in enumerate(commons(context.vdd)):
-        label = "held" if COMMONS[index] is None else f"{1e3 * middle:.0f}"
+    for index, (suffix, middle) in enumerate(levels.items()):
         up, up_stable = held(time, values[1 + 2 * index], edges, RAMP_PERIOD, context.vdd)
         dn, dn_stable = held(time, values[2 + 2 * index], edges, RAMP_PERIOD, context.vdd)
         try:
             high, low, wrong = windows(RAMP_LEVELS, up, dn)
         except BenchError as error:
-            failures.append(f"common mode {label} mV: {error}")
+            failures.append(f"common mode {1e3 * middle:.0f} mV: {error}")
             continue
-        suffix = "" if COMMONS[index] is None else f"_{label}"
         figures[f"cmp_thr_pos_mv{suffix}"] = 1e3 * high
         figures[f"cmp_thr_neg_mv{suffix}"] = 1e3 * low
         decisions += [up_stable, dn_stable, not wrong]
@@ -302,6 +318,14 @@ def duty_sum(time, out, outb, level, start, stop):
                   + measure.duty(time, outb, level, start, stop, "outb"))
 
 
+def sum_error(sums):
+    """The duty sum farthest from 100%, less 100, keeping its sign."""
+    sums = np.asarray(sums, dtype=float)
+    if sums.size == 0 or not np.all(np.isfinite(sums)):
+        raise BenchError("no duty sums, or sums that are not finite")
+    return float(sums[np.argmax(np.abs(sums - 100))] - 100)
+
+
 def run_tap(context, figures):
     body, control, stop = tap_deck(context.vdd)
     printed, folder = spice.run(context, f"{BENCH}_tap", body, control, expect=["sim_stop"])
@@ -316,7 +340,7 @@ def run_tap(context, figures):
                          start, start + TAP_CYCLES * period)
         figures[f"duty_sum_pct_{frequency * 1e-9:.1f}".replace(".", "p")] = total
         sums.append(total)
-    figures["duty_sum_err_pct"] = max((total - 100 for total in sums), key=abs)
+    figures["duty_sum_err_pct"] = sum_error(sums)
 
 
 def main():
@@ -327,7 +351,8 @@ def main():
 
     figures = {}
     pump_power = run_pump(context, figures)
-    comparator_power, failures = run_comparator(context, figures)
+    held_range = (figures["cm_min_mv"] / 1e3, figures["cm_max_mv"] / 1e3)
+    comparator_power, failures = run_comparator(context, figures, held_range)
     run_tap(context, figures)
     figures["cp_power_mw"] = pump_power * 1e3
     figures["cmp_power_mw"] = comparator_power * 1e3

@@ -26,8 +26,8 @@ Np_en    pe   enb  vdd  vdd  pmos_lvt  l=20n nfin=20  $ 20 fins: a few mV at 45 
 Np_src   sp   vbp  pe   vdd  pmos_lvt  l=20n nfin=18  $ 18 fins: 45 uA, puts the common mode near vref at tt
 Np_swp   cpp  out  sp   vdd  pmos_lvt  l=20n nfin=6   $ 6 fins: on while out is low, charges xp
 Np_swn   cnp  outb sp   vdd  pmos_lvt  l=20n nfin=6   $ 6 fins: on while outb is low, charges xn
-Np_cap   xp   vcp  cpp  vdd  pmos_lvt  l=20n nfin=16  $ 16 fins: cascode at the source density
-Np_can   xn   vcp  cnp  vdd  pmos_lvt  l=20n nfin=16  $ 16 fins: same
+Np_cap   xp   vcp  cpp  vdd  pmos_lvt  l=20n nfin=32  $ 32 fins: low Vsg leaves the source its headroom at ss
+Np_can   xn   vcp  cnp  vdd  pmos_lvt  l=20n nfin=32  $ 32 fins: same
 
 * sink half
 Nn_en    ne   en   vss  vss  nmos_lvt  l=20n nfin=24  $ 24 fins: a few mV at 60 uA
@@ -53,7 +53,8 @@ Cs_n     xn   vcs  {5f*cspread}                      $ same
 Nc_en    ce   enb  vdd  vdd  pmos_lvt  l=20n nfin=16  $ 16 fins: a few mV at 40 uA
 Nc_tail  ct   vbp  ce   vdd  pmos_lvt  l=20n nfin=16  $ 16 fins: 40 uA
 Nc_s     sn   vcs  ct   vdd  pmos_slvt l=20n nfin=8   $ 8 fins: sensing side, leaves the tail 0.1 V at ss
-Nc_ref   vss  vref ct   vdd  pmos_slvt l=20n nfin=8   $ 8 fins: matches the sensing side
+Nc_ref   vss  vrg  ct   vdd  pmos_slvt l=20n nfin=8   $ 8 fins: matches the sensing side
+Rr_g     vref vrg  {1meg*rspread}                    $ equals the sense resistors in parallel, so gate leakage cancels
 
 * reset to the common mode
 Nr_x     xp   enb  xn   vss  nmos_lvt  l=20n nfin=4   $ 4 fins: shorts the pump nodes together
@@ -88,6 +89,7 @@ Cw_ct    ct   vss  {cwire}
 Cw_xp    xp   vss  {cwire}
 Cw_xn    xn   vss  {cwire}
 Cw_vcs   vcs  vss  {cwire}
+Cw_vrg   vrg  vss  {cwire}
 Cw_vdp   vdp  vss  {cwire}
 Cw_vdn   vdn  vss  {cwire}
 .ends

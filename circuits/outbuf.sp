@@ -21,8 +21,8 @@ No4_p    out  o3   vdd  vdd  pmos_lvt l=20n nfin=80    $ 80 fins: rise equal to 
 * The tap inverts out itself, so the duty pump sees the buffer's own
 * distortion on both inputs. The slvt ratio gave the closest sum of the two
 * duties over corners among lvt, slvt and rvt sizings.
-Nb_n     outb out  vss  vss  nmos_slvt l=20n nfin=4    $ 4 fins: fast edges into the pump's 12 fins of gate
-Nb_p     outb out  vdd  vdd  pmos_slvt l=20n nfin=5    $ 5 fins: duties of out and outb add closest to 100% at tt, ss and ff
+Nb_n     outb out  vss  vss  nmos_slvt l=20n nfin=8    $ 8 fins: fast edges into the pump's 12 fins of gate
+Nb_p     outb out  vdd  vdd  pmos_slvt l=20n nfin=10   $ 10 fins: duties of out and outb add closest to 100% at tt, ss and ff
 
 * wire loads
 Cw_o1    o1   vss  {cwire}

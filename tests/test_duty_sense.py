@@ -99,3 +99,104 @@ def test_slope_without_points_fails():
     time = np.arange(0, 20e-9, 2e-9)
     with pytest.raises(BenchError):
         duty_sense.slope(time, time, (3e-9, 11e-9))
+
+
+def test_windows_known_answer_and_sides():
+    levels = np.concatenate((np.arange(-0.2, -0.0199, 0.004), np.arange(0.02, 0.2001, 0.004)))
+    ups = levels > 0.1
+    dns = levels < -0.08
+    high, low, wrong = duty_sense.windows(levels, ups, dns)
+    assert high == pytest.approx(0.102, abs=1e-9)
+    assert low == pytest.approx(-0.082, abs=1e-9)
+    assert not wrong
+
+
+def test_windows_flags_a_decision_on_the_wrong_side():
+    levels = np.concatenate((np.arange(-0.2, -0.0199, 0.004), np.arange(0.02, 0.2001, 0.004)))
+    ups = (levels > 0.1) | (levels < -0.15)
+    assert duty_sense.windows(levels, ups, levels < -0.1)[2]
+
+
+def test_windows_with_swapped_outputs_fail():
+    levels = np.concatenate((np.arange(-0.2, -0.0199, 0.004), np.arange(0.02, 0.2001, 0.004)))
+    with pytest.raises(BenchError):
+        duty_sense.windows(levels, levels < -0.1, levels > 0.1)
+
+
+def test_commons_known_answer():
+    levels = duty_sense.commons(0.7, (0.29, 0.32))
+    assert levels[""] == pytest.approx(0.3)
+    assert levels["_cmlow"] == pytest.approx(0.29)
+    assert levels["_cmhigh"] == pytest.approx(0.32)
+    assert levels["_450"] == pytest.approx(0.45)
+
+
+def test_common_range_takes_each_extreme_from_either_waveform():
+    time = np.arange(0, 10e-9, 10e-12)
+    rising = 0.30 + 2e6 * time
+    falling = 0.30 - 1e6 * time
+    for order in ((rising, falling), (falling, rising)):
+        low, high = duty_sense.common_range(time, order, (1e-9, 9e-9))
+        assert low == pytest.approx(0.291, abs=1e-4)
+        assert high == pytest.approx(0.318, abs=1e-4)
+
+
+def test_common_range_partial_skips_masked_points():
+    time = np.arange(0, 10e-9, 10e-12)
+    value = 0.30 + 2e6 * time
+    masked = np.where(time > 5e-9, np.nan, value)
+    low, high = duty_sense.common_range(time, [masked], (1e-9, 9e-9), partial=True)
+    assert high == pytest.approx(0.31, abs=1e-4)
+
+
+def test_common_range_of_garbled_input_fails():
+    time = np.arange(0, 10e-9, 10e-12)
+    value = np.full(time.size, 0.3)
+    value[300] = np.nan
+    with pytest.raises(BenchError):
+        duty_sense.common_range(time, [value], (1e-9, 9e-9))
+    with pytest.raises(BenchError):
+        duty_sense.common_range(time, [np.full(time.size, np.nan)], (1e-9, 9e-9), partial=True)
+
+
+def square(duty, period=250e-12, cycles=12, step=0.05e-12, invert=False):
+    time = np.arange(0, cycles * period, step)
+    phase = (time / period) % 1.0
+    high = (phase >= 0.1) & (phase < 0.1 + duty)
+    if invert:
+        high = ~high
+    return time, np.where(high, VDD, 0.0)
+
+
+def test_duty_sum_known_answer():
+    time, out = square(0.40)
+    _, outb = square(0.61)
+    total = duty_sense.duty_sum(time, out, outb, VDD / 2, 1e-9, 2.5e-9)
+    assert total == pytest.approx(101.0, abs=0.05)
+
+
+def test_duty_sum_of_a_true_complement_is_100():
+    time, out = square(0.47)
+    _, outb = square(0.47, invert=True)
+    assert duty_sense.duty_sum(time, out, outb, VDD / 2, 1e-9, 2.5e-9) == pytest.approx(100.0, abs=0.05)
+
+
+def test_duty_sum_of_garbled_input_fails():
+    time, out = square(0.5)
+    outb = out.copy()
+    outb[500] = np.nan
+    with pytest.raises(duty_sense.measure.MeasureError):
+        duty_sense.duty_sum(time, out, outb, VDD / 2, 1e-9, 2.5e-9)
+
+
+def test_sum_error_keeps_the_worst_in_both_orders():
+    assert duty_sense.sum_error([99.9, 100.3]) == pytest.approx(0.3)
+    assert duty_sense.sum_error([100.3, 99.9]) == pytest.approx(0.3)
+    assert duty_sense.sum_error([100.05, 99.6]) == pytest.approx(-0.4)
+
+
+def test_sum_error_without_sums_fails():
+    with pytest.raises(BenchError):
+        duty_sense.sum_error([])
+    with pytest.raises(BenchError):
+        duty_sense.sum_error([100.0, float("nan")])
