@@ -41,7 +41,7 @@ Nn_can   xn   vcn  cnn  vss  nmos_lvt  l=20n nfin=20  $ 20 fins: same
 * Resistors average xp and xn, so the sensed level stays the common mode at
 * any difference. Two PMOS gates on xp and xn add a current that rises with
 * the square of the difference and lift the common mode with it.
-Rs_p     xp   vcs  {2meg*rspread}                    $ differential leak under 0.1% of duty at full range
+Rs_p     xp   vcs  {2meg*rspread}                    $ leak worth under 0.1% of duty across the trim range
 Rs_n     xn   vcs  {2meg*rspread}                    $ same
 Cs_p     xp   vcs  {5f*cspread}                      $ carries the sense above 20 MHz
 Cs_n     xn   vcs  {5f*cspread}                      $ same
