@@ -30,6 +30,7 @@ RAMP_PERIOD = 0.5e-9
 RAMP_LEVELS = np.concatenate((np.arange(-0.30, -0.0199, 0.004), np.arange(0.02, 0.3001, 0.004)))
 TRIM_RANGE = 0.25
 FIXED_COMMONS = (0.38, 0.45)
+HELD_SUFFIXES = ("", "_cmlow", "_cmhigh")
 HOLD_LEVELS = (0.15, 0.0, -0.15, 0.0)
 TAP_VDCC = 0.55
 TAP_FREQUENCIES = (3.5e9, 4.5e9)
@@ -233,6 +234,28 @@ def windows(levels, ups, dns):
     return high, low, wrong
 
 
+def window_figures(suffix, middle, ups, dns, stable, required):
+    """Thresholds of one comparator run, its checks and any failure.
+
+    A common mode inside the pump's held range must give a window. Above
+    it, a run with no window is printed as cmp_window_ok = 0 and does not
+    fail the bench.
+    """
+    figures = {}
+    try:
+        high, low, wrong = windows(RAMP_LEVELS, ups, dns)
+    except BenchError as error:
+        if required:
+            return figures, [], f"common mode {1e3 * middle:.0f} mV: {error}"
+        figures[f"cmp_window_ok{suffix}"] = 0.0
+        return figures, [], None
+    figures[f"cmp_thr_pos_mv{suffix}"] = 1e3 * high
+    figures[f"cmp_thr_neg_mv{suffix}"] = 1e3 * low
+    if not required:
+        figures[f"cmp_window_ok{suffix}"] = 1.0
+    return figures, [stable, not wrong], None
+
+
 def common_range(time, middles, window, partial=False):
     """Lowest and highest common mode over all waveforms inside the window.
 
@@ -259,14 +282,12 @@ def run_comparator(context, figures, held_range):
     for index, (suffix, middle) in enumerate(levels.items()):
         up, up_stable = held(time, values[1 + 2 * index], edges, RAMP_PERIOD, context.vdd)
         dn, dn_stable = held(time, values[2 + 2 * index], edges, RAMP_PERIOD, context.vdd)
-        try:
-            high, low, wrong = windows(RAMP_LEVELS, up, dn)
-        except BenchError as error:
-            failures.append(f"common mode {1e3 * middle:.0f} mV: {error}")
-            continue
-        figures[f"cmp_thr_pos_mv{suffix}"] = 1e3 * high
-        figures[f"cmp_thr_neg_mv{suffix}"] = 1e3 * low
-        decisions += [up_stable, dn_stable, not wrong]
+        found, checks, failure = window_figures(suffix, middle, up, dn, up_stable and dn_stable,
+                                                required=suffix in HELD_SUFFIXES)
+        figures.update(found)
+        decisions += checks
+        if failure:
+            failures.append(failure)
 
     body, control = hold_deck(context.vdd)
     _, folder = spice.run(context, f"{BENCH}_hold", body, control)

@@ -200,3 +200,32 @@ def test_sum_error_without_sums_fails():
         duty_sense.sum_error([])
     with pytest.raises(BenchError):
         duty_sense.sum_error([100.0, float("nan")])
+
+
+def ramp_decisions(high, low):
+    levels = duty_sense.RAMP_LEVELS
+    return levels > high, levels < low
+
+
+def test_window_figures_inside_the_held_range():
+    ups, dns = ramp_decisions(0.1, -0.09)
+    figures, checks, failure = duty_sense.window_figures("_cmlow", 0.29, ups, dns, True, required=True)
+    assert failure is None and all(checks)
+    assert figures["cmp_thr_pos_mv_cmlow"] == pytest.approx(102, abs=1e-6)
+    assert figures["cmp_thr_neg_mv_cmlow"] == pytest.approx(-90, abs=1e-6)
+
+
+def test_window_figures_without_decisions_fail_inside_the_held_range():
+    none = np.zeros(duty_sense.RAMP_LEVELS.size, dtype=bool)
+    figures, checks, failure = duty_sense.window_figures("", 0.3, none, none, True, required=True)
+    assert failure is not None and not figures
+
+
+def test_window_figures_without_decisions_above_the_held_range_are_printed():
+    none = np.zeros(duty_sense.RAMP_LEVELS.size, dtype=bool)
+    figures, checks, failure = duty_sense.window_figures("_450", 0.45, none, none, True, required=False)
+    assert failure is None and checks == []
+    assert figures == {"cmp_window_ok_450": 0.0}
+    ups, dns = ramp_decisions(0.24, -0.23)
+    figures, checks, failure = duty_sense.window_figures("_380", 0.38, ups, dns, False, required=False)
+    assert figures["cmp_window_ok_380"] == 1.0 and not all(checks)

@@ -40,3 +40,54 @@ Slow gain drift in the open pump
     40 and 80 ns, while the common mode rose. No leak-limited settling was
     seen, so the direct-current gain is beyond what that run can show. The
     cause of the rising rate has not been found.
+
+Common mode rose with the difference
+    The common-mode pair sensed xp and xn on two PMOS gates. Their summed
+    current grows with the square of the difference, so the loop lifted the
+    common mode as the difference grew. In duty_sense with out and outb 10%
+    apart it rose from 0.296 to 0.382 V at tt, 0.266 to 0.331 V at ss and
+    0.312 to 0.437 V at ff while vdp - vdn ran out to +-0.43, +-0.36 and
+    +-0.44 V. Two 2 MOhm resistors now average xp and xn onto one sensing
+    gate. With the old 20 uA tail and a 55 uA sink the common mode crept
+    down over 15 ns and settled near 0.25 V at tt. A 40 uA tail with a
+    60 uA sink held 0.294 to 0.315 V at tt, 0.269 to 0.293 V at ss and 0.311
+    to 0.334 V at ff, still about 15 mV low at ss. Sensing devices of 16
+    fins moved ss down to 0.265 V, and an 80 uA tail with an 80 uA sink
+    gave 0.292 V at tt and 0.265 V at ss, so neither stayed. A resistor on
+    the reference gate equal to the sense resistors raised both corners by
+    about 1.5 mV. The ss offset came from the source's headroom (0.12 V
+    across the source and its enable device). Source cascodes of 32 fins
+    lowered the source node and gave 0.299 to 0.321 V at tt and 0.281 to
+    0.301 V at ss, of which 0.299 to 0.305 V and 0.281 to 0.289 V while
+    the difference stays inside +-0.25 V. Sink cascodes of 32 fins lowered
+    the common mode by 6 mV at both corners and were put back to 20 fins.
+    The rest of the rise, about 16 mV beyond +-0.3 V, comes from the sink
+    cascode leaving saturation on the low node and is not fixed.
+
+Window still follows the common mode
+    The comparator itself was not changed. Its window is the ladder's
+    difference only while the pump's common mode equals the ladder's
+    midpoint, and the decision happens with the input devices near
+    threshold, so a common mode 80 mV high still widens the window to about
+    +-0.24 V and 0.45 V still gives no decision at all. Input and reference
+    devices of pmos_slvt gave +0.238 V in place of +0.242 V at 0.38 V, and
+    tails of 48 fins in place of 8 gave +0.230 V, so both were put back.
+    With the held common mode the window is +-0.102 V at the ladder
+    midpoint at tt and +-0.094 V at ss, and +0.102 to +0.134 V at tt and
+    +0.090 to +0.114 V at ss over the pump's held range.
+
+Complement tap off by 0.7% of duty
+    The tap took o1 through two small inverters while out passes two more
+    stages into 100 fF. In duty_sense the duties of out and outb added to
+    99.09 and 98.83% at 3.5 and 4.5 GHz at tt, 98.95 and 98.62% at ss and
+    99.19 and 98.96% at ff. The tap now inverts out itself. Among lvt
+    sizings from 2/2 to 8/9 fins, 4/5 fins gave +0.02% at tt but +0.37 to
+    +0.48% at ss. An inverter AC-coupled through 20 fF with a 100 or
+    300 kOhm feedback resistor trips at the mean of out, so with out at 47%
+    the sums came out 0.5 to 4.5% low at tt. A second driver from o2 in
+    parallel with the tap raised the sum by 0.4 to 1.9% at tt. slvt devices spread least between
+    ss and ff, and 8/10 fins give -0.07 and -0.09% at tt and +0.08 and
+    +0.11% at ss at 3.5 and 4.5 GHz. The remaining spread of about 0.2%
+    between ss and tt is the inverter's own trip point and delay against
+    the slow edge of out, and no single ratio puts all corners inside
+    +-0.1%.
