@@ -43,7 +43,7 @@ Nn_can   xn   vcn  cnn  vss  nmos_lvt  l=20n nfin=20  $ 20 fins: same
 * the square of the difference and lift the common mode with it.
 Rs_p     xp   vcs  {2meg*rspread}                    $ leak worth under 0.1% of duty across the trim range
 Rs_n     xn   vcs  {2meg*rspread}                    $ same
-Cs_p     xp   vcs  {5f*cspread}                      $ carries the sense above 20 MHz
+Cs_p     xp   vcs  {5f*cspread}                      $ carries the sense above 16 MHz
 Cs_n     xn   vcs  {5f*cspread}                      $ same
 
 * common-mode feedback
@@ -52,9 +52,9 @@ Cs_n     xn   vcs  {5f*cspread}                      $ same
 * differential leak.
 Nc_en    ce   enb  vdd  vdd  pmos_lvt  l=20n nfin=16  $ 16 fins: a few mV at 40 uA
 Nc_tail  ct   vbp  ce   vdd  pmos_lvt  l=20n nfin=16  $ 16 fins: 40 uA
-Nc_s     sn   vcs  ct   vdd  pmos_slvt l=20n nfin=8   $ 8 fins: sensing side, leaves the tail 0.1 V at ss
+Nc_s     sn   vcs  ct   vdd  pmos_slvt l=20n nfin=8   $ 8 fins: sensing side, leaves 0.19 V across the tail at ss
 Nc_ref   vss  vrg  ct   vdd  pmos_slvt l=20n nfin=8   $ 8 fins: matches the sensing side
-Rr_g     vref vrg  {1meg*rspread}                    $ equals the sense resistors in parallel, so gate leakage cancels
+Rr_g     vref vrg  {1meg*rspread}                    $ equals the sense resistors in parallel, so both gates see the same leakage drop
 
 * reset to the common mode
 Nr_x     xp   enb  xn   vss  nmos_lvt  l=20n nfin=4   $ 4 fins: shorts the pump nodes together
