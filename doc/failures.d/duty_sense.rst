@@ -91,3 +91,13 @@ Complement tap off by 0.7% of duty
     between ss and tt is the inverter's own trip point and delay against
     the slow edge of out, and no single ratio puts all corners inside
     +-0.1%.
+
+Closed loop after the changes
+    ``benches/dcc.py`` at tt and 4 GHz, from reset with the bias block and
+    nominal devices, ended at 49.72% for a 34.78% input (code 101) and at
+    49.97% for a 64.78% input (code 35), against 50.53% and 50.34% before.
+    The pump's common mode sat at 0.308 V in both runs, vdp - vdn at
+    -75 and +51 mV inside the window, and the duties of out and outb added
+    to 99.85 and 99.86%. The 35% case still ends 0.28% under 50%, about
+    0.2% more than the tap's sum explains. The cause was not looked into.
+    The two runs took 6589 CPU seconds together.
