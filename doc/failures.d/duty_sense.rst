@@ -57,9 +57,10 @@ Common mode rose with the difference
     the reference gate equal to the sense resistors raised both corners by
     about 1.5 mV. The ss offset came from the source's headroom (0.12 V
     across the source and its enable device). Source cascodes of 32 fins
-    lowered the source node and gave 0.299 to 0.321 V at tt and 0.281 to
-    0.301 V at ss, of which 0.299 to 0.305 V and 0.281 to 0.289 V while
-    the difference stays inside +-0.25 V. Sink cascodes of 32 fins lowered
+    lowered the source node and gave 0.299 to 0.321 V at tt, 0.281 to
+    0.301 V at ss and 0.317 to 0.339 V at ff, of which 0.299 to 0.305,
+    0.281 to 0.289 and 0.317 to 0.323 V while the difference stays inside
+    +-0.25 V. Sink cascodes of 32 fins lowered
     the common mode by 6 mV at both corners and were put back to 20 fins.
     The rest of the rise, about 16 mV beyond +-0.3 V, comes from the sink
     cascode leaving saturation on the low node and is not fixed.
@@ -73,8 +74,9 @@ Window still follows the common mode
     devices of pmos_slvt gave +0.238 V in place of +0.242 V at 0.38 V, and
     tails of 48 fins in place of 8 gave +0.230 V, so both were put back.
     With the held common mode the window is +-0.102 V at the ladder
-    midpoint at tt and +-0.094 V at ss, and +0.102 to +0.134 V at tt and
-    +0.090 to +0.114 V at ss over the pump's held range.
+    midpoint at tt, +-0.094 V at ss and +-0.106 V at ff, and +0.102 to
+    +0.134 V at tt, +0.090 to +0.114 V at ss and +0.110 to +0.150 V at ff
+    over the pump's whole held range.
 
 Complement tap off by 0.7% of duty
     The tap took o1 through two small inverters while out passes two more
@@ -86,8 +88,8 @@ Complement tap off by 0.7% of duty
     300 kOhm feedback resistor trips at the mean of out, so with out at 47%
     the sums came out 0.5 to 4.5% low at tt. A second driver from o2 in
     parallel with the tap raised the sum by 0.4 to 1.9% at tt. slvt devices spread least between
-    ss and ff, and 8/10 fins give -0.07 and -0.09% at tt and +0.08 and
-    +0.11% at ss at 3.5 and 4.5 GHz. The remaining spread of about 0.2%
+    ss and ff, and 8/10 fins give -0.07 and -0.09% at tt, +0.08 and +0.11%
+    at ss and -0.09 and -0.12% at ff at 3.5 and 4.5 GHz. The remaining spread of about 0.2%
     between ss and tt is the inverter's own trip point and delay against
     the slow edge of out, and no single ratio puts all corners inside
     +-0.1%.
