@@ -318,12 +318,13 @@ def charge_delay(time, ref, fb, current, level):
 
 DIVIDER_FREQUENCY = 4e9
 DIVIDER_N = 16
+DIVIDER_TAIL = 18
 
 
 def divider_latency(context):
     """Time from the ring-side clock edge that ends a count to the fbclk edge."""
     frequency, ratio = DIVIDER_FREQUENCY, DIVIDER_N
-    stop = divider.START + (2 * ratio + divider.SETTLE_IN) / frequency
+    stop = divider.START + (2 * ratio + DIVIDER_TAIL) / frequency
     body = divider.divider_deck(frequency, [ratio]) + f".tran {divider.STEP:g} {stop:g} uic\n"
     control = f"run\nwrdata latency.txt v(ck{ratio}) v(xdivider{ratio}.pck) v(fb{ratio})\n"
     _, folder = spice.run(context, "divider_latency", body, control)
