@@ -27,7 +27,9 @@ EDGE = 10e-12
 SIGMA = 25e-3
 SEED = 11
 SKEW = 20e-12
+SKEW_LIMIT = 0.3
 CELLS = ("edge_array", "outbuf")
+BIAS_RUN = 30e-9
 
 
 def code_sources(codes, vdd):
@@ -92,9 +94,39 @@ def mismatch(netlist, seed):
     return "\n".join(copies) + "\n"
 
 
+def bias_point(context, frequency, vdcc=VDCC, edge=EDGE):
+    """Settled sink gate and summing node of edge_bias, from a run of the block alone.
+
+    The switched capacitor carries no current at the operating point, where the
+    clock stands still, so a deck with the array starts from these levels.
+    """
+    period = 1.0 / frequency
+    body = "\n".join([
+        f"Vdcc  vdcc 0 {vdcc}",
+        f"Ib    ib   0 dc {IB:g}",
+        f"Vsrc  ck   0 pulse(0 {vdcc} {period / 4:.4e} {edge:g} {edge:g} {period / 2 - edge:.4e} {period:.4e})",
+        "Xeb   vdcc 0 ck ib ibr edge_bias",
+        "Nld1  ibr ibr bt vdcc pmos_lvt l=20n nfin=8",
+        "Nld2  bt  ibr vdcc vdcc pmos_lvt l=20n nfin=8",
+        f".tran {STEP:g} {BIAS_RUN:.4e}",
+    ])
+    control = ("run\n"
+               f"meas tran bias_g avg v(xeb.g) from={BIAS_RUN - 4 * period:.4e} to={BIAS_RUN:.4e}\n"
+               f"meas tran bias_x avg v(xeb.x) from={BIAS_RUN - 4 * period:.4e} to={BIAS_RUN:.4e}\n"
+               f"meas tran bias_g_early avg v(xeb.g) from={BIAS_RUN - 12 * period:.4e} to={BIAS_RUN - 8 * period:.4e}\n"
+               "echo \"bias_g = $&bias_g\"\necho \"bias_x = $&bias_x\"\necho \"bias_g_early = $&bias_g_early\"\n")
+    tag = f"edge_bias_{frequency / 1e9:g}".replace(".", "p")
+    figures, _ = spice.run(context, tag, body, control, expect=["bias_g", "bias_x", "bias_g_early"])
+    if abs(figures["bias_g"] - figures["bias_g_early"]) > 2e-3:
+        raise spice.SpiceError(f"{tag}: the sink gate still moves by "
+                               f"{abs(figures['bias_g'] - figures['bias_g_early']) * 1e3:.1f} mV")
+    return figures["bias_g"], figures["bias_x"]
+
+
 def deck(context, frequency, codes, suffix=""):
     period = 1.0 / frequency
     stop = RUN_IN + len(codes) * CODE_TIME
+    gate, summing = bias_point(context, frequency)
     body = [
         f"Vdd    vdd   0 {context.vdd}",
         f"Vdcce  vdcce 0 {VDCC}",
@@ -104,12 +136,14 @@ def deck(context, frequency, codes, suffix=""):
         f"Vsrc   src   0 pulse(0 {VDCC} {period / 4:.4e} {EDGE:g} {EDGE:g} {period / 2 - EDGE:.4e} {period:.4e})",
         "Ndrv_n ck src 0    0    nmos_lvt l=20n nfin=6",
         "Ndrv_p ck src vdrv vdrv pmos_lvt l=20n nfin=8",
-        f"Xedge  vdcce 0 ck c0 c1 c2 c3 c4 c5 c6 ib eo edge_array{suffix}",
+        f"Xeb    vdcce 0 ck ib ibr edge_bias",
+        f"Xedge  vdcce 0 ck c0 c1 c2 c3 c4 c5 c6 ibr eo edge_array{suffix}",
         f"Xbuf   vdd vdccb 0 eo out outb outbuf{suffix}",
         f"Cload  out  0 {LOAD:g}",
         f"Ctap   outb 0 {TAP_LOAD:g}",
     ]
     body += code_sources(codes, context.vdd)
+    body.append(f".ic v(xeb.g)={gate:.5f} v(xeb.x)={summing:.5f}")
     body.append(f".tran {STEP:g} {stop:.4e}")
     control = [
         "run",
@@ -151,7 +185,8 @@ def skew_case(context, frequency):
     """Steps 63 to 64 and back with the top bit 20 ps early or late, at eight clock phases.
 
     Returns the largest excursion of a single pulse outside the band between
-    the settled duties of the two codes, in % of duty.
+    the settled duties of the two codes, in % of duty, and the number of steps
+    with a pulse more than SKEW_LIMIT outside that band.
     """
     period = 1.0 / frequency
     hold = 4 * period
@@ -174,12 +209,19 @@ def skew_case(context, frequency):
     rises = rises[rises > 2 * hold]
     pulses = [measure.duty(time, out, context.vdd / 2, first - 1e-13, second + 1e-13, "out") * 100
               for first, second in zip(rises[:-1], rises[1:])]
+    spans = list(zip(steps, steps[1:] + [(stop, None, None)]))
     settled = {0: [], 63: [], 64: []}
-    for (start, code, _), (end, _, _) in zip(steps, steps[1:] + [(stop, None, None)]):
+    for (start, code, _), (end, _, _) in spans:
         settled[code] += [duty for duty, edge in zip(pulses, rises) if start + 2 * period < edge < end - period]
     low = min(np.median(settled[63]), np.median(settled[64]))
     high = max(np.median(settled[63]), np.median(settled[64]))
-    return float(max(max(low - duty, duty - high, 0.0) for duty in pulses))
+    excursions = [max(low - duty, duty - high, 0.0) for duty in pulses]
+    distorted = 0
+    for (start, code, _), (end, _, _) in spans[2:]:
+        inside = [excess for excess, edge in zip(excursions, rises) if start <= edge < end]
+        if inside and max(inside) > SKEW_LIMIT:
+            distorted += 1
+    return float(max(excursions)), distorted, len(spans) - 2
 
 
 def steps_of(duties):
@@ -202,13 +244,14 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--frequencies", default="4e9", help="comma-separated clock frequencies")
     parser.add_argument("--no-mismatch", action="store_true")
+    parser.add_argument("--skew-only", action="store_true", help="only the 63 to 64 steps with a skewed top bit")
     args = parser.parse_args()
 
     context = spice.Context(corner=args.corner)
     codes = list(range(128))
     figures = {}
     frequencies = [float(text) for text in args.frequencies.split(",")]
-    for frequency in frequencies:
+    for frequency in ([] if args.skew_only else frequencies):
         tag = "" if frequency == 4e9 else f"_{frequency / 1e9:g}ghz".replace(".", "p")
         duties, tap, power, period = transfer(context, frequency, codes, f"edge_sweep{tag}")
         step_min, step_max, reversals = steps_of(duties)
@@ -239,7 +282,9 @@ def main():
     failures = []
     if 4e9 in frequencies:
         try:
-            figures["skew_glitch_pct"] = skew_case(context, 4e9)
+            glitch, distorted, count = skew_case(context, 4e9)
+            figures.update({"skew_glitch_pct": glitch, "skew_distorted_steps": distorted,
+                            "skew_steps": count})
         except (spice.SpiceError, measure.MeasureError) as error:
             failures.append(str(error))
     usage = resource.getrusage(resource.RUSAGE_SELF)

@@ -118,93 +118,189 @@ Nz2_p    z2   y2   vdcc vdcc pmos_lvt l=20n nfin=15    $ 15 fins: rise equal to 
 No_n     out  y2   vss  vss  nmos_lvt l=20n nfin=6     $ 6 fins: drives the buffer input
 No_p     out  y2   vdcc vdcc pmos_lvt l=20n nfin=8     $ 8 fins: rise equal to fall
 
+* code register clock
+* The register releases about 50 ps after stage 1 has closed its latches for
+* a ramp, while stage 2 is still ramping on its old code. Stage 2 takes the new
+* code when its own latches open and stage 1 at the next reset, so both edges of
+* the next output period move together.
+Nk1_n    k1    a1    vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: delay stage
+Nk1_p    k1    a1    vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nk2_n    k2    k1    vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: delay stage
+Nk2_p    k2    k1    vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nk3_n    ckrb  k2    vss   vss   nmos_lvt l=20n nfin=3  $ 3 fins: drives the next stage and 14 gates
+Nk3_p    ckrb  k2    vdcc  vdcc  pmos_lvt l=20n nfin=4  $ same
+Nk4_n    ckr   ckrb  vss   vss   nmos_lvt l=20n nfin=4  $ 4 fins: drives 14 gates of 2 to 4 fins
+Nk4_p    ckr   ckrb  vdcc  vdcc  pmos_lvt l=20n nfin=5  $ same
+
+* code register
+* Master open while ckr is low, slave open while it is high. Each held node is
+* dynamic for at most half a period, and its 1 GOhm bleeder only sets its DC
+* value for the operating point.
+Ngm0_n  c0    ckrb  qm0   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
+Ngm0_p  c0    ckr   qm0   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nim0_n  qmb0  qm0   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the slave gate
+Nim0_p  qmb0  qm0   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rm0     qm0   c0    {1g*rspread}
+Ngs0_n  qmb0  ckr   qs0   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
+Ngs0_p  qmb0  ckrb  qs0   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nis0_n  r0    qs0   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives its latch gates
+Nis0_p  r0    qs0   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rs0     qs0   qmb0  {1g*rspread}
+
+Ngm1_n  c1    ckrb  qm1   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
+Ngm1_p  c1    ckr   qm1   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nim1_n  qmb1  qm1   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the slave gate
+Nim1_p  qmb1  qm1   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rm1     qm1   c1    {1g*rspread}
+Ngs1_n  qmb1  ckr   qs1   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
+Ngs1_p  qmb1  ckrb  qs1   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nis1_n  r1    qs1   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives its latch gates
+Nis1_p  r1    qs1   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rs1     qs1   qmb1  {1g*rspread}
+
+Ngm2_n  c2    ckrb  qm2   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
+Ngm2_p  c2    ckr   qm2   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nim2_n  qmb2  qm2   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the slave gate
+Nim2_p  qmb2  qm2   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rm2     qm2   c2    {1g*rspread}
+Ngs2_n  qmb2  ckr   qs2   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
+Ngs2_p  qmb2  ckrb  qs2   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nis2_n  r2    qs2   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives its latch gates
+Nis2_p  r2    qs2   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rs2     qs2   qmb2  {1g*rspread}
+
+Ngm3_n  c3    ckrb  qm3   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
+Ngm3_p  c3    ckr   qm3   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nim3_n  qmb3  qm3   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the slave gate
+Nim3_p  qmb3  qm3   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rm3     qm3   c3    {1g*rspread}
+Ngs3_n  qmb3  ckr   qs3   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
+Ngs3_p  qmb3  ckrb  qs3   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nis3_n  r3    qs3   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives its latch gates
+Nis3_p  r3    qs3   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rs3     qs3   qmb3  {1g*rspread}
+
+Ngm4_n  c4    ckrb  qm4   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
+Ngm4_p  c4    ckr   qm4   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nim4_n  qmb4  qm4   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the slave gate
+Nim4_p  qmb4  qm4   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rm4     qm4   c4    {1g*rspread}
+Ngs4_n  qmb4  ckr   qs4   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
+Ngs4_p  qmb4  ckrb  qs4   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nis4_n  r4    qs4   vss   vss   nmos_lvt l=20n nfin=3  $ 3 fins: drives its latch gates
+Nis4_p  r4    qs4   vdcc  vdcc  pmos_lvt l=20n nfin=3  $ same
+Rs4     qs4   qmb4  {1g*rspread}
+
+Ngm5_n  c5    ckrb  qm5   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
+Ngm5_p  c5    ckr   qm5   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nim5_n  qmb5  qm5   vss   vss   nmos_lvt l=20n nfin=3  $ 3 fins: drives the slave gate
+Nim5_p  qmb5  qm5   vdcc  vdcc  pmos_lvt l=20n nfin=3  $ same
+Rm5     qm5   c5    {1g*rspread}
+Ngs5_n  qmb5  ckr   qs5   vss   nmos_lvt l=20n nfin=3  $ 3 fins: slave gate
+Ngs5_p  qmb5  ckrb  qs5   vdcc  pmos_lvt l=20n nfin=3  $ same
+Nis5_n  r5    qs5   vss   vss   nmos_lvt l=20n nfin=4  $ 4 fins: drives its latch gates
+Nis5_p  r5    qs5   vdcc  vdcc  pmos_lvt l=20n nfin=4  $ same
+Rs5     qs5   qmb5  {1g*rspread}
+
+Ngm6_n  c6    ckrb  qm6   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
+Ngm6_p  c6    ckr   qm6   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nim6_n  qmb6  qm6   vss   vss   nmos_lvt l=20n nfin=4  $ 4 fins: drives the slave gate
+Nim6_p  qmb6  qm6   vdcc  vdcc  pmos_lvt l=20n nfin=4  $ same
+Rm6     qm6   c6    {1g*rspread}
+Ngs6_n  qmb6  ckr   qs6   vss   nmos_lvt l=20n nfin=4  $ 4 fins: slave gate
+Ngs6_p  qmb6  ckrb  qs6   vdcc  pmos_lvt l=20n nfin=4  $ same
+Nis6_n  r6    qs6   vss   vss   nmos_lvt l=20n nfin=8  $ 8 fins: drives its latch gates
+Nis6_p  r6    qs6   vdcc  vdcc  pmos_lvt l=20n nfin=8  $ same
+Rs6     qs6   qmb6  {1g*rspread}
+
 * code latches
-* Each stage takes a new code only while its ramp node is held in reset, so skewed code
-* bits never reach a ramp in flight and the open cells always leave with their node at 0.
-* The 1 GOhm bleeders only give the held nodes a DC value for the operating point.
-Ncb0_n   cb0   c0   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
-Ncb0_p   cb0   c0   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
-Ncb1_n   cb1   c1   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
-Ncb1_p   cb1   c1   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
-Ncb2_n   cb2   c2   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
-Ncb2_p   cb2   c2   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
-Ncb3_n   cb3   c3   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
-Ncb3_p   cb3   c3   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
-Ncb4_n   cb4   c4   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
-Ncb4_p   cb4   c4   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
-Ncb5_n   cb5   c5   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
-Ncb5_p   cb5   c5   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
-Ncb6_n   cb6   c6   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
-Ncb6_p   cb6   c6   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
+* Each stage takes a new code only while its ramp node is held in reset, so a code
+* never changes under a ramp in flight and the open cells always leave with their
+* node at 0. The 1 GOhm bleeders only give the held nodes a DC value for the
+* operating point.
+Ncb0_n   cb0   r0   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
+Ncb0_p   cb0   r0   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
+Ncb1_n   cb1   r1   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
+Ncb1_p   cb1   r1   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
+Ncb2_n   cb2   r2   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
+Ncb2_p   cb2   r2   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
+Ncb3_n   cb3   r3   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
+Ncb3_p   cb3   r3   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
+Ncb4_n   cb4   r4   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
+Ncb4_p   cb4   r4   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
+Ncb5_n   cb5   r5   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
+Ncb5_p   cb5   r5   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
+Ncb6_n   cb6   r6   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
+Ncb6_p   cb6   r6   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
 Nl1_0_n1 on1_0 a2   l1_0n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
 Nl1_0_n2 l1_0n cb0  vss  vss  nmos_lvt l=20n nfin=2    $ same
 Nl1_0_p1 on1_0 a1   l1_0p vdcc pmos_lvt l=20n nfin=2    $ same
 Nl1_0_p2 l1_0p cb0  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
-Rl1_0    on1_0 c0  {1g*rspread}
+Rl1_0    on1_0 r0  {1g*rspread}
 Nl1_1_n1 on1_1 a2   l1_1n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
 Nl1_1_n2 l1_1n cb1  vss  vss  nmos_lvt l=20n nfin=2    $ same
 Nl1_1_p1 on1_1 a1   l1_1p vdcc pmos_lvt l=20n nfin=2    $ same
 Nl1_1_p2 l1_1p cb1  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
-Rl1_1    on1_1 c1  {1g*rspread}
+Rl1_1    on1_1 r1  {1g*rspread}
 Nl1_2_n1 on1_2 a2   l1_2n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
 Nl1_2_n2 l1_2n cb2  vss  vss  nmos_lvt l=20n nfin=2    $ same
 Nl1_2_p1 on1_2 a1   l1_2p vdcc pmos_lvt l=20n nfin=2    $ same
 Nl1_2_p2 l1_2p cb2  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
-Rl1_2    on1_2 c2  {1g*rspread}
+Rl1_2    on1_2 r2  {1g*rspread}
 Nl1_3_n1 on1_3 a2   l1_3n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
 Nl1_3_n2 l1_3n cb3  vss  vss  nmos_lvt l=20n nfin=2    $ same
 Nl1_3_p1 on1_3 a1   l1_3p vdcc pmos_lvt l=20n nfin=2    $ same
 Nl1_3_p2 l1_3p cb3  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
-Rl1_3    on1_3 c3  {1g*rspread}
+Rl1_3    on1_3 r3  {1g*rspread}
 Nl1_4_n1 on1_4 a2   l1_4n vss  nmos_lvt l=20n nfin=4    $ 4 fins: settles its switch gates within the reset phase
 Nl1_4_n2 l1_4n cb4  vss  vss  nmos_lvt l=20n nfin=4    $ same
 Nl1_4_p1 on1_4 a1   l1_4p vdcc pmos_lvt l=20n nfin=4    $ same
 Nl1_4_p2 l1_4p cb4  vdcc vdcc pmos_lvt l=20n nfin=4    $ same
-Rl1_4    on1_4 c4  {1g*rspread}
+Rl1_4    on1_4 r4  {1g*rspread}
 Nl1_5_n1 on1_5 a2   l1_5n vss  nmos_lvt l=20n nfin=8    $ 8 fins: settles its switch gates within the reset phase
 Nl1_5_n2 l1_5n cb5  vss  vss  nmos_lvt l=20n nfin=8    $ same
 Nl1_5_p1 on1_5 a1   l1_5p vdcc pmos_lvt l=20n nfin=8    $ same
 Nl1_5_p2 l1_5p cb5  vdcc vdcc pmos_lvt l=20n nfin=8    $ same
-Rl1_5    on1_5 c5  {1g*rspread}
+Rl1_5    on1_5 r5  {1g*rspread}
 Nl1_6_n1 on1_6 a2   l1_6n vss  nmos_lvt l=20n nfin=16   $ 16 fins: settles its switch gates within the reset phase
 Nl1_6_n2 l1_6n cb6  vss  vss  nmos_lvt l=20n nfin=16   $ same
 Nl1_6_p1 on1_6 a1   l1_6p vdcc pmos_lvt l=20n nfin=16   $ same
 Nl1_6_p2 l1_6p cb6  vdcc vdcc pmos_lvt l=20n nfin=16   $ same
-Rl1_6    on1_6 c6  {1g*rspread}
+Rl1_6    on1_6 r6  {1g*rspread}
 Nl2_0_n1 on2_0 z1   l2_0n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
-Nl2_0_n2 l2_0n c0  vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl2_0_n2 l2_0n r0  vss  vss  nmos_lvt l=20n nfin=2    $ same
 Nl2_0_p1 on2_0 y1   l2_0p vdcc pmos_lvt l=20n nfin=2    $ same
-Nl2_0_p2 l2_0p c0  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_0_p2 l2_0p r0  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
 Rl2_0    on2_0 cb0  {1g*rspread}
 Nl2_1_n1 on2_1 z1   l2_1n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
-Nl2_1_n2 l2_1n c1  vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl2_1_n2 l2_1n r1  vss  vss  nmos_lvt l=20n nfin=2    $ same
 Nl2_1_p1 on2_1 y1   l2_1p vdcc pmos_lvt l=20n nfin=2    $ same
-Nl2_1_p2 l2_1p c1  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_1_p2 l2_1p r1  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
 Rl2_1    on2_1 cb1  {1g*rspread}
 Nl2_2_n1 on2_2 z1   l2_2n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
-Nl2_2_n2 l2_2n c2  vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl2_2_n2 l2_2n r2  vss  vss  nmos_lvt l=20n nfin=2    $ same
 Nl2_2_p1 on2_2 y1   l2_2p vdcc pmos_lvt l=20n nfin=2    $ same
-Nl2_2_p2 l2_2p c2  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_2_p2 l2_2p r2  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
 Rl2_2    on2_2 cb2  {1g*rspread}
 Nl2_3_n1 on2_3 z1   l2_3n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
-Nl2_3_n2 l2_3n c3  vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl2_3_n2 l2_3n r3  vss  vss  nmos_lvt l=20n nfin=2    $ same
 Nl2_3_p1 on2_3 y1   l2_3p vdcc pmos_lvt l=20n nfin=2    $ same
-Nl2_3_p2 l2_3p c3  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_3_p2 l2_3p r3  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
 Rl2_3    on2_3 cb3  {1g*rspread}
 Nl2_4_n1 on2_4 z1   l2_4n vss  nmos_lvt l=20n nfin=4    $ 4 fins: settles its switch gates within the reset phase
-Nl2_4_n2 l2_4n c4  vss  vss  nmos_lvt l=20n nfin=4    $ same
+Nl2_4_n2 l2_4n r4  vss  vss  nmos_lvt l=20n nfin=4    $ same
 Nl2_4_p1 on2_4 y1   l2_4p vdcc pmos_lvt l=20n nfin=4    $ same
-Nl2_4_p2 l2_4p c4  vdcc vdcc pmos_lvt l=20n nfin=4    $ same
+Nl2_4_p2 l2_4p r4  vdcc vdcc pmos_lvt l=20n nfin=4    $ same
 Rl2_4    on2_4 cb4  {1g*rspread}
 Nl2_5_n1 on2_5 z1   l2_5n vss  nmos_lvt l=20n nfin=8    $ 8 fins: settles its switch gates within the reset phase
-Nl2_5_n2 l2_5n c5  vss  vss  nmos_lvt l=20n nfin=8    $ same
+Nl2_5_n2 l2_5n r5  vss  vss  nmos_lvt l=20n nfin=8    $ same
 Nl2_5_p1 on2_5 y1   l2_5p vdcc pmos_lvt l=20n nfin=8    $ same
-Nl2_5_p2 l2_5p c5  vdcc vdcc pmos_lvt l=20n nfin=8    $ same
+Nl2_5_p2 l2_5p r5  vdcc vdcc pmos_lvt l=20n nfin=8    $ same
 Rl2_5    on2_5 cb5  {1g*rspread}
 Nl2_6_n1 on2_6 z1   l2_6n vss  nmos_lvt l=20n nfin=16   $ 16 fins: settles its switch gates within the reset phase
-Nl2_6_n2 l2_6n c6  vss  vss  nmos_lvt l=20n nfin=16   $ same
+Nl2_6_n2 l2_6n r6  vss  vss  nmos_lvt l=20n nfin=16   $ same
 Nl2_6_p1 on2_6 y1   l2_6p vdcc pmos_lvt l=20n nfin=16   $ same
-Nl2_6_p2 l2_6p c6  vdcc vdcc pmos_lvt l=20n nfin=16   $ same
+Nl2_6_p2 l2_6p r6  vdcc vdcc pmos_lvt l=20n nfin=16   $ same
 Rl2_6    on2_6 cb6  {1g*rspread}
 
 * wire loads
@@ -309,4 +405,36 @@ Cw_l2_5p    l2_5p    vss {cwire}
 Cw_on2_6    on2_6    vss {cwire}
 Cw_l2_6n    l2_6n    vss {cwire}
 Cw_l2_6p    l2_6p    vss {cwire}
+Cw_k1       k1       vss {cwire}
+Cw_k2       k2       vss {cwire}
+Cw_ckrb     ckrb     vss {cwire}
+Cw_ckr      ckr      vss {cwire}
+Cw_qm0      qm0      vss {cwire}
+Cw_qmb0     qmb0     vss {cwire}
+Cw_qs0      qs0      vss {cwire}
+Cw_r0       r0       vss {cwire}
+Cw_qm1      qm1      vss {cwire}
+Cw_qmb1     qmb1     vss {cwire}
+Cw_qs1      qs1      vss {cwire}
+Cw_r1       r1       vss {cwire}
+Cw_qm2      qm2      vss {cwire}
+Cw_qmb2     qmb2     vss {cwire}
+Cw_qs2      qs2      vss {cwire}
+Cw_r2       r2       vss {cwire}
+Cw_qm3      qm3      vss {cwire}
+Cw_qmb3     qmb3     vss {cwire}
+Cw_qs3      qs3      vss {cwire}
+Cw_r3       r3       vss {cwire}
+Cw_qm4      qm4      vss {cwire}
+Cw_qmb4     qmb4     vss {cwire}
+Cw_qs4      qs4      vss {cwire}
+Cw_r4       r4       vss {cwire}
+Cw_qm5      qm5      vss {cwire}
+Cw_qmb5     qmb5     vss {cwire}
+Cw_qs5      qs5      vss {cwire}
+Cw_r5       r5       vss {cwire}
+Cw_qm6      qm6      vss {cwire}
+Cw_qmb6     qmb6     vss {cwire}
+Cw_qs6      qs6      vss {cwire}
+Cw_r6       r6       vss {cwire}
 .ends

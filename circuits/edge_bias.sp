@@ -1,0 +1,52 @@
+* ----------------------------------------------------------------------------
+* edge_bias.sp  switched-capacitor ramp current that follows the clock
+* ----------------------------------------------------------------------------
+.subckt edge_bias vdcc vss ck ib ibr
+
+* clock buffer
+Nk1_n    ckb  ck   vss  vss  nmos_lvt  l=20n nfin=2    $ 2 fins: light load on ckdcc
+Nk1_p    ckb  ck   vdcc vdcc pmos_lvt  l=20n nfin=3    $ 3 fins: rise equal to fall
+Nk2_n    ckd  ckb  vss  vss  nmos_lvt  l=20n nfin=3    $ 3 fins: sharp edges on the switch gates
+Nk2_p    ckd  ckb  vdcc vdcc pmos_lvt  l=20n nfin=4    $ 4 fins: same
+
+* reference, a third of vdcc
+Rr_top   vdcc vr   {200k*rspread}
+Rr_bot   vr   vss  {100k*rspread}
+Cr       vr   vss  {200f*cspread}                       $ filters clock kickback on the divider
+
+* switched capacitor
+* Cs charges to vdcc while ck is low and dumps into x while ck is high, so x
+* receives f*Cs*(vdcc - vr) on average. The sink holds x at vr, so its current
+* is a fixed charge a period.
+Ns_p     a    ckd  vdcc vdcc pmos_lvt  l=20n nfin=4    $ 4 fins: charges Cs fully within a half period
+Ns_n     a    ckd  x    vss  nmos_slvt l=20n nfin=6    $ 6 fins: slvt for 0.4 V of drive at x
+Cs       a    vss  {4.7f*cspread}                       $ sets the ramp current, array unit type
+Cx       x    vss  {1p*cspread}                         $ dominant pole, 2 mV ripple a cycle
+
+* bias of the amplifier
+Nb_d     ib   ib   vdcc vdcc pmos_lvt  l=20n nfin=2    $ 10 uA reference diode
+Nb_t     tail ib   vdcc vdcc pmos_lvt  l=20n nfin=8    $ 40 uA tail keeps the gate pole high
+Cb       ib   vdcc {100f*cspread}                       $ holds the mirror gate to vdcc
+
+* amplifier, pmos pair for the low input level
+Na_px    dx   x    tail vdcc pmos_slvt l=20n nfin=8    $ slvt pair leaves the tail in saturation
+Na_pr    g    vr   tail vdcc pmos_slvt l=20n nfin=8    $ matches Na_px
+Na_nd    dx   dx   vss  vss  nmos_lvt  l=20n nfin=4    $ mirror load, diode on the x side
+Na_no    g    dx   vss  vss  nmos_lvt  l=20n nfin=4    $ matches Na_nd
+
+* sink and its copy
+* The copy sees the array's diode at about 0.25 V and the sink sits at vr,
+* so single devices match within a few percent.
+Nm_1     x    g    vss  vss  nmos_lvt  l=20n nfin=8    $ 8 fins: saturated at 0.18 V with 8 uA
+Nm_2     ibr  g    vss  vss  nmos_lvt  l=20n nfin=8    $ copy into the array's diode
+
+* wire loads
+Cw_ckb   ckb  vss {cwire}
+Cw_ckd   ckd  vss {cwire}
+Cw_vr    vr   vss {cwire}
+Cw_a     a    vss {cwire}
+Cw_x     x    vss {cwire}
+Cw_tail  tail vss {cwire}
+Cw_dx    dx   vss {cwire}
+Cw_g     g    vss {cwire}
+.ends
