@@ -34,29 +34,25 @@ module duty_sar_step_top #(
     logic [6:0] readout;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    // SAR clock
+    // SAR clock and override walk
+    // Everything here runs on ck, which toggles while rst_n is low, so every
+    // register leaves reset known. The walk moves while sarclk is low.
     always_ff @(posedge ck or negedge rst_n) begin
-        if (!rst_n) divider <= 2'd0;
-        else        divider <= divider + 2'd1;
-    end
-    assign sarclk = divider[1];
-
-    // override walk
-    always_ff @(posedge sarclk or negedge rst_n) begin
         if (!rst_n) begin
+            divider    <= 2'd0;
             wait_count <= 8'(START_WAIT);
             step       <= '0;
-        end else if (wait_count != '0) begin
-            wait_count <= wait_count - 8'd1;
-        end else if (step != 9'd133) begin
-            step <= step + 9'd1;
+            walking    <= 1'b0;
+        end else begin
+            divider <= divider + 2'd1;
+            if (divider == 2'd3) begin
+                if (wait_count != '0) wait_count <= wait_count - 8'd1;
+                else if (step != 9'd133) step <= step + 9'd1;
+                if (wait_count == 8'd1) walking <= 1'b1;
+            end
         end
     end
-
-    always_ff @(posedge sarclk or negedge rst_n) begin
-        if (!rst_n)                  walking <= 1'b0;
-        else if (wait_count == 8'd1) walking <= 1'b1;
-    end
+    assign sarclk = divider[1];
 
     always_comb begin
         if (step < 9'd128)      ovr_code = step[6:0];

@@ -75,3 +75,46 @@ Skewed code bits (open)
   were off by up to 11% of duty. The latches keep skewed bits away from a ramp
   in flight, but a skew that straddles a latch's closing edge is still taken
   for one cycle, so the hazard is not removed.
+
+Period-tracking ramp bias
+  The ramp current now comes from ``edge_bias``, a switched capacitor clocked
+  from the array's input that dumps Cs·(vdcc − vr) into a node held at
+  vr = vdcc/3 by a sink, whose copy feeds the array's diode. A first version
+  held the node at vdcc/4 with two-stack sinks and a PMOS pair. The pair's
+  output sat at 0.33 V and left the pair in triode, so the node sat 25 to
+  50 mV off vr and the copy, at 0.1 V on its two-stack, ran 30% high at ss.
+  With vr at vdcc/3, single 8-fin sinks and the output near 0.26 V, the
+  current over frequency and Cs·cspread held within 1.5% at tt, ss and ff
+  (block alone, 3.5 and 4.5 GHz, schematic with wire loads).
+
+Step size with the tracking bias
+  With Cs = 5.4 fF the edge bench gave a mean step of 0.505% at tt and
+  4 GHz (least 0.375%) and 0.394% at ff and 3.5 GHz (least 0.295%, under
+  the 0.3% floor), with no lost code at either. Cs was set to 4.7 fF for
+  a larger step. At tt and 4.5 GHz the mid-range step is then 0.57%, but
+  codes 0 to 3 and 127 lose their pulses at the output and codes 0 to 8
+  step by up to 2.5% because the longest stage-2 ramp is reset before it
+  trips. The extreme codes are not solved.
+
+Time step of the transfer runs
+  A 16-code sweep at tt and 4 GHz gave steps of 0.40 to 0.53% at a 2 ps
+  bound, 0.37 to 0.65% at 5 ps and 0.35 to 1.08% at 10 ps, and stopped on
+  time step at 25 ps. The bias nodes were the same at 2 and 5 ps, so the
+  error is in the edge times. The transfer benches keep the 2 ps bound,
+  which costs about 10 s of CPU a nanosecond for the forward path.
+
+Code register and skewed bits
+  The code now passes a master-slave register clocked from the array's
+  input, four gates after the falling input edge, before the stage latches.
+  A first register with one-fin keepers did not let its slave flip, so bit 6
+  stayed at its value from the operating point and codes 0 and 56 to 63
+  read as 64 and 120 to 127. The keepers were removed (each held node is
+  dynamic for half a period at most, with a bleeder for the operating point).
+  The register first released on the rising input edge, 7 ps after stage 2
+  closed its latches, and now releases while stage 1 ramps on its held code.
+  With the top bit 20 ps early or late, the 63 to 64 step at eight phases
+  (tt, 4 GHz) left 28 of 32 steps with every pulse within 0.4% of the band
+  between the two codes. At the one phase whose skew straddles the register's
+  sampling edge, all four steps captured a mixed code for one cycle and one
+  or two pulses were off by up to 25% of duty. A register alone cannot remove
+  this, and the hazard is open.
