@@ -118,3 +118,25 @@ Code register and skewed bits
   sampling edge, all four steps captured a mixed code for one cycle and one
   or two pulses were off by up to 25% of duty. A register alone cannot remove
   this, and the hazard is open.
+
+Monitor transfer (open items)
+  The monitor bench (forward path on transistors with the SAR's override in
+  d_cosim, 50% input, nominal devices) gave no reversal over the codes that
+  map 35 to 65%. The steps were 0.344 to 0.588% at tt and 3.5 GHz (codes 37
+  to 100), 0.340 to 0.615% at tt and 4.5 GHz (codes 41 to 96) and 0.369 to
+  0.536% at ff and 3.5 GHz (codes 33 to 101). The least steps are carries into
+  bit 5. The mean step is 0.48% at 3.5 GHz and 0.55% at 4.5 GHz at tt, so the
+  step still grows by 14% over the band, where the fixed bias gave 29%.
+
+  The deck has no operating point and starts from rest with only vref_dcc,
+  vdcc and the edge bias set. Below about code 45 the steps grow to 1.3%,
+  codes 1 to 14 reverse at tt and codes 5 to 13 lose their pulses at ff, all
+  within the first 25 ns of the walk, while the same codes keep their pulses
+  in the edge bench. The low codes of the walk are therefore measured while
+  the bias still settles, and the first steps of the span carry up to about
+  0.15% of that drift. The jumps to 0 and 127 at the end of the walk are
+  settled. At ff and 3.5 GHz they kept every edge (21.0 and 76.1%). At tt and
+  3.5 GHz the jump from 0 to 127 lost one edge in its first cycle (18.5 and
+  77.6% settled). At tt and 4.5 GHz code 127 lost its pulses and code 0 gave
+  3.1%, so the range of 3 to 95% is too wide for 4.5 GHz and the extreme codes
+  are not solved.
