@@ -119,7 +119,7 @@ No_n     out  y2   vss  vss  nmos_lvt l=20n nfin=6     $ 6 fins: drives the buff
 No_p     out  y2   vdcc vdcc pmos_lvt l=20n nfin=8     $ 8 fins: rise equal to fall
 
 * code register clock
-* The register releases about 50 ps after stage 1 has closed its latches for
+* The register releases about 30 ps after stage 1 has closed its latches for
 * a ramp, while stage 2 is still ramping on its old code. Stage 2 takes the new
 * code when its own latches open and stage 1 at the next reset, so both edges of
 * the next output period move together.

@@ -111,13 +111,17 @@ Code register and skewed bits
   read as 64 and 120 to 127. The keepers were removed (each held node is
   dynamic for half a period at most, with a bleeder for the operating point).
   The register first released on the rising input edge, 7 ps after stage 2
-  closed its latches, and now releases while stage 1 ramps on its held code.
+  closed its latches, and now releases about 30 ps after stage 1 has closed
+  its latches, while stage 1 ramps on its held code (tt, 4.5 GHz).
   With the top bit 20 ps early or late, the 63 to 64 step at eight phases
   (tt, 4 GHz) left 28 of 32 steps with every pulse within 0.4% of the band
   between the two codes. At the one phase whose skew straddles the register's
   sampling edge, all four steps captured a mixed code for one cycle and one
   or two pulses were off by up to 25% of duty. A register alone cannot remove
-  this, and the hazard is open.
+  this, and the hazard is open. In the monitor runs, where the code follows
+  the rising input edge as it does from sarclk, the code bits changed 180 to
+  212 ps before and 38 to 83 ps after the register's clock edge (tt and ff,
+  3.5 and 4.5 GHz), so the crossing there never came near the sampling edge.
 
 Monitor transfer (open items)
   The monitor bench (forward path on transistors with the SAR's override in
