@@ -119,9 +119,10 @@ Code register and skewed bits
   sampling edge, all four steps captured a mixed code for one cycle and one
   or two pulses were off by up to 25% of duty. A register alone cannot remove
   this, and the hazard is open. In the monitor runs, where the code follows
-  the rising input edge as it does from sarclk, the code bits changed 180 to
-  212 ps before and 38 to 83 ps after the register's clock edge (tt and ff,
-  3.5 and 4.5 GHz), so the crossing there never came near the sampling edge.
+  the rising input edge as it does from sarclk, every code bit changed at
+  least 38 ps after one clock edge of the register and at least 180 ps before
+  the next (tt and ff, 3.5 and 4.5 GHz), so the crossing there stayed clear of
+  the sampling edge.
 
 Monitor transfer (open items)
   The monitor bench (forward path on transistors with the SAR's override in
@@ -144,3 +145,15 @@ Monitor transfer (open items)
   77.6% settled). At tt and 4.5 GHz code 127 lost its pulses and code 0 gave
   3.1%, so the range of 3 to 95% is too wide for 4.5 GHz and the extreme codes
   are not solved.
+
+Monitor transfer at ss and 4.5 GHz (open)
+  At ss and 4.5 GHz the walk kept pulses only from code 20 to 76. The mid-range
+  step was 0.8 to 0.9% and rose to 3.4% toward both ends, so over the codes
+  that map 35 to 65% the steps were 0.63 to 2.01%, over the 1.5% limit, with
+  no reversal. The register's clock (from the array's input) ran at periods of
+  184 to 346 ps against the 222 ps clock, so the converter's output itself
+  skipped or split edges there, and a code edge fell within 0.1 ps of a
+  register clock edge. The step at ss is about twice the step at tt although
+  edge_bias alone held its current against f·Cs at ss, so the unit delay at ss
+  is not set by the ramp current alone. Not solved. The ss run at 3.5 GHz, the
+  ff run at 4.5 GHz and the mismatch seeds were not run.
