@@ -155,7 +155,10 @@ Monitor transfer at ss and 4.5 GHz (open)
   skipped or split edges there, and a code edge fell within 0.1 ps of a
   register clock edge. The step at ss is about twice the step at tt although
   edge_bias alone held its current against f·Cs at ss, so the unit delay at ss
-  is not set by the ramp current alone. Not solved.
+  is not set by the ramp current alone. Not solved. At ss and 3.5 GHz the
+  walk kept its steps within 0.360 to 0.777% over codes 42 to 90 (mean 0.65%)
+  with no reversal, but codes at both ends lost their pulses (20 codes, 94
+  edges over the walk and its jumps).
 
 Mismatch seed at tt (open)
   Seed 1 (threshold offsets of 25 mV/√fins on every device of the deck, tt,
