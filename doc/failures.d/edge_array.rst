@@ -75,3 +75,96 @@ Skewed code bits (open)
   were off by up to 11% of duty. The latches keep skewed bits away from a ramp
   in flight, but a skew that straddles a latch's closing edge is still taken
   for one cycle, so the hazard is not removed.
+
+Period-tracking ramp bias
+  The ramp current now comes from ``edge_bias``, a switched capacitor clocked
+  from the array's input that dumps Cs·(vdcc − vr) into a node held at
+  vr = vdcc/3 by a sink, whose copy feeds the array's diode. A first version
+  held the node at vdcc/4 with two-stack sinks and a PMOS pair. The pair's
+  output sat at 0.33 V and left the pair in triode, so the node sat 25 to
+  50 mV off vr and the copy, at 0.1 V on its two-stack, ran 30% high at ss.
+  With vr at vdcc/3, single 8-fin sinks and the output near 0.26 V, the
+  current over frequency and Cs·cspread held within 1.5% at tt, ss and ff
+  (block alone, 3.5 and 4.5 GHz, schematic with wire loads).
+
+Step size with the tracking bias
+  With Cs = 5.4 fF the edge bench gave a mean step of 0.505% at tt and
+  4 GHz (least 0.375%) and 0.394% at ff and 3.5 GHz (least 0.295%, under
+  the 0.3% floor), with no lost code at either. Cs was set to 4.7 fF for
+  a larger step. At tt and 4.5 GHz the mid-range step is then 0.57%, but
+  codes 0 to 3 and 127 lose their pulses at the output and codes 0 to 8
+  step by up to 2.5% because the longest stage-2 ramp is reset before it
+  trips. The extreme codes are not solved.
+
+Time step of the transfer runs
+  A 16-code sweep at tt and 4 GHz gave steps of 0.40 to 0.53% at a 2 ps
+  bound, 0.37 to 0.65% at 5 ps and 0.35 to 1.08% at 10 ps, and stopped on
+  time step at 25 ps. The bias nodes were the same at 2 and 5 ps, so the
+  error is in the edge times. The transfer benches keep the 2 ps bound,
+  which costs about 10 s of CPU a nanosecond for the forward path.
+
+Code register and skewed bits
+  The code now passes a master-slave register clocked from the array's
+  input, four gates after the falling input edge, before the stage latches.
+  A first register with one-fin keepers did not let its slave flip, so bit 6
+  stayed at its value from the operating point and codes 0 and 56 to 63
+  read as 64 and 120 to 127. The keepers were removed (each held node is
+  dynamic for half a period at most, with a bleeder for the operating point).
+  The register first released on the rising input edge, 7 ps after stage 2
+  closed its latches, and now releases about 30 ps after stage 1 has closed
+  its latches, while stage 1 ramps on its held code (tt, 4.5 GHz).
+  With the top bit 20 ps early or late, the 63 to 64 step at eight phases
+  (tt, 4 GHz) left 28 of 32 steps with every pulse within 0.4% of the band
+  between the two codes. At the one phase whose skew straddles the register's
+  sampling edge, all four steps captured a mixed code for one cycle and one
+  or two pulses were off by up to 25% of duty. A register alone cannot remove
+  this, and the hazard is open. In the monitor runs, where the code follows
+  the rising input edge as it does from sarclk, every code bit changed at
+  least 38 ps after one clock edge of the register and at least 180 ps before
+  the next (tt and ff, 3.5 and 4.5 GHz), so the crossing there stayed clear of
+  the sampling edge.
+
+Monitor transfer (open items)
+  The monitor bench (forward path on transistors with the SAR's override in
+  d_cosim, 50% input, nominal devices) gave no reversal over the codes that
+  map 35 to 65%. The steps were 0.344 to 0.588% at tt and 3.5 GHz (codes 37
+  to 100), 0.340 to 0.615% at tt and 4.5 GHz (codes 41 to 96) and 0.369 to
+  0.536% at ff and 3.5 GHz (codes 33 to 101). The least steps are carries into
+  bit 5. The mean step is 0.48% at 3.5 GHz and 0.55% at 4.5 GHz at tt, so the
+  step still grows by 14% over the band, where the fixed bias gave 29%.
+
+  The deck has no operating point and starts from rest with only vref_dcc,
+  vdcc and the edge bias set. Below about code 45 the steps grow to 1.3%,
+  codes 1 to 14 reverse at tt and codes 5 to 13 lose their pulses at ff, all
+  within the first 25 ns of the walk, while the same codes keep their pulses
+  in the edge bench. The low codes of the walk are therefore measured while
+  the bias still settles, and the first steps of the span carry up to about
+  0.15% of that drift. The jumps to 0 and 127 at the end of the walk are
+  settled. At ff and 3.5 GHz they kept every edge (21.0 and 76.1%). At tt and
+  3.5 GHz the jump from 0 to 127 lost one edge in its first cycle (18.5 and
+  77.6% settled). At tt and 4.5 GHz code 127 lost its pulses and code 0 gave
+  3.1%, so the range of 3 to 95% is too wide for 4.5 GHz and the extreme codes
+  are not solved.
+
+Monitor transfer at ss and 4.5 GHz (open)
+  At ss and 4.5 GHz the walk kept pulses only from code 20 to 76. The mid-range
+  step was 0.8 to 0.9% and rose to 3.4% toward both ends, so over the codes
+  that map 35 to 65% the steps were 0.63 to 2.01%, over the 1.5% limit, with
+  no reversal. The register's clock (from the array's input) ran at periods of
+  184 to 346 ps against the 222 ps clock, so the converter's output itself
+  skipped or split edges there, and a code edge fell within 0.1 ps of a
+  register clock edge. The step at ss is about twice the step at tt although
+  edge_bias alone held its current against f·Cs at ss, so the unit delay at ss
+  is not set by the ramp current alone. Not solved. At ss and 3.5 GHz the
+  walk kept its steps within 0.360 to 0.777% over codes 42 to 90 (mean 0.65%)
+  with no reversal, but codes at both ends lost their pulses (20 codes, 94
+  edges over the walk and its jumps).
+
+Mismatch seed at tt (open)
+  Seed 1 (threshold offsets of 25 mV/√fins on every device of the deck, tt,
+  4 GHz, 50% input) gave no reversal and steps of 0.292 to 0.556% over codes
+  34 to 103, with a mean of 0.436%. The least step is the carry 95 to 96
+  (0.292%, under the 0.3% floor), then 63 to 64 (0.313%). Every code kept its
+  pulses. The carries into bits 5 and 6 sit at 0.55 to 0.7 of the mean step,
+  so the floor needs either matched carry weights or a larger mean step, and
+  a larger step moves the extreme codes out of the window at 4.5 GHz.
