@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl test loop behavioural blocks signoff pending clean
+.PHONY: all rtl test loop behavioural blocks monitor signoff pending clean
 
 all: rtl
 
@@ -34,6 +34,10 @@ blocks: rtl
 	$(PYTHON) benches/edge.py --corner $(CORNER)
 	$(PYTHON) benches/duty_sense.py --corner $(CORNER)
 	$(PYTHON) benches/cosim_check.py --corner $(CORNER)
+
+# code-to-duty transfer, not yet in sign-off for its cost
+monitor: rtl
+	$(PYTHON) benches/monitor.py --corner $(CORNER)
 
 # sign-off
 signoff: rtl
