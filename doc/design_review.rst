@@ -8,9 +8,10 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan. Each finding below was shown with a failing case.
 The plan was then changed, and no limit of the specification was eased. A
-second review of the plan added the cases R2-1 to R2-4. The last column names
-the test or run that covers each finding, and says so plainly where that part
-is not built yet.
+second review of the plan added the cases R2-1 to R2-4, and a review of the
+first transistor loop added R3-1 to R3-10. The last column names the test or
+run that covers each finding, and says so plainly where that part is not
+built yet or the finding is still open.
 
 The findings are listed in the table below.
 
@@ -71,15 +72,16 @@ The findings are listed in the table below.
      - window comparator with a ±1 LSB dead band, held code as the
        readout, toggle handshake to refclk.
      - duty SAR self-checking bench (0.4 LSB dead-band case in both signs);
-       monitor bench not built yet.
+       monitor bench (``make monitor``, not yet in sign-off for its cost).
    * - DR8
      - One starving device per bit reverses at the 63 to 64 carry under
        mismatch.
      - high
      - binary weights set by matched switched loads on one starving
        current.
-     - edge bench with a mismatch seed (no reversal at tt); monitor rows
-       not built yet.
+     - edge bench with a mismatch seed (no reversal at tt); monitor bench
+       with seed 1 at tt gave no reversal and a least step of 0.292%,
+       under the 0.3% row (pending).
    * - DR9
      - With div64 on the corrector output an extreme code stops sarclk.
      - medium
@@ -149,3 +151,78 @@ The findings are listed in the table below.
      - high
      - a preset buffer that slews over 0.5 mA while active.
      - preset bench, 23 ns from vlo to vhi within 2 mV at ss.
+   * - R3-1
+     - The loop run set vctrl, vc1, vreg and vdcc but not vref_dcc, so
+       vdcc sat at 0.26 to 0.48 V through the SAR search and out carried
+       no edge from 35 to 85 ns at tt.
+     - high
+     - every node starts from the blocks' operating point and a 10 ns
+       settling run at the corner; the SAR gets a reset edge at start.
+     - loop bench at tt: vdcc 0.564 V from start to end, no output edge
+       lost over the run, and a 64 to 63 code step moved the loop's phase
+       by 0.32 ps (transistors with logic). ss and ff are not yet shown.
+   * - R3-2
+     - The pump had almost no down current for 25 ns after pump_en rose.
+     - high
+     - the amplifiers, dump regulators and reference stay biased with the
+       bias current; pump_en gates only the output slices.
+     - pump bench enable run: net current −0.13, +0.60 and −0.14 µA at
+       2 ns after enable at tt, ss and ff (code 3, about 60 µA).
+   * - R3-3
+     - Code 15 sagged from 336 to 249 µA over the control window at ss.
+     - high
+     - up sources regulated against a replica held at the output voltage,
+       cascoded reference.
+     - pump bench: worst deviation over the window 2.2, 2.9 and 3.0% at
+       tt, ss and ff over every code, up and down.
+   * - R3-4
+     - A fixed ramp current made the edge step 0.19 to 0.33% at ff and
+       3.5 GHz and lost 53 codes at ss.
+     - high
+     - edge_bias, a switched-capacitor ramp current proportional to the
+       clock frequency (4.7 fF against vdcc/3).
+     - edge_bias alone within 1.5% of f·C·V at every corner; monitor
+       bench direct runs (0.34 to 0.62% steps at tt, 2.01% at ss and
+       4.5 GHz). Still open at ss, listed in signoff/pending.
+   * - R3-5
+     - The comparator's window followed the duty pump's common mode, which
+       rose to 0.375 to 0.43 V.
+     - high
+     - the duty pump senses its common mode through two resistors onto one
+       gate and holds it within 0.28 to 0.34 V over its full difference.
+     - duty_sense bench: window ±90 to ±150 mV inside the held range at
+       tt, ss and ff; corrector bench at tt ends at 49.72 and 49.97%.
+   * - R3-6
+     - Skewed code bits distorted pulses by up to 11% at the 63 to 64 step.
+     - medium
+     - a code register clocked from the array's own input ahead of the
+       stage latches.
+     - edge bench skew run at tt: 28 of 32 steps clean; at one phase in
+       eight a mixed code is captured (listed as edge_code_skew).
+   * - R3-7
+     - out and outb duties added to 99.1%.
+     - medium
+     - the tap inverts out itself with one SLVT inverter.
+     - duty_sense bench: sums 99.88 to 100.11% at three corners and
+       3.5 and 4.5 GHz; 0.01 to 0.02% over the ±0.1% aim at ss and ff
+       (listed as outbuf_tap_match).
+   * - R3-8
+     - The lock window spread from 30 to 95 ps.
+     - low
+     - an RC delay in lock_win (2.25 to 1 over corners); the window is
+       stated at each corner and the model's cold start uses it.
+     - pump bench: 20, 32.5 and 12.5 ps at tt, ss and ff; model bench
+       reads it for the cold start.
+   * - R3-9
+     - The ripple row fails at the measured gain unless reg rejects
+       −36 dB at 100 MHz.
+     - high
+     - reg at −36 dB at every corner, or less gain per band.
+     - ripple row, not built yet (listed in signoff/pending).
+   * - R3-10
+     - The CPU budget did not add up to 200 CPU-minutes.
+     - high
+     - a budget a bench, and every bench prints its CPU time.
+     - CPU time printed by every bench; the loop (44 CPU-minutes at tt),
+       refstop (20 to 25), divider (7 to 8) and monitor (17 to 23 a case)
+       are over their budgets, listed as ci_cpu_budget.
