@@ -62,7 +62,7 @@ levels from the control logic, active high.
      - band code
    * - icp0 to icp3
      - in
-     - pump current code, 43 to 345 µA at tt
+     - pump current code, 40.6 to 317 µA at tt
    * - p0 to p2, s0, s1
      - in
      - N = 4P + S, with P = 3 or 4 and S = 0 to 3
@@ -84,7 +84,207 @@ output for the whole corrector. It has one 10 µA sink for each consumer
 (pump, regulator, corrector regulator, preset, duty amplifier, edge array
 and duty pump).
 
-3. Results
+3. Control logic
+================
+
+The control logic ``pll_ctrl`` runs on the reference clock, with the duty
+SAR on sarclk and the reference watchdog on fbclk. Each clock domain
+releases its reset synchronously, and every output has a defined value
+from reset. After reset the logic enables the blocks and runs the start-up
+sequence without any register access, at N = 16.
+
+The start-up sequence has the states below. The times are reference cycles
+of 4 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Action
+     - Cycles
+   * - BIAS
+     - bias, regulators and ring enabled, vc1 preset to vmid
+     - 64
+   * - BAND
+     - binary search of the band with vc1 at vmid, each trial 8 cycles
+       of settling, a 32-cycle fbclk count and 8 cycles of drain; an
+       equal count is decided by the order of the last fbclk and
+       reference edges
+     - 4 × 48
+   * - GAIN
+     - fbclk counted over 64 cycles at vlo and at vhi; the pump code is
+       read from the count difference
+     - 2 × 72
+   * - LOCK
+     - preset released and pump enabled; lock after 64 cycles with
+       phase_ok; a timeout of 500 cycles repeats BAND once, then raises
+       cal_fail
+     - 64 to 500
+   * - DUTY
+     - corrector enabled, binary search from code 64, then tracking; a
+       timeout of 256 cycles enters READY with dcc_done low
+     - up to 256
+   * - READY
+     - lock monitored
+     -
+
+The pump code follows from the gain measurement alone. With a count
+difference D over 64 cycles between vlo and vhi, the gain is
+Kvco = D·N·fref / (64·(vhi − vlo)), and the code is chosen so that
+Icp·R1·Kvco / (2πN) is near 14 MHz, in which N cancels. In READY, loss of
+lock is raised when the 256-cycle count misses N by more than one or
+phase_ok fails on four cycles in a row. The watchdog on fbclk raises lol,
+clears ready and disables the pump after eight fbclk edges with no
+reference edge. With auto_relock set, loss of lock restarts BAND. A write
+to NDIV restarts the sequence at BAND.
+
+The register block is a synchronous 8-bit interface on the reference
+clock. Its map is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Contents
+     - Reset
+   * - 0
+     - CTRL
+     - enable, auto_relock, dcc_enable, dcc_hold (bits 0 to 3)
+     - 0x07
+   * - 1
+     - NDIV
+     - N, 14 to 18; other values are refused and flagged
+     - 16
+   * - 2
+     - BAND
+     - band[3:0], override enable (bit 4)
+     - 0x08
+   * - 3
+     - ICP
+     - icp[3:0], override enable (bit 4)
+     - 0x03
+   * - 4
+     - STATUS
+     - ready, lock, lol (sticky, cleared by writing 1), cal_fail,
+       dcc_done, write refused (sticky, bit 5, cleared by writing 1)
+     - 0
+   * - 5
+     - BAND_RD
+     - selected band (bits 0 to 3), pump code read from the gain (bits 4
+       to 7); read only
+     - 0x38
+   * - 6
+     - DUTY
+     - code[6:0], the duty monitor readout; read only
+     - 64
+   * - 7
+     - DUTY_OVR
+     - override code (bits 0 to 6) and enable (bit 7), for
+       characterisation
+     - 0
+
+A write to a read-only register is refused and sets the refused flag. The
+logic bench (``benches/logic.py``) drives ``pll_ctrl`` in Icarus through
+cocotb, with the sampled loop model of section 4 closing its loops at
+typical block figures, and runs 22 cases, among them cold starts at N = 14
+and 18, an unreachable band, a LOCK timeout with its retry, a stopped
+reference, NDIV writes in and out of range, reset in every state, a duty
+residual inside the dead band and DUTY_OVR. The reset test holds every
+input at X and checks all 39 output bits after reset. Both results are in
+section 5.
+
+4. Loop model
+=============
+
+The sampled model (``model/loop.py``) advances the loop one reference
+cycle at a time. The detector and pump deliver a charge equal to the pump
+current times the phase error, the filter (R1 in series with C1, shunt C2)
+is integrated exactly over the pulse and the rest of the cycle, the
+regulator is one pole, and the ring's frequency follows its measured
+tuning curve for the selected band. Crossover and phase margin come from
+the continuous-time open-loop gain with the half-period sampling delay,
+the loop delay and the regulator pole. Every parameter is measured at the
+corner in the same bench run (``benches/model.py``): the tuning curve of
+each band, the pump current of each code over the control window, R1, C1
+and C2 with their spread, the preset levels, the lock window, the loop
+delay and the regulator pole. The band and pump code at each N are the
+ones that ``pll_ctrl`` selects in a cold start against the model.
+
+The figures below come from ``signoff sim signoff/pll.toml model`` at each
+corner, on schematics with wire loads, with the pump and lock window of
+this release. They are model figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - cold start, largest over N = 14 to 18
+     - 2.46 µs
+     - 2.56 µs
+     - 2.41 µs
+     - ≤ 4 µs
+   * - crossover, least over N
+     - 14.8 MHz
+     - 15.1 MHz
+     - 13.3 MHz
+     - ≥ 8 MHz
+   * - crossover, greatest over N
+     - 16.3 MHz
+     - 17.3 MHz
+     - 14.7 MHz
+     - ≤ 25 MHz
+   * - phase margin, least over N
+     - 62.5°
+     - 60.3°
+     - 60.5°
+     - ≥ 50°
+   * - integrated jitter, 1 to 100 MHz (estimate)
+     - 2.47 ps
+     - 2.74 ps
+     - 2.26 ps
+     - ≤ 5 ps
+
+Integrated jitter is an estimate from simulated sensitivities and device
+noise, not a measured random jitter. The ring's impulse sensitivity
+function comes from 30 small charge kicks in one transient, and the noise
+of the ring devices, the regulator with its bias, R1 and the pump from
+``.noise`` at the cycle's operating points. The reference floor
+(−150 dBc/Hz), the divider (−155 dBc/Hz) and the corrector with the buffer
+(−132.5 dBc/Hz) are stated figures. The bench evaluates the N with the
+lowest crossover and the N with the highest gain and prints the larger.
+The shares at tt are given below, in ps rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - Plan
+   * - ring
+     - 0.76
+     - 2.5
+   * - regulator and bias
+     - 1.67
+     - 1.5
+   * - R1
+     - 1.41
+     - 1.2
+   * - pump and detector
+     - 0.84
+     - 1.2
+   * - reference and divider
+     - 0.16 and 0.09
+     - 0.5
+   * - corrector and buffer
+     - 0.04
+     - 1.0
+
+5. Results
 ==========
 
 The table below gives the specification's rows that have a figure so far,
@@ -139,7 +339,7 @@ plan assumed, so the loop bench uses pump code 3 (about 61 µA) for a
 crossover near 15 MHz at N = 16. The power figure is well under the plan's
 budget because the ring runs near 0.39 V.
 
-4. Block figures
+6. Block figures
 ================
 
 The block benches run outside sign-off with ``make blocks`` (``CORNER=tt``,
@@ -235,12 +435,12 @@ blocks were designed. The duty and ripple benches used 10 µA sinks and a
 The ripple_paths figures were taken before the regulator gained its floor.
 The dcc cases ran with the bias block and reg_dcc, at nominal devices only.
 
-5. Bench CPU time
+7. Bench CPU time
 =================
 
 Every bench prints its own CPU time. The table below gives the CPU seconds
 of one run at a corner on one core, as printed by the runs named in
-section 4 and by the loop runs of section 3. The machine was shared by
+section 6 and by the loop runs of section 5. The machine was shared by
 several runs at the time, so the figures are upper bounds.
 
 .. list-table::
@@ -292,7 +492,7 @@ several runs at the time, so the figures are upper bounds.
      - no
      - about 2300
 
-6. Open items
+8. Open items
 =============
 
 Every row of the specification that is not met or not built yet stands in
