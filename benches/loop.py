@@ -2,6 +2,7 @@
 # loop.py  closed loop on transistors from a phase error
 # ----------------------------------------------------------------------------
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
@@ -149,8 +150,10 @@ def node_values(names, row):
     return values
 
 
-def operating_point(context, preset, guess=None):
+def operating_point(context, preset, guess=None, without=()):
     body = settle_body(context, preset, True)
+    for instance in without:
+        body = re.sub(rf"(?m)^{instance} .*\n(\+.*\n)*", "", body)
     if guess:
         body += ".nodeset\n" + "".join(f"+ v({node})={value:.6g}\n" for node, value in guess.items()
                                          if node not in PORTS)
@@ -162,14 +165,20 @@ def operating_point(context, preset, guess=None):
 def start_point(context, preset):
     """The operating point of the analog blocks at the corner. Where Newton
     fails on its own, it starts from a guess: the same corner at 25 C, then
-    the typical corner. Where that fails too, the settling run starts from
-    the first guess itself. The second element names the source: 2 for the
-    corner's own operating point, 1 for one found from a guess, 0 for a
-    guess."""
+    the typical corner. Where that fails too, the point without the pump
+    serves, and the pump starts from rest in a settling run four times as
+    long, since its bias loops take about 30 ns from rest; last, the
+    settling run starts from the first guess itself. The second element
+    names the source: 2 for the corner's own operating point, 1 for one
+    found from a guess, 0 for the point without the pump or a guess."""
     try:
         return operating_point(context, preset), 2
     except spice.SpiceError as error:
         print(f"# operating point at {context.corner} failed: {str(error).splitlines()[0]}")
+    try:
+        return operating_point(context, preset, without=("xcp",)), 0
+    except spice.SpiceError as error:
+        print(f"# operating point at {context.corner} without the pump failed: {str(error).splitlines()[0]}")
     guesses = []
     if context.temp != 25:
         warm = spice.Context(corner=context.corner, temp=25, folder=context.folder / "warm")
@@ -199,7 +208,7 @@ def settled_state(context, preset):
     start, source = start_point(context, preset)
     start["n1"] = 0.0
     body = settle_body(context, preset) + initial_conditions(start)
-    settle = SETTLE if source else 2 * SETTLE
+    settle = SETTLE if source else 4 * SETTLE
     control = (f"tran {STEP:g} {settle:g} {settle - SNAPSHOT:g} uic\n"
                "set filetype=binary\nwrite settle.raw")
     _, folder = spice.run(context, "loop_settle", body, control)
