@@ -123,3 +123,18 @@ Run cost over the budget
    deck. These rates were taken with the machine's eight cores loaded by
    eight to ten processes. At 4 ps every step sits at the bound, so the
    cost follows the run length over the bound, and 5 ps does not hold.
+
+Operating point lost after the pump and duty pump changes
+   After the regulated pump and the duty pump's common-mode sense went in,
+   the operating point of the settling deck failed at tt ("Transient op
+   failed, timestep too small" after 230 s of gmin and source stepping),
+   and the bench had no other start at tt, so it stopped. The same deck
+   without the pump, or without the corrector, found its point in 4 s, and
+   the whole deck with the two partial points as a nodeset failed again. At
+   ss and ff even the deck without the pump failed. Where the whole point
+   fails the bench now takes the point without the pump and lets the pump
+   start from rest in a 40 ns settling run. At tt the pump's bias nodes
+   then moved by less than 0.3 mV over the last 3 ns, and only the dump and
+   regulation nodes of the disabled slices kept drifting, which the pump's
+   own loops take over within 2 ns of enable. ff still has no start: its
+   point failed at −40 °C, at 25 °C and without the pump.
