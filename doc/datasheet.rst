@@ -357,20 +357,30 @@ blocks were designed. The duty and ripple benches used 10 µA sinks and a
      - ss
      - ff
    * - pump
-     - current at code 0 / 15, up (µA)
-     - 42.9 / 344.7
-     - 40.8 / 308.5
-     - 45.7 / 370.8
+     - current at code 0 / 15, up, window's low end (µA)
+     - 40.3 / 314
+     - 39.6 / 304
+     - 41.6 / 326
+   * - pump
+     - worst deviation over the window, every code (%)
+     - 2.2
+     - 2.9
+     - 3.0
    * - pump
      - up/down mismatch over the window (%)
-     - 1.5
-     - 2.9
-     - 2.5
+     - 1.3
+     - 1.8
+     - 2.1
    * - pump
-     - lock_win window (ps)
-     - 50
-     - 95
-     - 30
+     - net current 2 ns after enable, code 3 (µA)
+     - −0.13
+     - +0.60
+     - −0.14
+   * - pump
+     - lock_win window, up / down (ps)
+     - 22.5 / 20
+     - 35 / 32.5
+     - 12.5 / 12.5
    * - preset
      - vc1 error 32 ns after a step, worst (mV)
      - 0.22
@@ -402,15 +412,35 @@ blocks were designed. The duty and ripple benches used 10 µA sinks and a
      - 5.62 / 7.25
      - 4.50 / 5.81
    * - duty_sense
-     - comparator window (mV)
-     - +101 / −99
-     - +95 / −95
-     - +107 / −105
+     - comparator window at the ladder's common mode (mV)
+     - +102 / −102
+     - +94 / −94
+     - +106 / −106
+   * - duty_sense
+     - duty pump common mode over its whole difference (V)
+     - 0.299 to 0.321
+     - 0.281 to 0.301
+     - 0.317 to 0.339
+   * - duty_sense
+     - out plus outb duty at 3.5 / 4.5 GHz (%)
+     - 99.93 / 99.91
+     - 100.08 / 100.11
+     - 99.91 / 99.88
    * - edge
-     - step min / max at 4 GHz (% of duty)
+     - step min / max at 4 GHz before edge_bias (% of duty)
      - 0.343 / 0.545
      - 0.406 / 4.67 (codes lost)
      - 0.199 / 0.428
+   * - monitor
+     - step min / max over 35 to 65% at 3.5 GHz, with edge_bias (%)
+     - 0.344 / 0.588
+     - 0.360 / 0.777
+     - 0.369 / 0.536
+   * - monitor
+     - step min / max at 4.5 GHz, with edge_bias (%)
+     - 0.340 / 0.615
+     - 0.635 / 2.010 (66 codes lost)
+     - not run
    * - ripple_paths
      - ring / forward / last stages, 20 mV at 100 MHz (ps pp)
      - 2.37 / 0.80 / 0.43
@@ -428,12 +458,17 @@ blocks were designed. The duty and ripple benches used 10 µA sinks and a
      - 5 (300 ns)
    * - dcc
      - corrected duty for 34.8 / 64.8% input at 4 GHz, from reset (%)
-     - 50.53 / 50.34
+     - 49.72 / 49.97
      - not run
      - not run
 
 The ripple_paths figures were taken before the regulator gained its floor.
-The dcc cases ran with the bias block and reg_dcc, at nominal devices only.
+The dcc cases ran with the bias block and reg_dcc, at nominal devices only,
+before edge_bias went in. The monitor figures come from
+``benches/monitor.py`` run a case at a time outside sign-off, with 50%
+input and the code stepped through the duty SAR's override; at tt a run
+with mismatch seed 1 at 4 GHz gave no reversal and a least step of
+0.292%.
 
 7. Bench CPU time
 =================
@@ -497,6 +532,9 @@ several runs at the time, so the figures are upper bounds.
 
 Every row of the specification that is not met or not built yet stands in
 ``signoff/pending`` with its reason, and CI prints that list. The main open
-parts are the z-domain model with its jitter estimate, the control logic
-``pll_ctrl`` with its bench, reset test and flow, the monitor bench, and the
-corrector rows over corners and mismatch.
+parts are the loop on transistors at ff, where the settling deck finds no
+operating point, the model's agreement with the transistor loop, the
+monitor bench in sign-off (its cost is about ten times its budget, and at
+ss and 4.5 GHz its step reaches 2.01%), the corrector rows over corners and
+mismatch, the ripple row, the logic's flow, and the CPU time of the whole
+run, which is far over 200 CPU-minutes.
