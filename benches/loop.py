@@ -29,9 +29,9 @@ CODE_BITS        = ("c0", "c1", "c2", "c3", "c4", "c5", "c6")
 MID_CODE         = 64
 
 # Step bound a corner. Above it ngspice stops with a time step too small at
-# fast CMOS edges: 4.5 ps failed at tt, and 4 and 3 ps failed at ff. ss
-# locked at 3 ps in the earlier sign-off run and stopped at 55 ns at 4 ps.
-STEPS = {"tt": 4e-12, "ss": 3e-12, "ff": 2e-12}
+# fast CMOS edges: 4 ps failed at tt at 78 ns and at ss at 55 ns, and 4 and
+# 3 ps failed at ff. tt and ss locked at 3 ps.
+STEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
 
 # preset codes and control voltage a corner, from the vco bench at 4 GHz
 # (band and vctrl) and a 14 to 16 MHz crossover with its Kvco (icp)

@@ -17,7 +17,11 @@ supplies a three-stage inverter ring with a 4-bit capacitor band bank. A TSPC
 4/5 prescaler and a pulse-swallow counter close the loop. The ring clock then
 passes through a mixed-mode corrector: a duty amplifier with an analog trim
 pair (fast path) and a 7-bit edge array set by a SAR (slow path), followed by
-the output buffer into 100 fF.
+the output buffer into 100 fF. The edge array's ramp current comes from a
+switched-capacitor reference clocked by the ring, so its step is a fixed
+share of the period. The control logic `pll_ctrl` sequences start-up (band
+search, gain calibration, lock, duty search), watches lock and the
+reference, and holds the register block.
 
 ```
  ref ──► pfd ──► cp ──► lf ──vctrl──► reg ──vreg──► ring + band bank ──► ring_tap
@@ -25,9 +29,9 @@ the output buffer into 100 fF.
           └──────── fbclk ◄── pscnt ◄── prescaler ◄──── ckdiv ─────────┘      │ ckdcc
                                                                               ▼
    reg_dcc ─vdcc─► dcc_split ─► duty_amp ─► level_conv ─► edge_array ─► outbuf ─► out
-                                  ▲ vdp/vdn                  ▲ code[6:0]     │
+                                  ▲ vdp/vdn     edge_bias ──►▲ code[6:0]     │
                                   └──── duty_cp ◄──── out, outb ◄────────────┘
-                    div64 (ckdcc/64) ─► duty_cmp ─► up/dn ─► duty SAR (logic)
+                    div64 (ckdcc/64) ─► duty_cmp ─► up/dn ─► pll_ctrl (duty SAR)
 ```
 
 ## Results
