@@ -138,3 +138,10 @@ Operating point lost after the pump and duty pump changes
    regulation nodes of the disabled slices kept drifting, which the pump's
    own loops take over within 2 ns of enable. ff still has no start: its
    point failed at −40 °C, at 25 °C and without the pump.
+
+Time step too small at tt after the pump change
+   In a whole run of the sign-off configuration at tt, the loop run with
+   the regulated pump and the 4 ps bound stopped at 78.2 ns with "timestep
+   too small" (cause unrecorded by ngspice). The same bench at ss, at 3 ps,
+   ran to its end and locked. The tt bound is now 3 ps, the one that
+   locked tt in the first sign-off run.
