@@ -30,20 +30,21 @@ The findings are listed in the table below.
      - high
      - R1 = 1.2 kΩ, C1 = 54 pF, C2 = 0.9 pF (pole 150 MHz at tt, 104 MHz
        at ss).
-     - phase_margin row (model bench, not built yet; listed in
-       signoff/pending).
+     - phase_margin row of the model bench at every corner, N = 14 to 18
+       with the band and pump code that the logic selects.
    * - DR2
      - An 80 µA top pump code gives 7.1 MHz at N = 18, 5 GHz/V and
        rspread 1.2, under the 8 MHz floor.
      - high
      - icp[3:0] spans 40 to 320 µA in 16 geometric steps.
      - pump bench, 43 and 345 µA at the lowest and highest code at tt;
-       bandwidth rows (model, not built yet).
+       bandwidth rows of the model bench at every corner.
    * - DR3
      - R1 = 2.4 kΩ adds 1.7 ps at ss, over its 1.2 ps jitter share.
      - medium
      - R1 halved with C1 doubled.
-     - jitter row (model, not built yet).
+     - jitter row of the model bench, which prints the R1 share (an
+       estimate from .noise and the ring's sensitivity).
    * - DR4
      - A resistive preset through R1 leaves 25% of the step after eight
        cycles, so the gain reads 13 to 50% low.
@@ -58,13 +59,15 @@ The findings are listed in the table below.
      - band decisions from the count and the edge order after a
        synchronous start; lock judged by lock_win over 64 cycles.
      - pump bench prints the lock_win window (50 ps at tt, 95 ps at ss,
-       30 ps at ff); logic bench cases not built yet.
+       30 ps at ff); logic bench cases for 0.5% and 3% frequency errors
+       of both signs.
    * - DR6
      - A stopped reference leaves dn set and the ring slews down while
        ready stays high.
      - high
      - fbclk-domain watchdog raises lol and disables the pump.
-     - logic bench case (pll_ctrl not built yet).
+     - logic bench case with the reference stopped, and the planted fault
+       whose watchdog counts refclk edges.
    * - DR7
      - A sign comparator makes the SAR cycle by one LSB around a residual
        of 0.4 LSB.
@@ -92,7 +95,8 @@ The findings are listed in the table below.
      - LOCK has no exit, so an unreachable band hangs the sequence.
      - medium
      - LOCK timeout, retry, cal_fail, and NDIV writes restart.
-     - logic bench cases (pll_ctrl not built yet).
+     - logic bench cases for an unreachable band, a LOCK timeout with its
+       retry, an NDIV write while ready and NDIV values of 13 and 19.
    * - DR11
      - Plain gates on vdd in the corrector add 3.6 to 4.8 ps of ripple
        jitter.
@@ -122,7 +126,8 @@ The findings are listed in the table below.
      - The duty search alone takes 183 ns at 3.5 GHz.
      - low
      - DUTY state budget of 0.3 µs.
-     - cold_start row (model, not built yet).
+     - cold_start row of the model bench, with the duty search in the
+       logic's DUTY state.
    * - R2-1
      - No bench makes the transistor divider swallow a pulse, so an mc
        path too slow at ss would lock N = 18 at 4.0 GHz unseen.
