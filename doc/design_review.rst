@@ -37,7 +37,7 @@ The findings are listed in the table below.
        rspread 1.2, under the 8 MHz floor.
      - high
      - icp[3:0] spans 40 to 320 µA in 16 geometric steps.
-     - pump bench, 43 and 345 µA at the lowest and highest code at tt;
+     - pump bench, 40.6 and 317 µA at the lowest and highest code at tt;
        bandwidth rows of the model bench at every corner.
    * - DR3
      - R1 = 2.4 kΩ adds 1.7 ps at ss, over its 1.2 ps jitter share.

@@ -36,48 +36,59 @@ reference, and holds the register block.
 
 ## Results
 
-The table below gives every figure that the last runs produced, with the
-bench and corner that made it and its source. "Transistors" means the
-schematic with wire loads; "transistors with logic" means the duty SAR ran
-through d_cosim in the same ngspice run. Rows that are not met or not built
-yet are listed in `signoff/pending`, which CI prints.
+The table below gives every row's figure at each corner, with the bench
+that made it and its source. "Transistors" means the schematic with wire
+loads; "transistors with logic" means the duty SAR ran through d_cosim in
+the same ngspice run; "model" means the sampled loop model on block figures
+that the same bench run measured at that corner. Figures come from a whole
+sign-off run of the configuration on a clean clone unless the row says
+otherwise. Rows that are not met or not built yet are listed in
+`signoff/pending`, which CI prints.
 
-| Row | Limit | Figure | Corner | Source and run |
-|---|---|---|---|---|
-| range_low | ≤ 3.5 GHz | 0.36 to 1.89 GHz | tt, ss, ff at −40 and 105 °C (ff −40 °C in a separate bench run) | transistors, vco bench, sign-off run |
-| range_high | ≥ 4.5 GHz | 5.27 to 12.51 GHz | as above | transistors, vco bench, sign-off run |
-| band_overlap | ≥ 3% | 97.3 to 150% | as above | transistors, vco bench, sign-off run |
-| ref_spur | ≤ −35 dBc | −83.0, −75.7, −71.3 dBc | tt, ss, ff (ff in a separate bench run) | transistors, spur bench, sign-off run |
-| lock_tt_phase | ≤ 10 ps | 1.65 ps | tt | transistors with logic, loop bench, sign-off run |
-| lock_tt_freq | ≤ 100 ppm | 1.09 ppm | tt | transistors with logic, loop bench, sign-off run |
-| power | ≤ 20 mW | 2.06 mW | tt | transistors with logic, loop bench, sign-off run |
-| divider_count (own) | 0 | 0 at 8.15, 5.27 and 12.53 GHz and at 4.5 GHz | tt, ss, ff | transistors, divider bench, sign-off run |
-| refstop_watchdog (own) | ≥ 8 edges | 9, 13, 5 (unmet at ff) | tt, ss, ff | transistors, refstop bench, sign-off run |
-| duty_low, duty_high | 48 to 52% | 50.53 and 50.34% | tt, nominal devices | transistors with logic, `benches/dcc.py` (not in sign-off) |
+| Row | Limit | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| range_low (−40 / 105 °C) | ≤ 3.5 GHz | 0.56 / 1.25 | 0.36 / 0.82 | 0.87 / 1.89 | transistors, vco bench |
+| range_high (−40 / 105 °C) | ≥ 4.5 GHz | 8.70 / 7.79 | 5.72 / 5.27 | 12.51 / 10.99 | transistors, vco bench |
+| band_overlap (−40 / 105 °C) | ≥ 3% | 150 / 98.8 | 148.6 / 97.3 | 150 / 99.4 | transistors, vco bench |
+| ref_spur | ≤ −35 dBc | −82.6 | −76.5 | −80.3 | transistors, spur bench |
+| cold_start | ≤ 4 µs | 2.46 | 2.56 | 2.41 | model, model bench with pll_ctrl in Icarus |
+| jitter (estimate) | ≤ 5 ps | 2.48 | 2.74 | 2.26 | model, model bench (stretch 3.5 ps at tt, met) |
+| bandwidth_min | ≥ 8 MHz | 14.8 | 15.1 | 13.3 | model, model bench |
+| bandwidth_max | ≤ 25 MHz | 16.3 | 17.3 | 14.7 | model, model bench |
+| phase_margin | ≥ 50° | 62.5 | 60.3 | 60.5 | model, model bench |
+| lock_tt_phase, lock_phase | ≤ 10 ps | LOOPTT_PHASE | 2.81 | no run | transistors with logic, loop bench |
+| lock_tt_freq, lock_freq | ≤ 100 ppm | LOOPTT_FREQ | 9.85 | no run | transistors with logic, loop bench |
+| power | ≤ 20 mW | LOOPTT_POWER | | | transistors with logic, loop bench |
+| model_agreement | ≤ 20% | not built | | | |
+| duty_low, duty_high | 48 to 52% | 49.72 and 49.97 | | | transistors with logic, `benches/dcc.py` before edge_bias, nominal devices (not in sign-off) |
+| monitor rows | 0 reversals, 0.3 to 1.5% | 0, 0.340 to 0.615 (0.292 with seed 1) | 0, 0.360 to 2.01 | 0, 0.369 to 0.536 (3.5 GHz only) | transistors with logic, `benches/monitor.py` a case at a time (not in sign-off) |
+| ripple_jitter | ≤ 5 ps | not built | | | |
+| logic_failures, logic_cases | 0, ≥ 8 | 0 of 22 | | | logic bench, cocotb and Icarus with the model |
+| reset_unknowns, reset_outputs | 0, ≥ 20 | 0 of 39 | | | reset test in Icarus |
+| flow rows | | not built | | | |
+| divider_count (own) | 0 | 0 | 0 | 0 | transistors, divider bench |
+| refstop_watchdog (own) | ≥ 8 edges | 9 | 13 | 5 (unmet) | transistors, refstop bench |
 
-The sign-off run's loop bench at tt started from band 4, pump code 3 and
-vctrl at 0.388 V with a 90 ps phase error at the detector. The error stayed
-under 10 ps from 52 ns after the first compare and was 1.5 to 1.7 ps over
-the last ten of its 50 reference cycles. The frequency error is taken on the
-ring tap's clock ahead of the corrector. The corrector started from reset in
-the same run, and its SAR was still searching at the end of the 200 ns run,
-so the output duty there (18.8%) is not a corrected figure. In the same run
-the output kept one edge for each ring edge.
+The loop bench starts every node from the blocks' operating point at the
+corner and a settling run of the analog blocks, with the preset band, pump
+code and vctrl, and a 90 ps phase error at the detector. LOOPTT_TEXT At ss
+the whole deck locked to 2.81 ps and 9.85 ppm over the last ten of 36
+reference cycles, with vdcc at 0.544 V from start to end, but out lost 11
+of the ring's edges over the run. At ff the settling deck finds no
+operating point at −40 °C, at 25 °C or without the pump, so the ff loop
+does not run. The frequency error is taken on the ring tap's clock ahead of
+the corrector.
 
-At ss the loop locked to 2.3 ps in the sign-off run, but the corrector's
-search drove the edge array to codes where the output stops, and that
-version of the bench stopped on the missing output before it printed. The
-bench now prints the loop's figures and the count of lost output edges. At
-ff the bench's first short run found no divided edge within 7 ns of start,
-so the ff loop did not run. The vco and spur runs at ff found no operating
-point in the sign-off run. Both benches now put 1 TΩ from every node to
-ground, and their ff figures above come from runs of the benches alone
-after that change.
-
-The rows of the model (cold start, jitter, bandwidth, phase margin and the
-model's agreement), the monitor rows, the ripple row, the loop at ss and ff,
-and the logic's bench, reset test and flow are not met or not built yet.
-They stand in `signoff/pending` with their reasons.
+The model rows come from the model bench, which measures the tuning curve
+of every band, the pump current of every code over the control window, the
+filter, the preset levels, the lock window, the loop delay and the
+regulator pole at the corner, runs `pll_ctrl` in Icarus against the sampled
+loop from reset to ready at N = 14 to 18, and takes crossover and margin
+with the band and pump code that the logic chose. The jitter is an estimate
+from the ring's impulse sensitivity function (30 charge kicks in one
+transient) and `.noise` of the ring, regulator, R1 and pump at their
+operating points, with stated reference, divider and corrector floors. It
+is not a measured random jitter.
 
 ## Running
 
@@ -91,14 +102,17 @@ prints the phase error at each reference edge and the loop's figures:
 
     make loop
 
-The tests (pytest for the measurements and bench helpers, and the duty SAR's
-self-checking bench in Icarus) run with:
+The tests (pytest for the measurements, the model's equations and bench
+helpers, the duty SAR's self-checking bench and the reset test of
+`pll_ctrl` in Icarus) run with:
 
     make test
 
-`.ci/run` installs the Python packages, builds the logic, runs `make test`
-and then `signoff run signoff/pll.toml` whole. The block benches run with
-`make blocks`, and `make behavioural` closes the loop on behavioural blocks.
+`.ci/run` installs the Python packages (cocotb among them), builds the
+logic, runs `make test` and then `signoff run signoff/pll.toml` whole. The
+logic bench runs with `make logic`, the block benches with `make blocks`,
+the monitor bench with `make monitor`, and `make behavioural` closes the
+loop on behavioural blocks.
 
 ## Sign-off
 
