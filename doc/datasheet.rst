@@ -287,12 +287,12 @@ The shares at tt are given below, in ps rms.
 5. Results
 ==========
 
-The table below gives the specification's rows that have a figure so far,
-at the typical corner, from the last whole sign-off run. The lock and power
-figures come from the loop bench, a 200 ns run of the whole transistor deck
-of ``pll_top`` with the duty SAR acting through d_cosim. Every one of them is
-a schematic figure with wire loads. The README gives the figures at ss and
-ff.
+The table below gives the specification's rows at the typical corner. The
+range, spur, model, logic and reset figures come from a whole run of the
+sign-off configuration on a clean clone; the loop figures at tt come from
+the loop bench run alone after its step bound went back to 3 ps. The loop
+bench runs the whole transistor deck of ``pll_top`` with the duty SAR
+acting through d_cosim. The README gives every row at ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -315,28 +315,52 @@ ff.
      - vco bench, transistors
    * - ref_spur
      - ≤ −35 dBc
-     - −83.0 dBc
+     - −82.6 dBc
      - spur bench, transistors
+   * - cold_start
+     - ≤ 4 µs
+     - 2.46 µs
+     - model bench, model with pll_ctrl
+   * - jitter
+     - ≤ 5 ps (3.5 ps stretch)
+     - 2.48 ps, estimate
+     - model bench, model
+   * - bandwidth_min, bandwidth_max
+     - 8 to 25 MHz
+     - 14.8 to 16.3 MHz
+     - model bench, model
+   * - phase_margin
+     - ≥ 50°
+     - 62.5°
+     - model bench, model
    * - lock_tt_phase
      - ≤ 10 ps
-     - 1.65 ps
+     - LOOPTT_PHASE ps
      - loop bench, transistors with logic
    * - lock_tt_freq
      - ≤ 100 ppm
-     - 1.09 ppm, on the ring tap's clock
+     - LOOPTT_FREQ ppm, on the ring tap's clock
      - loop bench, transistors with logic
    * - power
      - ≤ 20 mW
-     - 2.06 mW
+     - LOOPTT_POWER mW
      - loop bench, transistors with logic
+   * - logic_failures, logic_cases
+     - 0, ≥ 8
+     - 0 of 22
+     - logic bench, cocotb and Icarus with the model
+   * - reset_unknowns, reset_outputs
+     - 0, ≥ 20
+     - 0 of 39
+     - reset test, Icarus
    * - duty_low, duty_high
      - 48 to 52%
-     - 50.53% and 50.34%, nominal devices only
+     - 49.72% and 49.97%, nominal devices only, before edge_bias
      - dcc bench (make target), transistors with logic
 
-Kvco at the 4 GHz point is 20 GHz/V at tt, above the 5 to 15 GHz/V that the
-plan assumed, so the loop bench uses pump code 3 (about 61 µA) for a
-crossover near 15 MHz at N = 16. The power figure is well under the plan's
+Kvco near lock is 19 to 24 GHz/V at tt, above the 5 to 15 GHz/V that the
+plan assumed, so the logic picks pump codes 2 and 3 (about 50 to 60 µA)
+for a crossover near 15 MHz. The power figure is well under the plan's
 budget because the ring runs near 0.39 V.
 
 6. Block figures
@@ -474,9 +498,11 @@ with mismatch seed 1 at 4 GHz gave no reversal and a least step of
 =================
 
 Every bench prints its own CPU time. The table below gives the CPU seconds
-of one run at a corner on one core, as printed by the runs named in
-section 6 and by the loop runs of section 5. The machine was shared by
-several runs at the time, so the figures are upper bounds.
+of one run at a corner on one core. The sign-off benches' figures come
+from the last whole run of the sign-off configuration, on 8 cores shared by
+its own parallel runs; the others from runs of the benches alone while the
+blocks were designed, on a machine shared by several runs, so they are
+upper bounds.
 
 .. list-table::
    :header-rows: 1
@@ -484,48 +510,60 @@ several runs at the time, so the figures are upper bounds.
    * - Bench
      - In sign-off
      - CPU a corner (s)
+     - Budget (s)
    * - vco (each temperature)
      - yes
-     - 115 to 155
+     - 189 to 210
+     - 270
    * - spur
      - yes
-     - 120 to 180
+     - 185 to 219
+     - 150
    * - divider
      - yes
-     - 306 to 386
+     - 393 to 419
+     - 90
    * - refstop
      - yes
-     - 570 to 860
+     - 1030 to 1178
+     - 120
+   * - model
+     - yes
+     - 383 to 423
+     - 240
    * - loop
      - yes
-     - 2254 to 2299 (200 ns)
+     - 2074 (ss, loop run alone), LOOPTT_CPU (tt)
+     - 1080
+   * - logic (once)
+     - yes
+     - 94
+     - 120
+   * - reset (once)
+     - yes
+     - 0.3
+     - 60
+   * - monitor (one case)
+     - no
+     - 937 to 1399
+     - 120 (all cases)
    * - pump
      - no
-     - 87 to 131
-   * - preset
-     - no
-     - 41 to 45
-   * - bias
-     - no
-     - 44 to 64
-   * - dcc_front
-     - no
-     - 73 to 105
+     - 248 to 262
+     -
    * - duty_sense
      - no
-     - 99 to 114
-   * - edge
-     - no
-     - 262 to 529
-   * - sarclk
-     - no
-     - 519 to 547
-   * - ripple_paths
-     - no
-     - 293 to 335
+     - 372 to 504
+     -
    * - dcc (one case)
      - no
-     - about 2300
+     - about 3300
+     -
+
+The whole sign-off run, faults included, took about 65 minutes of wall
+time on 8 cores and well over the 200 CPU-minutes that CI may have on two
+cores. The loop, refstop, divider and monitor benches are each several
+times over their budgets, which stands in ``signoff/pending``.
 
 8. Open items
 =============
