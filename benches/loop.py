@@ -30,7 +30,7 @@ MID_CODE         = 64
 
 # Step bound a corner. Above it ngspice stops with a time step too small at
 # fast CMOS edges: 4 ps failed at tt at 78 ns and at ss at 55 ns, and 4 and
-# 3 ps failed at ff. tt and ss locked at 3 ps.
+# 3 ps failed at ff. tt and ss locked at 3 ps with the regulated pump.
 STEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
 
 # preset codes and control voltage a corner, from the vco bench at 4 GHz

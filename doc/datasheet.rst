@@ -335,15 +335,15 @@ acting through d_cosim. The README gives every row at ss and ff.
      - model bench, model
    * - lock_tt_phase
      - ≤ 10 ps
-     - LOOPTT_PHASE ps
+     - 3.11 ps
      - loop bench, transistors with logic
    * - lock_tt_freq
      - ≤ 100 ppm
-     - LOOPTT_FREQ ppm, on the ring tap's clock
+     - 17.01 ppm, on the ring tap's clock
      - loop bench, transistors with logic
    * - power
      - ≤ 20 mW
-     - LOOPTT_POWER mW
+     - 2.12 mW
      - loop bench, transistors with logic
    * - logic_failures, logic_cases
      - 0, ≥ 8
@@ -533,7 +533,7 @@ upper bounds.
      - 240
    * - loop
      - yes
-     - 2074 (ss, loop run alone), LOOPTT_CPU (tt)
+     - 2074 (ss, loop run alone), 2765 (tt)
      - 1080
    * - logic (once)
      - yes

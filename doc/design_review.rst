@@ -163,9 +163,11 @@ The findings are listed in the table below.
      - high
      - every node starts from the blocks' operating point and a 10 ns
        settling run at the corner; the SAR gets a reset edge at start.
-     - loop bench at tt: vdcc 0.564 V from start to end, no output edge
-       lost over the run, and a 64 to 63 code step moved the loop's phase
-       by 0.32 ps (transistors with logic). ss and ff are not yet shown.
+     - loop bench: vdcc 0.564 V at tt and 0.544 V at ss from start to
+       end; out lost no ring edge at tt and 11 at ss over the run (open at
+       ss); a 64 to 63 code step moved the loop's phase by 0.32 ps at tt
+       in a run before the pump change (transistors with logic). ff has no
+       start yet.
    * - R3-2
      - The pump had almost no down current for 25 ns after pump_en rose.
      - high

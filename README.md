@@ -56,9 +56,9 @@ otherwise. Rows that are not met or not built yet are listed in
 | bandwidth_min | ≥ 8 MHz | 14.8 | 15.1 | 13.3 | model, model bench |
 | bandwidth_max | ≤ 25 MHz | 16.3 | 17.3 | 14.7 | model, model bench |
 | phase_margin | ≥ 50° | 62.5 | 60.3 | 60.5 | model, model bench |
-| lock_tt_phase, lock_phase | ≤ 10 ps | LOOPTT_PHASE | 2.81 | no run | transistors with logic, loop bench |
-| lock_tt_freq, lock_freq | ≤ 100 ppm | LOOPTT_FREQ | 9.85 | no run | transistors with logic, loop bench |
-| power | ≤ 20 mW | LOOPTT_POWER | | | transistors with logic, loop bench |
+| lock_tt_phase, lock_phase | ≤ 10 ps | 3.11 (bench run alone) | 2.81 | no run | transistors with logic, loop bench |
+| lock_tt_freq, lock_freq | ≤ 100 ppm | 17.01 (bench run alone) | 9.85 | no run | transistors with logic, loop bench |
+| power | ≤ 20 mW | 2.12 (bench run alone) | | | transistors with logic, loop bench |
 | model_agreement | ≤ 20% | not built | | | |
 | duty_low, duty_high | 48 to 52% | 49.72 and 49.97 | | | transistors with logic, `benches/dcc.py` before edge_bias, nominal devices (not in sign-off) |
 | monitor rows | 0 reversals, 0.3 to 1.5% | 0, 0.340 to 0.615 (0.292 with seed 1) | 0, 0.360 to 2.01 | 0, 0.369 to 0.536 (3.5 GHz only) | transistors with logic, `benches/monitor.py` a case at a time (not in sign-off) |
@@ -71,7 +71,7 @@ otherwise. Rows that are not met or not built yet are listed in
 
 The loop bench starts every node from the blocks' operating point at the
 corner and a settling run of the analog blocks, with the preset band, pump
-code and vctrl, and a 90 ps phase error at the detector. LOOPTT_TEXT At ss
+code and vctrl, and a 90 ps phase error at the detector. At tt the whole deck locked to 3.11 ps and 17.01 ppm over the last ten of 36 reference cycles in a run of the loop bench alone, with vdcc at 0.564 V from start to end, and out lost 0 of the ring's edges over the run. At ss
 the whole deck locked to 2.81 ps and 9.85 ppm over the last ten of 36
 reference cycles, with vdcc at 0.544 V from start to end, but out lost 11
 of the ring's edges over the run. At ff the settling deck finds no
@@ -121,7 +121,14 @@ kept in the locked `signoff/pll.limits.toml`. Only a last line of
 `SIGNOFF PASS` is signed off. Until every row is met, the run ends in
 `SIGNOFF OPEN`, with each open item in `signoff/pending` and its reason.
 
-The last whole CI run on a clean clone took 50 minutes of wall time on 8 cores, and the loop bench took 38 CPU-minutes a corner of it.
+The last whole run of `.ci/run` on a clean clone took about 65 minutes of
+wall time on 8 cores and ended in SIGNOFF FAIL, because the loop bench at tt
+stopped at 78 ns with a time step too small at the 4 ps bound it then had.
+Its benches and faults printed 214 CPU-minutes without that loop run; the
+loop bench took 45 CPU-minutes at ss and, alone, 46 CPU-minutes at tt at
+3 ps, so the whole run is about 270 CPU-minutes, over the 200 that CI may
+have on two cores. The tt loop figures in the table come from that run of
+the bench alone.
 
 ## Documents
 
