@@ -4,7 +4,6 @@
 import argparse
 import concurrent.futures
 import copy
-import re
 import resource
 import shutil
 import subprocess
@@ -18,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import edge  # noqa: E402
+from dcc import BenchError, mismatch  # noqa: E402
 from model import measure, spice, transfer  # noqa: E402
 
 BENCH     = "monitor"
@@ -29,7 +29,6 @@ STEP      = 2e-12
 RELEASE   = 0.3e-9
 SAR_DIV   = 4
 SAR_STEPS = 146
-SIGMA     = 25e-3
 VREF      = 0.55
 WORKERS   = 2
 BITS      = ("c0", "c1", "c2", "c3", "c4", "c5", "c6")
@@ -46,10 +45,6 @@ CASES = {
 DEFAULT = ("f3p5", "f4p5")
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def seed_cases(seeds, frequency=4.0e9):
     """Mismatch cases at 50% input, one a seed; an empty or repeated list is refused."""
     seeds = list(seeds)
@@ -58,22 +53,6 @@ def seed_cases(seeds, frequency=4.0e9):
     if len(set(seeds)) != len(seeds):
         raise BenchError(f"the mismatch seed list {seeds} repeats a seed")
     return {f"seed{seed}": (frequency, 0.50, seed) for seed in seeds}
-
-
-def mismatch(netlist, seed):
-    """The netlist with a threshold offset of SIGMA/sqrt(nfin) on every device line."""
-    generator = np.random.default_rng(seed)
-    lines = []
-    for line in netlist.splitlines():
-        if line[:1] in ("N", "n"):
-            fins = re.search(r"\bnfin=(\d+)", line)
-            if fins is None:
-                raise BenchError(f"no nfin on device line: {line}")
-            offset = generator.normal(0.0, SIGMA / np.sqrt(int(fins.group(1))))
-            device = line.partition("$")[0].rstrip()
-            line = f"{device} delvtrand={offset:.5f}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 def build_logic(folder):
