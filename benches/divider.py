@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# divider.py  divide ratio and power of the feedback divider and div64
+# divider.py  divider and div64 counts at the highest ring frequency
 # ----------------------------------------------------------------------------
 import argparse
 import os
@@ -18,15 +18,9 @@ START = 0.3e-9
 EDGE = 15e-12
 DELAY = 100e-12
 SKIPPED = 0
-PERIODS = 4
+PERIODS = 2
 LATENCY = 12
-SAR_PERIODS = 2
 STEP = 4e-12
-# ngspice loses convergence in div64 at ff with a 4 ps step
-DIV64_STEP = 3e-12
-POWER_FREQUENCY = 4e9
-POWER_RATIO = 16
-SETTLING = 10
 
 # ring at band 0 and the top of the control window
 WINDOW_TOP_DROP = 0.17
@@ -253,6 +247,7 @@ def run_ring(context, frequency, state):
             + "".join(setting_sources(context.vdd, [entry[:3] for entry in schedule]))
             + initial_conditions(state, OSCILLATOR_NODES)
             + f".ic {inputs} v(start)=0\n"
+            + ".save v(ckdiv) v(fbclk) v(ckdcc) v(sarclk)\n"
             + f".tran {ring_step(frequency):g} {stop + 0.013e-9:g} uic\n")
     control = "run\nwrdata ringcount.txt v(ckdiv) v(fbclk) v(ckdcc) v(sarclk)\n"
     _, folder = spice.run(context, f"{BENCH}_ring_count", body, control)
@@ -283,11 +278,6 @@ def run_ring(context, frequency, state):
     return count_errors, div64_errors
 
 
-def input_edges(time, frequency):
-    first = DELAY + EDGE / 2
-    return np.arange(first, time[-1], 1 / frequency)
-
-
 def counts_between(edges, marks):
     return [int(np.count_nonzero((edges > a) & (edges <= b))) for a, b in zip(marks[:-1], marks[1:])]
 
@@ -301,65 +291,16 @@ def check_counts(name, marks, edges, expected, skipped, periods):
     return len(counts) == periods and all(count == expected for count in counts)
 
 
-def run_ratios(context, frequency, tag):
-    ratios = sorted(SETTINGS)
-    stop = START + ((SKIPPED + PERIODS) * max(ratios) + LATENCY) / frequency
-    body = divider_deck(frequency, ratios) + f".tran {STEP:g} {stop:g} uic\n"
-    probes = " ".join(f"v(fb{n})" for n in ratios)
-    _, folder = spice.run(context, f"{BENCH}_{tag}", body, f"run\nwrdata {tag}.txt {probes}\n")
-    time, waves = spice.read_wrdata(folder / f"{tag}.txt", len(ratios))
-    edges = input_edges(time, frequency)
-    errors = 0
-    for n, wave in zip(ratios, waves):
-        marks = measure.crossings(time, wave, context.vdd / 2, "rise", name=f"fb{n}")
-        if not check_counts(f"{tag} N={n}", marks[marks > START], edges, n, SKIPPED, PERIODS):
-            errors += 1
-    return errors
-
-
-def run_power(context):
-    """Mean supply power of prescaler and counters at 4 GHz, N = 16, over whole fbclk periods."""
-    frequency = POWER_FREQUENCY
-    stop = START + (2 * POWER_RATIO + LATENCY) / frequency
-    body = divider_deck(frequency, [POWER_RATIO]) + f".tran {STEP:g} {stop:g} uic\n"
-    control = f"run\nwrdata power.txt v(fb{POWER_RATIO}) i(Vdd{POWER_RATIO})\n"
-    _, folder = spice.run(context, f"{BENCH}_power", body, control)
-    time, (wave, current) = spice.read_wrdata(folder / "power.txt", 2)
-    marks = measure.crossings(time, wave, context.vdd / 2, "rise", name=f"fb{POWER_RATIO}")
-    marks = marks[marks > START]
-    if marks.size < 3:
-        raise measure.MeasureError(f"power run: {marks.size} fbclk edges, two whole periods are needed")
-    # ngspice gives the current into the source's positive node, so the circuit draws its negative
-    return measure.average_power(time, -current, context.vdd, marks[0], marks[2]) * 1e3
-
-
-def run_div64(context, frequency, tag):
-    stop = ((SAR_PERIODS + 1) * 64 + SETTLING + 8) / frequency
-    body = (clock_source(frequency) + "Vdrv vdrv 0 {vdd}\nVsar vsar 0 {vdd}\n" + driver("sar", "cksar")
-            + "Xdiv64 vsar 0 cksar sarclk div64\n" + supply_start(["vdrv", "vsar", "cksar"])
-            + f".tran {DIV64_STEP:g} {stop:g} uic\n")
-    _, folder = spice.run(context, f"{BENCH}_{tag}", body, f"run\nwrdata {tag}.txt v(sarclk)\n")
-    time, (wave,) = spice.read_wrdata(folder / f"{tag}.txt", 1)
-    marks = measure.crossings(time, wave, context.vdd / 2, "rise", name="sarclk")
-    marks = marks[marks > SETTLING / frequency]
-    return 0 if check_counts(f"{tag} sarclk", marks, input_edges(time, frequency), 64, 0, SAR_PERIODS) else 1
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--fnominal", type=float, default=4.5, help="upper end of the output range in GHz")
     args = parser.parse_args()
     context = spice.Context(corner=None if os.environ.get("SIGNOFF_HEADER") else args.corner)
 
-    nominal = args.fnominal * 1e9
     try:
         fmax, state = ring_frequency(context)
         print(f"# ring at band 0 and vctrl = vdd - {WINDOW_TOP_DROP} V: {fmax / 1e9:.3f} GHz")
         count_errors, div64_errors = run_ring(context, fmax, state)
-        count_errors += run_ratios(context, nominal, "ratios")
-        div64_errors += run_div64(context, nominal, "div64")
-        power = run_power(context)
     except (spice.SpiceError, measure.MeasureError) as error:
         print(f"{BENCH}: {error}", file=sys.stderr)
         return 1
@@ -369,7 +310,6 @@ def main():
         "count_errors": count_errors,
         "n_checked": len(SETTINGS),
         "fmax_ghz_tested": fmax / 1e9,
-        "power_mw": power,
         "div64_errors": div64_errors,
         "cpu_s": usage.ru_utime + usage.ru_stime,
     })

@@ -17,7 +17,7 @@ FREQUENCY = 4.5e9
 
 
 def divided(ratio, periods, offset=30e-12):
-    edges = divider.input_edges(np.array([0.0, (ratio * periods + 3) / FREQUENCY]), FREQUENCY)
+    edges = np.arange(ratio * periods + 3) / FREQUENCY + 100e-12
     return edges, edges[::ratio][: periods + 1] + offset
 
 

@@ -178,3 +178,47 @@ Budget still missed
     about 14 ms a point for the 271 devices of the count deck that run alone
     takes about 4 minutes. Meeting the budget needs a step bound above 4 ps,
     which fails as above, or fewer checked periods, which was not done.
+
+Budget met with two checked periods
+    Before this change ``python3 benches/divider.py --corner C`` took 356,
+    366 and 382 CPU seconds at tt, ss and ff. The count deck alone, run
+    again at tt with ``rusage all``, took 190 s for 17064 points with 4.45
+    Newton iterations a point and 92% of the time in the device load, so
+    the cost follows the points and the 271 devices. The rest went to the
+    three 4.5 GHz runs (ratios, div64 and power, about 190 s).
+
+    Three things changed. The bench now runs only the frequency and count
+    runs, and ``count_errors`` counts the ratios at the highest ring
+    frequency alone, as the divider_count row asks. The 4.5 GHz ratio,
+    div64 and power runs and the ``power_mw`` figure are gone. Each ratio
+    now has two checked periods instead of four, the first after start and
+    one repeat, which took the count run from 420 to 260 input cycles. The
+    count run saves only the four probed vectors.
+
+    Other ways to fewer points or cheaper points failed. With a step bound
+    of 35 points a cycle (3.5 ps at tt, 2.28 ps at ff) the count deck
+    stopped with "timestep too small" at ib or xreg.m1 within 0.4 ns, and
+    4 ps at tt stopped at 2.0 ns. Gear integration and ``itl4`` 50 did not
+    help. A ``reltol`` of 1e-2 cut the Newton iterations by 7% and
+    ``abstol`` 1e-9 with ``vntol`` 1e-4 by 5%, too little for looser
+    tolerances on the dynamic nodes, so neither was kept. The bound stays
+    at 40 points a cycle and at most 4 ps.
+
+    The table below gives the runs after the change (transistors with wire
+    loads, on the shared machine).
+
+    ======  =========  ==========  ======  =====  ============
+    Corner  Frequency  Simulated   Points  CPU s  count_errors
+    ======  =========  ==========  ======  =====  ============
+    tt      8.154 GHz  32.4 ns     10663    85.6  0
+    ss      5.268 GHz  49.9 ns     12561    98.7  0
+    ff      12.53 GHz  21.3 ns     10776   100.4  0
+    ======  =========  ==========  ======  =====  ============
+
+    All five ratios counted right in both periods and div64 counted 64 in
+    two periods at every corner. The first fbclk edge came 6.1 to 10.3
+    input cycles after start, so the latest checked edge (N = 14 at ss)
+    still lies 1.7 cycles inside its window. With
+    ``tests/cases/divider_mc_stuck.patch`` applied to a copy the tt run gave
+    count_errors = 4, with N = 14 and 15 counting 12 and N = 17 and 18
+    counting 16.
