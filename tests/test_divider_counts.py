@@ -95,7 +95,8 @@ def test_setting_sources_known_answer():
 
 def test_ring_step_follows_the_period():
     assert divider.ring_step(12.5e9) == pytest.approx(2e-12)
-    assert divider.ring_step(5.3e9) == pytest.approx(divider.RING_STEP)
+    assert divider.ring_step(5.3e9) == pytest.approx(4.717e-12, rel=1e-3)
+    assert divider.ring_step(4e9) == pytest.approx(divider.RING_STEP)
 
 
 def raw_text(points, names=("time", "v(n1)", "v(xreg.gate)", "v(n.xring.nn1a#di)", "i(vdd)")):

@@ -202,7 +202,10 @@ Budget met with two checked periods
     help. A ``reltol`` of 1e-2 cut the Newton iterations by 7% and
     ``abstol`` 1e-9 with ``vntol`` 1e-4 by 5%, too little for looser
     tolerances on the dynamic nodes, so neither was kept. The bound stays
-    at 40 points a cycle and at most 4 ps.
+    at 40 points a cycle. Its cap rose from 4 to 5 ps, since the failures
+    follow the points a cycle and not the step, and the 4 ps cap had held
+    ss alone at 47 points a cycle. At 4.75 ps the ss count run took 10602
+    points instead of 12561 and counted as before.
 
     The table below gives the runs after the change (transistors with wire
     loads, on the shared machine).
