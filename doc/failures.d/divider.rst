@@ -195,33 +195,39 @@ Budget met with two checked periods
     one repeat, which took the count run from 420 to 260 input cycles. The
     count run saves only the four probed vectors.
 
-    Other ways to fewer points or cheaper points failed. With a step bound
+    Other ways to fewer or cheaper points failed. With a step bound
     of 35 points a cycle (3.5 ps at tt, 2.28 ps at ff) the count deck
     stopped with "timestep too small" at ib or xreg.m1 within 0.4 ns, and
     4 ps at tt stopped at 2.0 ns. Gear integration and ``itl4`` 50 did not
     help. A ``reltol`` of 1e-2 cut the Newton iterations by 7% and
-    ``abstol`` 1e-9 with ``vntol`` 1e-4 by 5%, too little for looser
-    tolerances on the dynamic nodes, so neither was kept. The bound stays
+    ``abstol`` 1e-9 with ``vntol`` 1e-4 by 5%. That is too little to
+    loosen the tolerances on the dynamic nodes, so neither was kept. The bound stays
     at 40 points a cycle. Its cap rose from 4 to 5 ps, since the failures
     follow the points a cycle and not the step, and the 4 ps cap had held
     ss alone at 47 points a cycle. At 4.75 ps the ss count run took 10602
     points instead of 12561 and counted as before.
 
-    The table below gives the runs after the change (transistors with wire
-    loads, on the shared machine).
+    The table below gives the count runs after the change (transistors
+    with wire loads). The two CPU columns are two whole-bench runs of the
+    same decks. The load of the shared machine moved CPU time by up to 1.7
+    times between them. During the second the old bench ran beside the new
+    one at tt and took 401 s. The points are the firmer measure.
 
-    ======  =========  ==========  ======  =====  ============
-    Corner  Frequency  Simulated   Points  CPU s  count_errors
-    ======  =========  ==========  ======  =====  ============
-    tt      8.154 GHz  32.4 ns     10663    85.6  0
-    ss      5.268 GHz  49.9 ns     12561    98.7  0
-    ff      12.53 GHz  21.3 ns     10776   100.4  0
-    ======  =========  ==========  ======  =====  ============
+    ======  =========  =========  ======  ==========  ==========
+    Corner  Frequency  Simulated  Points  CPU s, one  CPU s, two
+    ======  =========  =========  ======  ==========  ==========
+    tt      8.154 GHz  32.4 ns    10663         85.6       146.2
+    ss      5.268 GHz  49.9 ns    10602        133.2       131.9
+    ff      12.53 GHz  21.3 ns    10776        100.4       134.4
+    ======  =========  =========  ======  ==========  ==========
+
+    Before the cap moved, the ss count run took 12561 points and the bench
+    98.7 s.
 
     All five ratios counted right in both periods and div64 counted 64 in
-    two periods at every corner. The first fbclk edge came 6.1 to 10.3
+    two periods at every corner. The first fbclk edge came 6.1 to 10.4
     input cycles after start, so the latest checked edge (N = 14 at ss)
-    still lies 1.7 cycles inside its window. With
-    ``tests/cases/divider_mc_stuck.patch`` applied to a copy the tt run gave
-    count_errors = 4, with N = 14 and 15 counting 12 and N = 17 and 18
-    counting 16.
+    still lies 1.6 cycles inside its window. With
+    ``tests/cases/divider_mc_stuck.patch`` applied to a copy the tt and ss
+    runs gave count_errors = 4, with N = 14 and 15 counting 12 and N = 17
+    and 18 counting 16. The fault was not run at ff.
