@@ -228,6 +228,7 @@ Budget met with two checked periods
     two periods at every corner. The first fbclk edge came 6.1 to 10.4
     input cycles after start, so the latest checked edge (N = 14 at ss)
     still lies 1.6 cycles inside its window. With
-    ``tests/cases/divider_mc_stuck.patch`` applied to a copy the tt and ss
-    runs gave count_errors = 4, with N = 14 and 15 counting 12 and N = 17
-    and 18 counting 16. The fault was not run at ff.
+    ``tests/cases/divider_mc_stuck.patch`` applied to a copy the tt, ss and
+    ff runs gave count_errors = 4, with N = 14 and 15 counting 12 and
+    N = 17 and 18 counting 16. ``signoff sim signoff/pll.toml divider
+    --corner tt`` met the divider_count row in 123 CPU seconds.
