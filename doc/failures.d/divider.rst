@@ -199,7 +199,9 @@ Budget met with two checked periods
     of 35 points a cycle (3.5 ps at tt, 2.28 ps at ff) the count deck
     stopped with "timestep too small" at ib or xreg.m1 within 0.4 ns, and
     4 ps at tt stopped at 2.0 ns. Gear integration and ``itl4`` 50 did not
-    help. A ``reltol`` of 1e-2 cut the Newton iterations by 7% and
+    help. A ``cshunt`` of 10 aF on every node carried the tt deck through
+    its first 3 ns at 35 points a cycle, but it stopped at 4.5 ns at 30 and
+    at 0.15 ns at 25, so it was not kept. A ``reltol`` of 1e-2 cut the Newton iterations by 7% and
     ``abstol`` 1e-9 with ``vntol`` 1e-4 by 5%. That is too little to
     loosen the tolerances on the dynamic nodes, so neither was kept. The bound stays
     at 40 points a cycle. Its cap rose from 4 to 5 ps, since the failures
