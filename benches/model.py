@@ -88,7 +88,10 @@ def main():
     figures = loop_figures(parameters, starts)
     started = cpu_seconds()
 
-    estimates = {ndiv: jitter.estimate(context, parameters, figures[ndiv]["band"], figures[ndiv]["icp"], ndiv)
+    # The detector's on-time depends on the corner alone, so both cases share one run.
+    pulse = jitter.pump_on_time(context, parameters.fref)
+    estimates = {ndiv: jitter.estimate(context, parameters, figures[ndiv]["band"], figures[ndiv]["icp"], ndiv,
+                                       pulse)
                  for ndiv in jitter_cases(figures)}
     worst = max(estimates, key=lambda ndiv: estimates[ndiv]["jitter_rms_ps"])
     noise = estimates[worst]

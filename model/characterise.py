@@ -43,10 +43,15 @@ def window(vdd):
 # ----------------------------------------------------------------------------
 
 # Four levels a band, each a deck that steps through the bands. The lowest
-# level runs near 1 GHz, so its segments hold three ring periods after settling.
+# level runs near 1 GHz, so its segments hold two ring periods after settling,
+# and its largest step is still over 100 points a period. The lock points lie
+# between the middle levels, whose runs are kept long: the logic's pump code
+# at some N changes with a 0.2% change of Kvco there. A run that stops with a
+# time step too small is repeated with a step a few percent away.
 TUNING_LEVELS = 4
-TUNING_SEGMENTS = (4.0e-9, 2.0e-9, 1.5e-9, 1.5e-9)
-TUNING_STEPS = ("3p", "3p", "2.5p", "2.5p")
+TUNING_SEGMENTS = (3.0e-9, 2.0e-9, 1.5e-9, 1.2e-9)
+TUNING_STEPS = (5e-12, 3e-12, 2.5e-12, 2.5e-12)
+TUNING_FACTORS = (1.0, 0.95, 1.05)
 
 
 def tuning_levels(vdd):
@@ -58,9 +63,15 @@ def tuning_level(context, index):
     level = tuning_levels(context.vdd)[index]
     segment = TUNING_SEGMENTS[index]
     stop = vco.START + BANDS * segment
-    control = (f"tran {TUNING_STEPS[index]} {stop + 0.213e-9:.6g}\n"
-               f"wrdata tuning{index}.txt v(ckdiv)\n")
-    _, folder = spice.run(context, f"tuning{index}", vco.deck_body(context.vdd, level, segment), control)
+    for factor in TUNING_FACTORS:
+        control = (f"tran {factor * TUNING_STEPS[index]:.4g} {stop + 0.213e-9:.6g}\n"
+                   f"wrdata tuning{index}.txt v(ckdiv)\n")
+        try:
+            _, folder = spice.run(context, f"tuning{index}", vco.deck_body(context.vdd, level, segment), control)
+            break
+        except spice.SpiceError as error:
+            if "Timestep too small" not in str(error) or factor == TUNING_FACTORS[-1]:
+                raise
     time, (clock,) = spice.read_wrdata(folder / f"tuning{index}.txt", 1)
     if time[-1] < stop:
         raise spice.SpiceError(f"tuning{index}: run stopped at {time[-1]:g} s")
@@ -226,13 +237,13 @@ def preset_tau(time, vc1, target, at):
 
 # The latches sit still for most of each cycle, so a longer largest step
 # costs nothing in accuracy. A run that stops with a time step too small is
-# repeated with the next step. The sweep runs from 5 to 50 ps in 2.5 ps steps
-# after a first cycle that settles the latches, which spans the window at
-# every corner.
+# repeated with the next step. The sweep runs from 5 to 40 ps in 2.5 ps steps
+# after a first cycle that settles the latches. The window is 9 to 34 ps over
+# the corners, so at least two cycles past it show phase_ok staying low.
 LOCK_STEPS = ("6p", "5.5p", "6.5p")
 LOCK_START = 2.5e-12
 LOCK_INCREMENT = 2.5e-12
-LOCK_CYCLES = 20
+LOCK_CYCLES = 16
 
 
 def lock_window(context, sign):
@@ -363,7 +374,7 @@ REG_STEP = 0.01
 REG_AT = 2.5e-9
 REG_RUN = 3.5e-9
 REG_TAIL = 1.0e-9
-REG_STEPS = ("2p", "1.9p", "2.1p")
+REG_STEPS = ("1.9p", "2p", "2.1p")
 
 
 def regulator_response(context, band, level):

@@ -43,7 +43,7 @@ FORWARD_FLOOR = -132.5        # at the output, corrector and buffer gates
 # duty amplifier and level converter, which the check leaves out.
 
 # charge kicks
-KICKS = 30
+KICKS = 20
 KICK_CHARGE = 1.5e-15
 KICK_RISE = 2e-12
 KICK_FLAT = 2e-12
@@ -55,9 +55,9 @@ STEPS_PER_CYCLE = 200
 # amplitude, so the phase-step fit leaves them out.
 KICK_SKIP = 1.2
 
-# cycle operating points and .noise sweeps
+# cycle operating points and .noise sweeps, from the lowest offset to past the carrier
 PHASE_POINTS = 12
-NOISE_SWEEP = "dec 5 1e5 1e10"
+NOISE_SWEEP = "dec 5 1e6 1e10"
 CONTROL_STEP = 0.01
 BIAS_CURRENT = 10e-6
 PFD_LOAD = "4f"
@@ -309,7 +309,7 @@ Ik    0 n1 pulse(0 300u 50p 5p 5p 30p 1)
 {kick_source(kicks)}
 .options method=trap rshunt=1e12
 """
-    control = (f"tran {step:.4g} {stop:.6e}\n"
+    control = (f"tran {step:.4g} {stop:.9e}\n"
                "wrdata ring.txt v(n1) v(n2) v(n3) v(vreg) i(vring)\n")
     return body, control
 
@@ -523,8 +523,9 @@ def pump_on_time(context, fref):
         body, control, _ = pfd_deck(context.vdd, fref, f"{2 * factor:.3g}p")
         return body, control
 
+    # A 2 ps step stops with a time step too small at the last point at ff.
     _, _, second = pfd_deck(context.vdd, fref, "2p")
-    folder = run_transient(context, "jitter_pfd", deck)
+    folder = run_transient(context, "jitter_pfd", deck, factors=(0.95, 1.0, 1.05))
     time_, (up, dn) = spice.read_wrdata(folder / "pfd.txt", 2)
     widths = []
     for name, wave in (("up", up), ("dn", dn)):
@@ -581,11 +582,13 @@ def loop_sources(offsets, gain, ndiv, icp, kvco_reg, r1, c1, temperature, fref, 
     }
 
 
-def estimate(context, parameters, band, icp_code, ndiv):
+def estimate(context, parameters, band, icp_code, ndiv, pulse=None):
     """Integrated jitter (1 to 100 MHz) and each source's share, in ps rms.
 
     An estimate from simulated sensitivities and device noise, with stated
-    floors for the reference, divider, corrector and buffer.
+    floors for the reference, divider, corrector and buffer. pulse is the
+    detector's on-time from pump_on_time, which depends on the corner alone;
+    without it the estimate runs the detector itself.
     """
     from model import loop
 
@@ -600,13 +603,14 @@ def estimate(context, parameters, band, icp_code, ndiv):
     # simulations, two ngspice runs at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
         sensitivity = pool.submit(ring_sensitivity, context, vctrl, band, carrier)
-        on_time = pool.submit(pump_on_time, context, parameters.fref)
+        on_time = pool.submit(pump_on_time, context, parameters.fref) if pulse is None else None
         pump = pool.submit(pump_noise, context, vctrl, icp_code)
         isf = sensitivity.result()
         load = isf["vreg"] / isf["current"]
         regulator = pool.submit(regulator_noise, context, vctrl, load)
         ring = pool.submit(ring_noise, context, band, isf)
-        pulse, pump_spectrum = on_time.result(), pump.result()
+        pulse = on_time.result() if on_time else pulse
+        pump_spectrum = pump.result()
         reg_frequency, reg_psd, reg_gain, _ = regulator.result()
         ring_frequency, ring_psd = ring.result()
 

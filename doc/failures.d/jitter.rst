@@ -41,3 +41,10 @@ Edge array check at the slow corner
    edge, so the clean cycles either side of that kick differed by 376 fs.
    Kicks now come every third cycle, and each kicked cycle is compared with
    the clean cycles before it and two after it.
+
+Ring transient read as stopped short
+   With 20 kicks the ring transient's stop time, written with seven
+   digits, fell below the computed stop by more than the check's tolerance,
+   and a run that had finished was refused. The stop time is now written
+   with ten digits. Twenty kicks give Gamma_rms and the free ring's jitter
+   within 0.2% of thirty (tt, band 1, N = 18).

@@ -15,6 +15,30 @@ lowest crossover and the N of the highest ring gain) the bench then took
 101 to 124 s. The budget is still missed, mostly by the four tuning decks
 (about 115 s at tt), the lock window (about 70 s) and the jitter estimates.
 
+The runs were then trimmed to what their figures need, each checked
+against the earlier run at tt. The lowest tuning level now runs 3 ns
+segments at a 5 ps largest step and the highest 1.2 ns segments, and the
+lock window sweep stops at 40 ps after 16 cycles, as the widest window (ss)
+is 34 ps. The jitter estimate kicks the ring 20 times in place of 30, runs
+the detector once for both cases and starts its .noise sweeps at 1 MHz. The
+regulator step run starts at a 1.9 ps step, which finishes at all three
+corners, so tt and ff no longer repeat it. The bench then took 292 s at tt
+(characterisation 203 s, cold starts 29 s, jitter 60 s), and every row
+figure at tt moved by less than 0.05%. The middle tuning levels were also
+shortened at first (1.5 and 1.2 ns segments), which moved their
+frequencies by up to 0.08% and Kvco at N = 14 by 0.16%. That was enough for
+the logic to choose pump code 3 in place of 2 at N = 14, so the lowest
+crossover rose from 14.8 to 15.9 MHz and the narrow jitter case was lost.
+The middle levels keep their runs. The budget of 4 minutes is still
+missed by about 50 s, mostly by the lock window sweeps (60 s) and the
+pump dc sweeps (20 to 25 s), whose operating point needs gmin stepping in
+each of its 32 sweeps.
+
+A lock window deck with a largest step of 20 ps or more stops with a time
+step too small at node refi, first in the supply ramp and, with the ramp
+with breakpoints every 5 ps through the ramp, at the first reference edge,
+so its step stays at 6 ps.
+
 The lock window deck stopped with a time step too small at the reference
 driver (node refi) with a largest step of 9, 10 and 11 ps, so it runs at
 6 ps, with 5.5 and 6.5 ps as repeats. The regulator step run stopped the
