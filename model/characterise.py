@@ -47,11 +47,12 @@ def window(vdd):
 # and its largest step is still over 100 points a period. The lock points lie
 # between the middle levels, whose runs are kept long: the logic's pump code
 # at some N changes with a 0.2% change of Kvco there. A run that stops with a
-# time step too small is repeated with a step a few percent away.
+# time step too small is repeated with a shorter step. At ff the lowest level
+# stops so at 5 ps near 1.6 ns, and finishes at 4 ps.
 TUNING_LEVELS = 4
 TUNING_SEGMENTS = (3.0e-9, 2.0e-9, 1.5e-9, 1.2e-9)
 TUNING_STEPS = (5e-12, 3e-12, 2.5e-12, 2.5e-12)
-TUNING_FACTORS = (1.0, 0.95, 1.05)
+TUNING_FACTORS = (1.0, 0.8, 0.6)
 
 
 def tuning_levels(vdd):

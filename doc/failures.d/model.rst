@@ -22,21 +22,24 @@ lock window sweep stops at 40 ps after 16 cycles, as the widest window (ss)
 is 34 ps. The jitter estimate kicks the ring 20 times in place of 30, runs
 the detector once for both cases and starts its .noise sweeps at 1 MHz. The
 regulator step run starts at a 1.9 ps step, which finishes at all three
-corners, so tt and ff no longer repeat it. The bench then took 292 s at tt
-(characterisation 203 s, cold starts 29 s, jitter 60 s), and every row
-figure at tt moved by less than 0.05%. The middle tuning levels were also
+corners, so tt and ff no longer repeat it. The lowest tuning level stops
+with a time step too small near 1.6 ns at ff with a 5 ps step, and runs
+again at 4 ps. The bench then took 292 s at tt, 283 s at ss and 317 s at
+ff (characterisation 199 to 224 s, cold starts 28 to 29 s, jitter 56 to
+65 s). Against the earlier runs every row figure moved by less than 0.05%
+at tt, 0.2% at ss and 0.3% at ff, and the ring's jitter share by 0.5 to 3%. The middle tuning levels were also
 shortened at first (1.5 and 1.2 ns segments), which moved their
 frequencies by up to 0.08% and Kvco at N = 14 by 0.16%. That was enough for
 the logic to choose pump code 3 in place of 2 at N = 14, so the lowest
 crossover rose from 14.8 to 15.9 MHz and the narrow jitter case was lost.
 The middle levels keep their runs. The budget of 4 minutes is still
-missed by about 50 s, mostly by the lock window sweeps (60 s) and the
+missed by 40 to 80 s, mostly by the lock window sweeps (60 s) and the
 pump dc sweeps (20 to 25 s), whose operating point needs gmin stepping in
 each of its 32 sweeps.
 
 A lock window deck with a largest step of 20 ps or more stops with a time
-step too small at node refi, first in the supply ramp and, with the ramp
-with breakpoints every 5 ps through the ramp, at the first reference edge,
+step too small at node refi, first in the supply ramp and, with
+breakpoints every 5 ps through the ramp, at the first reference edge,
 so its step stays at 6 ps.
 
 The lock window deck stopped with a time step too small at the reference
