@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import copy
+import re
 import resource
 import shutil
 import subprocess
@@ -16,24 +17,35 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import edge  # noqa: E402
+import loop  # noqa: E402
 from dcc import BenchError, mismatch  # noqa: E402
 from model import measure, spice, transfer  # noqa: E402
 
-BENCH     = "monitor"
-WRAPPER   = ROOT / "benches" / "cosim" / "duty_sar_step_cosim.sp"
-SOURCES   = (ROOT / "rtl" / "duty_sar_step_top.sv", ROOT / "rtl" / "duty_sar.sv")
-LOAD      = 100e-15
-EDGE      = 15e-12
-STEP      = 2e-12
-RELEASE   = 0.3e-9
-SAR_DIV   = 4
-SAR_STEPS = 146
-VREF      = 0.55
-WORKERS   = 2
-BITS      = ("c0", "c1", "c2", "c3", "c4", "c5", "c6")
-VECTORS   = ("in", "out", "xedge.ckr", "vdcc") + BITS
-SEEDS     = (1,)
+BENCH        = "monitor"
+WRAPPER      = ROOT / "benches" / "cosim" / "duty_sar_step_cosim.sp"
+SOURCES      = (ROOT / "rtl" / "duty_sar_step_top.sv", ROOT / "rtl" / "duty_sar.sv")
+LOAD         = 100e-15
+EDGE         = 15e-12
+STEP         = 2e-12
+SETTLE_STEP  = 5e-12
+SETTLE_RUN   = 30e-9
+SETTLE_CHECK = 12
+RELEASE      = 0.2e-9
+START        = 1.0e-9
+WALK         = (30, 106)
+LEAD         = 3
+START_WAIT   = 8
+LATENCY      = 0.75
+HOLD         = 2
+BURST_GAP    = 10e-12
+SKIP_GAP     = 40e-12
+LOAD_R       = 900
+WORKERS      = 2
+BITS         = ("c0", "c1", "c2", "c3", "c4", "c5", "c6")
+VECTORS      = ("in", "out", "ckconv", "xedge.ckr", "vdcc", "xeb.g", "ibr", "vdp") + BITS
+SEEDS        = (1,)
+SETTLED      = ("vdcc", "vref_dcc", "vdp", "vdn", "ibr", "ib_amp", "ib_edge", "ib_dcp", "ib_regdcc")
+SETTLED_IN   = ("xbias.", "xreg.", "xeb.", "xdcp.", "xedge.bt")
 
 # tag, clock frequency, input duty, mismatch seed (None for the nominal device)
 CASES = {
@@ -63,23 +75,59 @@ def build_logic(folder):
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / "duty_sar_step.vvp"
     result = subprocess.run([iverilog, "-g2012", "-s", "duty_sar_step_top", "-o", str(target),
+                             f"-Pduty_sar_step_top.START_WAIT={START_WAIT}",
                              *[str(source) for source in SOURCES]], capture_output=True, text=True)
     if result.returncode != 0 or not target.is_file():
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")
     return target
 
 
+def code_steps(frequency):
+    """Times of the override steps: (time of the step's code change, step).
+
+    Step s shows code s from 0 to 127, then 0, 127 and 0 two steps each. The
+    steps that are measured hold their code for HOLD clock periods from a fixed
+    phase of the input clock, and the others follow SKIP_GAP apart. Only the
+    last period of a code is measured: at a carry into bit 3 or above, the
+    first pulse after the change was off by up to 0.5% of duty (tt, 4.5 GHz).
+    """
+    period = 1.0 / frequency
+    phase = period / 4 + EDGE
+    judged = set(range(WALK[0] - LEAD, WALK[1] + 2)) | set(range(127, 133))
+    times, when = [], START
+    for step in range(-START_WAIT, 133):
+        if step in judged:
+            when = phase + period * np.ceil((when - phase) / period - 1e-6)
+        times.append((when, step))
+        when += HOLD * period if step in judged else SKIP_GAP
+    return times, when + 0.5 * period
+
+
+def logic_clock(frequency, vdd):
+    """PWL of the step logic's clock: four rising edges BURST_GAP apart a step.
+
+    The second edge of each group raises sarclk, which loads the step's code.
+    The step logic's registers take their reset on a clock edge, so one group
+    runs while rst_n is still low.
+    """
+    times, _ = code_steps(frequency)
+    ramp = BURST_GAP / 4
+    points = [(0.0, 0.0)]
+    for when in [RELEASE / 2] + [when for when, _ in times]:
+        for edge_time in when + BURST_GAP * np.arange(-1, 3):
+            points += [(edge_time - ramp / 2, 0.0), (edge_time + ramp / 2, vdd),
+                       (edge_time + 1.5 * ramp, vdd), (edge_time + 2.5 * ramp, 0.0)]
+    return "pwl(" + " ".join(f"{t:.5e} {v:g}" for t, v in points) + ")"
+
+
 def stop_time(frequency):
-    return RELEASE + (SAR_STEPS + 1) * SAR_DIV / frequency
+    return code_steps(frequency)[1] + (LATENCY + 1.5) / frequency
 
 
-def deck(frequency, duty, vvp, gate, summing):
+def source_lines(frequency, duty):
     period = 1.0 / frequency
     width = duty * period - EDGE
     return f"""
-.include {WRAPPER}
-.param step_vvp="{vvp}"
-
 * supplies and bias
 Vdd    vdd 0 dc {{vdd}}
 Xbias  vdd 0 vdd vdd vdd ib_regdcc vdd ib_amp ib_edge ib_dcp vlo vmid vhi vref_dcc bias
@@ -93,6 +141,81 @@ Nd2n   in  drv 0   0   nmos_lvt l=20n nfin=6
 Nd2p   in  drv vdd vdd pmos_lvt l=20n nfin=8
 Cw_drv drv 0 {{cwire}}
 Cw_in  in  0 {{cwire}}
+"""
+
+
+def mirror_diode(netlist):
+    """The edge array's mirror diode lines, on the ramp bias output ibr.
+
+    They are taken from the netlist, so the copy carries the array's own sizes
+    and, in a mismatch case, its own threshold offsets.
+    """
+    cell = re.search(r"(?ms)^\.subckt edge_array .*?^\.ends", netlist)
+    if cell is None:
+        raise BenchError("subcircuit edge_array is not in the netlist")
+    lines = [line.partition("$")[0].rstrip() for line in cell.group(0).splitlines()
+             if line.startswith(("Nbd1 ", "Nbd2 "))]
+    if len(lines) != 2:
+        raise BenchError("the edge array's mirror diode (Nbd1, Nbd2) is not in the netlist")
+    return "\n".join(re.sub(r"\bib\b", "ibr", line.replace("Nbd", "Nld", 1)) for line in lines)
+
+
+def settle_deck(frequency, duty, diode):
+    """Bias, regulator, ramp bias and the disabled duty pump, run to their
+    settled levels. The ramp bias feeds a copy of the array's mirror diode
+    without its gate capacitor, which would take about 40 ns to charge.
+
+    Unloaded, reg_dcc sits 30 to 55 mV above its reference, so a resistor
+    draws about the forward path's mean current (0.61 to 0.65 mA at ss and tt,
+    4.5 GHz) and the main run starts near the loaded level.
+    """
+    period = 1.0 / frequency
+    stop = period * np.ceil(SETTLE_RUN / period)
+    return source_lines(frequency, duty) + f"""
+Xeb    vdcc 0 in ib_edge ibr edge_bias
+{diode}
+Rld    vdcc 0 {LOAD_R:g}
+Xdcp   vdd 0 0 vdd ib_dcp 0 vdp vdn duty_cp
+
+.options klu
+.tran {SETTLE_STEP:g} {stop:.6g} {stop - SETTLE_CHECK * period:.6g}
+""", stop
+
+
+def settled_levels(context, tag, frequency, duty):
+    """Slow nodes at the end of the settling run, a whole number of periods in.
+
+    A ramp bias gate or mirror diode that still moves by more than a
+    millivolt over the last periods is refused.
+    """
+    period = 1.0 / frequency
+    body, stop = settle_deck(frequency, duty, mirror_diode(context.netlist))
+    control = "run\nset filetype=binary\nwrite settle.raw"
+    _, folder = spice.run(context, f"{BENCH}_{tag}_settle", body, control)
+    names, data = loop.read_raw(folder / "settle.raw")
+    keys = [name.lower() for name in names]
+    time = data[:, keys.index("time")]
+    if time[-1] < stop * 0.999:
+        raise spice.SpiceError(f"{tag}: the settling run stopped at {time[-1]:g} s")
+    for node in ("xeb.g", "ibr"):
+        wave = data[:, keys.index(f"v({node})")]
+        early = measure.average(time, wave, time[0], time[0] + 4 * period, node)
+        late = measure.average(time, wave, time[-1] - 4 * period, time[-1], node)
+        if abs(late - early) > 1e-3:
+            raise spice.SpiceError(f"{tag}: {node} still moves by {(late - early) * 1e3:.1f} mV "
+                                   f"over the last {SETTLE_CHECK} periods of the settling run")
+    levels = loop.node_values(names, data[-1])
+    levels["xedge.bt"] = levels.pop("bt")
+    return {node: value for node, value in levels.items()
+            if node in SETTLED or node.startswith(SETTLED_IN)}
+
+
+def deck(frequency, duty, vvp, levels, vdd):
+    stop = stop_time(frequency)
+    start = "\n".join(f"+ v({node})={value:.6g}" for node, value in sorted(levels.items()))
+    return source_lines(frequency, duty) + f"""
+.include {WRAPPER}
+.param step_vvp="{vvp}"
 
 * forward path, connected as in dcc
 Xsplit vdcc 0 in clk clkb dcc_split
@@ -106,15 +229,18 @@ Cload  out 0 {LOAD:g}
 * duty pump disabled, so its reset holds the trim pair at the common-mode reference
 Xdcp   vdd 0 out outb ib_dcp 0 vdp vdn duty_cp
 
-* override walk through the SAR
+* override steps through the SAR, on a logic clock of four edges a step
 Vrst   rst_n 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 20e-12:g} {{vdd}})
-Xstep  vdd 0 in rst_n c0 c1 c2 c3 c4 c5 c6 duty_sar_step_cosim
+Vlck   lck   0 {logic_clock(frequency, vdd)}
+Xstep  vdd 0 lck rst_n c0 c1 c2 c3 c4 c5 c6 duty_sar_step_cosim
 
 * The whole deck has no operating point (gmin and source stepping fail), so it
-* starts from rest with the slow nodes set: vref_dcc and vdcc at their level and
-* edge_bias at its settled point from a run of the block alone.
-.ic v(vdcc)={VREF} v(vref_dcc)={VREF} v(xeb.g)={gate:.5f} v(xeb.x)={summing:.5f}
-.tran {STEP:g} {stop_time(frequency):.6g} uic
+* starts from rest with the bias, regulator, ramp bias and duty pump at their
+* levels from the settling run, which ends at the same clock phase.
+.ic
+{start}
+.options klu
+.tran {STEP:g} {stop:.6g} uic
 """
 
 
@@ -123,30 +249,41 @@ def analyse(time, waves, frequency, vdd):
     period = 1.0 / frequency
     level = vdd / 2
     bits = [waves[bit] for bit in BITS]
-    segments = transfer.settled_segments(transfer.code_segments(time, bits, level), 3 * period)
-    sweep_segments = [segment for segment in segments if segment[0] > RELEASE]
-    duties = transfer.duty_per_code(time, waves["out"], level, sweep_segments, period)
-    codes = transfer.sweep(duties)
+    segments = transfer.settled_segments(transfer.code_segments(time, bits, level), 0.75 * period)
+    steps, _ = code_steps(frequency)
+    judged_from = next(when for when, step in steps if step == WALK[0])
+    measured = [segment for segment in segments[:-1] if segment[0] >= judged_from - 0.5 * period]
+    pulses = transfer.pulse_duties(time, waves["out"], level, measured, period, LATENCY, skip=HOLD - 1)
+    walk = [(code, duty) for code, duty, _ in pulses if WALK[0] <= code <= WALK[1]]
+    codes = transfer.sweep(walk, codes=range(WALK[0], WALK[1] + 1))
     figures = transfer.steps(codes)
-    errors = transfer.edge_count_errors(time, waves["in"], waves["out"], level, sweep_segments, period)
-    figures["lost_edges"] = int(sum(abs(error) for _, error in errors))
-    figures["lost_codes"] = int(np.count_nonzero(~np.isfinite(codes)))
-    figures["duty_code0_pct"] = float(codes[0])
-    figures["duty_code64_pct"] = float(codes[64])
-    figures["duty_code127_pct"] = float(codes[127])
-    finite = codes[np.isfinite(codes)]
-    figures["range_pct"] = float(finite.max() - finite.min()) if finite.size else float("nan")
-    figures["lsb_mean_pct"] = float((codes[figures["last_code"]] - codes[figures["first_code"]])
+    figures["first_code"] += WALK[0]
+    figures["last_code"] += WALK[0]
+    figures["lost_edges"] = int(sum(abs(error) for _, _, error in pulses))
+    figures["lost_codes"] = int(sum(1 for _, duty, _ in pulses if not np.isfinite(duty)))
+    extreme = {code: duty for code, duty, _ in reversed(pulses) if code in (0, 127)}
+    if set(extreme) != {0, 127}:
+        raise measure.MeasureError("the steps to codes 0 and 127 were not measured")
+    figures["duty_code0_pct"] = extreme[0]
+    figures["duty_code127_pct"] = extreme[127]
+    figures["duty_code64_pct"] = float(codes[64 - WALK[0]])
+    figures["lsb_mean_pct"] = float((codes[figures["last_code"] - WALK[0]] - codes[figures["first_code"] - WALK[0]])
                                     / (figures["last_code"] - figures["first_code"]))
     bit_edges = np.concatenate([np.concatenate([measure.crossings(time, bit, level, "rise", "code bit"),
                                                 measure.crossings(time, bit, level, "fall", "code bit")])
                                 for bit in bits])
-    bit_edges = bit_edges[bit_edges > RELEASE]
+    changes = np.array([start for start, _, _ in measured])
+    near = np.abs(bit_edges[:, None] - changes[None, :]).min(axis=1) < 0.25 * period
+    bit_edges = bit_edges[near]
     clock_edges = measure.crossings(time, waves["xedge.ckr"], waves["vdcc"].mean() / 2, "rise", "ckr")
     setup, hold = transfer.crossing_margins(bit_edges, clock_edges)
     figures["code_setup_ps"] = setup * 1e12
     figures["code_hold_ps"] = hold * 1e12
-    figures["vdcc_v"] = measure.average(time, waves["vdcc"], RELEASE, time[-1], "vdcc")
+    figures["vdcc_v"] = measure.average(time, waves["vdcc"], judged_from, time[-1], "vdcc")
+    for name in ("vdcc", "xeb.g", "ibr", "vdp"):
+        early = measure.average(time, waves[name], judged_from - 2 * period, judged_from, name)
+        late = measure.average(time, waves[name], time[-1] - 2 * period, time[-1], name)
+        figures[f"drift_{name.replace('.', '_')}_mv"] = (late - early) * 1e3
     return figures, codes
 
 
@@ -155,14 +292,16 @@ def run_case(context, tag, case, vvp):
     if seed is not None:
         context = copy.copy(context)
         context.netlist = mismatch(context.netlist, seed)
-    gate, summing = edge.bias_point(context, frequency)
+    levels = settled_levels(context, tag, frequency, duty)
     stop = stop_time(frequency)
     control = ("run\n"
                "let stop_time = time[length(time) - 1]\n"
                "echo \"sim_stop = $&stop_time\"\n"
+               "let points = length(time)\n"
+               "echo \"time_points = $&points\"\n"
                f"wrdata waves.txt {' '.join(f'v({name})' for name in VECTORS)}")
-    figures, folder = spice.run(context, f"{BENCH}_{tag}", deck(frequency, duty, vvp, gate, summing),
-                                control, expect=["sim_stop"], timeout=7200)
+    figures, folder = spice.run(context, f"{BENCH}_{tag}", deck(frequency, duty, vvp, levels, context.vdd),
+                                control, expect=["sim_stop", "time_points"], timeout=7200)
     log = (folder / "run.log").read_text()
     if "mismatched XSPICE/co-simulator" in log or "Unable to open" in log:
         raise spice.SpiceError(f"{tag}: the logic did not load, see {folder / 'run.log'}")
@@ -172,7 +311,9 @@ def run_case(context, tag, case, vvp):
         raise spice.SpiceError(f"{tag}: run stopped at {figures['sim_stop']:g} s of {stop:g} s")
     time, columns = spice.read_wrdata(folder / "waves.txt", len(VECTORS))
     result, codes = analyse(time, dict(zip(VECTORS, columns)), frequency, context.vdd)
-    np.savetxt(folder / "transfer.txt", codes, fmt="%.4f")
+    result["time_points"] = int(figures["time_points"])
+    np.savetxt(folder / "transfer.txt", np.column_stack([np.arange(WALK[0], WALK[1] + 1), codes]),
+               fmt=["%d", "%.4f"])
     return result
 
 

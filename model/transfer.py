@@ -66,6 +66,43 @@ def duty_per_code(time, value, level, segments, period, skip=1.5, tail=0.5, name
     return duties
 
 
+def pulse_duties(time, value, level, segments, period, latency, skip=0, name="out"):
+    """Duty in % of each segment's own pulses, with their edge error.
+
+    The pulses of a code are those whose rising edge lies from latency periods
+    after the code change to latency periods after the next one, less the
+    first skip of them. Each is taken from its rise to the fall that follows,
+    against the clock period, so a code held for a single period is read
+    alone. A segment gives nan where its pulse count is not the count of its
+    whole periods, or a pulse has no fall before the next rise or stays high
+    for a whole period. Returns (code, duty, pulses found less expected).
+    """
+    rises = crossings(time, value, level, "rise", name)
+    falls = crossings(time, value, level, "fall", name)
+    end = float(np.asarray(time, dtype=float)[-1])
+    results = []
+    for start, stop, code in segments:
+        expected = int(round((stop - start) / period)) - skip
+        if expected < 1 or abs(stop - start - (expected + skip) * period) > 0.25 * period:
+            raise MeasureError(f"{name}: code {code} at {start:g} s lasts {(stop - start) / period:.2f} periods")
+        low, high = start + (latency + skip) * period, stop + latency * period
+        if high > end:
+            raise MeasureError(f"{name}: the pulses of code {code} at {start:g} s run past the end")
+        inside = rises[(rises >= low) & (rises < high)]
+        highs = []
+        for rise in inside:
+            later = rises[rises > rise]
+            fall = falls[(falls > rise) & (falls < (later[0] if later.size else end))]
+            if fall.size == 1 and fall[0] - rise < period:
+                highs.append(fall[0] - rise)
+        error = int(inside.size - expected)
+        if error == 0 and len(highs) == expected:
+            results.append((code, 100.0 * float(np.mean(highs)) / period, 0))
+        else:
+            results.append((code, float("nan"), error if error else -1))
+    return results
+
+
 def edge_count_errors(time, clock, value, level, segments, period, skip=1.5, tail=0.5):
     """For each segment, rising edges of value less rising edges of clock over the same span."""
     clock_rises = crossings(time, clock, level, "rise", "clock")
@@ -99,8 +136,10 @@ def span_codes(duties, low=35.0, high=65.0):
     inside = np.nonzero((duties >= low) & (duties <= high))[0]
     if inside.size < 2:
         raise MeasureError(f"fewer than two codes give a duty between {low:g} and {high:g}%")
-    first = max(int(inside[0]) - 1, 0)
-    last = min(int(inside[-1]) + 1, duties.size - 1)
+    first = int(inside[0]) - 1
+    last = int(inside[-1]) + 1
+    if first < 0 or last > duties.size - 1:
+        raise MeasureError(f"the codes given do not reach past {low:g} to {high:g}% at both ends")
     return first, last
 
 

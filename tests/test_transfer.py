@@ -9,7 +9,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
 from model import transfer  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
@@ -159,3 +158,61 @@ def test_crossing_refuses_missing_edges():
         transfer.crossing_margins([], [0.0, 1.0])
     with pytest.raises(MeasureError):
         transfer.crossing_margins([0.5], [0.0])
+
+
+def held_codes(codes, periods_each, first=1):
+    """Segments of codes held periods_each periods, changing a quarter period
+    before a rising edge, from period first on."""
+    segments = []
+    for index, code in enumerate(codes):
+        start = (first + index * periods_each - 0.25) * PERIOD
+        segments.append((start, start + periods_each * PERIOD, code))
+    return segments
+
+
+def test_pulse_duties_reads_the_last_period_of_each_code():
+    # the first pulse of each code is disturbed and must be skipped
+    per_period = [0.5, 0.30, 0.40, 0.55, 0.46, 0.20, 0.52, 0.5]
+    time, value = clock(per_period, 1)
+    segments = held_codes([5, 6, 7], 2)
+    measured = transfer.pulse_duties(time, value, 0.5, segments, PERIOD, latency=0.25, skip=1)
+    assert [code for code, _, _ in measured] == [5, 6, 7]
+    for (_, duty, error), expected in zip(measured, [40.0, 46.0, 52.0]):
+        assert duty == pytest.approx(expected, abs=0.05)
+        assert error == 0
+    unskipped = transfer.pulse_duties(time, value, 0.5, segments, PERIOD, latency=0.25)
+    assert unskipped[0][1] == pytest.approx(35.0, abs=0.05)
+
+
+def test_pulse_duties_single_period_codes_and_swapped_edge():
+    time, value = clock([0.5, 0.30, 0.62, 0.5, 0.5], 1)
+    segments = held_codes([1, 2], 1)
+    direct = transfer.pulse_duties(time, value, 0.5, segments, PERIOD, latency=0.25)
+    assert [duty for _, duty, _ in direct] == [pytest.approx(30.0, abs=0.05), pytest.approx(62.0, abs=0.05)]
+    # with the edges swapped, each code's pulse rises where the clock fell
+    swapped = transfer.pulse_duties(time, 1 - value, 0.5, segments, PERIOD, latency=0.5)
+    assert swapped[0][1] == pytest.approx(70.0, abs=0.05)
+
+
+def test_pulse_duties_lost_pulse_gives_nan_and_edge_error():
+    time, value = clock([0.5, 0.40, 0.45, 0.45, 0.45, 0.5], 1)
+    value[(time > 2.5 * PERIOD) & (time < 4.5 * PERIOD)] = 0.0
+    measured = transfer.pulse_duties(time, value, 0.5, held_codes([3, 4], 2), PERIOD, latency=0.25)
+    assert measured[0][1] == pytest.approx(42.5, abs=0.05)
+    assert np.isnan(measured[1][1])
+    assert measured[1][2] < 0
+
+
+def test_pulse_duties_refuses_partial_periods_and_late_pulses():
+    time, value = clock([0.40, 0.45, 0.5], 1)
+    with pytest.raises(MeasureError):
+        transfer.pulse_duties(time, value, 0.5, [(0.0, 1.5 * PERIOD, 2)], PERIOD, latency=0.0)
+    with pytest.raises(MeasureError):
+        transfer.pulse_duties(time, value, 0.5, [(2 * PERIOD, 3 * PERIOD, 2)], PERIOD, latency=1.5)
+
+
+def test_steps_refuse_a_span_that_reaches_the_walk_end():
+    with pytest.raises(MeasureError):
+        transfer.steps(36.0 + 0.6 * np.arange(40))
+    with pytest.raises(MeasureError):
+        transfer.steps(64.0 - 0.6 * np.arange(40))
