@@ -252,7 +252,10 @@ def analyse(time, waves, frequency, vdd):
     segments = transfer.settled_segments(transfer.code_segments(time, bits, level), 0.75 * period)
     steps, _ = code_steps(frequency)
     judged_from = next(when for when, step in steps if step == WALK[0])
-    measured = [segment for segment in segments[:-1] if segment[0] >= judged_from - 0.5 * period]
+    jumps_from = next(when for when, step in steps if step == 127) - 0.5 * period
+    measured = [(start, stop, code) for start, stop, code in segments[:-1]
+                if (WALK[0] <= code <= WALK[1] and judged_from - 0.5 * period <= start < jumps_from)
+                or start >= jumps_from]
     pulses = transfer.pulse_duties(time, waves["out"], level, measured, period, LATENCY, skip=HOLD - 1)
     walk = [(code, duty) for code, duty, _ in pulses if WALK[0] <= code <= WALK[1]]
     codes = transfer.sweep(walk, codes=range(WALK[0], WALK[1] + 1))

@@ -168,3 +168,46 @@ Mismatch seed at tt (open)
   pulses. The carries into bits 5 and 6 sit at 0.55 to 0.7 of the mean step,
   so the floor needs either matched carry weights or a larger mean step, and
   a larger step moves the extreme codes out of the window at 4.5 GHz.
+
+Monitor bench cost
+  The direct runs took 17 to 23 CPU-minutes a case, since every code was
+  held four periods and the walk also covered codes 0 to 29 and 107 to 126.
+  The bench now steps the override with a logic clock of four edges a code,
+  so only codes 30 to 106 are held at the input clock's phase and the rest
+  pass 40 ps apart. A settling run of the bias, reg_dcc, edge_bias and the
+  disabled duty pump gives their levels at the start,
+  and KLU cut the CPU a time point by about 20%. With one period a code the
+  tt case at 4.5 GHz took 21 300 time points and 280 CPU-seconds, and with
+  two periods a code 31 900 points and 380 CPU-seconds on a loaded machine
+  (about 12 ms a point at the 2 ps bound, of which half the steps are below
+  1 ps). The 3 ps bound was not tried.
+
+Slow mirror gate of the array
+  The array's mirror gate carries 1 pF and its diode only about 8 uA, so from
+  any start away from its level it moves for 40 ns or more (0.367 to 0.261 V
+  over 22 ns at tt and 4.5 GHz). With the gate taken from a settling run whose
+  copy of the diode carried the same capacitor, the run started 110 mV off,
+  the ramps were too slow and codes 29 to 49 gave no pulse at tt. The copy of
+  the diode in the settling run now has no capacitor and its lines are taken
+  from the netlist, so it carries the array's own mismatch offsets. The gate
+  then settled within 8 mV over the walk at tt and within 6 ns at ss. vdcc
+  still fell by 15 to 20 mV in the first 6 ns and came back within 8 ns
+  (tt) and 16 ns (ss), so the first codes of the walk still see it.
+
+First periods after a carry
+  Read one period a code, the tt case at 4.5 GHz gave 64 and 96 about
+  0.35% off and one reversal at 65 to 66, where the direct run with four
+  periods a code gave none. Read in the second period, code 64 was still
+  0.5% high (step 63 to 64 of 1.07%, 64 to 65 of -0.13%). The duty after a
+  carry into bit 5 or 6 settles over more than one period, so the bench must
+  hold each code at least three periods before it matches the settled
+  transfer. This is not yet run.
+
+Monitor at ss and 4.5 GHz (open)
+  In the two-period bench at ss and 4.5 GHz the level converter's output
+  gave a period of 133 ps against the 222 ps clock and out lost its pulses
+  from code 72 on, with spikes of 4 to 18% at the carries into bits 4 and 5
+  (32, 48, 64). The mean step below code 71 was about 1%, twice the tt step.
+  The cause is not found. The ramp bias gate and the mirror gate were steady
+  over the walk and vdcc settled as at tt, so the larger step and the lost
+  pulses point at the ramp stages or the converter. No circuit was changed.
