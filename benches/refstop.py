@@ -2,6 +2,7 @@
 # refstop.py  loop with a stopped reference, fbclk edges counted
 # ----------------------------------------------------------------------------
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
@@ -39,10 +40,17 @@ DIVIDER_BITS = {"p0": 0, "p1": 0, "p2": 1, "s0": 0, "s1": 1}
 # From a settled start 4 ps still ends there in the prerun at ff.
 STEP = "3p"
 
+# The loop run hands over to later runs a few ns after the last reference
+# edge, which take up to 6 ps a step. A later run that stops with a time step
+# too small is continued from its last accepted point by the next one.
+HANDOVER = 3e-9
+LATE_STEP = "6p"
+CONTINUATIONS = 20
 
-def oscillator(vctrl, bands):
+
+def oscillator(vctrl, bands, kick=True):
     """Regulator, ring, taps and the tap loads; bands is one source line a bit."""
-    return (f"Vc vctrl 0 {vctrl}\n" if vctrl else "") + bands + (
+    lines = (f"Vc vctrl 0 {vctrl}\n" if vctrl else "") + bands + (
         "Xreg vdd 0 vctrl ibr en vreg reg\n"
         "Xring vreg 0 b0 b1 b2 b3 n1 n2 n3 ring\n"
         "Xtap vdd vreg 0 n1 n2 n3 ckdiv ckdcc ring_tap\n"
@@ -52,10 +60,11 @@ def oscillator(vctrl, bands):
         "Nload2p l2 ckdcc vdd vdd pmos_lvt l=20n nfin=4\n"
         "Nload3  l3 ckdcc 0   0   nmos_lvt l=20n nfin=4\n"
         "Nload3p l3 ckdcc vdd vdd pmos_lvt l=20n nfin=4\n"
-        "Cl2 l2 0 1f\nCl3 l3 0 1f\n"
-        "\n"
-        "* start kick, the ring otherwise rests at its metastable point\n"
-        "Ik 0 n1 pulse(0 300u 50p 5p 5p 30p 1)\n")
+        "Cl2 l2 0 1f\nCl3 l3 0 1f\n")
+    if not kick:
+        return lines
+    return lines + ("\n* start kick, the ring otherwise rests at its metastable point\n"
+                    "Ik 0 n1 pulse(0 300u 50p 5p 5p 30p 1)\n")
 
 
 def supplies():
@@ -89,10 +98,13 @@ def source_start(vdd, band):
     return ".ic " + " ".join(f"v({node})={value:g}" for node, value in levels.items()) + "\n"
 
 
-def divider(vdd):
+def divider(vdd, started=False):
     lines = "".join(f"V{name} {name} 0 {value * vdd:g}\n" for name, value in DIVIDER_BITS.items())
-    lines += f"Vstart start 0 pwl(0 0 {START:g} 0 {START + EDGE:g} {vdd:g})\n"
+    lines += (f"Vstart start 0 {vdd:g}\n" if started
+              else f"Vstart start 0 pwl(0 0 {START:g} 0 {START + EDGE:g} {vdd:g})\n")
     lines += "Xdiv vdd 0 ckdiv p0 p1 p2 s0 s1 start fbclk divider\n" + spice.parent("divider")
+    if started:
+        return lines
 
     # uic leaves the output flop low, which would raise fbclk at once and
     # set dn before the first reference edge
@@ -103,38 +115,112 @@ def options():
     return ".options method=trap rshunt=1e12\n"
 
 
-def simulate(context, name, body, stop, signals, uic=False):
+def simulate(context, name, body, stop, signals, uic=False, step=STEP, keep=()):
+    """Transient to stop, the signals as waveforms and the nodes in keep at the last point."""
     # A stop time on a whole number of steps can end in a time step too
     # small at the last point, so each run stops a little past it.
-    control = f"tran {STEP} {stop + 0.213e-9:.6g}{' uic' if uic else ''}\nwrdata {name}.txt {' '.join(signals)}\n"
-    tag = f"{BENCH}_{name}_t{context.temp:g}".replace("-", "m")
-    _, folder = spice.run(context, tag, body, control)
+    control = f"tran {step} {stop + 0.213e-9:.6g}{' uic' if uic else ''}\nwrdata {name}.txt {' '.join(signals)}\n"
+    if keep:
+        control += "let last = length(time) - 1\n" + "".join(f"print v({node})[last]\n" for node in keep)
+    _, folder = spice.run(context, tag(context, name), body, control)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", len(signals))
     if time[-1] < stop:
-        raise spice.SpiceError(f"{tag}: run stopped at {time[-1]:g} s")
-    return time, waves
+        raise spice.SpiceError(f"{tag(context, name)}: run stopped at {time[-1]:g} s")
+    if not keep:
+        return time, waves
+    return time, waves, last_values((folder / "run.log").read_text(), keep)
 
 
-def choose_band(context):
-    """The band whose frequency at the window centre is nearest the target."""
+def tag(context, name):
+    return f"{BENCH}_{name}_t{context.temp:g}".replace("-", "m")
+
+
+def last_values(log, nodes):
+    """Node voltages printed as 'v(node)[last] = value'."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^v\((\S+)\)\[last\]\s*=\s*(\S+)\s*$", line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise measure.MeasureError(f"unreadable value in {line.strip()!r}") from None
+    missing = [node for node in nodes if node not in values]
+    if missing:
+        raise measure.MeasureError(f"no last value for {len(missing)} nodes, {', '.join(missing[:4])}")
+    if not all(np.isfinite(values[node]) for node in nodes):
+        raise measure.MeasureError("a last node voltage is not finite")
+    return {node: values[node] for node in nodes}
+
+
+def node_names(context, body):
+    """Nodes of a deck, from a run of two steps; internal device nodes left out."""
+    _, folder = spice.run(context, tag(context, "nodes"), body, f"tran {STEP} 6p uic\ndisplay\n")
+    names = re.findall(r"(?m)^\s+(\S+)\s+: voltage,", (folder / "run.log").read_text())
+    names = [name for name in names if "#" not in name]
+    if len(names) < 10:
+        raise measure.MeasureError(f"only {len(names)} nodes listed in the deck")
+    return names
+
+
+def band_frequencies(context, bands, name):
+    """ckdiv frequency at the window centre for each band, one segment a band."""
     vdd = context.vdd
     centre = (WINDOW_LOW + vdd - WINDOW_TOP_DROP) / 2
     lines = []
     for bit in range(4):
-        points = ["0 0"]
-        for band in range(1, BANDS):
-            time = START + band * SEGMENT
-            before, after = ((band - 1) >> bit) & 1, (band >> bit) & 1
+        points = [f"0 {((bands[0] >> bit) & 1) * vdd:g}"]
+        for index in range(1, len(bands)):
+            time = START + index * SEGMENT
+            before, after = (bands[index - 1] >> bit) & 1, (bands[index] >> bit) & 1
             points += [f"{time - 10e-12:.10g} {before * vdd:g}", f"{time + 10e-12:.10g} {after * vdd:g}"]
         lines.append(f"Vb{bit} b{bit} 0 pwl({' '.join(points)})")
     body = supplies() + oscillator(f"dc {centre:.6g}", "\n".join(lines) + "\n") + prescaler_load() + options()
-    time, (clock,) = simulate(context, "bands", body, START + BANDS * SEGMENT, ["v(ckdiv)"])
-    frequencies = []
-    for band in range(BANDS):
-        begin = START + band * SEGMENT
-        frequencies.append(measure.frequency(time, clock, vdd / 2, begin + SETTLE, begin + SEGMENT,
-                                             name=f"ckdiv band {band}"))
-    return int(np.argmin(np.abs(np.log(np.array(frequencies) / TARGET)))), frequencies
+    time, (clock,) = simulate(context, name, body, START + len(bands) * SEGMENT, ["v(ckdiv)"])
+    frequencies = {}
+    for index, band in enumerate(bands):
+        begin = START + index * SEGMENT
+        frequencies[band] = measure.frequency(time, clock, vdd / 2, begin + SETTLE, begin + SEGMENT,
+                                              name=f"ckdiv band {band}")
+    return frequencies
+
+
+def predicted_band(lowest, highest, target):
+    """Band for target, with the period taken as linear in the band code.
+
+    lowest and highest are the frequencies of band 0 and the last band.
+    """
+    if not (np.isfinite(lowest) and np.isfinite(highest)) or not lowest > highest > 0:
+        raise measure.MeasureError("the frequency does not fall from the first band to the last")
+    share = (1 / target - 1 / lowest) / (1 / highest - 1 / lowest)
+    return int(np.clip(np.rint(share * (BANDS - 1)), 0, BANDS - 1))
+
+
+def nearest_band(frequencies, target):
+    """Band of the measured ones whose frequency is nearest target on a log scale."""
+    bands = sorted(frequencies)
+    errors = [abs(np.log(frequencies[band] / target)) for band in bands]
+    return bands[int(np.argmin(errors))]
+
+
+def choose_band(context):
+    """The band whose frequency at the window centre is nearest the target.
+
+    The two end bands give a first guess. Since the frequency falls with the
+    band code, the nearest band is found once both its neighbours are
+    measured as well.
+    """
+    frequencies = band_frequencies(context, [0, BANDS - 1], "bands")
+    guess = predicted_band(frequencies[0], frequencies[BANDS - 1], TARGET)
+    wanted = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < BANDS]
+    for run in range(BANDS):
+        missing = [band for band in wanted if band not in frequencies]
+        if not missing:
+            break
+        frequencies.update(band_frequencies(context, missing, f"neighbours{run}"))
+        best = nearest_band(frequencies, TARGET)
+        wanted = [band for band in (best - 1, best, best + 1) if 0 <= band < BANDS]
+    return nearest_band(frequencies, TARGET), frequencies
 
 
 def target_level(levels, frequencies, target):
@@ -188,8 +274,8 @@ def operating_point(context, band, level):
     return levels
 
 
-def initial(levels, names):
-    chosen = [f"v({node})={value:.6g}" for node, value in levels.items() if node.split(".")[0] in names]
+def initial(levels, names, digits=6):
+    chosen = [f"v({node})={value:.{digits}g}" for node, value in levels.items() if node.split(".")[0] in names]
     return "".join(f".ic {' '.join(chosen[index:index + 8])}\n" for index in range(0, len(chosen), 8))
 
 
@@ -197,19 +283,31 @@ OSCILLATOR_NODES = {"xreg", "xring", "xtap", "vreg", "ibr", "n1", "n2", "n3", "c
 
 
 def feedback_edges(context, band, level, levels):
-    """First fbclk edges with vctrl held, which the reference edges copy."""
+    """First fbclk edges with vctrl held, which the reference edges copy.
+
+    The run ends after two divided edges, and the later edges follow at the
+    period between them, since the ring has settled by the first one.
+    """
     vdd = context.vdd
     body = (supplies() + oscillator(f"dc {level:.6g}", fixed_band(vdd, band)) + divider(vdd)
             + initial(levels, OSCILLATOR_NODES) + source_start(vdd, band) + options())
 
     # the first divided edge comes less than one period after start
-    stop = START + (REFERENCE_EDGES + 0.5) * DIVIDE / TARGET
+    stop = START + 2.25 * DIVIDE / TARGET
     time, (fbclk,) = simulate(context, "prerun", body, stop, ["v(fbclk)"], uic=True)
     edges = measure.crossings(time, fbclk, vdd / 2, "rise", "fbclk")
-    edges = edges[edges > START]
-    if edges.size < REFERENCE_EDGES:
+    return following_edges(edges[edges > START], REFERENCE_EDGES)
+
+
+def following_edges(edges, count):
+    """The first two edges and the ones after them at the period between them."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
         raise measure.MeasureError(f"fbclk gave {edges.size} edges before the reference stops")
-    return edges[:REFERENCE_EDGES]
+    period = edges[1] - edges[0]
+    if not 0.5 * DIVIDE / TARGET < period < 2 * DIVIDE / TARGET:
+        raise measure.MeasureError(f"fbclk period of {period * 1e9:.3f} ns in the prerun")
+    return edges[0] + period * np.arange(count)
 
 
 def detector_and_pump():
@@ -228,20 +326,73 @@ def reference_source(vdd, edges):
 
 
 def loop_run(context, band, level, edges, levels):
+    """Loop from lock through the stop, then the rest of the window in later runs.
+
+    The later runs start from the node voltages at the end of the first,
+    with an operating point that holds them, since uic would start the
+    devices' internal nodes at 0 V.
+    """
     vdd = context.vdd
     levels = dict(levels, **{"vctrl": level, "vc1": level})
-    body = (supplies()
-            + "Ibp ibp 0 dc 10u\nCibp ibp 0 10f\n"
-            + reference_source(vdd, edges)
-            + detector_and_pump()
-            + oscillator("", fixed_band(vdd, band))
-            + divider(vdd)
-            + initial(levels, OSCILLATOR_NODES | {"xpfd", "xcp", "vc1", "vctrl", "ibp", "up", "upb", "dn", "dnb"})
-            + source_start(vdd, band) + ".ic v(refs)=0 v(ref)=0\n"
-            + options())
-    stop = edges[-1] + AFTER_STOP
+    loop = supplies() + "Ibp ibp 0 dc 10u\nCibp ibp 0 10f\n" + detector_and_pump()
+    early = (loop
+             + reference_source(vdd, edges)
+             + oscillator("", fixed_band(vdd, band))
+             + divider(vdd)
+             + initial(levels, OSCILLATOR_NODES | {"xpfd", "xcp", "vc1", "vctrl", "ibp", "up", "upb", "dn", "dnb"})
+             + source_start(vdd, band) + ".ic v(refs)=0 v(ref)=0\n"
+             + options())
     signals = ["v(ref)", "v(fbclk)", "v(ckdiv)", "v(vctrl)", "v(vreg)"]
-    return simulate(context, "loop", body, stop, signals, uic=True)
+    nodes = node_names(context, early)
+    time, waves, state = simulate(context, "loop", early, edges[-1] + HANDOVER, signals, uic=True, keep=nodes)
+
+    late = (loop
+            + "Vref refs 0 0\nRref refs ref 50\n"
+            + oscillator("", fixed_band(vdd, band), kick=False)
+            + divider(vdd, started=True))
+    late_time, late_waves = continued_run(context, late, state, edges[-1] + AFTER_STOP - time[-1], signals)
+    time = np.concatenate([time, time[-1] + late_time])
+    waves = [np.concatenate([wave, late_wave]) for wave, late_wave in zip(waves, late_waves)]
+    return time, waves
+
+
+def continued_run(context, deck, state, stop, signals):
+    """Runs of deck from the node voltages in state until stop.
+
+    Each run starts from the last accepted point of the one before, so a run
+    that ends in a time step too small loses no time. The points after the
+    first of each run are returned, with time from the first start.
+    """
+    nodes = list(state)
+    times, waves = [], []
+    elapsed = 0.0
+    for index in range(CONTINUATIONS + 1):
+        name = f"late{index}"
+        body = deck + initial(state, {node.split(".")[0] for node in nodes}, digits=10) + options()
+        try:
+            time, wave, state = simulate(context, name, body, stop - elapsed, signals, step=LATE_STEP, keep=nodes)
+            finished = True
+        except spice.SpiceError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            time, wave, state = stopped_run(context, name, signals, nodes)
+            finished = False
+        times.append(elapsed + time[1:])
+        waves.append([values[1:] for values in wave])
+        elapsed += time[-1]
+        if finished:
+            return np.concatenate(times), [np.concatenate(parts) for parts in zip(*waves)]
+    raise spice.SpiceError(f"the run after the stop still stopped early after {CONTINUATIONS} continuations")
+
+
+def stopped_run(context, name, signals, nodes):
+    """Waveforms and last node voltages of a run that ended in a time step too small."""
+    folder = context.folder / tag(context, name)
+    log = (folder / "run.log").read_text()
+    if "Timestep too small" not in log or spice.DONE_MARK not in log:
+        raise spice.SpiceError(f"{name}: run did not end in a time step too small")
+    time, waves = spice.read_wrdata(folder / f"{name}.txt", len(signals))
+    return time, waves, last_values(log, nodes)
 
 
 def edges_after(edges, time):

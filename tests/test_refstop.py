@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.measure import MeasureError
+from model.spice import SpiceError
 
 spec = importlib.util.spec_from_file_location("refstop_bench", ROOT / "benches" / "refstop.py")
 refstop = importlib.util.module_from_spec(spec)
@@ -76,3 +77,91 @@ def test_source_start_sets_band_and_ratio_bits():
     assert {name: float(value) for name, value in levels.items()} == pytest.approx(
         {"vdd": 0.7, "en": 0.7, "start": 0.0, "b0": 0.0, "b1": 0.7, "b2": 0.0, "b3": 0.0,
          "p0": 0.0, "p1": 0.0, "p2": 0.7, "s0": 0.0, "s1": 0.7})
+
+
+def test_predicted_band_from_a_period_linear_in_the_code():
+    # periods of 100 ps in band 0 and 250 ps in band 15, 10 ps a step
+    assert refstop.predicted_band(10e9, 4e9, 1 / 160e-12) == 6
+    assert refstop.predicted_band(10e9, 4e9, 1 / 100e-12) == 0
+    assert refstop.predicted_band(10e9, 4e9, 1 / 250e-12) == 15
+    assert refstop.predicted_band(10e9, 4e9, 20e9) == 0
+    assert refstop.predicted_band(10e9, 4e9, 1e9) == 15
+
+
+def test_predicted_band_refuses_a_rising_or_garbled_curve():
+    with pytest.raises(MeasureError):
+        refstop.predicted_band(4e9, 10e9, 5e9)
+    with pytest.raises(MeasureError):
+        refstop.predicted_band(np.nan, 4e9, 5e9)
+
+
+def test_nearest_band_on_a_log_scale_in_both_orders():
+    # 4.5 GHz lies 12.5% above 4 GHz and 10% below 5 GHz
+    assert refstop.nearest_band({3: 5e9, 4: 4e9}, 4.5e9) == 3
+    assert refstop.nearest_band({3: 4e9, 4: 5e9}, 4.5e9) == 4
+    assert refstop.nearest_band({0: 9e9, 7: 4.4e9, 8: 4.7e9, 15: 2e9}, 4.5e9) == 7
+
+
+def test_following_edges_keep_the_measured_period():
+    edges = refstop.following_edges([3.5e-9, 7.49e-9, 11e-9], 3)
+    assert edges == pytest.approx([3.5e-9, 7.49e-9, 11.48e-9])
+
+
+def test_following_edges_refuse_one_edge_or_a_wrong_period():
+    with pytest.raises(MeasureError):
+        refstop.following_edges([3.5e-9], 3)
+    with pytest.raises(MeasureError):
+        refstop.following_edges([3.5e-9, 3.7e-9], 3)
+    with pytest.raises(MeasureError):
+        refstop.following_edges([3.5e-9, 20e-9], 3)
+
+
+def test_last_values_reads_every_node():
+    log = "v(n1)[last] = 1.250000000e-01\nnoise line\n  v(xreg.gate)[last] = -2.5e-03\n"
+    assert refstop.last_values(log, ["n1", "xreg.gate"]) == {"n1": 0.125, "xreg.gate": -0.0025}
+
+
+def test_last_values_refuses_a_missing_or_garbled_node():
+    with pytest.raises(MeasureError):
+        refstop.last_values("v(n1)[last] = 0.1\n", ["n1", "n2"])
+    with pytest.raises(MeasureError):
+        refstop.last_values("v(n1)[last] = abc\n", ["n1"])
+    with pytest.raises(MeasureError):
+        refstop.last_values("v(n1)[last] = nan\n", ["n1"])
+
+
+class Stopped:
+    temp = 25.0
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def write_run(folder, log, rows):
+    run = folder / "refstop_late0_t25"
+    run.mkdir()
+    (run / "run.log").write_text(log)
+    (run / "late0.txt").write_text("".join(f"{time:g} {value:g}\n" for time, value in rows))
+
+
+def test_stopped_run_returns_the_accepted_points(tmp_path):
+    log = ("doAnalyses: TRAN:  Timestep too small; time = 1e-10\nv(n1)[last] = 0.2\n"
+           "run_finished_marker\n")
+    write_run(tmp_path, log, [(0, 0.1), (1e-11, 0.15), (2e-11, 0.2)])
+    time, (n1,), state = refstop.stopped_run(Stopped(tmp_path), "late0", ["v(n1)"], ["n1"])
+    assert time[-1] == pytest.approx(2e-11)
+    assert n1[-1] == pytest.approx(0.2)
+    assert state == {"n1": pytest.approx(0.2)}
+
+
+def test_stopped_run_refuses_a_run_that_did_not_stop_on_the_step(tmp_path):
+    write_run(tmp_path, "v(n1)[last] = 0.2\nrun_finished_marker\n", [(0, 0.1), (1e-11, 0.15), (2e-11, 0.2)])
+    with pytest.raises(SpiceError):
+        refstop.stopped_run(Stopped(tmp_path), "late0", ["v(n1)"], ["n1"])
+
+
+def test_stopped_run_refuses_a_run_that_never_finished(tmp_path):
+    write_run(tmp_path, "doAnalyses: TRAN:  Timestep too small\nv(n1)[last] = 0.2\n",
+              [(0, 0.1), (1e-11, 0.15), (2e-11, 0.2)])
+    with pytest.raises(SpiceError):
+        refstop.stopped_run(Stopped(tmp_path), "late0", ["v(n1)"], ["n1"])
