@@ -40,12 +40,13 @@ DIVIDER_BITS = {"p0": 0, "p1": 0, "p2": 1, "s0": 0, "s1": 1}
 # From a settled start 4 ps still ends there in the prerun at ff.
 STEP = "3p"
 
-# The loop run hands over to later runs a few ns after the last reference
-# edge, which take up to 6 ps a step. A later run that stops with a time step
-# too small is continued from its last accepted point by the next one.
+# A run after the stop that ends in a time step too small is continued from
+# its last accepted point at the next smaller bound for 20 ns, since at ff
+# 6 ps fails within a few ns while 5 ps holds once the ring has slowed.
 HANDOVER = 3e-9
-LATE_STEP = "6p"
-CONTINUATIONS = 20
+LATE_STEPS = ("6p", "5p", "4p", STEP)
+RECOVERY = 20e-9
+CONTINUATIONS = 60
 
 
 def oscillator(vctrl, bands, kick=True):
@@ -360,17 +361,21 @@ def continued_run(context, deck, state, stop, signals):
     """Runs of deck from the node voltages in state until stop.
 
     Each run starts from the last accepted point of the one before, so a run
-    that ends in a time step too small loses no time. The points after the
+    that ends in a time step too small loses no time, and the runs after it
+    take the next smaller bound until RECOVERY later. The points after the
     first of each run are returned, with time from the first start.
     """
     nodes = list(state)
     times, waves = [], []
     elapsed = 0.0
+    level, recovery = 0, None
     for index in range(CONTINUATIONS + 1):
         name = f"late{index}"
         body = deck + initial(state, {node.split(".")[0] for node in nodes}, digits=10) + options()
+        end = min(recovery, stop) if recovery else stop
         try:
-            time, wave, state = simulate(context, name, body, stop - elapsed, signals, step=LATE_STEP, keep=nodes)
+            time, wave, state = simulate(context, name, body, end - elapsed, signals, step=LATE_STEPS[level],
+                                         keep=nodes)
             finished = True
         except spice.SpiceError as error:
             if "Timestep too small" not in str(error):
@@ -380,8 +385,13 @@ def continued_run(context, deck, state, stop, signals):
         times.append(elapsed + time[1:])
         waves.append([values[1:] for values in wave])
         elapsed += time[-1]
-        if finished:
+        if finished and end >= stop:
             return np.concatenate(times), [np.concatenate(parts) for parts in zip(*waves)]
+        if finished:
+            level, recovery = 0, None
+        else:
+            level = min(level + 1, len(LATE_STEPS) - 1)
+            recovery = recovery or elapsed + RECOVERY
     raise spice.SpiceError(f"the run after the stop still stopped early after {CONTINUATIONS} continuations")
 
 

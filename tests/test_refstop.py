@@ -165,3 +165,52 @@ def test_stopped_run_refuses_a_run_that_never_finished(tmp_path):
               [(0, 0.1), (1e-11, 0.15), (2e-11, 0.2)])
     with pytest.raises(SpiceError):
         refstop.stopped_run(Stopped(tmp_path), "late0", ["v(n1)"], ["n1"])
+
+
+def test_continued_run_joins_runs_and_lowers_the_bound_after_a_stop(monkeypatch):
+    # the first run stops at 1 ns, the runs after it finish their spans
+    calls = []
+
+    def simulate(context, name, body, stop, signals, step, keep):
+        calls.append((name, step, stop))
+        if name == "late0":
+            raise SpiceError(f"{name}: ngspice reported 'Timestep too small'")
+        time = np.linspace(0, stop, 5)
+        return time, [time * 1e9], {"n1": 0.1}
+
+    def stopped_run(context, name, signals, nodes):
+        time = np.linspace(0, 1e-9, 3)
+        return time, [time * 1e9], {"n1": 0.2}
+
+    monkeypatch.setattr(refstop, "simulate", simulate)
+    monkeypatch.setattr(refstop, "stopped_run", stopped_run)
+    time, (wave,) = refstop.continued_run(None, "", {"n1": 0.0}, 50e-9, ["v(n1)"])
+    assert [(name, step) for name, step, _ in calls] == [("late0", "6p"), ("late1", "5p"), ("late2", "6p")]
+    assert calls[1][2] == pytest.approx(20e-9)
+    assert calls[2][2] == pytest.approx(29e-9)
+    assert np.all(np.diff(time) > 0)
+    assert time[-1] == pytest.approx(50e-9)
+    assert wave[-1] == pytest.approx(29.0)
+
+
+def test_continued_run_gives_up_after_its_count(monkeypatch):
+    def simulate(context, name, body, stop, signals, step, keep):
+        raise SpiceError(f"{name}: ngspice reported 'Timestep too small'")
+
+    def stopped_run(context, name, signals, nodes):
+        time = np.linspace(0, 1e-12, 3)
+        return time, [time], {"n1": 0.2}
+
+    monkeypatch.setattr(refstop, "simulate", simulate)
+    monkeypatch.setattr(refstop, "stopped_run", stopped_run)
+    with pytest.raises(SpiceError):
+        refstop.continued_run(None, "", {"n1": 0.0}, 50e-9, ["v(n1)"])
+
+
+def test_continued_run_passes_other_failures_on(monkeypatch):
+    def simulate(context, name, body, stop, signals, step, keep):
+        raise SpiceError(f"{name}: ngspice did not finish")
+
+    monkeypatch.setattr(refstop, "simulate", simulate)
+    with pytest.raises(SpiceError, match="did not finish"):
+        refstop.continued_run(None, "", {"n1": 0.0}, 50e-9, ["v(n1)"])
