@@ -41,8 +41,9 @@ DIVIDER_BITS = {"p0": 0, "p1": 0, "p2": 1, "s0": 0, "s1": 1}
 STEP = "3p"
 
 # A run after the stop that ends in a time step too small is continued from
-# its last accepted point at the next smaller bound for 20 ns, since at ff
-# 6 ps fails within a few ns while 5 ps holds once the ring has slowed.
+# its last accepted point at the next smaller bound for 20 ns, and a span
+# that holds is followed by one at the next larger bound. At ff 6 ps fails
+# within a few ns and 5 ps within about 10 ns, while 4 ps holds.
 HANDOVER = 3e-9
 LATE_STEPS = ("6p", "5p", "4p", STEP)
 RECOVERY = 20e-9
@@ -361,9 +362,10 @@ def continued_run(context, deck, state, stop, signals):
     """Runs of deck from the node voltages in state until stop.
 
     Each run starts from the last accepted point of the one before, so a run
-    that ends in a time step too small loses no time, and the runs after it
-    take the next smaller bound until RECOVERY later. The points after the
-    first of each run are returned, with time from the first start.
+    that ends in a time step too small loses no time. The run after it takes
+    the next smaller bound for RECOVERY, and the run after a span that held
+    the next larger one. The points after the first of each run are
+    returned, with time from the first start.
     """
     nodes = list(state)
     times, waves = [], []
@@ -388,10 +390,10 @@ def continued_run(context, deck, state, stop, signals):
         if finished and end >= stop:
             return np.concatenate(times), [np.concatenate(parts) for parts in zip(*waves)]
         if finished:
-            level, recovery = 0, None
+            level = max(level - 1, 0)
         else:
             level = min(level + 1, len(LATE_STEPS) - 1)
-            recovery = recovery or elapsed + RECOVERY
+        recovery = elapsed + RECOVERY if level else None
     raise spice.SpiceError(f"the run after the stop still stopped early after {CONTINUATIONS} continuations")
 
 

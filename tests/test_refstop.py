@@ -214,3 +214,25 @@ def test_continued_run_passes_other_failures_on(monkeypatch):
     monkeypatch.setattr(refstop, "simulate", simulate)
     with pytest.raises(SpiceError, match="did not finish"):
         refstop.continued_run(None, "", {"n1": 0.0}, 50e-9, ["v(n1)"])
+
+
+def test_continued_run_raises_the_bound_one_step_after_a_span_that_held(monkeypatch):
+    # 6 and 5 ps stop after 1 ns, 4 ps holds
+    calls = []
+
+    def simulate(context, name, body, stop, signals, step, keep):
+        calls.append(step)
+        if step in ("6p", "5p"):
+            raise SpiceError(f"{name}: ngspice reported 'Timestep too small'")
+        time = np.linspace(0, stop, 5)
+        return time, [time], {"n1": 0.1}
+
+    def stopped_run(context, name, signals, nodes):
+        time = np.linspace(0, 1e-9, 3)
+        return time, [time], {"n1": 0.2}
+
+    monkeypatch.setattr(refstop, "simulate", simulate)
+    monkeypatch.setattr(refstop, "stopped_run", stopped_run)
+    time, _ = refstop.continued_run(None, "", {"n1": 0.0}, 60e-9, ["v(n1)"])
+    assert calls[:6] == ["6p", "5p", "4p", "5p", "4p", "5p"]
+    assert time[-1] == pytest.approx(60e-9)
