@@ -165,10 +165,119 @@ After the change
    than 0.1825, 0.1721 and 0.1954 V. The bands chosen were 2, 0 and 12 at 0.391,
    0.437 and 0.407 V. The row stays unmet at ff.
 
-Budget still missed
-   The bench takes 20 to 25 CPU-minutes a corner on the shared machine
-   against 2. The 300 ns after the stop are about 104000 points of the
-   366-device loop deck at the 3 ps bound that converges, and 2 minutes
-   would cover about 30 ns of them. Meeting the budget needs a shorter
-   window or a count from the floor period with a proven bound on how far
-   the ring still slows. Neither was done.
+Budget still missed after the first change
+   The bench took 20 to 25 CPU-minutes a corner on the shared machine
+   against 2. The 300 ns after the stop were about 104000 points of the
+   366-device loop deck at the 3 ps bound, and 2 minutes would cover about
+   30 ns of them.
+
+Cause of the time step too small
+   The failure does not need the loop. Three inverters of 2, 2 and 4 LVT
+   fins with 1 fF on each output, driven by an ideal sine at 1.5 GHz,
+   stopped with "timestep too small" at a 20 ps bound with trap and with
+   gear integration, and one inverter driving the gate of a single NMOS
+   stopped at 50 ps. With ``set ngdebug`` the node of the ideal source reads
+   NaN from the first failed solve on, so the step cut to 1e-23 s never
+   recovers. The transient loop in ngspice's dctran.c cuts the step by 8
+   after a failed solve and starts the next solve from the last iterate, so
+   one NaN iterate ends the run. In a copy of the tt card with
+   ``igcmod = 0`` (a check only, the kit's card is unchanged) the chain ran
+   at 20 ps and the gate load at 50 ps, so the NaN comes from the gate
+   tunnelling current of BSIM-CMG. The iterate at which it appears was not
+   traced. On the deck of regulator, ring and taps, ``gmin`` 1e-10, no
+   ``rshunt``, ``itl4`` up to 100 and ``reltol`` 1e-4 did not remove it at
+   20 ps. ``trtol`` 0.2 let the chain run at 20 ps and that deck at 10 ps,
+   but not that deck at 20 ps or the loop deck at 10 ps. The failing step
+   traced in the loop deck fell on a ckdiv edge, where the prescaler's
+   dynamic nodes switch within one step. A run continued from the loop
+   deck's state 25 ns into a run with the reference held low (tt) held 6 ps
+   for 5 ns and stopped after 0.08 and 0.09 ns with 10 and 8 ps.
+
+Continuing a run from its node voltages
+   A run that starts with ``uic`` from every node voltage of another run
+   does not continue it. The devices' internal nodes cannot take an initial
+   condition and start at 0 V, and at the first step ckdiv jumped from
+   0.70 V to 0.86 V and fbclk from 0 V to 0.23 V. Without ``uic`` the
+   operating point holds every node at its value and solves the internal
+   nodes, and the run continues without a step in any node.
+
+Second change
+   Three changes were made to the bench.
+
+   * The band search measures bands 0 and 15 at the window centre, takes
+     the period as linear in the band code to guess the band, and measures
+     the guess and its neighbours. Since the frequency falls with the code,
+     the nearest band is known once both its neighbours are measured. This
+     takes 5 segments in two runs instead of 16, and chose the same bands
+     (2, 0 and 12 at tt, ss and ff).
+   * The prerun stops after the second divided edge, and the third
+     reference edge follows at the period between the first two. At tt it
+     came 0.7 ps before the third edge of the longer prerun.
+   * The loop run ends 3 ns after the last reference edge and prints every
+     node voltage. Later runs start from them through the operating point
+     above, with a 6 ps bound. A run that ends in a time step too small is
+     continued from its last accepted point at the next smaller bound (5, 4
+     and 3 ps) for 20 ns, and each 20 ns that hold are followed by a run at
+     the next larger bound, with at most 60 runs. At tt the 6 ps runs
+     stopped twice, at 0.4 ns and 19 ns after their starts, and 5 ps held.
+     At ss the 6 ps run held the whole window. At ff 6 ps stopped within
+     0.2 to 7 ns, 5 ps within 0.5 to 20 ns and 4 ps held except at the
+     first start, where the ring still ran at 4.5 GHz and 3 ps took the first
+     20 ns.
+
+   The figures did not move at any corner. The fbclk edges came within
+   20 ps (tt), 12 ps (ss) and 34 ps (ff) of those of the single 3 ps run
+   over 290 ns, vreg within 0.15 mV and vctrl within 0.6 mV over the
+   window.
+
+CPU after the second change
+   The table below gives the CPU seconds of each part of ``python3
+   benches/refstop.py --corner C`` (transistors with wire loads) before the
+   second change (commit 7e0ad39) and after it, measured the same day on the
+   shared machine. The tt figure before the change is the whole bench only.
+   The ss run after the change was made before the step-up rule, which it
+   never reached, since no run at ss stopped early.
+
+   ==========================  ======  =====  ======  =====  ======  =====
+   Part                        tt      tt     ss      ss     ff      ff
+                               before  after  before  after  before  after
+   ==========================  ======  =====  ======  =====  ======  =====
+   band search                 \-      11.8   23.7    9.6    29.3    10.1
+   levels                      \-      9.4    9.9     11.9   10.9    9.0
+   operating point             \-      0.9    0.7     0.8    4.4     3.5
+   prerun                      \-      21.6   28.8    21.5   31.6    15.9
+   loop to 3 ns after stop     \-      71.8   1171.5  70.5   937.5   51.9
+   runs after the stop         \-      496.0  \-      579.5  \-      720.8
+   whole bench                 1073    612    1235    694    1014    811
+   ==========================  ======  =====  ======  =====  ======  =====
+
+   Before the change the loop run held the whole window. The count was 9 at
+   tt, 13 at ss and 5 at ff before and after, with the ring at no less than
+   0.428, 0.637 and 0.201 GHz. The same tt bench with the first form of the
+   continuation (6 ps after every stop) took 781 CPU seconds earlier the
+   same day, so the CPU time of one deck moves by about 20% with the load
+   of the machine.
+
+Budget still missed after the second change
+   The bench takes 10 to 14 CPU-minutes a corner against 2. The window
+   after the stop is about 50000 points of the whole loop deck at 6 ps, and
+   its cost is the device evaluations (92% of the time, about 3.8 Newton
+   iterations a point). Bounds of 8 and 10 ps stopped within 0.1 ns at tt,
+   so continued runs at those bounds would stop on most ckdiv edges. A cheaper window needs either a
+   solver that restarts from the last accepted point within a run, or a
+   model card on which the gate current stays finite at any iterate. Neither
+   is in the bench's reach.
+
+Lock point at the bottom of the window at ff
+   Starting the ff case from a lock at N = 18 near the bottom of the control
+   window was not run, because no lock point there is one the loop can sit
+   at at -40 C. The band search selects the band with vc1 at the window
+   centre, so at the temperature of the search the loop locks within about
+   one band step of the centre (0.407 V in band 12 at ff and -40 C). In band
+   12 with vctrl at the centre the ring ran at 4.497 GHz at -40 C and
+   4.759 GHz at 105 C (ff, regulator, ring and taps on transistors with
+   wire loads, ``band_frequencies`` of the bench), so a band chosen at a
+   higher temperature locks higher, not lower, once the die cools to -40 C.
+   A lock near 0.25 V at -40 C would need a band chosen colder than -40 C.
+   The case stays at the lock point near the centre, and the row stays
+   unmet at ff.
