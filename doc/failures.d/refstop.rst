@@ -255,8 +255,9 @@ CPU after the second change
    tt, 13 at ss and 5 at ff before and after, with the ring at no less than
    0.428, 0.637 and 0.201 GHz. The same tt bench with the first form of the
    continuation (6 ps after every stop) took 781 CPU seconds earlier the
-   same day, so the CPU time of one deck moves by about 20% with the load
-   of the machine.
+   same day, and the final bench took 693 at tt and 656 at ss with the same
+   figures, so the CPU time of one deck moves by about 20% with the load of
+   the machine.
 
 Budget still missed after the second change
    The bench takes 10 to 14 CPU-minutes a corner against 2. The window
