@@ -2,9 +2,12 @@
 # loop.py  closed loop on transistors from a phase error
 # ----------------------------------------------------------------------------
 import argparse
+import copy
+import importlib.util
 import re
 import resource
 import sys
+import time as time_module
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from model import measure, spice  # noqa: E402
+from model import characterise, measure, spice  # noqa: E402
+from model.loop import ModelError, SampledLoop, lock_vctrl  # noqa: E402
 
 FREF             = 250e6
 NDIV             = 16
@@ -21,36 +25,53 @@ START            = 2e-9
 STEP             = 4e-12
 SETTLE           = 10e-9
 SNAPSHOT         = 3e-9
-PROBE_EDGES      = 2
-STOP_CYCLES      = 36
+PROBE_PERIODS    = 2.6
+STOP_CYCLES      = 20
+MODEL_EDGES      = 10
 CODE_STEP_AFTER  = 1
 CODE_STEP_CYCLES = 11
 CODE_BITS        = ("c0", "c1", "c2", "c3", "c4", "c5", "c6")
 MID_CODE         = 64
 
-# Step bound a corner. Above it ngspice stops with a time step too small at
-# fast CMOS edges: 4 ps failed at tt at 78 ns and at ss at 55 ns, and 4 and
-# 3 ps failed at ff. tt and ss locked at 3 ps with the regulated pump.
-STEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
+# Step bounds a corner, tried in turn. A larger bound ends in a time step
+# too small where the kit's gate current turns a Newton step into NaN at a
+# fast edge: 4.7 ps stopped the settling run at tt and ff, and 3 ps stopped
+# the ff loop run at 13.9 ns twice, while 4.7 ps ran at ss and 2 ps at ff.
+STEPS = {"tt": (3e-12, 2e-12), "ss": (4.7e-12, 3e-12), "ff": (2e-12,)}
+STEP_FAILURE = "Timestep too small"
 
-# preset codes and control voltage a corner, from the vco bench at 4 GHz
-# (band and vctrl) and a 14 to 16 MHz crossover with its Kvco (icp)
-PRESETS = {
-    "tt": {"band": 4,  "icp": 3, "vctrl": 0.388},
-    "ss": {"band": 0,  "icp": 5, "vctrl": 0.404},
-    "ff": {"band": 15, "icp": 2, "vctrl": 0.404},
-}
+# ngspice lowers trtol to 1 in a deck with XSPICE parts. The loop keeps the
+# default of the block benches, which the model's figures come from.
+TRTOL = 7
+
 DIVIDER = {14: (3, 2), 15: (3, 3), 16: (4, 0), 17: (4, 1), 18: (4, 2)}
 VECTORS = ("ref", "fbclk", "xpll.ckdiv", "out", "vctrl", "xpll.vreg", "xpll.vdcc",
            "xpll.vref_dcc", "xpll.xdcc.vdp", "xpll.xdcc.vdn", "sarclk") + CODE_BITS
 CURRENTS = ("vsup",)
 
 
-def preset_codes(corner):
-    """Band, pump code and control voltage that the loop starts from."""
-    if corner not in PRESETS:
-        raise SystemExit(f"loop: no preset codes for corner {corner!r}")
-    return PRESETS[corner]
+def logic_bench():
+    path = ROOT / "benches" / "logic.py"
+    if not path.exists():
+        raise ModelError("benches/logic.py with cold_start is missing")
+    spec = importlib.util.spec_from_file_location("logic_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def model_presets(context):
+    """The corner's block figures, and the band, pump code and control
+    voltage that the logic reaches against the model built from them."""
+    model_context = copy.copy(context)
+    model_context.folder = context.folder / "model"
+    model_context.folder.mkdir(parents=True, exist_ok=True)
+    parameters, _ = characterise.characterise(model_context)
+    path = model_context.folder / "parameters.json"
+    parameters.to_json(path)
+    start = logic_bench().cold_start(str(path), NDIV, str(model_context.folder / "cold_start"))
+    band, icp = int(start["band"]), int(start["icp"])
+    return parameters, {"band": band, "icp": icp, "vctrl": lock_vctrl(parameters, band, NDIV)}
 
 
 def bits(value, width):
@@ -150,78 +171,88 @@ def node_values(names, row):
     return values
 
 
-def operating_point(context, preset, guess=None, without=()):
+# Instances of each group whose operating point is solved alone. The whole
+# deck, or the pump with the corrector, has no operating point at tt or ff:
+# gmin and source stepping fail and the transient fallback stops with a time
+# step too small. vctrl is held and the corrector's clock is tied low, so the
+# groups meet only at the bias lines, and each bias line takes its value from
+# the group that loads it.
+GROUPS = {
+    "oscillator": ("xbias", "xreg", "xring", "xtap"),
+    "pump":       ("xbias", "xcp", "xlf", "xpre"),
+    "corrector":  ("xbias", "xregd", "xdcc"),
+}
+OWNED = {
+    "pump":      ("ib_cp", "ib_preset", "vlo", "vmid", "vhi", "vc1"),
+    "corrector": ("ib_regdcc", "ib_amp", "ib_edge", "ib_dcp", "vref_dcc"),
+}
+INSTANCES = ("xbias", "xcp", "xlf", "xpre", "xreg", "xring", "xtap", "xregd", "xdcc")
+
+# Newton aids, tried in turn until a group's operating point converges. The
+# preset buffer's disabled stage leaves nodes between two off devices, where
+# Newton fails at ff unless each node sees 1 nS; the transient keeps rshunt
+# at 1e12. The converter's latch may need leading to the state that its
+# input, tied low, sets.
+AIDS = {
+    "oscillator": ("",),
+    "pump":       (".options rshunt=1e9\n", ""),
+    "corrector":  (".nodeset v(xdcc.xconv.x)={latch:.3g} v(xdcc.xconv.y)=0\n", ""),
+}
+
+
+def operating_point(context, preset, group):
     body = settle_body(context, preset, True)
-    for instance in without:
-        body = re.sub(rf"(?m)^{instance} .*\n(\+.*\n)*", "", body)
-    if guess:
-        body += ".nodeset\n" + "".join(f"+ v({node})={value:.6g}\n" for node, value in guess.items()
-                                         if node not in PORTS)
-    _, folder = spice.run(context, "loop_op", body, "op\nset filetype=binary\nwrite op.raw")
-    names, data = read_raw(folder / "op.raw")
-    return node_values(names, data[-1])
+    for instance in INSTANCES:
+        if instance not in GROUPS[group]:
+            body = re.sub(rf"(?m)^{instance} .*\n(\+.*\n)*", "", body)
+    failures = []
+    for index, aid in enumerate(AIDS[group]):
+        try:
+            _, folder = spice.run(context, f"loop_op_{group}{index}", body + aid.format(latch=0.78 * context.vdd),
+                                  "op\nset filetype=binary\nwrite op.raw")
+        except spice.SpiceError as error:
+            failures.append(str(error).splitlines()[0])
+            continue
+        names, data = read_raw(folder / "op.raw")
+        return node_values(names, data[-1])
+    raise spice.SpiceError(f"no operating point of the {group}: " + "; ".join(failures))
 
 
 def start_point(context, preset):
-    """The operating point of the analog blocks at the corner. Where Newton
-    fails on its own, it starts from a guess: the same corner at 25 C, then
-    the typical corner. Where that fails too, the point without the pump
-    serves, and the pump starts from rest in a settling run four times as
-    long, since its bias loops take about 30 ns from rest; last, the
-    settling run starts from the first guess itself. The second element
-    names the source: 2 for the corner's own operating point, 1 for one
-    found from a guess, 0 for the point without the pump or a guess."""
-    try:
-        return operating_point(context, preset), 2
-    except spice.SpiceError as error:
-        print(f"# operating point at {context.corner} failed: {str(error).splitlines()[0]}")
-    try:
-        return operating_point(context, preset, without=("xcp",)), 0
-    except spice.SpiceError as error:
-        print(f"# operating point at {context.corner} without the pump failed: {str(error).splitlines()[0]}")
-    guesses = []
-    if context.temp != 25:
-        warm = spice.Context(corner=context.corner, temp=25, folder=context.folder / "warm")
-        try:
-            guesses.append(operating_point(warm, preset))
-        except spice.SpiceError as error:
-            print(f"# operating point at {context.corner} and 25 C failed: {str(error).splitlines()[0]}")
-    typical = spice.Context(corner="tt", folder=context.folder / "typical")
-    guesses.append(operating_point(typical, preset_codes("tt")))
-    for guess in guesses:
-        try:
-            return operating_point(context, preset, guess), 1
-        except spice.SpiceError as error:
-            print(f"# operating point from a guess failed: {str(error).splitlines()[0]}")
-    start = dict(guesses[0])
-    start["vdd"] = context.vdd
-    start["vctrl"] = preset["vctrl"]
+    """The analog blocks' node voltages from the operating points of the
+    groups, each bias line from the group that loads it."""
+    points = {group: operating_point(context, preset, group) for group in GROUPS}
+    start = dict(points["oscillator"])
+    for group in ("pump", "corrector"):
+        for node, value in points[group].items():
+            if node not in start or node in OWNED[group] or node.split(".")[0] in GROUPS[group][1:]:
+                start[node] = value
     for name, level in zip(CODE_BITS, bits(MID_CODE, 7)):
         start[name] = level * context.vdd
-    return start, 0
+    return start
 
 
 def settled_state(context, preset):
     """Node voltages at the end of a short run of the analog blocks started
-    from their operating point, and the ring tap's frequency over its last
-    nanoseconds."""
-    start, source = start_point(context, preset)
+    from the groups' operating points, and the ring tap's frequency over its
+    last nanoseconds."""
+    start = start_point(context, preset)
     start["n1"] = 0.0
     body = settle_body(context, preset) + initial_conditions(start)
-    settle = SETTLE if source else 4 * SETTLE
-    control = (f"tran {STEP:g} {settle:g} {settle - SNAPSHOT:g} uic\n"
+    control = (f"tran {STEP:g} {SETTLE:g} {SETTLE - SNAPSHOT:g} uic\n"
                "set filetype=binary\nwrite settle.raw")
     _, folder = spice.run(context, "loop_settle", body, control)
     names, data = read_raw(folder / "settle.raw")
     keys = [name.lower() for name in names]
     time = data[:, keys.index("time")]
-    if time[-1] < settle * 0.999:
+    if time[-1] < SETTLE * 0.999:
         raise spice.SpiceError(f"loop_settle stopped at {time[-1]:g} s")
     ckdiv = data[:, keys.index("v(ckdiv)")]
     ring = measure.frequency(time, ckdiv, context.vdd / 2, time[0], time[-1], "ckdiv")
     drift = {name: float(data[-1, keys.index(f"v({name})")] - data[0, keys.index(f"v({name})")])
-             for name in ("vref_dcc", "vdcc", "vreg")}
-    return node_values(names, data[-1]), ring, source, drift
+             for name in ("vref_dcc", "vdcc", "vreg", "vc1")
+             if f"v({name})" in keys}
+    return node_values(names, data[-1]), ring, drift
 
 
 # Nets of the settling deck that are ports of pll_top, and so keep their
@@ -272,9 +303,7 @@ def deck_body(context, preset, ref_delay, stop, start_state, code_step=None):
     if code_step is None:
         sar = "xsar vdd vss sarclk rst_n vdd vss cmp_up cmp_dn d0 d1 d2 d3 d4 d5 d6 done duty_sar_cosim"
     else:
-        # ngspice lowers trtol to 1 when the deck holds XSPICE parts, so the
-        # run without the SAR takes the same and the two runs step alike.
-        sar = code_drivers(vdd, code_step) + "\n.options trtol=1"
+        sar = code_drivers(vdd, code_step)
     return f"""
 {spice.parent("divider")}{spice.parent("dcc")}{spice.parent("pll_top")}
 .include {ROOT / "benches" / "cosim" / "duty_sar_cosim.sp"}
@@ -299,15 +328,24 @@ xpll vdd vss ref out outb vdd vdd pump_en vdd start vss vss
 + fbclk sarclk phase_ok cmp_up cmp_dn vctrl pll_top
 cload out 0 100f
 
-* duty SAR through the co-simulation bridge, code lines through driver impedance
-{sar}
+* duty SAR through the co-simulation bridge, code lines through the logic's
+* driver and the code bus wire
+* The bridge outputs 0 for its first picoseconds whatever the logic holds,
+* and the bus wire holds each line's settled level through them.
 rc0 d0 c0 1k
+cb0 c0 0 {{10f*cspread}}
 rc1 d1 c1 1k
+cb1 c1 0 {{10f*cspread}}
 rc2 d2 c2 1k
+cb2 c2 0 {{10f*cspread}}
 rc3 d3 c3 1k
+cb3 c3 0 {{10f*cspread}}
 rc4 d4 c4 1k
+cb4 c4 0 {{10f*cspread}}
 rc5 d5 c5 1k
+cb5 c5 0 {{10f*cspread}}
 rc6 d6 c6 1k
+cb6 c6 0 {{10f*cspread}}
 
 {initial_conditions(start_state, "xpll.", preset)}
 .options method=trap reltol=1e-3 klu rshunt=1e12
@@ -315,7 +353,7 @@ rc6 d6 c6 1k
 
 
 def run_loop(context, name, body, stop, extra=""):
-    control = (f"tran {STEP:g} {stop:.6g} uic\n"
+    control = (f"set xtrtol={TRTOL}\ntran {STEP:g} {stop:.6g} uic\nrusage all\n"
                "let stop_time = time[length(time) - 1]\n"
                "echo \"sim_stop = $&stop_time\"\n"
                f"{write_command('loop.txt')}\n{extra}")
@@ -325,54 +363,157 @@ def run_loop(context, name, body, stop, extra=""):
     return figures, folder
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--cycles", type=int, default=STOP_CYCLES)
-    parser.add_argument("--no-code-step", action="store_true",
-                        help="leave out the comparison run of one code step")
-    args = parser.parse_args()
+def secant_start(preset, probe_start, settled, probed, kvco):
+    """Control level for the loop run from the settled and probed ring
+    frequencies at two levels, with the model's gain where the two levels
+    are too close to tell, or where the secant falls outside a third to
+    three times the model's gain."""
+    target = NDIV * FREF
+    for name, value in (("settled", settled), ("probed", probed), ("gain", kvco)):
+        if not (np.isfinite(value) and value > 0):
+            raise measure.MeasureError(f"the {name} ring figure {value!r} is not a positive number")
+    move = probe_start["vctrl"] - preset["vctrl"]
+    gain = kvco
+    if abs(move) > 1e-5:
+        secant = (probed - settled) / move
+        if kvco / 3 <= secant <= 3 * kvco:
+            gain = secant
+    return dict(probe_start, vctrl=probe_start["vctrl"] + (target - probed) / gain), probed
 
-    vvp = ROOT / "build" / "rtl" / "duty_sar.vvp"
-    if not vvp.exists():
-        sys.exit(f"loop: {vvp.relative_to(ROOT)} is missing; run make rtl")
-    context = spice.Context(corner=args.corner)
-    preset = preset_codes(context.corner)
+
+def drift_frequency(errors):
+    """Ring frequency over the first compared cycle, which the pump does not
+    see: a ring fast by a share d moves fbclk earlier by d periods of the
+    reference in that cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors[:2])):
+        raise measure.MeasureError("the first cycle needs two finite phase errors")
+    return NDIV * FREF * (1 - (errors[1] - errors[0]) * FREF)
+
+
+def start_level(parameters, band, frequency):
+    """Control level at which the model's ring runs at the frequency that the
+    transistor ring settled to, so both loops start from the same
+    frequency as well as the same phase."""
+    low, high = parameters.window
+    levels = np.linspace(low, high, 2401)
+    curve = np.array([parameters.frequency(band, level) for level in levels])
+    if np.any(np.diff(curve) <= 0) or not curve[0] <= frequency <= curve[-1]:
+        raise ModelError(f"band {band} of the model does not reach {frequency / 1e9:.4f} GHz inside the window")
+    return float(np.interp(frequency, curve, levels))
+
+
+def model_response(parameters, preset, errors, ring):
+    """Phase errors of the z-domain model at each reference edge, started as
+    the transistor run starts: the first compared edge at its measured
+    error, the ring at its settled frequency, and the pump off until just
+    after that edge."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < MODEL_EDGES or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"the model comparison needs {MODEL_EDGES} finite phase errors, "
+                                   f"not {errors.size}")
+    level = start_level(parameters, preset["band"], ring)
+    loop = SampledLoop(parameters, NDIV, preset["band"], preset["icp"], level, phase=float(errors[0]))
+    loop.pump_en = False
+    response = []
+    for index in range(len(errors)):
+        result = loop.cycle()
+        if result.phase_error is None:
+            raise ModelError(f"the model compared no edges at reference edge {index}")
+        response.append(result.phase_error)
+        loop.pump_en = True
+    return np.array(response)
+
+
+def agreement(parameters, preset, errors, ring):
+    """Model against transistor phase errors, edge by edge, in percent of the step."""
+    response = model_response(parameters, preset, errors, ring)
+    for index, (transistor, model) in enumerate(zip(errors, response)):
+        print(f"# edge {index:3d}  transistor {transistor * 1e12:8.2f} ps  model {model * 1e12:8.2f} ps")
+    return {"model_error_pct": measure.model_error_pct(errors, response, PHASE_STEP),
+            "model_initial_ps": float(response[0]) * 1e12}
+
+
+def transistor_runs(context, parameters, preset, cycles, model_cpu):
+    """Settling run, probe and loop run at the bound STEP, and the loop's
+    figures."""
     half = context.vdd / 2
-    global STEP
-    STEP = STEPS.get(context.corner, STEP)
-
-    state, ring, source, drift = settled_state(context, preset)
+    state, ring, drift = settled_state(context, preset)
     print(f"# settled: ring {ring * 1e-9:.4f} GHz, vreg {state['vreg']:.4f} V, "
           f"vdcc {state['vdcc']:.4f} V, vref_dcc {state['vref_dcc']:.4f} V")
     print("# drift over the last " + f"{SNAPSHOT * 1e9:g} ns of settling: "
           + ", ".join(f"{name} {value * 1e3:+.2f} mV" for name, value in drift.items()))
 
-    # first divided edge after start, with the reference held off, waited
-    # for over a count of divided periods at the settled ring frequency
-    probe_stop = START + PROBE_EDGES * NDIV / ring
-    probe, _ = run_loop(context, "loop_probe", deck_body(context, preset, 1e-6, probe_stop, state),
+    # The settled ring runs a few MHz off the model's curve at the preset.
+    # vctrl and vc1 start moved by that error over the model's gain, and
+    # the probe's two divided edges give the ring's answer to that move, so
+    # a second move by the secant brings the loop run near zero frequency
+    # error: the run is then a phase step.
+    kvco = parameters.kvco(preset["band"], preset["vctrl"])
+    probe_start = dict(preset, vctrl=preset["vctrl"] + (NDIV * FREF - ring) / kvco)
+    probe_stop = START + PROBE_PERIODS * NDIV / ring
+    probe, _ = run_loop(context, "loop_probe", deck_body(context, probe_start, 1e-6, probe_stop, state),
                         probe_stop,
                         f"meas tran tfb when v(fbclk)={half} rise=1 td={START:g}\n"
-                        "echo \"probe.tfb = $&tfb\"")
-    if "probe.tfb" not in probe:
-        raise spice.SpiceError(f"loop_probe: no divided edge within {PROBE_EDGES} divided periods")
+                        f"meas tran tfb2 when v(fbclk)={half} rise=2 td={START:g}\n"
+                        "echo \"probe.tfb = $&tfb\"\necho \"probe.tfb2 = $&tfb2\"")
+    if "probe.tfb" not in probe or "probe.tfb2" not in probe:
+        raise spice.SpiceError(f"loop_probe: fewer than two divided edges within {PROBE_PERIODS} divided periods")
+    start, probed = secant_start(preset, probe_start, ring, NDIV / (probe["probe.tfb2"] - probe["probe.tfb"]), kvco)
+    print(f"# start: vctrl {probe_start['vctrl']:.5f} V gave {probed * 1e-9:.5f} GHz, loop from {start['vctrl']:.5f} V")
     ref_delay = probe["probe.tfb"] - PHASE_STEP
 
-    stop = ref_delay + args.cycles / FREF
-    _, folder = run_loop(context, "loop_run", deck_body(context, preset, ref_delay, stop, state), stop)
+    stop = ref_delay + cycles / FREF
+    _, folder = run_loop(context, "loop_run", deck_body(context, start, ref_delay, stop, state), stop)
     time, waves = spice.read_wrdata(folder / "loop.txt", len(VECTORS) + len(CURRENTS))
     named = dict(zip(VECTORS + CURRENTS, waves))
-    figures = analyse(time, named["ref"], named["fbclk"], named["xpll.ckdiv"], named["out"],
-                      named["vctrl"], named["vsup"], context.vdd)
+    figures, errors = analyse(time, named["ref"], named["fbclk"], named["xpll.ckdiv"], named["out"],
+                              named["vctrl"], named["vsup"], context.vdd)
     figures.update(supplies(time, named))
-    figures["start_source"] = source
+    figures.update({f"preset_{key}": value for key, value in preset.items()})
+    figures["start_vctrl_v"] = start["vctrl"]
+    figures["probe_ring_ghz"] = probed * 1e-9
     figures["settle_ring_ghz"] = ring * 1e-9
-    figures["run_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures["model_cpu_s"] = model_cpu
+    figures["run_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - model_cpu
+    return figures, errors, start, named, state, ref_delay, time
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--cycles", type=int, default=STOP_CYCLES)
+    parser.add_argument("--folder", default=None, help="run folder outside sign-off")
+    parser.add_argument("--code-step", action="store_true",
+                        help="add the comparison run of one code step, outside sign-off for its cost")
+    args = parser.parse_args()
+
+    vvp = ROOT / "build" / "rtl" / "duty_sar.vvp"
+    if not vvp.exists():
+        sys.exit(f"loop: {vvp.relative_to(ROOT)} is missing; run make rtl")
+    context = spice.Context(corner=args.corner, folder=args.folder)
+    half = context.vdd / 2
+    parameters, preset = model_presets(context)
+    print(f"# preset from the model: band {preset['band']}, icp {preset['icp']}, vctrl {preset['vctrl']:.4f} V")
+    model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time_module.process_time()
+
+    if context.corner not in STEPS:
+        raise SystemExit(f"loop: no step bounds for corner {context.corner!r}")
+    global STEP
+    for index, STEP in enumerate(STEPS[context.corner]):
+        try:
+            figures, errors, start, named, state, ref_delay, time = transistor_runs(
+                context, parameters, preset, args.cycles, model_cpu)
+            break
+        except spice.SpiceError as error:
+            if STEP_FAILURE not in str(error) or index + 1 == len(STEPS[context.corner]):
+                raise
+            print(f"# at the {STEP * 1e12:g} ps bound: {str(error).splitlines()[0]}")
+    figures["step_ps"] = STEP * 1e12
+    figures.update(agreement(parameters, start, errors, drift_frequency(errors)))
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time_module.process_time()
     spice.emit("loop", figures)
-    if args.no_code_step:
-        print("# the code-step comparison was not run")
-        spice.emit("loop cpu", {"cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime})
+    if not args.code_step:
         return
 
     # the same start with the code stepped once from the reset code, against
@@ -380,7 +521,7 @@ def main():
     step_time = ref_delay + CODE_STEP_AFTER / FREF
     step_stop = step_time + CODE_STEP_CYCLES / FREF
     _, step_folder = run_loop(context, "loop_code_step",
-                              deck_body(context, preset, ref_delay, step_stop, state, step_time), step_stop)
+                              deck_body(context, start, ref_delay, step_stop, state, step_time), step_stop)
     step_time_axis, step_waves = spice.read_wrdata(step_folder / "loop.txt", len(VECTORS) + len(CURRENTS))
     stepped = dict(zip(VECTORS + CURRENTS, step_waves))
     figures = code_step_effect(time, named, step_time_axis, stepped, step_time, step_stop, context.vdd)
@@ -490,7 +631,7 @@ def analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, vdd):
         figures["duty_pct"] = measure.duty(time, out, half, window_start, window_stop, "out") * 100
     else:
         print(f"# out lost {missing} and added {extra} edges over the run")
-    return figures
+    return figures, errors
 
 
 if __name__ == "__main__":

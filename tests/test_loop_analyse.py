@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
+from model.loop import ModelError, Parameters  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("loop", ROOT / "benches" / "loop.py")
 loop = importlib.util.module_from_spec(spec)
@@ -41,7 +42,8 @@ def waves(fb_delay=5e-12, ring_ppm=200.0, current=-3e-3, duty=0.5, stop=100e-9):
 
 
 def test_known_figures():
-    figures = loop.analyse(*waves(), VDD)
+    figures, errors = loop.analyse(*waves(), VDD)
+    assert errors[0] == pytest.approx(5e-12, abs=0.1e-12)
     assert figures["lock_phase_ps"] == pytest.approx(5.0, abs=0.1)
     assert figures["initial_phase_ps"] == pytest.approx(5.0, abs=0.1)
     assert figures["lock_freq_ppm"] == pytest.approx(200.0, rel=0.05)
@@ -51,13 +53,13 @@ def test_known_figures():
 
 
 def test_sign_of_phase():
-    early = loop.analyse(*waves(fb_delay=-8e-12), VDD)
+    early, _ = loop.analyse(*waves(fb_delay=-8e-12), VDD)
     assert early["initial_phase_ps"] == pytest.approx(-8.0, abs=0.1)
     assert early["lock_phase_ps"] == pytest.approx(8.0, abs=0.1)
 
 
 def test_duty_not_swapped():
-    figures = loop.analyse(*waves(duty=0.4), VDD)
+    figures, _ = loop.analyse(*waves(duty=0.4), VDD)
     assert figures["duty_pct"] == pytest.approx(40.0, abs=0.2)
 
 
@@ -74,7 +76,7 @@ def test_missing_divided_clock_fails():
 
 def test_lost_output_keeps_loop_figures():
     time, ref, fbclk, ckdiv, out, vctrl, supply = waves()
-    figures = loop.analyse(time, ref, fbclk, ckdiv, np.zeros_like(out), vctrl, supply, VDD)
+    figures, _ = loop.analyse(time, ref, fbclk, ckdiv, np.zeros_like(out), vctrl, supply, VDD)
     assert figures["lock_phase_ps"] == pytest.approx(5.0, abs=0.1)
     assert figures["out_missing_edges"] >= 150
     assert "duty_pct" not in figures
@@ -84,7 +86,7 @@ def test_output_gap_counted_over_the_whole_run():
     time, ref, fbclk, ckdiv, out, vctrl, supply = waves()
     gap = (time > 30e-9) & (time < 40e-9)
     out = np.where(gap, 0.0, out)
-    figures = loop.analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, VDD)
+    figures, _ = loop.analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, VDD)
     assert figures["out_missing_edges"] == 40
     assert figures["out_extra_edges"] == 0
     assert "duty_pct" not in figures
@@ -94,7 +96,7 @@ def test_split_output_pulse_counted():
     time, ref, fbclk, ckdiv, out, vctrl, supply = waves()
     split = (time > 50.10e-9) & (time < 50.11e-9)
     out = np.where(split, 0.0, out)
-    figures = loop.analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, VDD)
+    figures, _ = loop.analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, VDD)
     assert figures["out_missing_edges"] == 0
     assert figures["out_extra_edges"] == 1
 
@@ -165,3 +167,96 @@ def test_code_drivers_step_from_reset_code_to_the_one_below():
     after = [float(line.split()[-1].rstrip(")")) for line in lines]
     assert loop.code_value(before, VDD) == loop.MID_CODE
     assert loop.code_value(after, VDD) == loop.MID_CODE - 1
+
+
+# model comparison
+
+def model_parameters(kvco=20e9):
+    curves = []
+    for band in range(16):
+        start = 4e9 * 1.04 ** (8 - band)
+        curves.append(([0.25, 0.32, 0.39, 0.46, 0.53], [start + kvco * (v - 0.39) for v in (0.25, 0.32, 0.39, 0.46, 0.53)]))
+    return Parameters(corner="tt", vdd=0.7, fref=250e6, r1=1.2e3, c1=54e-12, c2=0.9e-12,
+                      icp=[40e-6 * 1.15 ** code for code in range(16)], icp_spread=[0.02] * 16,
+                      bands=curves, vlo=0.30, vmid=0.39, vhi=0.48, window=(0.25, 0.53), delay=40e-12,
+                      reg_pole=2e9, lock_window=20e-12, preset_tau=2.7e-9)
+
+
+PRESET = {"band": 8, "icp": 3, "vctrl": 0.39}
+
+
+@pytest.mark.parametrize("step", [100e-12, -60e-12])
+def test_model_starts_at_the_measured_error_and_holds_it_one_cycle(step):
+    response = loop.model_response(model_parameters(), PRESET, np.full(12, step), 4e9)
+    assert response[0] == pytest.approx(step, abs=0.2e-12)
+    assert response[1] == pytest.approx(step, abs=0.5e-12)
+    assert np.sign(response[2]) == np.sign(step)
+    assert abs(response[-1]) < 0.5 * abs(step)
+
+
+def test_agreement_of_the_model_with_itself_is_zero():
+    response = loop.model_response(model_parameters(), PRESET, np.full(20, 100e-12), 4e9)
+    assert loop.agreement(model_parameters(), PRESET, response, 4e9)["model_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_agreement_sees_a_twice_faster_loop():
+    slow = loop.model_response(model_parameters(10e9), PRESET, np.full(20, 100e-12), 4e9)
+    figures = loop.agreement(model_parameters(20e9), PRESET, slow, 4e9)
+    assert figures["model_error_pct"] > 10
+
+
+@pytest.mark.parametrize("record", [np.array([]), np.full(4, 100e-12), np.array([100e-12] * 11 + [np.nan])])
+def test_agreement_with_an_empty_short_or_garbled_record_fails(record):
+    with pytest.raises(measure.MeasureError):
+        loop.agreement(model_parameters(), PRESET, record, 4e9)
+
+
+@pytest.mark.parametrize("offset", [+0.002, -0.002])
+def test_model_starts_at_the_settled_ring_frequency(offset):
+    """A ring 0.2% fast moves fbclk early by 8 ps in the cycle without the
+    pump, and 0.2% slow moves it late."""
+    response = loop.model_response(model_parameters(), PRESET, np.full(12, 50e-12), 4e9 * (1 + offset))
+    assert response[1] - response[0] == pytest.approx(-offset * 4e-9, rel=0.1)
+
+
+def test_ring_outside_the_band_fails():
+    with pytest.raises(ModelError):
+        loop.start_level(model_parameters(), 8, 9e9)
+
+
+# start of the loop run
+
+def test_secant_lands_on_the_target_of_a_linear_ring():
+    """A ring of 15 GHz/V seen by a model of 20 GHz/V: the secant of the two
+    probed points reaches 4 GHz exactly."""
+    preset = {"band": 8, "icp": 3, "vctrl": 0.390}
+    settled = 3.99e9
+    probe_start = dict(preset, vctrl=0.390 + 10e6 / 20e9)
+    probed = settled + 15e9 * (probe_start["vctrl"] - 0.390)
+    start, _ = loop.secant_start(preset, probe_start, settled, probed, 20e9)
+    assert settled + 15e9 * (start["vctrl"] - 0.390) == pytest.approx(4e9, rel=1e-9)
+    assert start["band"] == 8 and start["icp"] == 3
+
+
+def test_secant_outside_reason_falls_back_to_the_model_gain():
+    preset = {"band": 8, "icp": 3, "vctrl": 0.390}
+    probe_start = dict(preset, vctrl=0.3905)
+    start, _ = loop.secant_start(preset, probe_start, 3.99e9, 3.99e9 - 5e6, 20e9)
+    assert start["vctrl"] == pytest.approx(0.3905 + 15e6 / 20e9)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 0.0, -4e9])
+def test_secant_refuses_a_garbled_frequency(bad):
+    preset = {"band": 8, "icp": 3, "vctrl": 0.390}
+    with pytest.raises(measure.MeasureError):
+        loop.secant_start(preset, dict(preset, vctrl=0.3905), 3.99e9, bad, 20e9)
+
+
+@pytest.mark.parametrize("drift, expected", [(-8e-12, 4e9 * 1.002), (8e-12, 4e9 * 0.998)])
+def test_drift_of_the_first_cycle_gives_the_ring_frequency(drift, expected):
+    assert loop.drift_frequency(np.array([100e-12, 100e-12 + drift, 50e-12])) == pytest.approx(expected, rel=1e-9)
+
+
+def test_drift_needs_two_edges():
+    with pytest.raises(measure.MeasureError):
+        loop.drift_frequency(np.array([100e-12]))
