@@ -41,6 +41,13 @@ module duty_sar_cosim_top (
         .readout  (readout)
     );
 
-    assign {c6, c5, c4, c3, c2, c1, c0} = code;
+    // The bridge reads the outputs at time zero, before the reset has
+    // reached the code, so they start at the reset code. A run that starts
+    // with the logic in reset holds that code on its analog lines already.
+    logic [6:0] code_out;
+    initial code_out = 7'd64;
+    always @(code) code_out = code;
+
+    assign {c6, c5, c4, c3, c2, c1, c0} = code_out;
 
 endmodule

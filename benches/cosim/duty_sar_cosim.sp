@@ -21,5 +21,5 @@ Aout [d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_done]
 * Every XSPICE delay defaults to 1 ns, so each is set here in ps.
 .model sar_in    adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model sar_logic d_cosim    simulation="ivlng" sim_args=[{sar_vvp}] delay=1p
-.model sar_out   dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
+.model sar_out   dac_bridge out_low=0 out_high={vdd} t_rise=5p t_fall=5p
 .ends
