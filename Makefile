@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl test loop behavioural blocks monitor signoff pending clean
+.PHONY: all rtl test loop codestep behavioural blocks monitor signoff pending clean
 
 all: rtl
 
@@ -19,6 +19,10 @@ test: rtl
 # main job
 loop: rtl
 	$(PYTHON) benches/loop.py --corner $(CORNER)
+
+# loop run with one code step of the corrector against the held code
+codestep: rtl
+	$(PYTHON) benches/loop.py --corner $(CORNER) --code-step
 
 behavioural:
 	$(PYTHON) benches/behavioural_loop.py

@@ -111,8 +111,9 @@ helpers, the duty SAR's self-checking bench and the reset test of
 `.ci/run` installs the Python packages (cocotb among them), builds the
 logic, runs `make test` and then `signoff run signoff/pll.toml` whole. The
 logic bench runs with `make logic`, the block benches with `make blocks`,
-the monitor bench with `make monitor`, and `make behavioural` closes the
-loop on behavioural blocks.
+the monitor bench with `make monitor`, the loop with one code step of the
+corrector against the held code with `make codestep`, and `make
+behavioural` closes the loop on behavioural blocks.
 
 ## Sign-off
 
