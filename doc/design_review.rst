@@ -161,13 +161,15 @@ The findings are listed in the table below.
        vdcc sat at 0.26 to 0.48 V through the SAR search and out carried
        no edge from 35 to 85 ns at tt.
      - high
-     - every node starts from the blocks' operating point and a 10 ns
-       settling run at the corner; the SAR gets a reset edge at start.
-     - loop bench: vdcc 0.564 V at tt and 0.544 V at ss from start to
-       end; out lost no ring edge at tt and 11 at ss over the run (open at
-       ss); a 64 to 63 code step moved the loop's phase by 0.32 ps at tt
-       in a run before the pump change (transistors with logic). ff has no
-       start yet.
+     - every node starts from the operating points of three groups of
+       blocks and a 10 ns settling run at the corner; the code lines carry
+       the bus wire, so their settled levels hold at the start; the SAR
+       gets a reset edge at start.
+     - loop bench runs alone at the final start (transistors with logic):
+       vdcc 0.5635 V at tt and 0.5439 V at ss from start to end, out lost
+       no ring edge at tt or ss over the run; a 64 to 63 code step moved
+       the loop's phase by 0.09 ps at tt (``make codestep``, run before
+       the bus wire). At ff the whole sign-off run gives the figure.
    * - R3-2
      - The pump had almost no down current for 25 ns after pump_en rose.
      - high

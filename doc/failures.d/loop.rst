@@ -145,3 +145,60 @@ Time step too small at tt after the pump change
    too small" (cause unrecorded by ngspice). The same bench at ss, at 3 ps,
    ran to its end and locked. The tt bound is now 3 ps, the one that
    locked tt in the first sign-off run.
+
+Operating point by groups
+   The whole settling deck still had no operating point at tt or ff, and the
+   typical corner's point, which served ff as a guess, had failed too, so
+   the ff loop had no start at all. Each failing try cost about 100 CPU
+   seconds of gmin, source and transient stepping. The deck with vctrl held
+   and the corrector's clock tied low falls apart into three groups that
+   meet only at the bias lines: the oscillator (bias, regulator, ring and
+   taps), the pump (bias, pump, filter and preset buffer) and the corrector
+   (bias, reg_dcc and the corrector). Each group's point is now solved
+   alone, and each bias line takes its value from the group that loads it.
+   The oscillator converges at every corner. The pump fails at ff at the
+   preset buffer's disabled stage, whose nodes sit between two off devices,
+   and converges with 1 nS on every node (``rshunt`` of 1 GΩ in that
+   operating point only). The corrector fails at ss and ff at the level
+   converter's latch and converges with the latch led to the state that its
+   low input sets, while at tt the same hint fails and the bare point
+   converges, so each group tries its aids in turn. After the 10 ns settling
+   run the slow nodes moved by at most 0.05 mV (tt), 0.55 mV (vdcc at ss)
+   and 0.11 mV (vreg at ff) over its last 3 ns.
+
+Run cost at the step bound
+   ngspice lowers trtol to 1 in a deck with XSPICE parts. With ``set
+   xtrtol=7`` the loop deck keeps the default of the block benches, which
+   the model's figures come from. At tt and the 3 ps bound the loop part of
+   the bench then took 1934 against 2028 CPU seconds with trtol 1 (26
+   reference cycles, both runs at once on the shared machine), for 4.71
+   against 4.92 ps of lock phase and 7.11 against 7.24% of model error. 98%
+   of the 36 182 steps sat at the 3 ps bound, so the bound and the run
+   length set the cost, at about 40 ms a point.
+
+Step bound and the ring's frequency
+   At 4.7 ps the settling run stopped at tt (2.5 ns) and ff (16 ps) with a
+   time step too small on the bias block's enable node, a Newton failure
+   that cut the step eight times over. At ss it ran, in 1012 CPU seconds
+   for the loop part, but the ring at 4.7 ps ran 0.18% slow at the preset
+   against the model's curve, and the phase error stalled near 27 ps from
+   the fifth to the tenth compared edge and was still 14.8 ps at the 26th,
+   for a lock phase of 21.1 ps. The integration error of the ring at a
+   coarse step is a frequency offset that the loop must integrate away
+   through R1·C1. The bench now moves vctrl and vc1 at the start by the
+   settled ring's frequency error over the model's gain (0.37 to 0.48 mV),
+   so the run is a phase step with little frequency error at any step.
+
+Output stopped for 14 ns at the start at ff
+   In the loop run at ff and 2 ps (band 15, pump code 2) out stayed high
+   from 50 ps to 14 ns, the duty pump ran to its rails (vdp 0.01 V, vdn
+   0.73 V) and out lost 47 ring edges over the run, while the ring and the
+   divider ran on. At the first time point c6 read 0.20 V and c5 0.25 V
+   against their settled 0.735 V and 0 V: the code lines carried no linear
+   capacitance, so under ``uic`` their ``.ic`` did not hold, and the code
+   register took a wrong code at the start. The co-simulation bridge also
+   outputs 0 for its first picoseconds whatever the logic holds. A probe
+   with the code held by sources showed the same, so the bridge alone was
+   not the cause. The code lines now carry the code bus wire (10 fF each)
+   behind the logic's 1 kΩ driver, the bridge's edges are 5 ps, and the
+   cosim wrapper starts its outputs at the reset code.
