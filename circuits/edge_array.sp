@@ -15,10 +15,13 @@ Nib_n    a2   a1   vss  vss  nmos_lvt l=20n nfin=24    $ 24 fins: drives the fir
 Nib_p    a2   a1   vdcc vdcc pmos_lvt l=20n nfin=30    $ 30 fins: same
 
 * ramp stage 1
-Nm1a     s1a  ib   vdcc vdcc pmos_lvt l=20n nfin=768  $ 96 times the diode: 0.77 mA ramp current
-Nm1b     s1b  ib   s1a  vdcc pmos_lvt l=20n nfin=768  $ same
-Nc1      s1   z1   s1b  vdcc pmos_lvt l=20n nfin=96   $ stops the ramp just past the trip
-Ns1      x1   a2   s1   vdcc pmos_lvt l=20n nfin=96   $ starts the ramp with little drop
+* The mirror, cutoff and start devices share the headroom above the trip.
+* Lvt switches of 96 fins left the mirror about 50 mV at ss, where it gave 51% of
+* its current at the trip, so the switches are wide slvt devices.
+Nm1a     s1a  ib   vdcc vdcc pmos_lvt l=20n nfin=576  $ 72 times the diode: 0.56 mA at 4.5 GHz, tt
+Nm1b     s1b  ib   s1a  vdcc pmos_lvt l=20n nfin=576  $ same
+Nc1      s1   z1   s1b  vdcc pmos_slvt l=20n nfin=192 $ slvt 192 fins: stops the ramp past the trip, 60 mV drop at ss
+Ns1      x1   a2   s1   vdcc pmos_slvt l=20n nfin=192 $ slvt 192 fins: starts the ramp, 80 mV drop at the trip at ss
 Nr1      x1   a2   vss  vss  nmos_lvt l=20n nfin=96   $ resets the ramp node
 
 * stage 1 switched loads
@@ -66,10 +69,10 @@ Nz1_n    z1   y1   vss  vss  nmos_lvt l=20n nfin=24    $ 24 fins: drives stage 2
 Nz1_p    z1   y1   vdcc vdcc pmos_lvt l=20n nfin=30    $ 30 fins: rise equal to fall
 
 * ramp stage 2
-Nm2a     s2a  ib   vdcc vdcc pmos_lvt l=20n nfin=768  $ 96 times the diode: 0.77 mA ramp current
-Nm2b     s2b  ib   s2a  vdcc pmos_lvt l=20n nfin=768  $ same
-Nc2      s2   z2   s2b  vdcc pmos_lvt l=20n nfin=96   $ stops the ramp just past the trip
-Ns2      x2   z1   s2   vdcc pmos_lvt l=20n nfin=96   $ starts the ramp with little drop
+Nm2a     s2a  ib   vdcc vdcc pmos_lvt l=20n nfin=576  $ 72 times the diode: 0.56 mA at 4.5 GHz, tt
+Nm2b     s2b  ib   s2a  vdcc pmos_lvt l=20n nfin=576  $ same
+Nc2      s2   z2   s2b  vdcc pmos_slvt l=20n nfin=192 $ slvt 192 fins: stops the ramp past the trip, 60 mV drop at ss
+Ns2      x2   z1   s2   vdcc pmos_slvt l=20n nfin=192 $ slvt 192 fins: starts the ramp, 80 mV drop at the trip at ss
 Nr2      x2   z1   vss  vss  nmos_lvt l=20n nfin=96   $ resets the ramp node
 
 * stage 2 switched loads

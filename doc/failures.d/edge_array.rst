@@ -211,3 +211,28 @@ Monitor at ss and 4.5 GHz (open)
   The cause is not found. The ramp bias gate and the mirror gate were steady
   over the walk and vdcc settled as at tt, so the larger step and the lost
   pulses point at the ramp stages or the converter. No circuit was changed.
+
+Ramp mirror out of saturation at ss
+  The forward path alone at ss and 4.5 GHz, held at codes 40 to 96 for
+  2 ns each, kept the converter's output at the 222 ps clock period at every
+  code, so the converter does not skip edges there. Stage 1 of the array
+  lost its trips from code 72 on. Its ramp rose ever more slowly toward
+  0.36 V and crossed the 0.25 V trip only as the reset came. A DC sweep of
+  the ramp path against the ramp node showed the cause. The two switches in
+  series with the mirror, 96-fin lvt devices with their gates at 0 V, took
+  0.37 and 0.1 V at ss and left the mirror's two-device stack about 50 mV,
+  so it ran in triode. At the trip the ramp current was 51% of 96 times the
+  ramp bias at ss, 76% at tt and 89% at ff (4.5 GHz), so the unit delay at
+  ss was about 1.5 times the tt delay and the longest ramps overran the half
+  period. The ramp bias itself tracked f·Cs, as recorded above.
+
+  The start and cutoff switches of both stages are now 192-fin slvt devices,
+  and the mirror ratio is 72 instead of 96 to keep the step near its former
+  size. The drops at the trip at ss are then 80 and 60 mV, and the ramp
+  current at the trip is 90% of the ratio at ss and 96 to 98% at tt and ff
+  at 4.5 GHz (94 and 99% at 3.5 GHz at ss and ff). With the fixed codes at ss
+  and 4.5 GHz, out kept one pulse a period at every code from 40 to 110, and
+  the steps between the held codes were 0.56 to 0.79% (ff, codes 40 to 110,
+  0.56 to 0.90%). A first try with the wide slvt switches and ratio 96 kept
+  every pulse too, but its step fell to 0.36 to 0.43% at tt and ss, under
+  the floor at the carries.
