@@ -121,6 +121,13 @@ Nz2_p    z2   y2   vdcc vdcc pmos_lvt l=20n nfin=15    $ 15 fins: rise equal to 
 No_n     out  y2   vss  vss  nmos_lvt l=20n nfin=6     $ 6 fins: drives the buffer input
 No_p     out  y2   vdcc vdcc pmos_lvt l=20n nfin=8     $ 8 fins: rise equal to fall
 
+* stage 2 latch clock
+* The pull-up halves of the stage 2 latches take their clock from z1 through
+* this inverter, not from y1. On y1, the latches that flip at a code change
+* slowed the trip edge and lengthened the stage 1 delay of that one period.
+Nyl_n    yl   z1   vss  vss  nmos_lvt l=20n nfin=6     $ 6 fins: drives 36 fins of latch gates
+Nyl_p    yl   z1   vdcc vdcc pmos_lvt l=20n nfin=8     $ 8 fins: rise equal to fall
+
 * code register clock
 * The register releases about 30 ps after stage 1 has closed its latches for
 * a ramp, while stage 2 is still ramping on its old code. Stage 2 takes the new
@@ -272,37 +279,37 @@ Nl1_6_p2 l1_6p cb6  vdcc vdcc pmos_lvt l=20n nfin=16   $ same
 Rl1_6    on1_6 r6  {1g*rspread}
 Nl2_0_n1 on2_0 z1   l2_0n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
 Nl2_0_n2 l2_0n r0  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl2_0_p1 on2_0 y1   l2_0p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_0_p1 on2_0 yl   l2_0p vdcc pmos_lvt l=20n nfin=2    $ same
 Nl2_0_p2 l2_0p r0  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
 Rl2_0    on2_0 cb0  {1g*rspread}
 Nl2_1_n1 on2_1 z1   l2_1n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
 Nl2_1_n2 l2_1n r1  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl2_1_p1 on2_1 y1   l2_1p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_1_p1 on2_1 yl   l2_1p vdcc pmos_lvt l=20n nfin=2    $ same
 Nl2_1_p2 l2_1p r1  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
 Rl2_1    on2_1 cb1  {1g*rspread}
 Nl2_2_n1 on2_2 z1   l2_2n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
 Nl2_2_n2 l2_2n r2  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl2_2_p1 on2_2 y1   l2_2p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_2_p1 on2_2 yl   l2_2p vdcc pmos_lvt l=20n nfin=2    $ same
 Nl2_2_p2 l2_2p r2  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
 Rl2_2    on2_2 cb2  {1g*rspread}
 Nl2_3_n1 on2_3 z1   l2_3n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
 Nl2_3_n2 l2_3n r3  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl2_3_p1 on2_3 y1   l2_3p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_3_p1 on2_3 yl   l2_3p vdcc pmos_lvt l=20n nfin=2    $ same
 Nl2_3_p2 l2_3p r3  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
 Rl2_3    on2_3 cb3  {1g*rspread}
 Nl2_4_n1 on2_4 z1   l2_4n vss  nmos_lvt l=20n nfin=4    $ 4 fins: settles its switch gates within the reset phase
 Nl2_4_n2 l2_4n r4  vss  vss  nmos_lvt l=20n nfin=4    $ same
-Nl2_4_p1 on2_4 y1   l2_4p vdcc pmos_lvt l=20n nfin=4    $ same
+Nl2_4_p1 on2_4 yl   l2_4p vdcc pmos_lvt l=20n nfin=4    $ same
 Nl2_4_p2 l2_4p r4  vdcc vdcc pmos_lvt l=20n nfin=4    $ same
 Rl2_4    on2_4 cb4  {1g*rspread}
 Nl2_5_n1 on2_5 z1   l2_5n vss  nmos_lvt l=20n nfin=8    $ 8 fins: settles its switch gates within the reset phase
 Nl2_5_n2 l2_5n r5  vss  vss  nmos_lvt l=20n nfin=8    $ same
-Nl2_5_p1 on2_5 y1   l2_5p vdcc pmos_lvt l=20n nfin=8    $ same
+Nl2_5_p1 on2_5 yl   l2_5p vdcc pmos_lvt l=20n nfin=8    $ same
 Nl2_5_p2 l2_5p r5  vdcc vdcc pmos_lvt l=20n nfin=8    $ same
 Rl2_5    on2_5 cb5  {1g*rspread}
 Nl2_6_n1 on2_6 z1   l2_6n vss  nmos_lvt l=20n nfin=16   $ 16 fins: settles its switch gates within the reset phase
 Nl2_6_n2 l2_6n r6  vss  vss  nmos_lvt l=20n nfin=16   $ same
-Nl2_6_p1 on2_6 y1   l2_6p vdcc pmos_lvt l=20n nfin=16   $ same
+Nl2_6_p1 on2_6 yl   l2_6p vdcc pmos_lvt l=20n nfin=16   $ same
 Nl2_6_p2 l2_6p r6  vdcc vdcc pmos_lvt l=20n nfin=16   $ same
 Rl2_6    on2_6 cb6  {1g*rspread}
 
@@ -322,6 +329,7 @@ Cw_s2       s2       vss {cwire}
 Cw_x2       x2       vss {cwire}
 Cw_y2       y2       vss {cwire}
 Cw_z2       z2       vss {cwire}
+Cw_yl       yl       vss {cwire}
 Cw_out      out      vss {cwire}
 Cw_m1_0     m1_0     vss {cwire}
 Cw_m1_1     m1_1     vss {cwire}

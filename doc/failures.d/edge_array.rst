@@ -236,3 +236,18 @@ Ramp mirror out of saturation at ss
   0.56 to 0.90%). A first try with the wide slvt switches and ratio 96 kept
   every pulse too, but its step fell to 0.36 to 0.43% at tt and ss, under
   the floor at the carries.
+
+Stage 1 delay in the period of a carry
+  With the wider switches, the monitor bench at ss still gave a step of about
+  1.4% into 64 and a reversal after it (3.5 GHz). The forward path alone,
+  stepped 63, 64, 63, 64 at ss and 3.5 GHz, showed the stage 1 delay 2.8 ps
+  longer in the one period in which the stage 2 latches took the carry, and
+  its y1 edge was the one that moved. The pull-up halves of the stage 2
+  latches took their clock from y1, so the 36 fins of latches that flipped at
+  once loaded the trip edge. They now take it from an inverter on z1. In the
+  same run the stage 1 delay in that period then followed its neighbours
+  within 0.1 ps, the delay of stage 1 fell by 5 ps at every code, and the
+  stage 2 delay moved by 0.4 ps in the first period after the carry. The
+  stage 1 delay still settles by about 0.8 ps (0.3% of duty) over three
+  periods after the carry, so a code read in its second period is off by up
+  to about 0.2%.
