@@ -35,7 +35,7 @@ START        = 1.0e-9
 WALK         = (30, 106)
 LEAD         = 3
 START_WAIT   = 8
-LATENCY      = 0.75
+TAIL         = 2.25
 HOLD         = 2
 BURST_GAP    = 10e-12
 SKIP_GAP     = 40e-12
@@ -121,7 +121,7 @@ def logic_clock(frequency, vdd):
 
 
 def stop_time(frequency):
-    return code_steps(frequency)[1] + (LATENCY + 1.5) / frequency
+    return code_steps(frequency)[1] + TAIL / frequency
 
 
 def source_lines(frequency, duty):
@@ -256,7 +256,10 @@ def analyse(time, waves, frequency, vdd):
     measured = [(start, stop, code) for start, stop, code in segments[:-1]
                 if (WALK[0] <= code <= WALK[1] and judged_from - 0.5 * period <= start < jumps_from)
                 or start >= jumps_from]
-    pulses = transfer.pulse_duties(time, waves["out"], level, measured, period, LATENCY, skip=HOLD - 1)
+    clock_edges = measure.crossings(time, waves["xedge.ckr"], waves["vdcc"].mean() / 2, "rise", "ckr")
+    rises = measure.crossings(time, waves["out"], level, "rise", "out")
+    windows, offset = transfer.capture_windows(measured, clock_edges, rises, period)
+    pulses = transfer.pulse_duties(time, waves["out"], level, windows, period, 0.0, skip=HOLD - 1)
     walk = [(code, duty) for code, duty, _ in pulses if WALK[0] <= code <= WALK[1]]
     codes = transfer.sweep(walk, codes=range(WALK[0], WALK[1] + 1))
     figures = transfer.steps(codes)
@@ -278,10 +281,10 @@ def analyse(time, waves, frequency, vdd):
     changes = np.array([start for start, _, _ in measured])
     near = np.abs(bit_edges[:, None] - changes[None, :]).min(axis=1) < 0.25 * period
     bit_edges = bit_edges[near]
-    clock_edges = measure.crossings(time, waves["xedge.ckr"], waves["vdcc"].mean() / 2, "rise", "ckr")
     setup, hold = transfer.crossing_margins(bit_edges, clock_edges)
     figures["code_setup_ps"] = setup * 1e12
     figures["code_hold_ps"] = hold * 1e12
+    figures["window_offset"] = offset
     figures["vdcc_v"] = measure.average(time, waves["vdcc"], judged_from, time[-1], "vdcc")
     for name in ("vdcc", "xeb.g", "ibr", "vdp"):
         early = measure.average(time, waves[name], judged_from - 2 * period, judged_from, name)

@@ -103,6 +103,45 @@ def pulse_duties(time, value, level, segments, period, latency, skip=0, name="ou
     return results
 
 
+def capture_windows(segments, clock_edges, rises, period):
+    """Segments moved onto the register clock edges that take their codes.
+
+    Each segment then runs from its capture edge (the first clock edge after
+    its start) to the next segment's, both moved by one offset. The offset is
+    the middle of the widest gap in the phases of the output's rising edges
+    against the capture edges, so no window edge lies near a pulse. The last
+    segment ends at the first clock edge after its stop. Read with latency 0,
+    the first pulse of a window is the first that rises after the capture.
+    Returns (windows, offset in periods).
+    """
+    clock_edges = np.sort(np.asarray(clock_edges, dtype=float))
+    rises = np.sort(np.asarray(rises, dtype=float))
+    if len(segments) == 0:
+        raise MeasureError("no segments to align")
+    captures = []
+    for start, _, code in segments:
+        after = clock_edges[clock_edges > start]
+        if after.size == 0:
+            raise MeasureError(f"no clock edge takes code {code} at {start:g} s")
+        captures.append(float(after[0]))
+    after = clock_edges[clock_edges > segments[-1][1]]
+    if after.size == 0:
+        raise MeasureError(f"no clock edge after the last segment at {segments[-1][1]:g} s")
+    ends = captures[1:] + [float(after[0])]
+    captures = np.array(captures)
+    inside = rises[(rises >= captures[0]) & (rises < ends[-1])]
+    if inside.size < 2:
+        raise MeasureError("fewer than two output rises over the segments")
+    before = captures[np.searchsorted(captures, inside, side="right") - 1]
+    phases = np.sort(((inside - before) / period) % 1.0)
+    gaps = np.diff(np.concatenate([phases, [phases[0] + 1.0]]))
+    widest = int(np.argmax(gaps))
+    offset = float((phases[widest] + gaps[widest] / 2) % 1.0)
+    windows = [(float(capture + offset * period), float(end + offset * period), code)
+               for capture, end, (_, _, code) in zip(captures, ends, segments)]
+    return windows, offset
+
+
 def edge_count_errors(time, clock, value, level, segments, period, skip=1.5, tail=0.5):
     """For each segment, rising edges of value less rising edges of clock over the same span."""
     clock_rises = crossings(time, clock, level, "rise", "clock")

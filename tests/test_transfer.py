@@ -216,3 +216,41 @@ def test_steps_refuse_a_span_that_reaches_the_walk_end():
         transfer.steps(36.0 + 0.6 * np.arange(40))
     with pytest.raises(MeasureError):
         transfer.steps(64.0 - 0.6 * np.arange(40))
+
+
+def test_capture_windows_known_answer():
+    # register edges at 0.9 of each period, output rises at each period start
+    per_period = [0.5, 0.30, 0.40, 0.55, 0.46, 0.20, 0.52, 0.5]
+    time, value = clock(per_period, 1)
+    edges = (np.arange(9) + 0.9) * PERIOD
+    rises = np.arange(9) * PERIOD
+    windows, offset = transfer.capture_windows(held_codes([5, 6, 7], 2), edges, rises, PERIOD)
+    assert offset == pytest.approx(0.6)
+    assert [code for _, _, code in windows] == [5, 6, 7]
+    assert windows[0][0] == pytest.approx(1.5 * PERIOD)
+    assert windows[-1][1] == pytest.approx(7.5 * PERIOD)
+    measured = transfer.pulse_duties(time, value, 0.5, windows, PERIOD, latency=0.0, skip=1)
+    for (_, duty, error), expected in zip(measured, [55.0, 20.0, 50.0]):
+        assert duty == pytest.approx(expected, abs=0.05)
+        assert error == 0
+
+
+def test_capture_windows_offset_opposite_the_rises():
+    edges = np.arange(12) * PERIOD
+    segments = [((2 * index - 0.5) * PERIOD, (2 * index + 1.5) * PERIOD, index) for index in range(1, 5)]
+    early = edges + np.tile([0.20, 0.40], 6) * PERIOD
+    late = edges + np.tile([0.40, 0.20], 6) * PERIOD
+    for rises in (early, late):
+        _, offset = transfer.capture_windows(segments, edges, rises, PERIOD)
+        assert offset == pytest.approx(0.8)
+
+
+def test_capture_windows_refuses_missing_edges():
+    segments = [(0.0, 2 * PERIOD, 1), (2 * PERIOD, 4 * PERIOD, 2)]
+    rises = np.arange(6) * PERIOD
+    with pytest.raises(MeasureError):
+        transfer.capture_windows(segments, [], rises, PERIOD)
+    with pytest.raises(MeasureError):
+        transfer.capture_windows(segments, [0.5 * PERIOD, 2.5 * PERIOD], rises, PERIOD)
+    with pytest.raises(MeasureError):
+        transfer.capture_windows(segments, (np.arange(6) + 0.5) * PERIOD, [], PERIOD)
