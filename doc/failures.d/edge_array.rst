@@ -251,3 +251,58 @@ Stage 1 delay in the period of a carry
   stage 1 delay still settles by about 0.8 ps (0.3% of duty) over three
   periods after the carry, so a code read in its second period is off by up
   to about 0.2%.
+
+Pulse windows of the monitor bench
+  After the switch change, the monitor bench at tt and 3.5 GHz refused its
+  transfer because codes 60 and 61 read as lost, although out kept every
+  pulse there. The bench took each code's pulses from a fixed 0.75 periods
+  after the code change, and out's rising edges now fell within 0.1 ps of that
+  window edge, so those codes counted no pulse. Against the code change, the
+  register edge that takes a code lies 0.76 to 1.03 periods later over tt and
+  ss at 3.5 and 4.5 GHz, so no fixed latency stays clear of out's edges. Each
+  code's window now starts at the register edge that takes it, moved by the
+  middle of the widest gap in the phases of out's rises against those edges
+  (0.45 to 0.57 periods in the runs below), and the second pulse in the window
+  is read. In the runs at ss and 3.5 GHz this pulse is the second that carries
+  the new code on both edges.
+
+Monitor transfer after the switch change
+  The table gives the monitor bench over the codes that map 35 to 65% (nominal
+  devices, 50% input, transistors with the SAR's override in d_cosim). The
+  first ss runs used the older windows and the array before the latch clock
+  change. The ss figures below come from the run with the latch clock change,
+  read again with the new windows from its own waveforms. The tt and ff runs
+  used the final array and bench.
+
+  ======  =========  =====  ================  ===========  ==========  ===========
+  corner  frequency  codes  steps (%)         mean (%)     reversals   lost edges
+  ======  =========  =====  ================  ===========  ==========  ===========
+  tt      3.5 GHz    40-97  0.099 to 0.863    0.538        0           0
+  tt      4.5 GHz    41-98  -0.080 to 0.956   0.538        1           0
+  ss      3.5 GHz    38-102 -0.928 to 1.385   0.474        1           0
+  ss      4.5 GHz    39-100 -11.4 to 12.0     0.512        3           2
+  ff      3.5 GHz    41-94  0.424 to 0.876    0.578        0           0
+  ff      4.5 GHz    41-94  0.442 to 0.930    0.582        0           0
+  ======  =========  =====  ================  ===========  ==========  ===========
+
+  Out kept one pulse a clock cycle over every judged code at every corner and
+  frequency, where ss at 4.5 GHz lost every code from 72 before. The two lost
+  edges at ss and 4.5 GHz are at code 0 of the jumps, outside the span. The
+  mean step at ss is now within 12% of tt, where it was about twice tt.
+
+  Three faults are left, all at code changes. The pulse that rises just after
+  the register takes a carry is short, and the next one long, by about 1.4%
+  of duty at ss and 3.5 GHz (about 0.4% at tt). With two periods a code, the
+  second pulse of the code before a carry is the short one, so the steps into
+  63 read 0.10% (tt, 3.5 GHz), -0.08% (tt, 4.5 GHz) and -0.93% (ss, 3.5 GHz).
+  A code held three periods would be read clear of both, as noted under
+  first periods after a carry, but was not run. The cause of the short pulse
+  was not found. A run of the forward path alone with the code from ideal
+  sources (ss, 3.5 GHz) showed no change of the stage 1 delay in that period.
+  At ss and 4.5 GHz the code bits changed 4.8 ps before a register edge
+  (code_setup_ps), so the carry into 96 was taken as a mixed code and gave
+  steps of +12.0 and -11.4%. The register edge lies 1.03 periods after the
+  code change there, and this is the open hazard of skewed code bits above.
+  The runs walk from code 27, while vdcc still recovers by about 20 mV from the
+  start, so steps below code 40 read 1 to 2.6%. These lie outside the span at
+  every corner in these runs.
