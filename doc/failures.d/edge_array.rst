@@ -306,3 +306,15 @@ Monitor transfer after the switch change
   The runs walk from code 27, while vdcc still recovers by about 20 mV from the
   start, so steps below code 40 read 1 to 2.6%. These lie outside the span at
   every corner in these runs.
+
+Skewed code bits after the switch change
+  The skew case of the edge bench alone (top bit 20 ps early or late, 63 to 64
+  and back at eight phases, 4 GHz, fixed 0.55 V supply and 10 uA bias) was run
+  on the array before and after the switch and latch clock changes. At tt the
+  steps with a pulse more than 0.3% outside the band between the two codes
+  fell from 17 to 5 of 32, and at ss they stayed at 32 of 32. The largest
+  excursion rose from 24.9 to 43.1% at tt and fell from 25.4 to 20.4% at ss.
+  At tt both arrays gave their largest excursions at the one phase whose skew
+  straddles the register's edge, where a mixed code is taken for a period (5.9%
+  and 69.5% pulses after the change, 25.0% and 72.9% before). The hazard of
+  skewed code bits stays open.
