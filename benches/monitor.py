@@ -36,7 +36,8 @@ WALK         = (30, 106)
 LEAD         = 3
 START_WAIT   = 8
 TAIL         = 2.25
-HOLD         = 2
+HOLD         = 3
+READ         = 1
 BURST_GAP    = 10e-12
 SKIP_GAP     = 40e-12
 LOAD_R       = 900
@@ -88,8 +89,9 @@ def code_steps(frequency):
     Step s shows code s from 0 to 127, then 0, 127 and 0 two steps each. The
     steps that are measured hold their code for HOLD clock periods from a fixed
     phase of the input clock, and the others follow SKIP_GAP apart. Only the
-    last period of a code is measured: at a carry into bit 3 or above, the
-    first pulse after the change was off by up to 0.5% of duty (tt, 4.5 GHz).
+    middle period of a code is measured: at a carry into bit 3 or above, the
+    pulses on either side of the register edge that takes the code were off
+    by up to 1.4% of duty (ss, 3.5 GHz).
     """
     period = 1.0 / frequency
     phase = period / 4 + EDGE
@@ -258,8 +260,11 @@ def analyse(time, waves, frequency, vdd):
                 or start >= jumps_from]
     clock_edges = measure.crossings(time, waves["xedge.ckr"], waves["vdcc"].mean() / 2, "rise", "ckr")
     rises = measure.crossings(time, waves["out"], level, "rise", "out")
+    # Read the middle pulse: the first after the register edge and the one
+    # before the next carry both move by up to 1.4% of duty at a carry (ss).
     windows, offset = transfer.capture_windows(measured, clock_edges, rises, period)
-    pulses = transfer.pulse_duties(time, waves["out"], level, windows, period, 0.0, skip=HOLD - 1)
+    windows = [(start, start + (READ + 1) * period, code) for start, _, code in windows]
+    pulses = transfer.pulse_duties(time, waves["out"], level, windows, period, 0.0, skip=READ)
     walk = [(code, duty) for code, duty, _ in pulses if WALK[0] <= code <= WALK[1]]
     codes = transfer.sweep(walk, codes=range(WALK[0], WALK[1] + 1))
     figures = transfer.steps(codes)

@@ -318,3 +318,18 @@ Skewed code bits after the switch change
   straddles the register's edge, where a mixed code is taken for a period (5.9%
   and 69.5% pulses after the change, 25.0% and 72.9% before). The hazard of
   skewed code bits stays open.
+
+Three periods a code
+  The monitor bench now holds each judged code three periods and reads the
+  middle pulse of its window, so neither pulse next to a register edge is
+  read. It was run at ss and 3.5 GHz and at tt and 4.5 GHz only, on the final
+  array. The spikes at the carries were gone (largest step 0.71% in both).
+  Over codes 37 to 102 at ss the steps were -0.008 to 0.712% with one reversal,
+  and over codes 40 to 98 at tt 0.196 to 0.713% with none, and no edge was
+  lost. The least steps are the carries. Into 64 they read -0.01% (ss) and
+  0.23% (tt), and into 96 they read 0.09% and 0.20%, against means of 0.47
+  and 0.53%. So the settled carry steps miss the 0.3% floor, and this is not
+  solved. The stage 1 delay was still moving by about 0.8 ps over the three
+  periods after a carry (see above), so part of this may be settling, which
+  was not separated. The runs cost 598 and 552 CPU-seconds a case, about 1.5
+  times the two-period walk.
