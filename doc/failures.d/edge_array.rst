@@ -267,23 +267,23 @@ Pulse windows of the monitor bench
   the new code on both edges.
 
 Monitor transfer after the switch change
-  The table gives the monitor bench over the codes that map 35 to 65% (nominal
-  devices, 50% input, transistors with the SAR's override in d_cosim). The
-  first ss runs used the older windows and the array before the latch clock
-  change. The ss figures below come from the run with the latch clock change,
-  read again with the new windows from its own waveforms. The tt and ff runs
-  used the final array and bench.
+  The table gives the monitor bench with two periods a code over the codes
+  that map 35 to 65% (nominal devices, 50% input, transistors with the SAR's
+  override in d_cosim). The first ss runs used the older windows and the
+  array before the latch clock change. The ss figures below come from the run
+  with the latch clock change, read again with the new windows from its own
+  waveforms. The tt and ff runs used the final array and the new windows.
 
-  ======  =========  =====  ================  ===========  ==========  ===========
-  corner  frequency  codes  steps (%)         mean (%)     reversals   lost edges
-  ======  =========  =====  ================  ===========  ==========  ===========
-  tt      3.5 GHz    40-97  0.099 to 0.863    0.538        0           0
-  tt      4.5 GHz    41-98  -0.080 to 0.956   0.538        1           0
-  ss      3.5 GHz    38-102 -0.928 to 1.385   0.474        1           0
-  ss      4.5 GHz    39-100 -11.4 to 12.0     0.512        3           2
-  ff      3.5 GHz    41-94  0.424 to 0.876    0.578        0           0
-  ff      4.5 GHz    41-94  0.442 to 0.930    0.582        0           0
-  ======  =========  =====  ================  ===========  ==========  ===========
+  ======  =========  ======  ===============  ========  =========  ==========
+  corner  frequency  codes   steps (%)        mean (%)  reversals  lost edges
+  ======  =========  ======  ===============  ========  =========  ==========
+  tt      3.5 GHz    40-97   0.099 to 0.863   0.538     0          0
+  tt      4.5 GHz    41-98   -0.080 to 0.956  0.538     1          0
+  ss      3.5 GHz    38-102  -0.928 to 1.385  0.474     1          0
+  ss      4.5 GHz    39-100  -11.4 to 12.0    0.512     3          2
+  ff      3.5 GHz    41-94   0.424 to 0.876   0.578     0          0
+  ff      4.5 GHz    41-94   0.442 to 0.930   0.582     0          0
+  ======  =========  ======  ===============  ========  =========  ==========
 
   Out kept one pulse a clock cycle over every judged code at every corner and
   frequency, where ss at 4.5 GHz lost every code from 72 before. The two lost
