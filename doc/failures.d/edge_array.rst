@@ -322,8 +322,9 @@ Skewed code bits after the switch change
 Three periods a code
   The monitor bench now holds each judged code three periods and reads the
   middle pulse of its window, so neither pulse next to a register edge is
-  read. It was run at ss and 3.5 GHz and at tt and 4.5 GHz only, on the final
-  array. The spikes at the carries were gone (largest step 0.71% in both).
+  read. It was run on the final array at ss (3.5 and 4.5 GHz), tt (4.5 GHz)
+  and ff (3.5 GHz), not at tt and 3.5 GHz or ff and 4.5 GHz. At ss and 3.5 GHz
+  and at tt the spikes at the carries were gone (largest step 0.71% in both).
   Over codes 37 to 102 at ss the steps were -0.008 to 0.712% with one reversal,
   and over codes 40 to 98 at tt 0.196 to 0.713% with none, and no edge was
   lost. The least steps are the carries. Into 64 they read -0.01% (ss) and
@@ -333,3 +334,11 @@ Three periods a code
   periods after a carry (see above), so part of this may be settling, which
   was not separated. The runs cost 598 and 552 CPU-seconds a case, about 1.5
   times the two-period walk.
+
+  At ff and 3.5 GHz the steps were 0.420 to 0.767% over codes 40 to 94 with no
+  reversal and no lost edge. At ss and 4.5 GHz every judged code kept its
+  pulses and no edge was lost, but the code bits changed 5.3 ps before a
+  register edge, and the steps at the carries into 48, 56, 64, 72 and 96 swung
+  by up to +1.78 and -1.25% with three reversals (codes 38 to 100, mean
+  0.50%). This is the mixed code taken at the register edge, noted above, and
+  it is not solved.
