@@ -15,10 +15,13 @@ Nib_n    a2   a1   vss  vss  nmos_lvt l=20n nfin=24    $ 24 fins: drives the fir
 Nib_p    a2   a1   vdcc vdcc pmos_lvt l=20n nfin=30    $ 30 fins: same
 
 * ramp stage 1
-Nm1a     s1a  ib   vdcc vdcc pmos_lvt l=20n nfin=768  $ 96 times the diode: 0.77 mA ramp current
-Nm1b     s1b  ib   s1a  vdcc pmos_lvt l=20n nfin=768  $ same
-Nc1      s1   z1   s1b  vdcc pmos_lvt l=20n nfin=96   $ stops the ramp just past the trip
-Ns1      x1   a2   s1   vdcc pmos_lvt l=20n nfin=96   $ starts the ramp with little drop
+* The mirror, cutoff and start devices share the headroom above the trip.
+* Lvt switches of 96 fins left the mirror about 50 mV at ss, where it gave 51% of
+* its current at the trip, so the switches are wide slvt devices.
+Nm1a     s1a  ib   vdcc vdcc pmos_lvt l=20n nfin=576  $ 72 times the diode: 0.56 mA at 4.5 GHz, tt
+Nm1b     s1b  ib   s1a  vdcc pmos_lvt l=20n nfin=576  $ same
+Nc1      s1   z1   s1b  vdcc pmos_slvt l=20n nfin=192 $ slvt 192 fins: stops the ramp past the trip, 60 mV drop at ss
+Ns1      x1   a2   s1   vdcc pmos_slvt l=20n nfin=192 $ slvt 192 fins: starts the ramp, 80 mV drop at the trip at ss
 Nr1      x1   a2   vss  vss  nmos_lvt l=20n nfin=96   $ resets the ramp node
 
 * stage 1 switched loads
@@ -66,10 +69,10 @@ Nz1_n    z1   y1   vss  vss  nmos_lvt l=20n nfin=24    $ 24 fins: drives stage 2
 Nz1_p    z1   y1   vdcc vdcc pmos_lvt l=20n nfin=30    $ 30 fins: rise equal to fall
 
 * ramp stage 2
-Nm2a     s2a  ib   vdcc vdcc pmos_lvt l=20n nfin=768  $ 96 times the diode: 0.77 mA ramp current
-Nm2b     s2b  ib   s2a  vdcc pmos_lvt l=20n nfin=768  $ same
-Nc2      s2   z2   s2b  vdcc pmos_lvt l=20n nfin=96   $ stops the ramp just past the trip
-Ns2      x2   z1   s2   vdcc pmos_lvt l=20n nfin=96   $ starts the ramp with little drop
+Nm2a     s2a  ib   vdcc vdcc pmos_lvt l=20n nfin=576  $ 72 times the diode: 0.56 mA at 4.5 GHz, tt
+Nm2b     s2b  ib   s2a  vdcc pmos_lvt l=20n nfin=576  $ same
+Nc2      s2   z2   s2b  vdcc pmos_slvt l=20n nfin=192 $ slvt 192 fins: stops the ramp past the trip, 60 mV drop at ss
+Ns2      x2   z1   s2   vdcc pmos_slvt l=20n nfin=192 $ slvt 192 fins: starts the ramp, 80 mV drop at the trip at ss
 Nr2      x2   z1   vss  vss  nmos_lvt l=20n nfin=96   $ resets the ramp node
 
 * stage 2 switched loads
@@ -117,6 +120,13 @@ Nz2_n    z2   y2   vss  vss  nmos_lvt l=20n nfin=12    $ 12 fins: drives the cut
 Nz2_p    z2   y2   vdcc vdcc pmos_lvt l=20n nfin=15    $ 15 fins: rise equal to fall
 No_n     out  y2   vss  vss  nmos_lvt l=20n nfin=6     $ 6 fins: drives the buffer input
 No_p     out  y2   vdcc vdcc pmos_lvt l=20n nfin=8     $ 8 fins: rise equal to fall
+
+* stage 2 latch clock
+* The pull-up halves of the stage 2 latches take their clock from z1 through
+* this inverter, not from y1. On y1, the latches that flip at a code change
+* slowed the trip edge and lengthened the stage 1 delay of that one period.
+Nyl_n    yl   z1   vss  vss  nmos_lvt l=20n nfin=6     $ 6 fins: drives 36 fins of latch gates
+Nyl_p    yl   z1   vdcc vdcc pmos_lvt l=20n nfin=8     $ 8 fins: rise equal to fall
 
 * code register clock
 * The register releases about 30 ps after stage 1 has closed its latches for
@@ -269,37 +279,37 @@ Nl1_6_p2 l1_6p cb6  vdcc vdcc pmos_lvt l=20n nfin=16   $ same
 Rl1_6    on1_6 r6  {1g*rspread}
 Nl2_0_n1 on2_0 z1   l2_0n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
 Nl2_0_n2 l2_0n r0  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl2_0_p1 on2_0 y1   l2_0p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_0_p1 on2_0 yl   l2_0p vdcc pmos_lvt l=20n nfin=2    $ same
 Nl2_0_p2 l2_0p r0  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
 Rl2_0    on2_0 cb0  {1g*rspread}
 Nl2_1_n1 on2_1 z1   l2_1n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
 Nl2_1_n2 l2_1n r1  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl2_1_p1 on2_1 y1   l2_1p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_1_p1 on2_1 yl   l2_1p vdcc pmos_lvt l=20n nfin=2    $ same
 Nl2_1_p2 l2_1p r1  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
 Rl2_1    on2_1 cb1  {1g*rspread}
 Nl2_2_n1 on2_2 z1   l2_2n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
 Nl2_2_n2 l2_2n r2  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl2_2_p1 on2_2 y1   l2_2p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_2_p1 on2_2 yl   l2_2p vdcc pmos_lvt l=20n nfin=2    $ same
 Nl2_2_p2 l2_2p r2  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
 Rl2_2    on2_2 cb2  {1g*rspread}
 Nl2_3_n1 on2_3 z1   l2_3n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
 Nl2_3_n2 l2_3n r3  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl2_3_p1 on2_3 y1   l2_3p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_3_p1 on2_3 yl   l2_3p vdcc pmos_lvt l=20n nfin=2    $ same
 Nl2_3_p2 l2_3p r3  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
 Rl2_3    on2_3 cb3  {1g*rspread}
 Nl2_4_n1 on2_4 z1   l2_4n vss  nmos_lvt l=20n nfin=4    $ 4 fins: settles its switch gates within the reset phase
 Nl2_4_n2 l2_4n r4  vss  vss  nmos_lvt l=20n nfin=4    $ same
-Nl2_4_p1 on2_4 y1   l2_4p vdcc pmos_lvt l=20n nfin=4    $ same
+Nl2_4_p1 on2_4 yl   l2_4p vdcc pmos_lvt l=20n nfin=4    $ same
 Nl2_4_p2 l2_4p r4  vdcc vdcc pmos_lvt l=20n nfin=4    $ same
 Rl2_4    on2_4 cb4  {1g*rspread}
 Nl2_5_n1 on2_5 z1   l2_5n vss  nmos_lvt l=20n nfin=8    $ 8 fins: settles its switch gates within the reset phase
 Nl2_5_n2 l2_5n r5  vss  vss  nmos_lvt l=20n nfin=8    $ same
-Nl2_5_p1 on2_5 y1   l2_5p vdcc pmos_lvt l=20n nfin=8    $ same
+Nl2_5_p1 on2_5 yl   l2_5p vdcc pmos_lvt l=20n nfin=8    $ same
 Nl2_5_p2 l2_5p r5  vdcc vdcc pmos_lvt l=20n nfin=8    $ same
 Rl2_5    on2_5 cb5  {1g*rspread}
 Nl2_6_n1 on2_6 z1   l2_6n vss  nmos_lvt l=20n nfin=16   $ 16 fins: settles its switch gates within the reset phase
 Nl2_6_n2 l2_6n r6  vss  vss  nmos_lvt l=20n nfin=16   $ same
-Nl2_6_p1 on2_6 y1   l2_6p vdcc pmos_lvt l=20n nfin=16   $ same
+Nl2_6_p1 on2_6 yl   l2_6p vdcc pmos_lvt l=20n nfin=16   $ same
 Nl2_6_p2 l2_6p r6  vdcc vdcc pmos_lvt l=20n nfin=16   $ same
 Rl2_6    on2_6 cb6  {1g*rspread}
 
@@ -319,6 +329,7 @@ Cw_s2       s2       vss {cwire}
 Cw_x2       x2       vss {cwire}
 Cw_y2       y2       vss {cwire}
 Cw_z2       z2       vss {cwire}
+Cw_yl       yl       vss {cwire}
 Cw_out      out      vss {cwire}
 Cw_m1_0     m1_0     vss {cwire}
 Cw_m1_1     m1_1     vss {cwire}

@@ -211,3 +211,134 @@ Monitor at ss and 4.5 GHz (open)
   The cause is not found. The ramp bias gate and the mirror gate were steady
   over the walk and vdcc settled as at tt, so the larger step and the lost
   pulses point at the ramp stages or the converter. No circuit was changed.
+
+Ramp mirror out of saturation at ss
+  The forward path alone at ss and 4.5 GHz, held at codes 40 to 96 for
+  2 ns each, kept the converter's output at the 222 ps clock period at every
+  code, so the converter does not skip edges there. Stage 1 of the array
+  lost its trips from code 72 on. Its ramp rose ever more slowly toward
+  0.36 V and crossed the 0.25 V trip only as the reset came. A DC sweep of
+  the ramp path against the ramp node showed the cause. The two switches in
+  series with the mirror, 96-fin lvt devices with their gates at 0 V, took
+  0.37 and 0.1 V at ss and left the mirror's two-device stack about 50 mV,
+  so it ran in triode. At the trip the ramp current was 51% of 96 times the
+  ramp bias at ss, 76% at tt and 89% at ff (4.5 GHz), so the unit delay at
+  ss was about 1.5 times the tt delay and the longest ramps overran the half
+  period. The ramp bias itself tracked f·Cs, as recorded above.
+
+  The start and cutoff switches of both stages are now 192-fin slvt devices,
+  and the mirror ratio is 72 instead of 96 to keep the step near its former
+  size. The drops at the trip at ss are then 80 and 60 mV, and the ramp
+  current at the trip is 90% of the ratio at ss and 96 to 98% at tt and ff
+  at 4.5 GHz (94 and 99% at 3.5 GHz at ss and ff). With the fixed codes at ss
+  and 4.5 GHz, out kept one pulse a period at every code from 40 to 110, and
+  the steps between the held codes were 0.56 to 0.79% (ff, codes 40 to 110,
+  0.56 to 0.90%). A first try with the wide slvt switches and ratio 96 kept
+  every pulse too, but its step fell to 0.36 to 0.43% at tt and ss, under
+  the floor at the carries.
+
+Stage 1 delay in the period of a carry
+  With the wider switches, the monitor bench at ss still gave a step of about
+  1.4% into 64 and a reversal after it (3.5 GHz). The forward path alone,
+  stepped 63, 64, 63, 64 at ss and 3.5 GHz, showed the stage 1 delay 2.8 ps
+  longer in the one period in which the stage 2 latches took the carry, and
+  its y1 edge was the one that moved. The pull-up halves of the stage 2
+  latches took their clock from y1, so the 36 fins of latches that flipped at
+  once loaded the trip edge. They now take it from an inverter on z1. In the
+  same run the stage 1 delay in that period then followed its neighbours
+  within 0.1 ps, the delay of stage 1 fell by 5 ps at every code, and the
+  stage 2 delay moved by 0.4 ps in the first period after the carry. The
+  stage 1 delay still settles by about 0.8 ps (0.3% of duty) over three
+  periods after the carry, so a code read in its second period is off by up
+  to about 0.2%.
+
+Pulse windows of the monitor bench
+  After the switch change, the monitor bench at tt and 3.5 GHz refused its
+  transfer because codes 60 and 61 read as lost, although out kept every
+  pulse there. The bench took each code's pulses from a fixed 0.75 periods
+  after the code change, and out's rising edges now fell within 0.1 ps of that
+  window edge, so those codes counted no pulse. Against the code change, the
+  register edge that takes a code lies 0.76 to 1.03 periods later over tt and
+  ss at 3.5 and 4.5 GHz, so no fixed latency stays clear of out's edges. Each
+  code's window now starts at the register edge that takes it, moved by the
+  middle of the widest gap in the phases of out's rises against those edges
+  (0.45 to 0.57 periods in the runs below), and the second pulse in the window
+  is read. In the runs at ss and 3.5 GHz this pulse is the second that carries
+  the new code on both edges.
+
+Monitor transfer after the switch change
+  The table gives the monitor bench with two periods a code over the codes
+  that map 35 to 65% (nominal devices, 50% input, transistors with the SAR's
+  override in d_cosim). The first ss runs used the older windows and the
+  array before the latch clock change. The ss figures below come from the run
+  with the latch clock change, read again with the new windows from its own
+  waveforms. The tt and ff runs used the final array and the new windows.
+
+  ======  =========  ======  ===============  ========  =========  ==========
+  corner  frequency  codes   steps (%)        mean (%)  reversals  lost edges
+  ======  =========  ======  ===============  ========  =========  ==========
+  tt      3.5 GHz    40-97   0.099 to 0.863   0.538     0          0
+  tt      4.5 GHz    41-98   -0.080 to 0.956  0.538     1          0
+  ss      3.5 GHz    38-102  -0.928 to 1.385  0.474     1          0
+  ss      4.5 GHz    39-100  -11.4 to 12.0    0.512     3          2
+  ff      3.5 GHz    41-94   0.424 to 0.876   0.578     0          0
+  ff      4.5 GHz    41-94   0.442 to 0.930   0.582     0          0
+  ======  =========  ======  ===============  ========  =========  ==========
+
+  Out kept one pulse a clock cycle over every judged code at every corner and
+  frequency, where ss at 4.5 GHz lost every code from 72 before. The two lost
+  edges at ss and 4.5 GHz are at code 0 of the jumps, outside the span. The
+  mean step at ss is now within 12% of tt, where it was about twice tt.
+
+  Three faults are left, all at code changes. The pulse that rises just after
+  the register takes a carry is short, and the next one long, by about 1.4%
+  of duty at ss and 3.5 GHz (about 0.4% at tt). With two periods a code, the
+  second pulse of the code before a carry is the short one, so the steps into
+  63 read 0.10% (tt, 3.5 GHz), -0.08% (tt, 4.5 GHz) and -0.93% (ss, 3.5 GHz).
+  A code held three periods would be read clear of both, as noted under
+  first periods after a carry, but was not run. The cause of the short pulse
+  was not found. A run of the forward path alone with the code from ideal
+  sources (ss, 3.5 GHz) showed no change of the stage 1 delay in that period.
+  At ss and 4.5 GHz the code bits changed 4.8 ps before a register edge
+  (code_setup_ps), so the carry into 96 was taken as a mixed code and gave
+  steps of +12.0 and -11.4%. The register edge lies 1.03 periods after the
+  code change there, and this is the open hazard of skewed code bits above.
+  The runs walk from code 27, while vdcc still recovers by about 20 mV from the
+  start, so steps below code 40 read 1 to 2.6%. These lie outside the span at
+  every corner in these runs.
+
+Skewed code bits after the switch change
+  The skew case of the edge bench alone (top bit 20 ps early or late, 63 to 64
+  and back at eight phases, 4 GHz, fixed 0.55 V supply and 10 uA bias) was run
+  on the array before and after the switch and latch clock changes. At tt the
+  steps with a pulse more than 0.3% outside the band between the two codes
+  fell from 17 to 5 of 32, and at ss they stayed at 32 of 32. The largest
+  excursion rose from 24.9 to 43.1% at tt and fell from 25.4 to 20.4% at ss.
+  At tt both arrays gave their largest excursions at the one phase whose skew
+  straddles the register's edge, where a mixed code is taken for a period (5.9%
+  and 69.5% pulses after the change, 25.0% and 72.9% before). The hazard of
+  skewed code bits stays open.
+
+Three periods a code
+  The monitor bench now holds each judged code three periods and reads the
+  middle pulse of its window, so neither pulse next to a register edge is
+  read. It was run on the final array at ss (3.5 and 4.5 GHz), tt (4.5 GHz)
+  and ff (3.5 GHz), not at tt and 3.5 GHz or ff and 4.5 GHz. At ss and 3.5 GHz
+  and at tt the spikes at the carries were gone (largest step 0.71% in both).
+  Over codes 37 to 102 at ss the steps were -0.008 to 0.712% with one reversal,
+  and over codes 40 to 98 at tt 0.196 to 0.713% with none, and no edge was
+  lost. The least steps are the carries. Into 64 they read -0.01% (ss) and
+  0.23% (tt), and into 96 they read 0.09% and 0.20%, against means of 0.47
+  and 0.53%. So the settled carry steps miss the 0.3% floor, and this is not
+  solved. The stage 1 delay was still moving by about 0.8 ps over the three
+  periods after a carry (see above), so part of this may be settling, which
+  was not separated. The runs cost 598 and 552 CPU-seconds a case, about 1.5
+  times the two-period walk.
+
+  At ff and 3.5 GHz the steps were 0.420 to 0.767% over codes 40 to 94 with no
+  reversal and no lost edge. At ss and 4.5 GHz every judged code kept its
+  pulses and no edge was lost, but the code bits changed 5.3 ps before a
+  register edge, and the steps at the carries into 48, 56, 64, 72 and 96 swung
+  by up to +1.78 and -1.25% with three reversals (codes 38 to 100, mean
+  0.50%). This is the mixed code taken at the register edge, noted above, and
+  it is not solved.
