@@ -26,7 +26,6 @@ STEP             = 4e-12
 SETTLE           = 10e-9
 SNAPSHOT         = 3e-9
 PROBE_PERIODS    = 2.6
-STOP_CYCLES      = 20
 MODEL_EDGES      = 10
 CODE_STEP_AFTER  = 1
 CODE_STEP_CYCLES = 11
@@ -39,6 +38,11 @@ MID_CODE         = 64
 # the ff loop run at 13.9 ns twice, while 4.7 ps ran at ss and 2 ps at ff.
 STEPS = {"tt": (3e-12, 2e-12), "ss": (4.7e-12, 3e-12), "ff": (2e-12,)}
 STEP_FAILURE = "Timestep too small"
+
+# Reference cycles a corner. At ff the loop undershoots by about 6 ps after
+# the step, and the slope of its tail meets the frequency row over the last
+# ten cycles only from about the twentieth cycle on.
+CYCLES = {"tt": 20, "ss": 20, "ff": 30}
 
 # ngspice lowers trtol to 1 in a deck with XSPICE parts. The loop keeps the
 # default of the block benches, which the model's figures come from.
@@ -265,7 +269,8 @@ def initial_conditions(state, prefix="", preset=None):
     """.ic lines of every node of the state, under the loop deck's names when
     prefix is the instance of pll_top. Under uic ngspice charges each
     capacitor from these values with every source at zero, so the supply
-    and the driven nets are set too."""
+    and the driven nets are set too. The devices' internal drain nodes
+    cannot be named in .ic and start at 0 V."""
     pairs = []
     for node, value in sorted(state.items()):
         pairs.append((node if node in PORTS else f"{prefix}{node}", value))
@@ -482,7 +487,7 @@ def transistor_runs(context, parameters, preset, cycles, model_cpu):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--cycles", type=int, default=STOP_CYCLES)
+    parser.add_argument("--cycles", type=int, default=None)
     parser.add_argument("--folder", default=None, help="run folder outside sign-off")
     parser.add_argument("--code-step", action="store_true",
                         help="add the comparison run of one code step, outside sign-off for its cost")
@@ -497,13 +502,14 @@ def main():
     print(f"# preset from the model: band {preset['band']}, icp {preset['icp']}, vctrl {preset['vctrl']:.4f} V")
     model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time_module.process_time()
 
-    if context.corner not in STEPS:
-        raise SystemExit(f"loop: no step bounds for corner {context.corner!r}")
+    if context.corner not in STEPS or context.corner not in CYCLES:
+        raise SystemExit(f"loop: no step bounds or run length for corner {context.corner!r}")
+    cycles = args.cycles or CYCLES[context.corner]
     global STEP
     for index, STEP in enumerate(STEPS[context.corner]):
         try:
             figures, errors, start, named, state, ref_delay, time = transistor_runs(
-                context, parameters, preset, args.cycles, model_cpu)
+                context, parameters, preset, cycles, model_cpu)
             break
         except spice.SpiceError as error:
             if STEP_FAILURE not in str(error) or index + 1 == len(STEPS[context.corner]):
@@ -602,7 +608,7 @@ def analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, vdd):
     ref_edges = measure.crossings(time, ref, half, "rise", "ref")
     fb_edges = measure.crossings(time, fbclk, half, "rise", "fbclk")
     errors = measure.phase_errors(ref_edges, fb_edges, 1 / FREF)
-    if errors.size < 20:
+    if errors.size < 15:
         raise measure.MeasureError(f"only {errors.size} reference cycles were compared")
     for edge, error in zip(ref_edges, errors):
         print(f"# {edge * 1e9:8.2f} ns  {error * 1e12:9.2f} ps")

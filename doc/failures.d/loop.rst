@@ -201,4 +201,15 @@ Output stopped for 14 ns at the start at ff
    with the code held by sources showed the same, so the bridge alone was
    not the cause. The code lines now carry the code bus wire (10 fF each)
    behind the logic's 1 kΩ driver, the bridge's edges are 5 ps, and the
-   cosim wrapper starts its outputs at the reset code.
+   cosim wrapper's first output event carries the reset code. The lines
+   then held within 15 mV of their levels, but out at ff still went high at
+   15 ps and lost 48 ring edges in the run at 2 ps (transistors with logic,
+   ``benches/loop.py --corner ff``). The devices' internal drain nodes
+   cannot be named in ``.ic`` ("IC on non-existent node"), so under ``uic``
+   they start at 0 V: an inverter held at 0.735 V by ``.ic`` read −0.28 V at
+   the first step, and without ``uic`` it held. A start without ``uic``, in
+   which the operating point holds every listed node, failed for the
+   settling run and the probe at ff ("Transient op failed"). The loop
+   therefore starts under ``uic``, and at ff out loses about 56 ring edges
+   in its first 14 ns, which ``out_missing_edges`` reports; the ring, the
+   divider and the lock figures run on. Open.
