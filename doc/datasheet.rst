@@ -211,9 +211,9 @@ and C2 with their spread, the preset levels, the lock window, the loop
 delay and the regulator pole. The band and pump code at each N are the
 ones that ``pll_ctrl`` selects in a cold start against the model.
 
-The figures below come from ``signoff sim signoff/pll.toml model`` at each
-corner, on schematics with wire loads, with the pump and lock window of
-this release. They are model figures.
+The figures below come from the model bench in the last whole run of
+``.ci/run`` on a clean clone, on schematics with wire loads. They are model
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -244,14 +244,25 @@ this release. They are model figures.
      - 60.5°
      - ≥ 50°
    * - integrated jitter, 1 to 100 MHz (estimate)
-     - 2.47 ps
+     - 2.48 ps
      - 2.74 ps
-     - 2.26 ps
+     - 2.25 ps
      - ≤ 5 ps
+
+The loop bench compares the model with the transistor deck. It
+characterises the blocks at the corner, takes the band, pump code and lock
+vctrl from ``pll_ctrl``'s cold start against that model, and runs the model
+from the transistor run's first phase error and the ring frequency of its
+first cycle, which the pump does not see. The largest difference of the
+two phase errors, edge by edge, was 9.75%, 16.4% and 7.80% of the 100 ps
+step at tt, ss and ff in the last whole run of ``.ci/run`` (row limit 20%).
+The model undershoots further than the transistors (−8.2 against +1.3 ps at
+tt, −20.7 against −9.7 ps at ss), and at tt the transistor loop keeps a
+static error near 1.3 ps that the model, without pump mismatch, lacks.
 
 Integrated jitter is an estimate from simulated sensitivities and device
 noise, not a measured random jitter. The ring's impulse sensitivity
-function comes from 30 small charge kicks in one transient, and the noise
+function comes from 20 small charge kicks in one transient, and the noise
 of the ring devices, the regulator with its bias, R1 and the pump from
 ``.noise`` at the cycle's operating points. The reference floor
 (−150 dBc/Hz), the divider (−155 dBc/Hz) and the corrector with the buffer
@@ -281,18 +292,18 @@ The shares at tt are given below, in ps rms.
      - 0.16 and 0.09
      - 0.5
    * - corrector and buffer
-     - 0.04
+     - 0.15
      - 1.0
 
 5. Results
 ==========
 
-The table below gives the specification's rows at the typical corner. The
-range, spur, model, logic and reset figures come from a whole run of the
-sign-off configuration on a clean clone; the loop figures at tt come from
-the loop bench run alone after its step bound went back to 3 ps. The loop
-bench runs the whole transistor deck of ``pll_top`` with the duty SAR
-acting through d_cosim. The README gives every row at ss and ff.
+The table below gives the specification's rows at the typical corner, from
+the last whole run of ``.ci/run`` on a clean clone. The loop bench runs the
+whole transistor deck of ``pll_top`` with the duty SAR acting through
+d_cosim, from the band, pump code and vctrl that ``pll_ctrl`` reaches
+against the model characterised in the same bench run. The README gives
+every row at ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -335,16 +346,20 @@ acting through d_cosim. The README gives every row at ss and ff.
      - model bench, model
    * - lock_tt_phase
      - ≤ 10 ps
-     - 3.11 ps
+     - 1.38 ps
      - loop bench, transistors with logic
    * - lock_tt_freq
      - ≤ 100 ppm
-     - 17.01 ppm, on the ring tap's clock
+     - 13.3 ppm, on the ring tap's clock
      - loop bench, transistors with logic
    * - power
      - ≤ 20 mW
-     - 2.12 mW
+     - 2.13 mW
      - loop bench, transistors with logic
+   * - model_agreement
+     - ≤ 20%
+     - 9.75%
+     - loop bench, model against transistors with logic
    * - logic_failures, logic_cases
      - 0, ≥ 8
      - 0 of 22
@@ -426,7 +441,7 @@ blocks were designed. The duty and ripple benches used 10 µA sinks and a
      - 0.528
      - 0.554
    * - divider
-     - wrong counts, N = 14 to 18, at 4.5 GHz and the highest ring frequency
+     - wrong counts, N = 14 to 18, at the highest ring frequency
      - 0 at 8.15 GHz
      - 0 at 5.27 GHz
      - 0 at 12.53 GHz
@@ -499,10 +514,11 @@ with mismatch seed 1 at 4 GHz gave no reversal and a least step of
 
 Every bench prints its own CPU time. The table below gives the CPU seconds
 of one run at a corner on one core. The sign-off benches' figures come
-from the last whole run of the sign-off configuration, on 8 cores shared by
-its own parallel runs; the others from runs of the benches alone while the
-blocks were designed, on a machine shared by several runs, so they are
-upper bounds.
+from the last whole run of ``.ci/run`` on a clean clone, on 8 cores shared
+by its own parallel runs; the others from runs of the benches alone while
+the blocks were designed, on a machine shared by several runs, so they are
+upper bounds. The same deck varied by up to 1.7 times in CPU time with the
+machine's load.
 
 .. list-table::
    :header-rows: 1
@@ -513,39 +529,39 @@ upper bounds.
      - Budget (s)
    * - vco (each temperature)
      - yes
-     - 189 to 210
+     - 217 to 241
      - 270
    * - spur
      - yes
-     - 185 to 219
+     - 234 to 275
      - 150
    * - divider
      - yes
-     - 393 to 419
+     - 153 to 163
      - 90
    * - refstop
      - yes
-     - 1030 to 1178
+     - 831 to 1046
      - 120
    * - model
      - yes
-     - 383 to 423
+     - 379 to 420
      - 240
    * - loop
      - yes
-     - 2074 (ss, loop run alone), 2765 (tt)
+     - 1846 (tt), 1363 (ss), 3094 (ff)
      - 1080
    * - logic (once)
      - yes
-     - 94
+     - 100
      - 120
    * - reset (once)
      - yes
      - 0.3
      - 60
-   * - monitor (one case)
+   * - monitor (one case, three periods a code)
      - no
-     - 937 to 1399
+     - 540 to 710
      - 120 (all cases)
    * - pump
      - no
@@ -560,19 +576,22 @@ upper bounds.
      - about 3300
      -
 
-The whole sign-off run, faults included, took about 65 minutes of wall
-time on 8 cores and well over the 200 CPU-minutes that CI may have on two
-cores. The loop, refstop, divider and monitor benches are each several
-times over their budgets, which stands in ``signoff/pending``.
+The last whole run of ``.ci/run``, faults included, took 64 minutes of
+wall time on 8 cores and 236 CPU-minutes, over the 200 that CI may have on
+two cores. The loop and refstop benches are several times over their
+budgets, which stands in ``signoff/pending``.
 
 8. Open items
 =============
 
 Every row of the specification that is not met or not built yet stands in
 ``signoff/pending`` with its reason, and CI prints that list. The main open
-parts are the loop on transistors at ff, where the settling deck finds no
-operating point, the model's agreement with the transistor loop, the
-monitor bench in sign-off (its cost is about ten times its budget, and at
-ss and 4.5 GHz its step reaches 2.01%), the corrector rows over corners and
-mismatch, the ripple row, the logic's flow, and the CPU time of the whole
-run, which is far over 200 CPU-minutes.
+parts are the monitor rows (the reworked bench keeps every judged code's
+pulses at every corner, but the carries into codes 64 and 96 step by less
+than 0.3%, ss at 4.5 GHz reaches 1.78%, and the bench costs 9 to 12
+CPU-minutes a case, so it is not in sign-off), the corrector rows over
+corners and mismatch, the ripple row, the logic's flow, the watchdog count
+at ff (5 edges), and the CPU time of the whole run, which is over the 200
+CPU-minutes that CI may have on two cores. At ff the loop run starts under
+``uic``, whose devices' internal drain nodes start at 0 V, and out loses
+about 56 ring edges in its first 14 ns while the ring and divider run on.

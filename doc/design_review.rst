@@ -190,9 +190,16 @@ The findings are listed in the table below.
      - high
      - edge_bias, a switched-capacitor ramp current proportional to the
        clock frequency (4.7 fF against vdcc/3).
-     - edge_bias alone within 1.5% of f·C·V at every corner; monitor
-       bench direct runs (0.34 to 0.62% steps at tt, 2.01% at ss and
-       4.5 GHz). Still open at ss, listed in signoff/pending.
+     - edge_bias alone within 1.5% of f·C·V at every corner. At ss the
+       ramp's start and cutoff switches left the mirror in triode (51% of
+       its current at the trip), and now pass 90%. Monitor bench runs
+       alone at three periods a code (transistors with logic): no judged
+       code lost its pulses; steps 0.20 to 0.71% at tt and 4.5 GHz and 0.42
+       to 0.77% at ff and 3.5 GHz, up to 0.71% with one reversal at a
+       carry at ss and 3.5 GHz, and −1.25 to 1.78% with three reversals at
+       ss and 4.5 GHz, where the code changes about 5 ps before the
+       register's clock edge. tt at 3.5 GHz and ff at 4.5 GHz were run at
+       two periods a code only. The step rows stay open in signoff/pending.
    * - R3-5
      - The comparator's window followed the duty pump's common mode, which
        rose to 0.375 to 0.43 V.
@@ -232,6 +239,10 @@ The findings are listed in the table below.
      - The CPU budget did not add up to 200 CPU-minutes.
      - high
      - a budget a bench, and every bench prints its CPU time.
-     - CPU time printed by every bench; the loop (44 CPU-minutes at tt),
-       refstop (20 to 25), divider (7 to 8) and monitor (17 to 23 a case)
-       are over their budgets, listed as ci_cpu_budget.
+     - CPU time printed by every bench. In the last whole run of
+       ``.ci/run`` the divider took 2.6 to 2.7 CPU-minutes a corner (was 7
+       to 8), refstop 14 to 17 (was 17 to 20), model 6.3 to 7.0, and the
+       loop 31 (tt, 3 ps), 23 (ss, 4.7 ps) and 52 (ff, 2 ps) with
+       its model part; the monitor bench is out of sign-off at 9 to 12 a
+       case. The whole run took 236 CPU-minutes, still over 200, listed
+       as ci_cpu_budget.

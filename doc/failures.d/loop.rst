@@ -213,3 +213,20 @@ Output stopped for 14 ns at the start at ff
    therefore starts under ``uic``, and at ff out loses about 56 ring edges
    in its first 14 ns, which ``out_missing_edges`` reports; the ring, the
    divider and the lock figures run on. Open.
+
+Frequency row at ss over 20 reference cycles
+   In the whole run of ``.ci/run`` at ss (4.7 ps, 20 reference cycles,
+   transistors with logic) the loop locked to 4.12 ps but its ring ran
+   100.7 ppm from 4 GHz over the last ten cycles, against 100 ppm. The
+   secant move from the probe's two divided edges overshot: vctrl moved
+   from 0.40363 to 0.40435 V and the ring then ran 0.18% fast (fbclk 7.2 ps
+   earlier in the first cycle, which the pump does not see), so the phase
+   error undershot to −9.7 ps and its tail was still rising by about
+   0.3 ps a cycle at the end. The probe's first divided period follows the
+   divider's start, which may not be a whole count of ring periods, so
+   the secant is not a sound measure of the ring's gain. Attempts: the
+   model's gain alone (ss, 26 cycles) left the ring 0.09% slow and the
+   error stalled near 12 ps (11.2 ps, 82.9 ppm); the secant with 26 cycles
+   before the edge array's switch change gave 1.62 ps and 28.1 ppm. Open:
+   the probe should time the ring over later divided periods, or the run
+   should be longer at ss.

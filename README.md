@@ -56,12 +56,12 @@ otherwise. Rows that are not met or not built yet are listed in
 | bandwidth_min | ≥ 8 MHz | 14.8 | 15.1 | 13.3 | model, model bench |
 | bandwidth_max | ≤ 25 MHz | 16.3 | 17.3 | 14.7 | model, model bench |
 | phase_margin | ≥ 50° | 62.5 | 60.3 | 60.5 | model, model bench |
-| lock_tt_phase, lock_phase | ≤ 10 ps | 3.11 (bench run alone) | 2.81 | no run | transistors with logic, loop bench |
-| lock_tt_freq, lock_freq | ≤ 100 ppm | 17.01 (bench run alone) | 9.85 | no run | transistors with logic, loop bench |
-| power | ≤ 20 mW | 2.12 (bench run alone) | | | transistors with logic, loop bench |
-| model_agreement | ≤ 20% | not built | | | |
+| lock_tt_phase, lock_phase | ≤ 10 ps | 1.38 | 4.12 | 2.20 | transistors with logic, loop bench (tt 3 ps, ss 4.7 ps, ff 2 ps bound) |
+| lock_tt_freq, lock_freq | ≤ 100 ppm | 13.3 | 100.7 (unmet) | 71.5 | transistors with logic, loop bench, on the ring tap's clock |
+| power | ≤ 20 mW | 2.13 | | | transistors with logic, loop bench |
+| model_agreement | ≤ 20% | 9.75 | 16.4 | 7.80 | model against transistors with logic, loop bench |
 | duty_low, duty_high | 48 to 52% | 49.72 and 49.97 | | | transistors with logic, `benches/dcc.py` before edge_bias, nominal devices (not in sign-off) |
-| monitor rows | 0 reversals, 0.3 to 1.5% | 0, 0.340 to 0.615 (0.292 with seed 1) | 0, 0.360 to 2.01 | 0, 0.369 to 0.536 (3.5 GHz only) | transistors with logic, `benches/monitor.py` a case at a time (not in sign-off) |
+| monitor rows | 0 reversals, 0.3 to 1.5% | 0, 0.20 to 0.71 (4.5 GHz) | 1, up to 0.71 (3.5 GHz); 3, −1.25 to 1.78 (4.5 GHz) | 0, 0.42 to 0.77 (3.5 GHz) | transistors with logic, `benches/monitor.py` a case at a time at three periods a code (not in sign-off) |
 | ripple_jitter | ≤ 5 ps | not built | | | |
 | logic_failures, logic_cases | 0, ≥ 8 | 0 of 22 | | | logic bench, cocotb and Icarus with the model |
 | reset_unknowns, reset_outputs | 0, ≥ 20 | 0 of 39 | | | reset test in Icarus |
@@ -69,15 +69,24 @@ otherwise. Rows that are not met or not built yet are listed in
 | divider_count (own) | 0 | 0 | 0 | 0 | transistors, divider bench |
 | refstop_watchdog (own) | ≥ 8 edges | 9 | 13 | 5 (unmet) | transistors, refstop bench |
 
-The loop bench starts every node from the blocks' operating point at the
-corner and a settling run of the analog blocks, with the preset band, pump
-code and vctrl, and a 90 ps phase error at the detector. At tt the whole deck locked to 3.11 ps and 17.01 ppm over the last ten of 36 reference cycles in a run of the loop bench alone, with vdcc at 0.564 V from start to end, and out lost 0 of the ring's edges over the run. At ss
-the whole deck locked to 2.81 ps and 9.85 ppm over the last ten of 36
-reference cycles, with vdcc at 0.544 V from start to end, but out lost 11
-of the ring's edges over the run. At ff the settling deck finds no
-operating point at −40 °C, at 25 °C or without the pump, so the ff loop
-does not run. The frequency error is taken on the ring tap's clock ahead of
-the corrector.
+The loop bench first characterises the blocks at the corner as the model
+bench does, and runs `pll_ctrl` against the model from reset to ready at
+N = 16, which gives the band, the pump code and the lock vctrl of the
+transistor run. Every node then starts from the operating points of three
+groups of blocks and a 10 ns settling run, vctrl moved by the settled ring's
+frequency error, and a phase error near 90 ps at the detector. At tt the
+whole deck locked to 1.38 ps and 13.3 ppm over the last ten of 20 reference
+cycles, with vdcc at 0.563 V, and out kept one edge for each ring edge over
+the run. At ss it locked to 4.12 ps with out keeping every edge, but the
+ring still ran 100.7 ppm from 4 GHz over the last ten cycles, since the
+start left the ring 0.18% fast and the error's tail was still rising.
+At ff, at the 2 ps bound and over 30 cycles, it locked to 2.20 ps and
+71.5 ppm, but out lost 49 ring edges, all in one gap over its first 14 ns, where
+the start under `uic` leaves the devices' internal drain nodes at 0 V.
+The model, started from the same phase and first-cycle frequency,
+followed the transistor phase error within 9.75% (tt), 16.4% (ss) and
+7.80% (ff) of the 100 ps step, edge by edge. The frequency error is taken
+on the ring tap's clock ahead of the corrector.
 
 The model rows come from the model bench, which measures the tuning curve
 of every band, the pump current of every code over the control window, the
@@ -85,7 +94,7 @@ filter, the preset levels, the lock window, the loop delay and the
 regulator pole at the corner, runs `pll_ctrl` in Icarus against the sampled
 loop from reset to ready at N = 14 to 18, and takes crossover and margin
 with the band and pump code that the logic chose. The jitter is an estimate
-from the ring's impulse sensitivity function (30 charge kicks in one
+from the ring's impulse sensitivity function (20 charge kicks in one
 transient) and `.noise` of the ring, regulator, R1 and pump at their
 operating points, with stated reference, divider and corrector floors. It
 is not a measured random jitter.
@@ -122,14 +131,13 @@ kept in the locked `signoff/pll.limits.toml`. Only a last line of
 `SIGNOFF PASS` is signed off. Until every row is met, the run ends in
 `SIGNOFF OPEN`, with each open item in `signoff/pending` and its reason.
 
-The last whole run of `.ci/run` on a clean clone took about 65 minutes of
-wall time on 8 cores and ended in SIGNOFF FAIL, because the loop bench at tt
-stopped at 78 ns with a time step too small at the 4 ps bound it then had.
-Its benches and faults printed 214 CPU-minutes without that loop run; the
-loop bench took 45 CPU-minutes at ss and, alone, 46 CPU-minutes at tt at
-3 ps, so the whole run is about 270 CPU-minutes, over the 200 that CI may
-have on two cores. The tt loop figures in the table come from that run of
-the bench alone.
+The last whole run of `.ci/run` on a clean clone (commit 5e2a842, with an
+empty HOME) took 64 minutes of wall time on 8 cores and 236 CPU-minutes,
+faults included, over the 200 that CI may have on two cores; the loop bench
+alone took 105 of them. It ended in SIGNOFF FAIL only on lock_freq at ss
+(100.7 ppm against 100), which now stands in `signoff/pending`; every other
+failed row was already listed there, and the three faults were caught.
+The commit after it adds that row and the documents, and was not run whole.
 
 ## Documents
 
