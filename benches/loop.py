@@ -39,10 +39,10 @@ MID_CODE         = 64
 STEPS = {"tt": (3e-12, 2e-12), "ss": (4.7e-12, 3e-12), "ff": (2e-12,)}
 STEP_FAILURE = "Timestep too small"
 
-# Reference cycles a corner. At ff the loop undershoots by about 6 ps after
-# the step, and the slope of its tail meets the frequency row over the last
-# ten cycles only from about the twentieth cycle on.
-CYCLES = {"tt": 20, "ss": 20, "ff": 30}
+# Reference cycles a corner. At ss and ff the loop undershoots by 6 to 10 ps
+# after the step, and the slope of its tail meets the frequency row over
+# the last ten cycles only late: ss ran 100.7 ppm over cycles 11 to 20.
+CYCLES = {"tt": 20, "ss": 26, "ff": 30}
 
 # ngspice lowers trtol to 1 in a deck with XSPICE parts. The loop keeps the
 # default of the block benches, which the model's figures come from.

@@ -227,6 +227,7 @@ Frequency row at ss over 20 reference cycles
    the secant is not a sound measure of the ring's gain. Attempts: the
    model's gain alone (ss, 26 cycles) left the ring 0.09% slow and the
    error stalled near 12 ps (11.2 ps, 82.9 ppm); the secant with 26 cycles
-   before the edge array's switch change gave 1.62 ps and 28.1 ppm. Open:
-   the probe should time the ring over later divided periods, or the run
-   should be longer at ss.
+   before the edge array's switch change gave 1.62 ps and 28.1 ppm. The ss
+   run now takes 26 cycles, and ``signoff sim signoff/pll.toml loop
+   --corner ss`` gave 1.70 ps and 56.9 ppm with 16.4% of model
+   error. The probe should still time the ring over later divided periods.
