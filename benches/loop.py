@@ -497,7 +497,6 @@ def main():
     if not vvp.exists():
         sys.exit(f"loop: {vvp.relative_to(ROOT)} is missing; run make rtl")
     context = spice.Context(corner=args.corner, folder=args.folder)
-    half = context.vdd / 2
     parameters, preset = model_presets(context)
     print(f"# preset from the model: band {preset['band']}, icp {preset['icp']}, vctrl {preset['vctrl']:.4f} V")
     model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time_module.process_time()

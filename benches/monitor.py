@@ -33,7 +33,7 @@ SETTLE_CHECK = 12
 RELEASE      = 0.2e-9
 START        = 1.0e-9
 WALK         = (30, 106)
-LEAD         = 3
+MARGIN       = 3
 START_WAIT   = 8
 TAIL         = 2.25
 HOLD         = 3
@@ -95,7 +95,7 @@ def code_steps(frequency):
     """
     period = 1.0 / frequency
     phase = period / 4 + EDGE
-    judged = set(range(WALK[0] - LEAD, WALK[1] + 2)) | set(range(127, 133))
+    judged = set(range(WALK[0] - MARGIN, WALK[1] + 2)) | set(range(127, 133))
     times, when = [], START
     for step in range(-START_WAIT, 133):
         if step in judged:
