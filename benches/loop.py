@@ -2,6 +2,7 @@
 # loop.py  closed loop on transistors from a phase error
 # ----------------------------------------------------------------------------
 import argparse
+import concurrent.futures
 import copy
 import importlib.util
 import re
@@ -35,14 +36,27 @@ MID_CODE         = 64
 # Step bounds a corner, tried in turn. A larger bound ends in a time step
 # too small where the kit's gate current turns a Newton step into NaN at a
 # fast edge: 4.7 ps stopped the settling run at tt and ff, and 3 ps stopped
-# the ff loop run at 13.9 ns twice, while 4.7 ps ran at ss and 2 ps at ff.
+# the ff runs within 2 to 15 ns, while 4.7 ps ran at ss and 2 ps at ff.
 STEPS = {"tt": (3e-12, 2e-12), "ss": (4.7e-12, 3e-12), "ff": (2e-12,)}
 STEP_FAILURE = "Timestep too small"
 
-# Reference cycles a corner. At ss and ff the loop undershoots by 6 to 10 ps
-# after the step, and the slope of its tail meets the frequency row over
-# the last ten cycles only late: ss ran 100.7 ppm over cycles 11 to 20.
-CYCLES = {"tt": 20, "ss": 26, "ff": 30}
+# Reference cycles a corner. At tt and ss the transistor loop settles to its
+# static phase offset by the ninth compared edge. At ff the settling run
+# with the behavioural oscillator undershoots by 15.6 ps, as the model
+# does, and its tail still ran 106 ppm over cycles 20 to 29.
+CYCLES = {"tt": 18, "ss": 20, "ff": 40}
+
+# Corners whose whole settling run takes over 30 CPU-minutes, where the two
+# runs of the specification serve in its place: a settling run with the
+# oscillator and divider behavioural, fitted to the corner's tuning curve,
+# and a short run of the whole transistor deck started in lock. At ff the
+# whole run took 52 CPU-minutes at the 2 ps bound over 30 reference cycles.
+TWO_RUNS       = ("ff",)
+LOCKED_STEP    = 20e-12
+SETTLING_STEP  = 3e-12      # 5 ps stopped the settling run at ff after 44.7 ns
+LOCKED_CYCLES  = 11
+CURVE_POINTS   = 61
+SETTLING_PROBE = 3
 
 # ngspice lowers trtol to 1 in a deck with XSPICE parts. The loop keeps the
 # default of the block benches, which the model's figures come from.
@@ -95,7 +109,13 @@ def write_command(name):
 
 # The corrector's forward path with its input held low and no edge array,
 # for the operating point only. With the edge array in, the deck finds no
-# operating point, so the array starts from rest in the settling run.
+# operating point, so the array's switched nodes start from rest in the
+# settling run. The ramp bias does not: its mirror gate carries 1 pF and
+# settles over tens of ns from rest (ibr still moved 33 mV over the last
+# 3 ns of a 10 ns settling run at ff), so a group of its own holds the edge
+# bias with its switched capacitor as the mean conductance f*Cs from vdcc,
+# and the array's bias diode alone. With the forward path, that point
+# failed at tt.
 DCC_STATIC = """
 .subckt dcc_static vdd vdcc vss in ib_amp ib_edge ib_dcp en
 + c0 c1 c2 c3 c4 c5 c6 sarclk up dn out outb
@@ -105,9 +125,45 @@ xconv  vdcc vss outp outn ckconv level_conv
 xbuf   vdd vdcc vss vss out outb outbuf
 xdcp   vdd vss out outb ib_dcp en vdp vdn duty_cp
 .ends dcc_static
-"""
 
-def settle_body(context, preset, operating_point=False):
+.subckt ramp_static vdd vdcc vss in ib_amp ib_edge ib_dcp en
++ c0 c1 c2 c3 c4 c5 c6 sarclk up dn out outb
+xebias vdcc vss vss ib_edge ibr edge_bias_static
+xedge  vdcc ibr edge_diode
+.ends ramp_static
+"""
+SWITCHES = ("Ns_p", "Ns_n", "Cs ", "Cw_a ", "Nk1_", "Nk2_", "Cw_ckb ", "Cw_ckd ")
+
+
+def subckt_lines(cell):
+    text = (ROOT / "circuits" / f"{cell}.sp").read_text()
+    match = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", text)
+    if not match:
+        raise spice.SpiceError(f"circuits/{cell}.sp holds no subcircuit {cell}")
+    return match.group(0).splitlines()
+
+
+def static_bias(frequency):
+    """The edge bias with its switched capacitor and clock buffer replaced by
+    a resistor of 1/(f*Cs), and the edge array's bias diode, for the
+    operating point only."""
+    lines = subckt_lines("edge_bias")
+    devices = {line.split()[0]: line for line in lines if line and not line.startswith(("*", "."))}
+    if any(name not in devices for name in ("Ns_p", "Ns_n", "Cs")):
+        raise spice.SpiceError("edge_bias has no switched capacitor Ns_p, Ns_n and Cs")
+    value = re.search(r"\{(.*)\}", devices["Cs"].split("$")[0])
+    if not value:
+        raise spice.SpiceError("edge_bias: the value of Cs is not an expression")
+    kept = [line for line in lines[1:-1] if not line.startswith(SWITCHES)]
+    resistor = f"Rsc vdcc x {{1/({frequency:.6g}*{value.group(1)})}}"
+    diode = [line for line in subckt_lines("edge_array") if line.startswith(("Nbd1", "Nbd2"))]
+    if len(diode) != 2:
+        raise spice.SpiceError("edge_array has no bias diode Nbd1 and Nbd2")
+    return ("\n.subckt edge_bias_static vdcc vss ck ib ibr\n" + "\n".join(kept + [resistor])
+            + "\n.ends edge_bias_static\n"
+            + "\n.subckt edge_diode vdcc ib\n" + "\n".join(diode) + "\n.ends edge_diode\n")
+
+def settle_body(context, preset, operating_point=False, ramp=False):
     """The analog blocks of pll_top under their own instance and net names,
     vctrl held at its preset, the pump off, the divider held, the duty pump
     in its reset state and the code at its reset value. The ring starts from
@@ -117,13 +173,13 @@ def settle_body(context, preset, operating_point=False):
                     for index, (name, level) in enumerate(zip(CODE_BITS, bits(MID_CODE, 7))))
     if operating_point:
         divider, clock = "", "vss"
-        corrector = "dcc_static"
+        corrector = "ramp_static" if ramp else "dcc_static"
     else:
         divider = f"xdiv  vdd vss ckdiv {levels(pdiv, 3)} {levels(sdiv, 2)} vss fbclk divider"
         clock = "ckdcc"
         corrector = "dcc"
     return f"""
-{spice.parent("divider")}{spice.parent("dcc")}{DCC_STATIC}
+{spice.parent("divider")}{spice.parent("dcc")}{DCC_STATIC}{static_bias(NDIV * FREF)}
 vsup   vdd 0 dc {context.vdd}
 vss    vss 0 dc 0
 vhold  vctrl 0 dc {preset['vctrl']}
@@ -185,12 +241,19 @@ GROUPS = {
     "oscillator": ("xbias", "xreg", "xring", "xtap"),
     "pump":       ("xbias", "xcp", "xlf", "xpre"),
     "corrector":  ("xbias", "xregd", "xdcc"),
+    "ramp":       ("xbias", "xdcc"),
 }
+RAMP_NODES = ("xdcc.xebias.", "xdcc.ibr", "xdcc.xedge.")
 OWNED = {
     "pump":      ("ib_cp", "ib_preset", "vlo", "vmid", "vhi", "vc1"),
     "corrector": ("ib_regdcc", "ib_amp", "ib_edge", "ib_dcp", "vref_dcc"),
 }
 INSTANCES = ("xbias", "xcp", "xlf", "xpre", "xreg", "xring", "xtap", "xregd", "xdcc")
+
+# The ramp bias's servo holds x at a third of vdcc, about 0.18 V, with the
+# sink's gate and the array's diode near 0.25 V.
+RAMP_BIAS = (".nodeset v(xdcc.xebias.x)=0.18 v(xdcc.xebias.vr)=0.18 v(xdcc.xebias.g)=0.25 "
+             "v(xdcc.xebias.dx)=0.25 v(xdcc.ibr)=0.25\n")
 
 # Newton aids, tried in turn until a group's operating point converges. The
 # preset buffer's disabled stage leaves nodes between two off devices, where
@@ -201,18 +264,19 @@ AIDS = {
     "oscillator": ("",),
     "pump":       (".options rshunt=1e9\n", ""),
     "corrector":  (".nodeset v(xdcc.xconv.x)={latch:.3g} v(xdcc.xconv.y)=0\n", ""),
+    "ramp":       ("", RAMP_BIAS),
 }
 
 
-def operating_point(context, preset, group):
-    body = settle_body(context, preset, True)
+def operating_point(context, preset, group, held="", tag="loop_op"):
+    body = settle_body(context, preset, True, group == "ramp") + held
     for instance in INSTANCES:
         if instance not in GROUPS[group]:
             body = re.sub(rf"(?m)^{instance} .*\n(\+.*\n)*", "", body)
     failures = []
     for index, aid in enumerate(AIDS[group]):
         try:
-            _, folder = spice.run(context, f"loop_op_{group}{index}", body + aid.format(latch=0.78 * context.vdd),
+            _, folder = spice.run(context, f"{tag}_{group}{index}", body + aid.format(latch=0.78 * context.vdd),
                                   "op\nset filetype=binary\nwrite op.raw")
         except spice.SpiceError as error:
             failures.append(str(error).splitlines()[0])
@@ -225,12 +289,18 @@ def operating_point(context, preset, group):
 def start_point(context, preset):
     """The analog blocks' node voltages from the operating points of the
     groups, each bias line from the group that loads it."""
-    points = {group: operating_point(context, preset, group) for group in GROUPS}
+    points = {group: operating_point(context, preset, group) for group in GROUPS if group != "ramp"}
+
+    # The ramp bias's diode and reference follow vdcc, so its group runs at
+    # the corrector's vdcc.
+    points["ramp"] = operating_point(context, preset, "ramp",
+                                     f"vheld vdcc 0 dc {points['corrector']['vdcc']:.6g}\n")
     start = dict(points["oscillator"])
     for group in ("pump", "corrector"):
         for node, value in points[group].items():
             if node not in start or node in OWNED[group] or node.split(".")[0] in GROUPS[group][1:]:
                 start[node] = value
+    start.update({node: value for node, value in points["ramp"].items() if node.startswith(RAMP_NODES)})
     for name, level in zip(CODE_BITS, bits(MID_CODE, 7)):
         start[name] = level * context.vdd
     return start
@@ -254,7 +324,7 @@ def settled_state(context, preset):
     ckdiv = data[:, keys.index("v(ckdiv)")]
     ring = measure.frequency(time, ckdiv, context.vdd / 2, time[0], time[-1], "ckdiv")
     drift = {name: float(data[-1, keys.index(f"v({name})")] - data[0, keys.index(f"v({name})")])
-             for name in ("vref_dcc", "vdcc", "vreg", "vc1")
+             for name in ("vref_dcc", "vdcc", "vreg", "vc1", "xdcc.ibr", "xdcc.xebias.g")
              if f"v({name})" in keys}
     return node_values(names, data[-1]), ring, drift
 
@@ -368,6 +438,17 @@ def run_loop(context, name, body, stop, extra=""):
     return figures, folder
 
 
+def probe_ring(path, first_edge, level):
+    """Ring frequency of the probe on the ring tap's clock from its first
+    divided edge to its end. The divider's first period follows its start,
+    which need not be a whole count of ring periods."""
+    time, waves = spice.read_wrdata(path, len(VECTORS) + len(CURRENTS))
+    ckdiv = dict(zip(VECTORS, waves))["xpll.ckdiv"]
+    if time[-1] - first_edge < 0.5 / FREF:
+        raise measure.MeasureError(f"the probe ends {(time[-1] - first_edge) * 1e9:.3g} ns after its first divided edge")
+    return measure.frequency(time, ckdiv, level, first_edge, time[-1], "ckdiv")
+
+
 def secant_start(preset, probe_start, settled, probed, kvco):
     """Control level for the loop run from the settled and probed ring
     frequencies at two levels, with the model's gain where the two levels
@@ -439,7 +520,7 @@ def agreement(parameters, preset, errors, ring):
             "model_initial_ps": float(response[0]) * 1e12}
 
 
-def transistor_runs(context, parameters, preset, cycles, model_cpu):
+def transistor_runs(context, parameters, preset, cycles, model_cpu, phase_step=PHASE_STEP):
     """Settling run, probe and loop run at the bound STEP, and the loop's
     figures."""
     half = context.vdd / 2
@@ -457,23 +538,23 @@ def transistor_runs(context, parameters, preset, cycles, model_cpu):
     kvco = parameters.kvco(preset["band"], preset["vctrl"])
     probe_start = dict(preset, vctrl=preset["vctrl"] + (NDIV * FREF - ring) / kvco)
     probe_stop = START + PROBE_PERIODS * NDIV / ring
-    probe, _ = run_loop(context, "loop_probe", deck_body(context, probe_start, 1e-6, probe_stop, state),
-                        probe_stop,
-                        f"meas tran tfb when v(fbclk)={half} rise=1 td={START:g}\n"
-                        f"meas tran tfb2 when v(fbclk)={half} rise=2 td={START:g}\n"
-                        "echo \"probe.tfb = $&tfb\"\necho \"probe.tfb2 = $&tfb2\"")
-    if "probe.tfb" not in probe or "probe.tfb2" not in probe:
-        raise spice.SpiceError(f"loop_probe: fewer than two divided edges within {PROBE_PERIODS} divided periods")
-    start, probed = secant_start(preset, probe_start, ring, NDIV / (probe["probe.tfb2"] - probe["probe.tfb"]), kvco)
+    probe, probe_folder = run_loop(context, "loop_probe", deck_body(context, probe_start, 1e-6, probe_stop, state),
+                                   probe_stop,
+                                   f"meas tran tfb when v(fbclk)={half} rise=1 td={START:g}\n"
+                                   "echo \"probe.tfb = $&tfb\"")
+    if "probe.tfb" not in probe:
+        raise spice.SpiceError(f"loop_probe: no divided edge within {PROBE_PERIODS} divided periods")
+    probed = probe_ring(probe_folder / "loop.txt", probe["probe.tfb"], half)
+    start, probed = secant_start(preset, probe_start, ring, probed, kvco)
     print(f"# start: vctrl {probe_start['vctrl']:.5f} V gave {probed * 1e-9:.5f} GHz, loop from {start['vctrl']:.5f} V")
-    ref_delay = probe["probe.tfb"] - PHASE_STEP
+    ref_delay = probe["probe.tfb"] - phase_step
 
     stop = ref_delay + cycles / FREF
     _, folder = run_loop(context, "loop_run", deck_body(context, start, ref_delay, stop, state), stop)
     time, waves = spice.read_wrdata(folder / "loop.txt", len(VECTORS) + len(CURRENTS))
     named = dict(zip(VECTORS + CURRENTS, waves))
     figures, errors = analyse(time, named["ref"], named["fbclk"], named["xpll.ckdiv"], named["out"],
-                              named["vctrl"], named["vsup"], context.vdd)
+                              named["vctrl"], named["vsup"], context.vdd, min(15, cycles))
     figures.update(supplies(time, named))
     figures.update({f"preset_{key}": value for key, value in preset.items()})
     figures["start_vctrl_v"] = start["vctrl"]
@@ -482,6 +563,167 @@ def transistor_runs(context, parameters, preset, cycles, model_cpu):
     figures["model_cpu_s"] = model_cpu
     figures["run_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - model_cpu
     return figures, errors, start, named, state, ref_delay, time
+
+
+# settling run of the two-run form
+
+def behavioural_body(context, parameters, preset, ref_delay, points):
+    """Bias, detector, lock window, pump, filter and preset on transistors,
+    started from the pump group's operating point, with the ring and its
+    regulator as a behavioural oscillator on the corner's tuning curve of
+    the band behind the regulator's pole, and the divider behavioural."""
+    vdd = context.vdd
+    band = preset["band"]
+    low, high = parameters.window
+    controls = np.linspace(low, high, CURVE_POINTS)
+    frequencies = [parameters.frequency(band, level) for level in controls]
+    pump_on = ref_delay + 0.5 / FREF
+    pole = 1 / (2 * np.pi * parameters.reg_pole * 1e3)
+    start = dict(points, vctrl=preset["vctrl"], vc1=preset["vctrl"], vreg=preset["vctrl"])
+    return f"""
+vsup   vdd 0 dc {vdd}
+vss    vss 0 dc 0
+vclk   refsrc 0 pulse(0 {vdd} {ref_delay} 20p 20p {0.5 / FREF - 20e-12:.4g} {1 / FREF:.4g})
+rref   refsrc ref 50
+vpump  pump_en 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 20e-12:.6e} {vdd})
+
+xbias vdd vss vdd ib_cp ib_reg ib_regdcc ib_preset ib_amp ib_edge ib_dcp
++ vlo vmid vhi vref_dcc bias
+xpfd  vdd vss ref fbclk up upb dn dnb pfd
+xlock vdd vss up dn ref phase_ok lock_win
+xcp   vdd vss up upb dn dnb ib_cp {levels(preset['icp'], 4)} pump_en vctrl cp
+xlf   vctrl vc1 vss lf
+xpre  vdd vss ib_preset vlo vmid vhi vss vss vc1 preset
+
+* behavioural regulator pole, oscillator and divider
+ereg  vrb 0 vctrl 0 1
+rreg  vrb vreg 1k
+creg  vreg 0 {pole:.6g}
+aosc  vreg ckring osc
+.model osc d_osc(cntl_array=[{" ".join(f"{level:.6g}" for level in controls)}]
++ freq_array=[{" ".join(f"{frequency:.9g}" for frequency in frequencies)}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+adiv  ckring fbd divide
+.model divide d_fdiv(div_factor={NDIV} high_cycles={NDIV // 2} i_count=0 rise_delay=1p fall_delay=1p)
+
+* The divider's output is held low until the start, as the transistor
+* divider is, so no divided edge reaches the detector before the reference.
+* The gate opens on a falling edge of the divider, which leaves out a short
+* first pulse that would put the detector one edge out of step.
+vstart start 0 pwl(0 0 {START} 0 {START + 20e-12:.4g} {vdd})
+astart [start] [started] level
+.model level adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1p fall_delay=1p)
+ainv  fbd fbdb invert
+.model invert d_inverter(rise_delay=1p fall_delay=1p)
+aopen started fbdb null null open openb latch
+.model latch d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+agate [fbd open] fbg gate
+.model gate d_and(rise_delay=1p fall_delay=1p)
+abr   [fbg ckring] [fbclk ckdiv] bridge
+.model bridge dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+
+{initial_conditions(start)}
+.options method=trap reltol=1e-3 klu rshunt=1e12
+"""
+
+
+def settling_run(context, parameters, preset, cycles, step):
+    """The two-run form's settling run from the 100 ps phase step: time,
+    reference, divided clock, oscillator and vctrl."""
+    half = context.vdd / 2
+    points = operating_point(context, preset, "pump", tag="loop_settling_op")
+    probe_stop = SETTLING_PROBE / FREF
+    _, folder = spice.run(context, "loop_settling_probe",
+                          behavioural_body(context, parameters, preset, 1e-6, points),
+                          f"set xtrtol={TRTOL}\ntran {step:g} {probe_stop:.6g} uic\nwrdata probe.txt v(fbclk)")
+    time, (fbclk,) = spice.read_wrdata(folder / "probe.txt", 1)
+    edges = measure.crossings(time, fbclk, half, "rise", "fbclk")
+    edges = edges[edges > START]
+    if edges.size == 0:
+        raise measure.MeasureError("the settling probe made no divided edge after the start")
+    ref_delay = edges[0] - PHASE_STEP
+    stop = ref_delay + cycles / FREF
+    control = (f"set xtrtol={TRTOL}\ntran {step:g} {stop:.6g} uic\n"
+               "let stop_time = time[length(time) - 1]\n"
+               "echo \"sim_stop = $&stop_time\"\n"
+               "wrdata settling.txt v(ref) v(fbclk) v(ckdiv) v(vctrl)")
+    figures, folder = spice.run(context, "loop_settling", behavioural_body(context, parameters, preset, ref_delay, points),
+                                control, expect=["sim_stop"])
+    if figures["sim_stop"] < stop * 0.999:
+        raise spice.SpiceError(f"loop_settling: run stopped at {figures['sim_stop']:g} s of {stop:g} s")
+    time, waves = spice.read_wrdata(folder / "settling.txt", 4)
+    return (time, *waves)
+
+
+def settling_figures(time, ref, fbclk, ckdiv, vctrl, vdd):
+    """Phase and frequency figures of the settling run over its last ten
+    reference cycles, and its phase errors."""
+    half = vdd / 2
+    ref_edges = measure.crossings(time, ref, half, "rise", "ref")
+    fb_edges = measure.crossings(time, fbclk, half, "rise", "fbclk")
+    errors = measure.phase_errors(ref_edges, fb_edges, 1 / FREF)
+    if errors.size < 15:
+        raise measure.MeasureError(f"only {errors.size} reference cycles were compared")
+    for edge, error in zip(ref_edges, errors):
+        print(f"# {edge * 1e9:8.2f} ns  {error * 1e12:9.2f} ps")
+    f_ring = measure.frequency(time, ckdiv, half, ref_edges[-11], ref_edges[-1], "ckdiv")
+    return {
+        "initial_phase_ps": errors[0] * 1e12,
+        "lock_phase_ps": float(max(abs(errors[-10:]))) * 1e12,
+        "lock_freq_ppm": abs(f_ring / (NDIV * FREF) - 1) * 1e6,
+        "vctrl_v": float(vctrl[-1]),
+    }, errors
+
+
+def locked_checks(time, named, errors, vdd):
+    """Count and sign of the locked transistor run: every divided period
+    holds NDIV ring periods, and the first three cycles move the phase
+    error and vctrl the way that removes the starting error."""
+    half = vdd / 2
+    fb_edges = measure.crossings(time, named["fbclk"], half, "rise", "fbclk")
+    ring_edges = measure.crossings(time, named["xpll.ckdiv"], half, "rise", "ckdiv")
+    ref_edges = measure.crossings(time, named["ref"], half, "rise", "ref")
+    fb_edges = fb_edges[fb_edges > ref_edges[0] - 0.5 / FREF]
+    if fb_edges.size < 4 or errors.size < 4:
+        raise measure.MeasureError(f"{fb_edges.size} divided edges and {errors.size} phase errors in the locked run")
+    counts = [int(np.count_nonzero((ring_edges > first) & (ring_edges <= second)))
+              for first, second in zip(fb_edges[:-1], fb_edges[1:])]
+    wrong = sum(count != NDIV for count in counts)
+    level = np.interp([ref_edges[0], ref_edges[3]], time, named["vctrl"])
+    sign = np.sign(errors[0])
+    figures = {
+        "locked_count_errors": wrong,
+        "locked_correction_ps": float((errors[0] - errors[3]) * 1e12),
+        "locked_vctrl_move_mv": float((level[1] - level[0]) * 1e3),
+    }
+    if wrong:
+        raise measure.MeasureError(f"{wrong} divided periods of the locked run do not hold {NDIV} ring periods: {counts}")
+    if sign == 0 or np.sign(errors[0] - errors[3]) != sign or np.sign(level[1] - level[0]) != sign:
+        raise measure.MeasureError(f"the locked run corrects with the wrong sign: error {errors[0] * 1e12:.2f} to "
+                                   f"{errors[3] * 1e12:.2f} ps, vctrl moved {(level[1] - level[0]) * 1e3:+.3f} mV")
+    return figures
+
+
+def two_runs(context, parameters, preset, cycles, model_cpu):
+    """Figures of the two-run form, each group under a line naming its run.
+    The settling run goes on beside the locked run, which is the longer."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        pending = pool.submit(settling_run, context, parameters, preset, cycles, SETTLING_STEP)
+        locked, errors, start, named, state, ref_delay, time = transistor_runs(
+            context, parameters, preset, LOCKED_CYCLES, model_cpu, LOCKED_STEP)
+        waves = pending.result()
+    locked.update(locked_checks(time, named, errors, context.vdd))
+
+    print("# settling run")
+    settling, errors = settling_figures(*waves, context.vdd)
+    settling.update(agreement(parameters, preset, errors, drift_frequency(errors)))
+    settling["settling_step_ps"] = SETTLING_STEP * 1e12
+    spice.emit("loop: settling run, behavioural oscillator and divider fitted to the corner's "
+               "tuning curve, detector, pump, filter and bias on transistors", settling)
+    for name, renamed in (("initial_phase_ps", "locked_initial_phase_ps"), ("lock_phase_ps", "locked_phase_ps"),
+                          ("lock_freq_ppm", "locked_freq_ppm"), ("vctrl_v", "locked_vctrl_v")):
+        locked[renamed] = locked.pop(name)
+    return locked
 
 
 def main():
@@ -505,6 +747,16 @@ def main():
         raise SystemExit(f"loop: no step bounds or run length for corner {context.corner!r}")
     cycles = args.cycles or CYCLES[context.corner]
     global STEP
+    if context.corner in TWO_RUNS:
+        if args.code_step:
+            raise SystemExit(f"loop: no code-step run at {context.corner}, where the two-run form serves")
+        STEP = STEPS[context.corner][0]
+        figures = two_runs(context, parameters, preset, cycles, model_cpu)
+        figures["step_ps"] = STEP * 1e12
+        figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time_module.process_time()
+        spice.emit("loop: locked run, the whole deck on transistors with logic, started in lock "
+                   f"with a {LOCKED_STEP * 1e12:g} ps phase error over {LOCKED_CYCLES} reference cycles", figures)
+        return
     for index, STEP in enumerate(STEPS[context.corner]):
         try:
             figures, errors, start, named, state, ref_delay, time = transistor_runs(
@@ -595,7 +847,7 @@ def lost_edges(ring_edges, out_edges, start, stop):
     return missing, extra
 
 
-def analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, vdd):
+def analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, vdd, compared=15):
     """Figures over the last ten reference cycles of a loop run, and the
     edges that out lost over the whole run.
 
@@ -607,7 +859,7 @@ def analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, vdd):
     ref_edges = measure.crossings(time, ref, half, "rise", "ref")
     fb_edges = measure.crossings(time, fbclk, half, "rise", "fbclk")
     errors = measure.phase_errors(ref_edges, fb_edges, 1 / FREF)
-    if errors.size < 15:
+    if errors.size < max(compared, 11):
         raise measure.MeasureError(f"only {errors.size} reference cycles were compared")
     for edge, error in zip(ref_edges, errors):
         print(f"# {edge * 1e9:8.2f} ns  {error * 1e12:9.2f} ps")

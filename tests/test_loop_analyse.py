@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
+from model import measure, spice  # noqa: E402
 from model.loop import ModelError, Parameters  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("loop", ROOT / "benches" / "loop.py")
@@ -260,3 +260,104 @@ def test_drift_of_the_first_cycle_gives_the_ring_frequency(drift, expected):
 def test_drift_needs_two_edges():
     with pytest.raises(measure.MeasureError):
         loop.drift_frequency(np.array([100e-12]))
+
+
+def probe_file(tmp_path, ring_period, stop=12e-9):
+    time = np.arange(0.0, stop, STEP)
+    columns = []
+    for vector in loop.VECTORS + loop.CURRENTS:
+        wave = square(time, ring_period, 3e-12) if vector == "xpll.ckdiv" else np.zeros_like(time)
+        columns += [time, wave]
+    path = tmp_path / "loop.txt"
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def test_probe_ring_reads_the_tap_clock_after_the_first_divided_edge(tmp_path):
+    """A 4.01 GHz tap clock reads within 50 ppm, where a factor of two or a
+    divided period would be far off."""
+    path = probe_file(tmp_path, 1 / 4.01e9)
+    probed = loop.probe_ring(path, 6e-9, VDD / 2)
+    assert abs(probed / 4.01e9 - 1) < 50e-6
+
+
+def test_probe_ring_refuses_a_probe_too_short_after_its_first_edge(tmp_path):
+    path = probe_file(tmp_path, 1 / 4e9)
+    with pytest.raises(measure.MeasureError):
+        loop.probe_ring(path, 11e-9, VDD / 2)
+
+
+def test_probe_ring_refuses_a_truncated_file(tmp_path):
+    path = probe_file(tmp_path, 1 / 4e9)
+    path.write_text(path.read_text().splitlines()[0][:40] + "\n")
+    with pytest.raises(spice.SpiceError):
+        loop.probe_ring(path, 6e-9, VDD / 2)
+
+
+def test_settling_figures_known_phase_and_frequency():
+    time, ref, fbclk, ckdiv, out, vctrl, supply = waves(fb_delay=-6e-12, ring_ppm=150.0)
+    figures, errors = loop.settling_figures(time, ref, fbclk, ckdiv, vctrl, VDD)
+    assert figures["initial_phase_ps"] == pytest.approx(-6.0, abs=0.1)
+    assert figures["lock_phase_ps"] == pytest.approx(6.0, abs=0.1)
+    assert figures["lock_freq_ppm"] == pytest.approx(150.0, rel=0.05)
+    assert errors.size >= 15
+
+
+def test_settling_figures_refuse_a_short_run():
+    time, ref, fbclk, ckdiv, out, vctrl, supply = waves(stop=30e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.settling_figures(time, ref, fbclk, ckdiv, vctrl, VDD)
+
+
+def locked_waves(ring_period=250e-12, error=20e-12, slope=1.0):
+    time = np.arange(0, 48e-9, STEP)
+    named = {
+        "ref": square(time, 4e-9, 2e-9),
+        "fbclk": square(time, 4e-9, 2e-9 + error),
+        "xpll.ckdiv": square(time, ring_period, 2e-9 + error - 60e-12),
+        "vctrl": 0.40 + slope * 1e-3 * time / 48e-9,
+    }
+    errors = abs(error) * np.array([1.0, 0.8, 0.6, 0.4, 0.3, 0.2, 0.1, 0.1, 0.1, 0.1, 0.1])
+    return time, named, errors
+
+
+def test_locked_checks_pass_a_late_start_that_speeds_up():
+    time, named, errors = locked_waves()
+    figures = loop.locked_checks(time, named, errors, VDD)
+    assert figures["locked_count_errors"] == 0
+    assert figures["locked_correction_ps"] == pytest.approx(12.0, abs=0.1)
+    assert figures["locked_vctrl_move_mv"] > 0
+
+
+def test_locked_checks_pass_an_early_start_that_slows_down():
+    time, named, errors = locked_waves(error=-20e-12, slope=-1.0)
+    figures = loop.locked_checks(time, named, -np.abs(errors), VDD)
+    assert figures["locked_correction_ps"] == pytest.approx(-12.0, abs=0.1)
+    assert figures["locked_vctrl_move_mv"] < 0
+
+
+def test_locked_checks_refuse_a_wrong_sign():
+    time, named, errors = locked_waves(slope=-1.0)
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        loop.locked_checks(time, named, np.abs(errors), VDD)
+
+
+def test_locked_checks_refuse_a_wrong_count():
+    time, named, errors = locked_waves(ring_period=4e-9 / 17)
+    with pytest.raises(measure.MeasureError, match="ring periods"):
+        loop.locked_checks(time, named, errors, VDD)
+
+
+def test_static_bias_replaces_the_switched_capacitor():
+    text = loop.static_bias(4e9)
+    assert "Rsc vdcc x {1/(4e+09*4.7f*cspread)}" in text
+    assert not any(line.startswith(("Ns_p", "Ns_n", "Cs ")) for line in text.splitlines())
+    assert "Nbd1" in text and "Nbd2" in text
+
+
+def test_static_bias_refuses_a_bias_without_its_capacitor(monkeypatch):
+    real = loop.subckt_lines
+    monkeypatch.setattr(loop, "subckt_lines",
+                        lambda cell: [line for line in real(cell) if not line.startswith("Cs ")])
+    with pytest.raises(loop.spice.SpiceError):
+        loop.static_bias(4e9)

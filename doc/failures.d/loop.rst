@@ -231,3 +231,50 @@ Frequency row at ss over 20 reference cycles
    run now takes 26 cycles, and ``signoff sim signoff/pll.toml loop
    --corner ss`` gave 1.70 ps and 56.9 ppm with 16.4% of model
    error. The probe should still time the ring over later divided periods.
+
+Ramp bias from rest at ff
+   The settling run started the edge array and its ramp bias from rest, and
+   the ramp bias had not settled after 10 ns. In a 30 ns settling run at ff
+   and 3 ps (code 64 held) ibr, the array's mirror gate, rose from 0 to
+   0.28 V over 18 ns and fell back to 0.258 V by 30 ns, and out stopped from
+   18 to 21 ns, where the ramp current was too small for stage 1 to trip
+   within half a period (its ramp peaked at 0.34 V). The loop run at ff took
+   over ibr at 0.24 V still rising by 11 mV a ns, so out stayed high for its
+   first 14 ns. The ramp bias now has an operating point of its own, with
+   its switched capacitor as the mean conductance f*Cs from vdcc, its clock
+   buffer left out and the array's bias diode alone, at the corrector's
+   vdcc. With the forward path in the same point it failed at tt, so it is a
+   fourth group. ibr then moved by -5.7 mV (ff) and -4.8 mV (ss) over the
+   last 3 ns of the settling run, where it moved by +33 mV at ff before, and
+   the settling run prints the drift of ibr and of the sink's gate.
+
+Step bound at ff
+   The three runs at ff and 3 ps that stopped with a time step too small
+   stopped at 13.9, 14.2 and 15.1 ns, each within a few ps of the first edge
+   of out after the 14 ns in which it stayed high. With the ramp bias settled
+   (above) the probe at 3 ps stopped at 2.3 ns with a singular matrix at a
+   lock-window device's internal drain node. In the settling deck at tt and
+   4.7 ps, which stops at 0.15 ns, the failure went away without the
+   corrector and moved to 1.5 ns without its div64 and to 4.2 ns without its
+   edge bias, each time with a singular matrix at the internal node of
+   another device of the corrector, and trtol 1, ``rshunt`` of 1 GOhm in the
+   transient and the Sparse solver instead of KLU did not remove it. The NaN
+   is a hazard of each step across the deck's fastest edges rather than of
+   one node, so the bound stays 2 ps at ff.
+
+Probe on the ring tap's clock
+   The probe took the ring's frequency from its first divided period, which
+   follows the divider's start. At ff it read 4.00089 GHz at 0.40365 V where
+   the ring tap's clock over the probe's last 6 ns read 3.99882 GHz, 517 ppm
+   lower. The probe now times the tap clock from its first divided edge to
+   its end. At ss (4.7 ps, 26 reference cycles, transistors with logic,
+   cached model figures of the CI run of 5e2a842) the loop then locked to
+   4.01 ps and 3.2 ppm with 15.0% of model error, against 1.70 ps and
+   56.9 ppm before. The transistor error settled to its static offset of
+   about 4 ps by the ninth compared edge with no undershoot, and moved by
+   0.5 ps over edges 10 to 19. The same run cut at 20 cycles reads
+   4.1 ps and 25 ppm, and cut at 18 cycles 99 ppm, so ss runs 20 cycles.
+   At tt (3 ps, 18 cycles, same start) the loop locked to 0.56 ps and
+   1.7 ppm with 10.1% of model error and no lost edge of out, in 1446
+   CPU-seconds for the transistor runs, against 1.38 ps and 13.3 ppm over
+   20 cycles in the CI run.
