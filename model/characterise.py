@@ -44,14 +44,16 @@ def window(vdd):
 
 # Four levels a band, each a deck that steps through the bands. The lowest
 # level runs near 1 GHz, so its segments hold two ring periods after settling,
-# and its largest step is still over 100 points a period. The lock points lie
-# between the middle levels, whose runs are kept long: the logic's pump code
-# at some N changes with a 0.2% change of Kvco there. A run that stops with a
-# time step too small is repeated with a shorter step. At ff the lowest level
-# stops so at 5 ps near 1.6 ns, and finishes at 4 ps.
+# and its largest step is still over 100 points a period there. The lock
+# points lie between the middle levels, whose runs are kept long and fine:
+# the logic's pump code at some N changes with a 0.2% change of Kvco there.
+# The outer levels run at 7 and 3 ps, which moves no crossover by more than
+# 0.06%. A run that stops with a time step too small is repeated with a
+# shorter step. At ff the lowest level stops so at 7 and 5.6 ps, and
+# finishes at 4.2 ps.
 TUNING_LEVELS = 4
 TUNING_SEGMENTS = (3.0e-9, 2.0e-9, 1.5e-9, 1.2e-9)
-TUNING_STEPS = (5e-12, 3e-12, 2.5e-12, 2.5e-12)
+TUNING_STEPS = (7e-12, 3e-12, 2.5e-12, 3e-12)
 TUNING_FACTORS = (1.0, 0.8, 0.6)
 
 
@@ -106,14 +108,21 @@ def pump_levels(vdd):
     return np.linspace(low, high, PUMP_LEVELS)
 
 
+# The first point of each sweep never converges by direct iteration from the
+# last sweep's state, so the sweeps go straight to gmin stepping, which saves
+# about a sixth of the iterations.
+PUMP_OPTIONS = ".options noopiter"
+
+
 def pump_currents(context):
     """Up and down current of every code at each level, with the bias block's pump sink."""
     vdd = context.vdd
     levels = pump_levels(vdd)
     body, _ = pump.pump_deck(vdd, reference=bias_lines("ib_cp", "ib"))
 
-    # One dc sweep of the output a code and direction, which converges far
-    # faster than an operating point for each level.
+    # One dc sweep of the output for each code and direction. A failed sweep
+    # would leave the last one's vectors in place, so each plot is destroyed
+    # first and a failed one cannot print.
     lines, names = [], []
     for code in range(CODES):
         for mode in ("up", "dn"):
@@ -123,12 +132,12 @@ def pump_currents(context):
             settings.update({f"vc{bit}": vdd * ((code >> bit) & 1) for bit in range(4)})
             lines += [f"alter {source} dc = {value:.4f}" for source, value in settings.items()]
             step = (levels[-1] - levels[0]) / (PUMP_LEVELS - 1)
-            lines.append(f"dc vout {levels[0]:.6f} {levels[-1] + 0.1 * step:.6f} {step:.6f}")
+            lines += ["destroy all", f"dc vout {levels[0]:.6f} {levels[-1] + 0.1 * step:.6f} {step:.6f}"]
             for index in range(PUMP_LEVELS):
                 name = f"{mode}_{code}_{index}"
                 lines += [f"let {name} = vout#branch[{index}]", f"echo \"{name} = $&{name}\""]
                 names.append(name)
-    figures, _ = spice.run(context, "pump_window", body, "\n".join(lines), expect=names)
+    figures, _ = spice.run(context, "pump_window", body + PUMP_OPTIONS + "\n", "\n".join(lines), expect=names)
     up = np.array([[figures[f"up_{code}_{k}"] for k in range(PUMP_LEVELS)] for code in range(CODES)])
     dn = -np.array([[figures[f"dn_{code}_{k}"] for k in range(PUMP_LEVELS)] for code in range(CODES)])
     for name, table in (("up", up), ("down", dn)):
@@ -236,30 +245,79 @@ def preset_tau(time, vc1, target, at):
 # Lock window
 # ----------------------------------------------------------------------------
 
-# The latches sit still for most of each cycle, so a longer largest step
-# costs nothing in accuracy. A run that stops with a time step too small is
-# repeated with the next step. The sweep runs from 5 to 40 ps in 2.5 ps steps
-# after a first cycle that settles the latches. The window is 9 to 34 ps over
-# the corners, so at least two cycles past it show phase_ok staying low.
+# The window is set by the pulse width alone, and every latch settles within
+# a few hundred ps of an edge, so the sweep runs at a clock period of 1.2 ns
+# in place of the reference's 4 ns. The latches sit still for most of each
+# cycle, so a longer largest step costs nothing in accuracy. A run that stops
+# with a time step too small is repeated with the next step. The sweep runs
+# from 5 to 40 ps in 2.5 ps steps after a first cycle that settles the
+# latches. The window is 9 to 34 ps over the corners, so at least two cycles
+# past it show phase_ok staying low.
 LOCK_STEPS = ("6p", "5.5p", "6.5p")
+LOCK_PERIOD = 1.2e-9
 LOCK_START = 2.5e-12
 LOCK_INCREMENT = 2.5e-12
 LOCK_CYCLES = 16
+
+
+def lock_window_deck(vdd, sign, step, period=LOCK_PERIOD):
+    """Detector and lock_win with fb off frequency, so the error grows by one step a cycle."""
+    errors = [sign * (LOCK_START + cycle * LOCK_INCREMENT) for cycle in range(LOCK_CYCLES)]
+    loads = "\n".join(f"Cl{index} {net} 0 {pump.PUMP_GATE_LOAD}"
+                      for index, net in enumerate(("up", "upb", "dn", "dnb")))
+    start = pump.CLOCK_START
+    body = (f"Vpfd  vpfd 0 pwl(0 0 100p {vdd})\n"
+            f"Vwin  vwin 0 pwl(0 0 100p {vdd})\n"
+            f"Vdd   vdd  0 pwl(0 0 100p {vdd})\n"
+            f"Vr    rs   0 pulse(0 {vdd} {start:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})\n"
+            f"Vf    fs   0 pulse(0 {vdd} {start + errors[0]:.6e} 15p 15p {0.45 * period:.6e} "
+            f"{period + sign * LOCK_INCREMENT:.6e})\n"
+            + pump.clock_driver("ref", "rs") + pump.clock_driver("fb", "fs")
+            + "Xpfd  vpfd 0 ref fb up upb dn dnb pfd\n"
+            "Xwin  vwin 0 up dn ref phase_ok lock_win\n"
+            + loads + "\n")
+
+    # The latches have no unique operating point, and at -40 C its search
+    # fails, so the supplies ramp up from zero and the first cycle settles.
+    stop = start + LOCK_CYCLES * period - 0.1e-9
+    control = f"tran {step} {stop:.6e} uic\nwrdata lockwin.txt v(ref) v(phase_ok)\n"
+    return body, control, errors
+
+
+def window_drop(time, ref, phase_ok, errors, period, level):
+    """Size of the first error after the settling cycle that left phase_ok low.
+
+    phase_ok is sampled on the falling reference edge, so each cycle is read
+    three quarters of a period after its rising edge.
+    """
+    rises = measure.crossings(time, ref, level, "rise", "ref")
+    if rises.size != len(errors):
+        raise ModelError(f"lock window run has {rises.size} reference edges for {len(errors)} cycles")
+    states = [np.interp(edge + 0.75 * period, time, phase_ok) > level for edge in rises]
+    picks = [(abs(error), ok) for error, ok in zip(errors, states)][1:]
+    if not picks[0][1]:
+        raise ModelError(f"phase_ok is already low at {picks[0][0] * 1e12:.1f} ps")
+    drop = next((error for error, ok in picks if not ok), None)
+    if drop is None:
+        raise ModelError("phase_ok never fell within the lock window sweep")
+    if any(ok for error, ok in picks if error >= drop):
+        raise ModelError("phase_ok rose again beyond the lock window")
+    return drop
 
 
 def lock_window(context, sign):
     """Shortest up (sign 1) or dn (sign -1) pulse that clears phase_ok."""
     name = "lockwin_up" if sign > 0 else "lockwin_dn"
     for step in LOCK_STEPS:
-        body, control, errors = pump.lockwin_deck(context.vdd, sign, step, LOCK_START, LOCK_INCREMENT,
-                                                  LOCK_CYCLES)
+        body, control, errors = lock_window_deck(context.vdd, sign, step)
         try:
             _, folder = spice.run(context, name, body, control)
         except spice.SpiceError as error:
             if "Timestep too small" not in str(error) or step == LOCK_STEPS[-1]:
                 raise
             continue
-        drop, _ = pump.lockwin_figures(folder, context.vdd, errors)
+        time, (ref, phase_ok) = spice.read_wrdata(folder / "lockwin.txt", 2)
+        drop = window_drop(time, ref, phase_ok, errors, LOCK_PERIOD, context.vdd / 2)
         return window_from_drop(drop, LOCK_INCREMENT)
 
 
@@ -330,23 +388,28 @@ def charge_delay(time, ref, fb, current, level):
 
 DIVIDER_FREQUENCY = 4e9
 DIVIDER_N = 16
-DIVIDER_TAIL = 18
+DIVIDER_TAIL = 12
+DIVIDER_COUNTS = 2
 
 
 def divider_latency(context):
-    """Time from the ring-side clock edge that ends a count to the fbclk edge."""
+    """Time from the ring-side clock edge that ends a count to the fbclk edge.
+
+    From the uic start the first fbclk edge comes about eight clocks in, so
+    N and twelve clocks hold two edges.
+    """
     frequency, ratio = DIVIDER_FREQUENCY, DIVIDER_N
-    stop = divider.START + (2 * ratio + DIVIDER_TAIL) / frequency
+    stop = divider.START + (ratio + DIVIDER_TAIL) / frequency
     body = divider.divider_deck(frequency, [ratio]) + f".tran {divider.STEP:g} {stop:g} uic\n"
     control = f"run\nwrdata latency.txt v(ck{ratio}) v(xdivider{ratio}.pck) v(fb{ratio})\n"
     _, folder = spice.run(context, "divider_latency", body, control)
     time, (clock, prescaled, fbclk) = spice.read_wrdata(folder / "latency.txt", 3)
     if time[-1] < stop * 0.999:
         raise spice.SpiceError(f"divider_latency: run stopped at {time[-1]:g} s")
-    return edge_latency(time, clock, prescaled, fbclk, context.vdd / 2, divider.START)
+    return edge_latency(time, clock, prescaled, fbclk, context.vdd / 2, divider.START, DIVIDER_COUNTS)
 
 
-def edge_latency(time, clock, prescaled, fbclk, level, after):
+def edge_latency(time, clock, prescaled, fbclk, level, after, least=1):
     """fbclk edge less the clock edge that caused it, through the prescaler's last edge."""
     clocks = measure.crossings(time, clock, level, "rise", "ck")
     stages = np.sort(np.concatenate([measure.crossings(time, prescaled, level, "rise", "pck"),
@@ -362,8 +425,9 @@ def edge_latency(time, clock, prescaled, fbclk, level, after):
         if cause.size == 0:
             continue
         latencies.append(mark - cause[-1])
-    if not latencies:
-        raise ModelError("no fbclk edge with a clock edge before it in the divider run")
+    if len(latencies) < least:
+        raise ModelError(f"{len(latencies)} fbclk edges with a clock edge before them in the divider run, "
+                         f"not {least}")
     return float(max(latencies))
 
 

@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import loop  # noqa: E402
-from model.characterise import (charge_delay, filter_from_response, mean_delay, preset_tau,  # noqa: E402
-                                window_from_drop)
+from model.characterise import (charge_delay, edge_latency, filter_from_response, mean_delay,  # noqa: E402
+                                preset_tau, window_drop, window_from_drop)
 from model.loop import ModelError, Parameters, SampledLoop  # noqa: E402
 
 LEVELS = [0.25, 0.32, 0.39, 0.46, 0.53]
@@ -282,6 +282,55 @@ def test_lock_window_is_the_middle_of_the_step_that_cleared_phase_ok():
     assert window_from_drop(52.5e-12, 7.5e-12) == pytest.approx(48.75e-12)
     with pytest.raises(ModelError, match="first step"):
         window_from_drop(7.5e-12, 7.5e-12)
+
+
+def lock_sweep(window, sign=1, period=1.2e-9, cycles=16, start=1e-9):
+    """ref and phase_ok of a sweep whose error grows 2.5 ps a cycle; phase_ok
+    takes each cycle's state at the falling reference edge."""
+    errors = [sign * (2.5e-12 + 2.5e-12 * k) for k in range(cycles)]
+    time = np.arange(0, start + cycles * period, 1e-12)
+    phase = (time - start) / period
+    ref = np.where((phase >= 0) & (phase % 1 < 0.5), 0.7, 0.0)
+    states = [abs(error) < window for error in errors]
+    taken = np.floor(phase - 0.5).astype(int)
+    phase_ok = np.array([0.7 * states[k] if 0 <= k < cycles else 0.7 for k in taken])
+    return time, ref, phase_ok, errors
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_window_drop_reads_each_cycle_after_its_falling_edge(sign):
+    time, ref, phase_ok, errors = lock_sweep(17e-12, sign)
+    assert window_drop(time, ref, phase_ok, errors, 1.2e-9, 0.35) == pytest.approx(17.5e-12)
+    assert window_drop(time, ref, phase_ok, errors, 1.2e-9, 0.35) != pytest.approx(20e-12)
+    time, ref, phase_ok, errors = lock_sweep(29e-12, sign)
+    assert window_drop(time, ref, phase_ok, errors, 1.2e-9, 0.35) == pytest.approx(30e-12)
+
+
+def test_window_drop_refuses_a_short_run_a_flag_that_never_falls_or_rises_again():
+    time, ref, phase_ok, errors = lock_sweep(17e-12)
+    with pytest.raises(ModelError, match="reference edges"):
+        window_drop(time, ref, phase_ok, errors + [42.5e-12], 1.2e-9, 0.35)
+    time, ref, phase_ok, errors = lock_sweep(50e-12)
+    with pytest.raises(ModelError, match="never fell"):
+        window_drop(time, ref, phase_ok, errors, 1.2e-9, 0.35)
+    time, ref, phase_ok, errors = lock_sweep(17e-12)
+    phase_ok[time > time[-1] - 0.6e-9] = 0.7
+    with pytest.raises(ModelError, match="rose again"):
+        window_drop(time, ref, phase_ok, errors, 1.2e-9, 0.35)
+    time, ref, phase_ok, errors = lock_sweep(3e-12)
+    with pytest.raises(ModelError, match="already low"):
+        window_drop(time, ref, phase_ok, errors, 1.2e-9, 0.35)
+
+
+def test_edge_latency_needs_the_counts_it_asks_for():
+    time = np.arange(0, 8e-9, 1e-12)
+    clock = np.where((time % 0.25e-9) < 0.125e-9, 0.7, 0.0)
+    prescaled = np.where(((time - 0.01e-9) % 1e-9 < 0.5e-9) & (time >= 0.01e-9), 0.7, 0.0)
+    fbclk = np.where(((time - 2.03e-9) % 4e-9 < 2e-9) & (time >= 2.03e-9), 0.7, 0.0)
+    latency = edge_latency(time, clock, prescaled, fbclk, 0.35, 0.3e-9)
+    assert latency == pytest.approx(0.03e-9, abs=2e-12)
+    with pytest.raises(ModelError, match="not 3"):
+        edge_latency(time, clock, prescaled, fbclk, 0.35, 0.3e-9, 3)
 
 
 def test_charge_delay_of_a_shifted_pulse():
