@@ -200,9 +200,11 @@ def filter_from_response(admittance, transfer, frequency):
 # Preset levels and settling
 # ----------------------------------------------------------------------------
 
+# vc1 moves slowly, so a 50 ps step times its settling to within 0.4%.
 PRESET_STEP_AT = 5e-9
 PRESET_RUN = 45e-9
 PRESET_BAND = 2e-3
+PRESET_STEP = "50p"
 
 
 def preset_run(context):
@@ -217,7 +219,7 @@ def preset_run(context):
     control = ("op\n"
                "let lo = v(vlo)\nlet mid = v(vmid)\nlet hi = v(vhi)\n"
                "echo \"vlo = $&lo\"\necho \"vmid = $&mid\"\necho \"vhi = $&hi\"\n"
-               f"tran 20p {at + PRESET_RUN:.6g}\n"
+               f"tran {PRESET_STEP} {at + PRESET_RUN:.6g}\n"
                "wrdata preset.txt v(vc1) v(vhi)\n")
     figures, folder = spice.run(context, "preset", body, control, expect=["vlo", "vmid", "vhi"])
     time, (vc1, vhi) = spice.read_wrdata(folder / "preset.txt", 2)
