@@ -338,6 +338,7 @@ def window_from_drop(drop, increment):
 DELAY_CODE = 6
 DELAY_PULSE = 200e-12
 DELAY_START = 1.0e-9
+DELAY_TAIL = 1.3e-9
 PERIOD = 1 / FREF
 
 
@@ -357,7 +358,9 @@ def pump_delay(context):
             "Xpfd vdd 0 ref fb up upb dn dnb pfd\n"
             "Xcp vdd 0 up upb dn dnb ib icp0 icp1 icp2 icp3 en out cp\n"
             ".options rshunt=1e12\n")
-    stop = DELAY_START + 2 * PERIOD - 0.5e-9
+    # The run stops once the second pulse's charge is in, 0.8 ns past its
+    # later edge, with a margin.
+    stop = DELAY_START + PERIOD + DELAY_TAIL
     control = f"tran 5p {stop:.6e}\nwrdata delay.txt v(ref) v(fb) i(vout)\n"
     _, folder = spice.run(context, "pump_delay", body, control)
     time, (ref, fb, current) = spice.read_wrdata(folder / "delay.txt", 3)
