@@ -53,3 +53,71 @@ current of every code falls by 11 to 15% at tt, and by up to 19.5% at ss,
 from the middle to the top of the control window. This is outside the pump's
 7% target. The model takes each code's current at the lock vctrl from these
 measured curves, so the crossover and phase margin carry the loss.
+
+The characterisation was then cut by deck against the same budget. Each
+deck's ngspice CPU time was first taken at tt on commit 1f7a82b, with the
+old and the new characterisation run side by side, one deck at a time each,
+so that both saw the same machine load. The table below gives the decks
+that changed, in CPU seconds of those runs.
+
+==================  ======  =====  ================================================
+Deck                Before  After  Change
+==================  ======  =====  ================================================
+lowest tuning       20.7    16.7   largest step 5 to 7 ps
+highest tuning      21.4    18.6   largest step 2.5 to 3 ps
+pump sweeps         26.5    23.7   gmin stepping without a direct iteration first
+lock window, up     40.4    16.0   clock period 4 to 1.2 ns
+lock window, down   38.7    15.5   clock period 4 to 1.2 ns
+divider latency     12.7    7.5    run holds two counts in place of three
+pump delay          9.7     6.5    run stops after the second pulse's charge
+preset              6.3     2.8    largest step 20 to 50 ps
+==================  ======  =====  ================================================
+
+The lock window sweep is set by the pulse width alone, and at 1.2 ns it
+gave the same up and down windows as at 4 ns at all three corners (18.75 and
+16.25 ps at tt, 33.75 and 31.25 ps at ss, 13.75 and 8.75 ps at ff). The
+divider latency and the pump delay came out the same to five digits, since
+the shorter runs hold the same edges. The preset settling time moved by 0.1
+to 0.3%, the step's resolution. The outer tuning levels moved single
+frequencies by up to 0.16%, but no band or pump code that the logic chose,
+and no crossover by more than 0.06%.
+
+Several cuts were tried and left out. Level 2 of the tuning curves at 3 ps
+moved the pump code at N = 14 and tt from 2 to 3, and bandwidth_min from
+14.78 to 15.89 MHz. Level 1 at 3.5 ps kept every code but moved the cold
+start at N = 14 by one reference cycle. The middle levels keep their runs.
+The regulator step at 3 ps moved its delay from 90.3 to 98.1 ps. The pump
+delay with its two pulses 2 ns apart moved the down pulse's delay by 0.7 ps.
+The lock window at 1.2 ns stopped with a time step too small at refi with a
+largest step of 8 ps (at 16 ns) and 10 ps (at 1.1 ns). A largest step of 20
+ps in the pump delay run stopped the same way at node ib. All the pump
+sweeps in one nested dc sweep over a state source saved nothing, since every
+change of code or direction still needs gmin stepping, even when it flips
+one input or ramps it over four points. Source stepping in place of gmin
+stepping took 40% of the iterations at tt with the same currents, but at ff
+it failed at code 6, and ngspice then fell back to a transient operating
+point that had not ended after 10 minutes.
+
+The table below gives the rows and the CPU time of ``python3
+benches/model.py --corner C`` on commit 1f7a82b (before) and on the commit
+of this change (after), each run alone with two ngspice runs at a time
+(model). The machine was shared with other runs, and decks that did not
+change took up to 50% more CPU time in one run than in another.
+
+====================  =========  ========  =========  ========  =========  ========
+Figure                tt before  tt after  ss before  ss after  ff before  ff after
+====================  =========  ========  =========  ========  =========  ========
+cold_start (us)           2.456     2.456      2.552     2.552      2.408     2.408
+jitter (ps)               2.476     2.476      2.736     2.736      2.249     2.250
+bandwidth_min (MHz)      14.780    14.780     15.161    15.160     13.330    13.334
+bandwidth_max (MHz)      16.270    16.279     17.251    17.251     14.665    14.670
+phase_margin (deg)       62.534    62.528     60.239    60.239     60.471    60.472
+characterisation (s)        220       139        167       145        267       191
+whole bench (s)             315       228        258       253        366       291
+====================  =========  ========  =========  ========  =========  ========
+
+With the fault lf_r1_tenth applied to a copy, the bench at tt gave a phase
+margin of 8.9 degrees (bandwidth_min 6.09 MHz, jitter 6.67 ps), so the fault
+is still caught. The jitter estimate (60 to 76 s, two kicked ring transients
+of 25 to 34 s each) and the five cold starts of the logic (25 to 30 s) are
+now 40% of the bench and were not changed here.
