@@ -108,9 +108,9 @@ def pump_levels(vdd):
     return np.linspace(low, high, PUMP_LEVELS)
 
 
-# The first point of each sweep never converges by direct iteration from the
-# last sweep's state, so the sweeps go straight to gmin stepping, which saves
-# about a sixth of the iterations.
+# The direct iteration from the last sweep's state failed at the first point
+# of every sweep at tt, so the sweeps go straight to gmin stepping, which
+# saves about a sixth of the iterations.
 PUMP_OPTIONS = ".options noopiter"
 
 
@@ -400,8 +400,8 @@ DIVIDER_COUNTS = 2
 def divider_latency(context):
     """Time from the ring-side clock edge that ends a count to the fbclk edge.
 
-    From the uic start the first fbclk edge comes about eight clocks in, so
-    N and twelve clocks hold two edges.
+    From the uic start the first fbclk edge comes about eight clocks in, so a
+    run of N and twelve clocks holds two counts.
     """
     frequency, ratio = DIVIDER_FREQUENCY, DIVIDER_N
     stop = divider.START + (ratio + DIVIDER_TAIL) / frequency
