@@ -116,8 +116,13 @@ characterisation (s)        220       139        167       145        267       
 whole bench (s)             315       228        258       253        366       291
 ====================  =========  ========  =========  ========  =========  ========
 
+Run side by side at one ngspice run each, so that both saw the same load,
+the whole bench took 334 and 272 s at tt, 362 and 285 s at ss and 417 and
+335 s at ff before and after, of which the characterisation took 234 and
+170, 245 and 161, and 310 and 218 s, with the same rows as the table's.
+
 With the fault lf_r1_tenth applied to a copy, the bench at tt gave a phase
 margin of 8.9 degrees (bandwidth_min 6.09 MHz, jitter 6.67 ps), so the fault
-is still caught. The jitter estimate (60 to 76 s, two kicked ring transients
-of 25 to 34 s each) and the five cold starts of the logic (25 to 30 s) are
-now 40% of the bench and were not changed here.
+is still caught. The jitter estimate (60 to 89 s, two kicked ring transients
+of 25 to 34 s each) and the five cold starts of the logic (25 to 37 s) are
+now 34 to 43% of the bench and were not changed here.
