@@ -58,7 +58,8 @@ The characterisation was then cut by deck against the same budget. Each
 deck's ngspice CPU time was first taken at tt on commit 1f7a82b, with the
 old and the new characterisation run side by side, one deck at a time each,
 so that both saw the same machine load. The table below gives the decks
-that changed, in CPU seconds of those runs.
+that changed, in CPU seconds of those runs (the pump delay after its cut
+ran alone).
 
 ==================  ======  =====  ================================================
 Deck                Before  After  Change
