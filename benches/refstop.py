@@ -33,6 +33,14 @@ EDGE = 15e-12
 # for the first few periods, in which the ring is still slowing down.
 AFTER_STOP = 300e-9
 
+# The run also stops once it has shown STOP_EDGES fbclk edges after the stop,
+# two more than the watchdog needs, so a count of STOP_EDGES or more means
+# that the divider ran on at least that far and a shorter window was not
+# counted. Until the count is near, the runs are checked every CHECK_SPAN.
+STOP_EDGES = 10
+CHECK_SPAN = 40e-9
+CHECK_MARGIN = 1e-9
+
 # P = 4 and S = 2 give N = 5S + 4(P - S) = 18
 DIVIDER_BITS = {"p0": 0, "p1": 0, "p2": 1, "s0": 0, "s1": 1}
 
@@ -40,14 +48,15 @@ DIVIDER_BITS = {"p0": 0, "p1": 0, "p2": 1, "s0": 0, "s1": 1}
 # From a settled start 4 ps still ends there in the prerun at ff.
 STEP = "3p"
 
-# A run after the stop that ends in a time step too small is continued from
-# its last accepted point at the next smaller bound for 20 ns, and a span
-# that holds is followed by one at the next larger bound. At ff 6 ps fails
-# within a few ns and 5 ps within about 10 ns, while 4 ps holds.
-HANDOVER = 3e-9
+# The loop runs with uic only until just after the divider's start. A later
+# run that ends in a time step too small is continued from its last accepted
+# point at the next smaller bound for 2 ns, and a span that holds is
+# followed by one at the next larger bound. Bounds of 7 ps and more stopped
+# at the first or second ckdiv edge with the ring at its floor.
+RUN_IN = 0.5e-9
 LATE_STEPS = ("6p", "5p", "4p", STEP)
-RECOVERY = 20e-9
-CONTINUATIONS = 60
+RECOVERY = 2e-9
+CONTINUATIONS = 100
 
 
 def oscillator(vctrl, bands, kick=True):
@@ -318,21 +327,38 @@ def detector_and_pump():
             "Xlf vctrl vc1 0 lf\n")
 
 
-def reference_source(vdd, edges):
-    points = ["0 0"]
+def reference_points(vdd, edges, offset=0.0):
+    """Corners of the reference for a run that starts at offset.
+
+    The first corner holds the level at offset, and corners before it are
+    left out.
+    """
+    times, levels = [0.0], [0.0]
     for edge in edges:
-        points += [f"{edge - EDGE / 2:.10g} 0", f"{edge + EDGE / 2:.10g} {vdd:g}",
-                   f"{edge + REFERENCE_HIGH - EDGE / 2:.10g} {vdd:g}",
-                   f"{edge + REFERENCE_HIGH + EDGE / 2:.10g} 0"]
-    return f"Vref refs 0 pwl({' '.join(points)})\nRref refs ref 50\n"
+        times += [edge - EDGE / 2, edge + EDGE / 2, edge + REFERENCE_HIGH - EDGE / 2,
+                  edge + REFERENCE_HIGH + EDGE / 2]
+        levels += [0.0, vdd, vdd, 0.0]
+    times, levels = np.asarray(times), np.asarray(levels)
+    if not np.all(np.isfinite(times)) or not np.isfinite(offset) or np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("reference edges that are not finite or not in order")
+    later = times > offset
+    return [(0.0, float(np.interp(offset, times, levels)))] + list(zip(times[later] - offset, levels[later]))
+
+
+def reference_source(vdd, edges, offset=0.0):
+    points = reference_points(vdd, edges, offset)
+    wave = f"pwl({' '.join(f'{time:.10g} {level:g}' for time, level in points)})" if len(points) > 1 \
+        else f"{points[0][1]:g}"
+    return f"Vref refs 0 {wave}\nRref refs ref 50\n"
 
 
 def loop_run(context, band, level, edges, levels):
-    """Loop from lock through the stop, then the rest of the window in later runs.
+    """Loop from lock through the stop and the window after it.
 
-    The later runs start from the node voltages at the end of the first,
-    with an operating point that holds them, since uic would start the
-    devices' internal nodes at 0 V.
+    The first run starts with uic from the operating point and ends after
+    the divider's start. The later runs start from the node voltages at the
+    end of the run before, with an operating point that holds them, since
+    uic would start the devices' internal nodes at 0 V.
     """
     vdd = context.vdd
     levels = dict(levels, **{"vctrl": level, "vc1": level})
@@ -346,35 +372,74 @@ def loop_run(context, band, level, edges, levels):
              + options())
     signals = ["v(ref)", "v(fbclk)", "v(ckdiv)", "v(vctrl)", "v(vreg)"]
     nodes = node_names(context, early)
-    time, waves, state = simulate(context, "loop", early, edges[-1] + HANDOVER, signals, uic=True, keep=nodes)
+    time, waves, state = simulate(context, "loop", early, START + RUN_IN, signals, uic=True, keep=nodes)
+    start = time[-1]
 
-    late = (loop
-            + "Vref refs 0 0\nRref refs ref 50\n"
-            + oscillator("", fixed_band(vdd, band), kick=False)
-            + divider(vdd, started=True))
-    late_time, late_waves = continued_run(context, late, state, edges[-1] + AFTER_STOP - time[-1], signals)
-    time = np.concatenate([time, time[-1] + late_time])
+    def late(elapsed):
+        return (loop
+                + reference_source(vdd, edges, start + elapsed)
+                + oscillator("", fixed_band(vdd, band), kick=False)
+                + divider(vdd, started=True))
+
+    after = edges[-1] + DIVIDE / TARGET / 2
+
+    def plan(late_time, late_waves):
+        joined = np.concatenate([time, start + late_time])
+        fbclk = np.concatenate([waves[1], late_waves[1]])
+        check = next_check(measure.crossings(joined, fbclk, vdd / 2, "rise", "fbclk"), after, joined[-1],
+                           edges[-1] + AFTER_STOP)
+        return None if check is None else check - start
+
+    late_time, late_waves = continued_run(context, late, state, edges[-1] + AFTER_STOP - start, signals, plan)
+    time = np.concatenate([time, start + late_time])
     waves = [np.concatenate([wave, late_wave]) for wave, late_wave in zip(waves, late_waves)]
     return time, waves
 
 
-def continued_run(context, deck, state, stop, signals):
-    """Runs of deck from the node voltages in state until stop.
+def next_check(edges, after, now, stop):
+    """End of the next run after the stop, or None once STOP_EDGES edges lie past after.
+
+    With two edges past after, the run goes to where the last period puts
+    the STOP_EDGES-th edge. Since the ring slows, that can fall short, and a
+    further run follows.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)) or not all(np.isfinite(value) for value in (after, now, stop)):
+        raise measure.MeasureError("edge or check times that are not finite")
+    later = edges[edges > after]
+    if later.size >= STOP_EDGES:
+        return None
+    end = now + CHECK_SPAN
+    if later.size >= 2:
+        end = later[-1] + (STOP_EDGES - later.size) * (later[-1] - later[-2]) + CHECK_MARGIN
+    return float(min(stop, max(end, now + CHECK_MARGIN)))
+
+
+def continued_run(context, deck, state, stop, signals, plan=None):
+    """Runs of deck, a function of the time since the first start, from the node voltages in state until stop.
 
     Each run starts from the last accepted point of the one before, so a run
     that ends in a time step too small loses no time. The run after it takes
     the next smaller bound for RECOVERY, and the run after a span that held
-    the next larger one. The points after the first of each run are
-    returned, with time from the first start.
+    the next larger one. plan, given the time and waveforms so far, gives
+    the time to run to before it is asked again, or None to end there. The
+    points after the first of each run are returned, with time from the
+    first start.
     """
     nodes = list(state)
-    times, waves = [], []
+    held = {node.split(".")[0] for node in nodes} - {"refs"}
+    times, waves = [np.zeros(0)], [[np.zeros(0)] * len(signals)]
     elapsed = 0.0
     level, recovery = 0, None
     for index in range(CONTINUATIONS + 1):
         name = f"late{index}"
-        body = deck + initial(state, {node.split(".")[0] for node in nodes}, digits=10) + options()
+        body = deck(elapsed) + initial(state, held, digits=10) + options()
         end = min(recovery, stop) if recovery else stop
+        if plan:
+            check = plan(np.concatenate(times), [np.concatenate(parts) for parts in zip(*waves)])
+            if check is None:
+                return np.concatenate(times), [np.concatenate(parts) for parts in zip(*waves)]
+            end = min(end, check)
         try:
             time, wave, state = simulate(context, name, body, end - elapsed, signals, step=LATE_STEPS[level],
                                          keep=nodes)
@@ -434,6 +499,11 @@ def lowest_frequency(edges, start, stop):
     return 1 / longest
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
@@ -443,13 +513,20 @@ def main():
     vdd = context.vdd
     try:
         band, band_frequencies = choose_band(context)
+        parts = [("band search", child_cpu())]
         level, level_frequencies = choose_level(context, band)
+        parts.append(("levels", child_cpu()))
         print(f"band {band}, vctrl {level:.4f} V for {TARGET / 1e9:g} GHz "
               f"(band at the centre {band_frequencies[band] / 1e9:.3f} GHz, levels "
               f"{' '.join(f'{value / 1e9:.3f}' for value in level_frequencies)} GHz)", file=sys.stderr)
         levels = operating_point(context, band, level)
+        parts.append(("operating point", child_cpu()))
         references = feedback_edges(context, band, level, levels)
+        parts.append(("prerun", child_cpu()))
         time, (ref, fbclk, clock, vctrl, vreg) = loop_run(context, band, level, references, levels)
+        parts.append(("loop", child_cpu()))
+        print("CPU seconds: " + ", ".join(f"{name} {cpu - before:.1f}" for (name, cpu), (_, before)
+                                          in zip(parts, [("", 0.0)] + parts[:-1])), file=sys.stderr)
 
         ref_edges = measure.crossings(time, ref, vdd / 2, "rise", "ref")
         if ref_edges.size != REFERENCE_EDGES:
@@ -457,9 +534,19 @@ def main():
         stopped = ref_edges[-1]
         fb_edges = measure.crossings(time, fbclk, vdd / 2, "rise", "fbclk")
         ring_edges = measure.crossings(time, clock, vdd / 2, "rise", "ckdiv")
+        errors = measure.phase_errors(ref_edges, fb_edges, DIVIDE / TARGET)
         after = time >= stopped
+        count = edges_after(fb_edges, stopped + DIVIDE / TARGET / 2)
+        window = time[-1] - stopped
+        if count >= STOP_EDGES:
+            print(f"the run stops after fbclk edge {count} past the stop, {window * 1e9:.1f} ns after the last "
+                  f"reference edge, so the count is {STOP_EDGES} or more", file=sys.stderr)
+        elif time[-1] < references[-1] + AFTER_STOP:
+            raise measure.MeasureError(f"{count} fbclk edges, but the run ended {window * 1e9:.1f} ns after the stop")
         results = {
-            "fbclk_edges_after_stop": edges_after(fb_edges, stopped + DIVIDE / TARGET / 2),
+            "fbclk_edges_after_stop": count,
+            "window_ns": window * 1e9,
+            "phase_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
             "vctrl_min_v": float(np.min(vctrl[after])),
             "vreg_min_v": float(np.min(vreg[after])),
             "f_ring_min_ghz": lowest_frequency(ring_edges, stopped, time[-1]) / 1e9,
@@ -469,8 +556,7 @@ def main():
     except (spice.SpiceError, measure.MeasureError) as error:
         print(f"{BENCH}: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results["cpu_s"] = usage.ru_utime + usage.ru_stime
+    results["cpu_s"] = child_cpu()
     spice.emit(BENCH, results)
     return 0
 

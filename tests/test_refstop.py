@@ -184,13 +184,13 @@ def test_continued_run_joins_runs_and_lowers_the_bound_after_a_stop(monkeypatch)
 
     monkeypatch.setattr(refstop, "simulate", simulate)
     monkeypatch.setattr(refstop, "stopped_run", stopped_run)
-    time, (wave,) = refstop.continued_run(None, "", {"n1": 0.0}, 50e-9, ["v(n1)"])
+    time, (wave,) = refstop.continued_run(None, lambda elapsed: "", {"n1": 0.0}, 50e-9, ["v(n1)"])
     assert [(name, step) for name, step, _ in calls] == [("late0", "6p"), ("late1", "5p"), ("late2", "6p")]
-    assert calls[1][2] == pytest.approx(20e-9)
-    assert calls[2][2] == pytest.approx(29e-9)
+    assert calls[1][2] == pytest.approx(refstop.RECOVERY)
+    assert calls[2][2] == pytest.approx(49e-9 - refstop.RECOVERY)
     assert np.all(np.diff(time) > 0)
     assert time[-1] == pytest.approx(50e-9)
-    assert wave[-1] == pytest.approx(29.0)
+    assert wave[-1] == pytest.approx(49 - refstop.RECOVERY * 1e9)
 
 
 def test_continued_run_gives_up_after_its_count(monkeypatch):
@@ -204,7 +204,7 @@ def test_continued_run_gives_up_after_its_count(monkeypatch):
     monkeypatch.setattr(refstop, "simulate", simulate)
     monkeypatch.setattr(refstop, "stopped_run", stopped_run)
     with pytest.raises(SpiceError):
-        refstop.continued_run(None, "", {"n1": 0.0}, 50e-9, ["v(n1)"])
+        refstop.continued_run(None, lambda elapsed: "", {"n1": 0.0}, 50e-9, ["v(n1)"])
 
 
 def test_continued_run_passes_other_failures_on(monkeypatch):
@@ -213,7 +213,7 @@ def test_continued_run_passes_other_failures_on(monkeypatch):
 
     monkeypatch.setattr(refstop, "simulate", simulate)
     with pytest.raises(SpiceError, match="did not finish"):
-        refstop.continued_run(None, "", {"n1": 0.0}, 50e-9, ["v(n1)"])
+        refstop.continued_run(None, lambda elapsed: "", {"n1": 0.0}, 50e-9, ["v(n1)"])
 
 
 def test_continued_run_raises_the_bound_one_step_after_a_span_that_held(monkeypatch):
@@ -233,6 +233,115 @@ def test_continued_run_raises_the_bound_one_step_after_a_span_that_held(monkeypa
 
     monkeypatch.setattr(refstop, "simulate", simulate)
     monkeypatch.setattr(refstop, "stopped_run", stopped_run)
-    time, _ = refstop.continued_run(None, "", {"n1": 0.0}, 60e-9, ["v(n1)"])
+    time, _ = refstop.continued_run(None, lambda elapsed: "", {"n1": 0.0}, 60e-9, ["v(n1)"])
     assert calls[:6] == ["6p", "5p", "4p", "5p", "4p", "5p"]
     assert time[-1] == pytest.approx(60e-9)
+
+
+def test_next_check_runs_a_span_until_two_edges_are_past():
+    edges = np.array([1, 2]) * 1e-9
+    assert refstop.next_check(edges, 5e-9, 10e-9, 300e-9) == pytest.approx(10e-9 + refstop.CHECK_SPAN)
+    assert refstop.next_check(np.array([6e-9]), 5e-9, 10e-9, 300e-9) == pytest.approx(10e-9 + refstop.CHECK_SPAN)
+    assert refstop.next_check(edges, 5e-9, 290e-9, 300e-9) == pytest.approx(300e-9)
+
+
+def test_next_check_goes_to_the_last_edge_from_the_last_period():
+    # STOP_EDGES is 10: three edges past, seven to come
+    assert refstop.STOP_EDGES == 10
+    slowing = np.array([10, 20, 60]) * 1e-9
+    speeding = np.array([10, 50, 60]) * 1e-9
+    assert refstop.next_check(slowing, 5e-9, 61e-9, 500e-9) == pytest.approx(341e-9)
+    assert refstop.next_check(speeding, 5e-9, 61e-9, 500e-9) == pytest.approx(131e-9)
+    assert refstop.next_check(slowing, 5e-9, 61e-9, 300e-9) == pytest.approx(300e-9)
+
+
+def test_next_check_ends_at_the_tenth_edge_past_the_stop():
+    edges = np.arange(1, 12) * 10e-9
+    assert refstop.next_check(edges, 15e-9, 112e-9, 300e-9) is None
+    assert refstop.next_check(edges, 20e-9, 112e-9, 300e-9) == pytest.approx(121e-9)
+    assert refstop.next_check(edges[:10], 5e-9, 102e-9, 300e-9) is None
+    assert refstop.next_check(edges[:10], 10e-9, 102e-9, 300e-9) is not None
+
+
+def test_next_check_never_ends_before_now():
+    edges = np.array([10, 20]) * 1e-9
+    assert refstop.next_check(edges, 5e-9, 200e-9, 300e-9) == pytest.approx(200e-9 + refstop.CHECK_MARGIN)
+
+
+def test_next_check_refuses_garbled_times():
+    with pytest.raises(MeasureError):
+        refstop.next_check(np.array([10e-9, np.nan]), 5e-9, 20e-9, 300e-9)
+    with pytest.raises(MeasureError):
+        refstop.next_check(np.array([10e-9]), np.nan, 20e-9, 300e-9)
+    with pytest.raises(MeasureError):
+        refstop.next_check(np.array([10e-9]), 5e-9, 20e-9, np.inf)
+
+
+def test_continued_run_runs_to_each_check_and_ends_when_the_plan_does(monkeypatch):
+    calls, asked = [], []
+
+    def simulate(context, name, body, stop, signals, step, keep):
+        calls.append(stop)
+        time = np.linspace(0, stop, 5)
+        return time, [time], {"n1": 0.1}
+
+    def plan(time, waves):
+        asked.append(time[-1] if time.size else 0.0)
+        return {0: 10e-9, 1: 25e-9}.get(len(asked) - 1)
+
+    monkeypatch.setattr(refstop, "simulate", simulate)
+    time, (wave,) = refstop.continued_run(None, lambda elapsed: "", {"n1": 0.0}, 50e-9, ["v(n1)"], plan)
+    assert calls == pytest.approx([10e-9, 15e-9])
+    assert asked == pytest.approx([0, 10e-9, 25e-9])
+    assert time[-1] == pytest.approx(25e-9)
+    assert wave[-1] == pytest.approx(15e-9)
+
+
+def test_continued_run_ends_at_stop_whatever_the_plan_says(monkeypatch):
+    calls = []
+
+    def simulate(context, name, body, stop, signals, step, keep):
+        calls.append(stop)
+        time = np.linspace(0, stop, 5)
+        return time, [time], {"n1": 0.1}
+
+    monkeypatch.setattr(refstop, "simulate", simulate)
+    time, _ = refstop.continued_run(None, lambda elapsed: "", {"n1": 0.0}, 50e-9, ["v(n1)"], lambda time, waves: 80e-9)
+    assert calls == pytest.approx([50e-9])
+    assert time[-1] == pytest.approx(50e-9)
+
+
+def test_reference_points_from_the_start():
+    points = refstop.reference_points(0.7, [4e-9, 8e-9])
+    times = [time for time, _ in points]
+    assert points[0] == (0.0, 0.0)
+    assert len(points) == 9
+    assert np.all(np.diff(times) > 0)
+    rising = [time for (time, level), (_, before) in zip(points[1:], points[:-1]) if level > before]
+    assert rising == pytest.approx([4e-9 + refstop.EDGE / 2, 8e-9 + refstop.EDGE / 2])
+
+
+def test_reference_points_shifted_to_a_later_start():
+    # 5 ns is inside the first high pulse, 11 ns after the last pulse
+    points = refstop.reference_points(0.7, [4e-9, 8e-9], 5e-9)
+    assert points[0] == (0.0, pytest.approx(0.7))
+    assert points[1][0] == pytest.approx(1e-9 - refstop.EDGE / 2)
+    assert points[3] == (pytest.approx(3e-9 - refstop.EDGE / 2), 0.0)
+    assert len(points) == 7
+    assert refstop.reference_points(0.7, [4e-9, 8e-9], 11e-9) == [(0.0, 0.0)]
+    # halfway up the first rising edge
+    assert refstop.reference_points(0.7, [4e-9], 4e-9)[0][1] == pytest.approx(0.35)
+
+
+def test_reference_source_is_a_level_once_the_edges_are_past():
+    assert refstop.reference_source(0.7, [4e-9], 11e-9).startswith("Vref refs 0 0\n")
+    assert "pwl(0 0 " in refstop.reference_source(0.7, [4e-9])
+
+
+def test_reference_points_refuse_garbled_edges():
+    with pytest.raises(MeasureError):
+        refstop.reference_points(0.7, [4e-9, np.nan])
+    with pytest.raises(MeasureError):
+        refstop.reference_points(0.7, [8e-9, 4e-9])
+    with pytest.raises(MeasureError):
+        refstop.reference_points(0.7, [4e-9], np.nan)
