@@ -50,13 +50,17 @@ STEP = "3p"
 
 # The loop runs with uic only until just after the divider's start. A later
 # run that ends in a time step too small is continued from its last accepted
-# point at the next smaller bound for 2 ns, and a span that holds is
-# followed by one at the next larger bound. Bounds of 7 ps and more stopped
-# at the first or second ckdiv edge with the ring at its floor.
+# point at the next smaller bound, and a span that holds is followed by one
+# at the next larger bound. At tt 6 ps fails a few times in the whole run,
+# so the smaller bound holds for only 2 ns. At ff and -40 C 6 ps fails
+# every 3 to 15 ns, so the span at the smaller bound doubles while that
+# lasts. Bounds of 7 ps and more stopped at the first or second ckdiv edge
+# with the ring at its floor at tt.
 RUN_IN = 0.5e-9
 LATE_STEPS = ("6p", "5p", "4p", STEP)
 RECOVERY = 2e-9
-CONTINUATIONS = 100
+RECOVERY_MOST = 32e-9
+CONTINUATIONS = 150
 
 
 def oscillator(vctrl, bands, kick=True):
@@ -420,8 +424,10 @@ def continued_run(context, deck, state, stop, signals, plan=None):
 
     Each run starts from the last accepted point of the one before, so a run
     that ends in a time step too small loses no time. The run after it takes
-    the next smaller bound for RECOVERY, and the run after a span that held
-    the next larger one. plan, given the time and waveforms so far, gives
+    the next smaller bound for a span, and the run after a span that held
+    the next larger one. The span starts at RECOVERY and doubles, up to
+    RECOVERY_MOST, each time a larger bound fails again within it, and a
+    larger bound that holds sets it back. plan, given the time and waveforms so far, gives
     the time to run to before it is asked again, or None to end there. The
     points after the first of each run are returned, with time from the
     first start.
@@ -430,7 +436,7 @@ def continued_run(context, deck, state, stop, signals, plan=None):
     held = {node.split(".")[0] for node in nodes} - {"refs"}
     times, waves = [np.zeros(0)], [[np.zeros(0)] * len(signals)]
     elapsed = 0.0
-    level, recovery = 0, None
+    level, recovery, span, raised = 0, None, RECOVERY, False
     for index in range(CONTINUATIONS + 1):
         name = f"late{index}"
         body = deck(elapsed) + initial(state, held, digits=10) + options()
@@ -455,10 +461,14 @@ def continued_run(context, deck, state, stop, signals, plan=None):
         if finished and end >= stop:
             return np.concatenate(times), [np.concatenate(parts) for parts in zip(*waves)]
         if finished:
+            span = RECOVERY if raised else span
+            raised = level > 0
             level = max(level - 1, 0)
         else:
+            span = min(2 * span, RECOVERY_MOST) if raised and time[-1] < span else span
+            raised = False
             level = min(level + 1, len(LATE_STEPS) - 1)
-        recovery = elapsed + RECOVERY if level else None
+        recovery = elapsed + span if level else None
     raise spice.SpiceError(f"the run after the stop still stopped early after {CONTINUATIONS} continuations")
 
 

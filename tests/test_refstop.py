@@ -345,3 +345,57 @@ def test_reference_points_refuse_garbled_edges():
         refstop.reference_points(0.7, [8e-9, 4e-9])
     with pytest.raises(MeasureError):
         refstop.reference_points(0.7, [4e-9], np.nan)
+
+
+def scripted(monkeypatch, failures):
+    """Fake runs: the n-th run at 6 ps stops after failures[n] s, or holds where that is None or past the list."""
+    calls = []
+
+    def failure():
+        count = len([call for call in calls if call[0] == "6p"])
+        return failures[count - 1] if count <= len(failures) else None
+
+    def simulate(context, name, body, stop, signals, step, keep):
+        calls.append((step, stop))
+        if step == "6p" and failure() is not None:
+            raise SpiceError(f"{name}: ngspice reported 'Timestep too small'")
+        time = np.linspace(0, stop, 5)
+        return time, [time], {"n1": 0.1}
+
+    def stopped_run(context, name, signals, nodes):
+        time = np.linspace(0, failure(), 3)
+        return time, [time], {"n1": 0.2}
+
+    monkeypatch.setattr(refstop, "simulate", simulate)
+    monkeypatch.setattr(refstop, "stopped_run", stopped_run)
+    return calls
+
+
+def test_continued_run_doubles_the_span_while_the_larger_bound_keeps_failing(monkeypatch):
+    calls = scripted(monkeypatch, [1e-9] * 7)
+    time, _ = refstop.continued_run(None, lambda elapsed: "", {"n1": 0.0}, 300e-9, ["v(n1)"])
+    spans = [stop for step, stop in calls if step == "5p"]
+    assert refstop.RECOVERY == pytest.approx(2e-9) and refstop.RECOVERY_MOST == pytest.approx(32e-9)
+    assert spans == pytest.approx([2e-9, 4e-9, 8e-9, 16e-9, 32e-9, 32e-9, 32e-9])
+    assert time[-1] == pytest.approx(300e-9)
+
+
+def test_continued_run_sets_the_span_back_after_the_larger_bound_holds(monkeypatch):
+    # two quick failures, a 6 ps run that holds to a check at 50 ns, then a failure 30 ns later
+    calls = scripted(monkeypatch, [1e-9, 1e-9, None, 30e-9])
+
+    def plan(time, waves):
+        return 50e-9 if time.size == 0 or time[-1] < 49e-9 else 200e-9
+
+    time, _ = refstop.continued_run(None, lambda elapsed: "", {"n1": 0.0}, 200e-9, ["v(n1)"], plan)
+    spans = [stop for step, stop in calls if step == "5p"]
+    assert [step for step, _ in calls] == ["6p", "5p", "6p", "5p", "6p", "6p", "5p", "6p"]
+    assert spans == pytest.approx([2e-9, 4e-9, 2e-9])
+    assert time[-1] == pytest.approx(200e-9)
+
+
+def test_continued_run_passes_the_elapsed_time_to_the_deck(monkeypatch):
+    scripted(monkeypatch, [1e-9])
+    starts = []
+    refstop.continued_run(None, lambda elapsed: starts.append(elapsed) or "", {"n1": 0.0}, 20e-9, ["v(n1)"])
+    assert starts == pytest.approx([0, 1e-9, 3e-9])
