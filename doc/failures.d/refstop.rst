@@ -282,3 +282,110 @@ Lock point at the bottom of the window at ff
    A lock near 0.25 V at -40 C would need a band chosen colder than -40 C.
    The case stays at the lock point near the centre, and the row stays
    unmet at ff.
+
+Third change
+   Three changes were made to the bench, and the first changes what it
+   measures.
+
+   * The window after the last reference edge ends 300 ns after it, as
+     before, or once the divider has made ten fbclk edges later than half
+     a reference period after it, whichever comes first. The runs are
+     checked every 40 ns, and once two edges are past, at the time where
+     the last fbclk period puts the tenth. A count of 10 therefore means
+     ten edges or more, and a count below 10 is always taken over the
+     whole 300 ns, since the bench refuses a shorter run. The bench prints
+     the window it ran as ``window_ns``. The lowest vctrl, vreg and ring
+     frequency are taken over that window, so at ss they cover 198 ns
+     instead of 300.
+   * The run with ``uic`` ends 0.5 ns after the divider's start instead of
+     3 ns after the last reference edge, so the three locked reference
+     edges also run in continued runs at the 6 ps bound. Each continued
+     run takes the reference from the point at which it starts.
+   * After a time step too small the smaller bound holds for 2 ns instead
+     of 20 ns, and the span doubles, up to 32 ns, each time the larger
+     bound fails again within it.
+
+Fixed span after a stop at ff
+   With a fixed span of 2 ns at the smaller bound, ``python3
+   benches/refstop.py --corner ff`` (commit 5a304dc) failed with "the run
+   after the stop still stopped early after 100 continuations" and
+   printed no figure. The 101 runs covered 257 ns after the start of the
+   continued runs, and 51 of them ended in a time step too small, since 6 ps
+   failed every 3 to 15 ns with the ring at its floor. With the doubling
+   span the ff run took 63 continued runs, of which 32 ended that way.
+
+Lock phase at 6 ps
+   The bench now prints the largest phase error at the three reference
+   edges as ``phase_error_max_ps``. The table below gives the phase error
+   at each edge (fbclk less ref) in the runs before and after the change,
+   which are named in the next table.
+
+   ======  ======================  ======================
+   Corner  Before (ps)             After (ps)
+   ======  ======================  ======================
+   tt      -2.08, 11.15, -1.89     0.97, 11.06, 3.97
+   ss      -0.91, 6.70, 6.94       1.65, 11.24, 10.31
+   ff      -2.76, 11.31, -0.90     -1.12, 8.27, 2.24
+   ======  ======================  ======================
+
+CPU after the third change
+   The table below gives ``python3 benches/refstop.py --corner C``
+   (transistors with wire loads) on commit 1f7a82b before the change and on
+   commit 372c412 after it, each bench run by itself on the shared machine
+   the same day, with up to five other ngspice runs beside it. At ss the
+   run after the change was made on commit 5a304dc, which differs only in
+   the span after a time step too small, and no ss run met one. Points are
+   those of the loop runs, from the start to the end of the window. The
+   last whole run of ``.ci/run`` on a clean clone (commit 5e2a842), with
+   the machine loaded by its own parallel runs, gave 870, 831 and 1046 CPU
+   seconds for the bench and 9, 13 and 5 edges.
+
+   =====================  ======  =====  ======  =====  ======  =====
+   Figure                 tt      tt     ss      ss     ff      ff
+                          before  after  before  after  before  after
+   =====================  ======  =====  ======  =====  ======  =====
+   fbclk edges            9       9      13      10     5       5
+   window (ns)            300     300    300     198    300     300
+   loop points            56536   52664  54478   35437  73370   66105
+   continued runs         7       7      1       4      23      63
+   CPU seconds            782     728    700     528    947     908
+   =====================  ======  =====  ======  =====  ======  =====
+
+   At tt after the change the parts took 13.8 (band search), 13.4
+   (levels), 1.3 (operating point), 25.4 (prerun) and 673.8 CPU seconds
+   (loop and window), and at ff 15.7, 12.8, 5.0, 22.2 and 852.2. The fbclk
+   edges after the stop came within 30 ps of those before the change at
+   every corner. At ss the tenth edge came 196.7 ns after the stop, where
+   the run before the change counted 13 in 300 ns. At tt the ninth came at
+   275.9 ns and the tenth would have come after the window, so the tt run
+   is as long as before.
+
+Budget still missed after the third change
+   The bench takes 9 to 15 CPU-minutes a corner against 2. The window is
+   about 167 points a ns at the 6 ps bound, at 12 to 14 ms a point with 3.1
+   Newton iterations, so 300 ns cost about 650 CPU seconds on their own.
+   The checks below were made outside the bench, from the node voltages of
+   the tt run before the change 63 ns after the stop, with the ring at its
+   floor.
+
+   * 6.5 ps held for 20 ns, with 7.5% fewer points than 6 ps, but a 60 ns
+     run stopped after 23.7 ns. 7 ps stopped at 1.65 ns and 10 ps at
+     0.51 ns, each at a ckdiv edge.
+   * At 10 ps, ``itl4 = 4``, ``trtol = 1`` and the option ``sparse`` each
+     stopped at the same point, and gear integration one step earlier.
+     ``reltol = 3e-3`` with ``vntol = 1e-5`` at 6 ps left 3.1 iterations a
+     point.
+   * A 20 ps bound with a breakpoint every 4 ps from 60 ps before to
+     140 ps after each ckdiv edge (the edges taken from the 6 ps run)
+     stopped at 3.19 ns, between edges, after more points than 6 ps.
+   * With the detector and pump left out, which is 200 of about 370
+     devices in the deck, the same 4 ns at 6 ps took 3.9 CPU seconds
+     against 8.5, so those two static blocks carry more than half of the
+     window's cost.
+
+   A bench of about 4 CPU-minutes needs a bound of about 20 ps in the window
+   or fewer device evaluations a point. The first needs a gate current of
+   the kit's card that stays finite at the iterates of a large step. The
+   second would take the detector and pump off transistors after the stop,
+   which the bench does not do, since every block of the deck stays on
+   transistors.
