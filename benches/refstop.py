@@ -33,10 +33,11 @@ EDGE = 15e-12
 # for the first few periods, in which the ring is still slowing down.
 AFTER_STOP = 300e-9
 
-# The run also stops once it has shown STOP_EDGES fbclk edges after the stop,
-# two more than the watchdog needs, so a count of STOP_EDGES or more means
-# that the divider ran on at least that far and a shorter window was not
-# counted. Until the count is near, the runs are checked every CHECK_SPAN.
+# The run also ends once it has shown STOP_EDGES fbclk edges after the stop,
+# two more than the watchdog needs. The count then reads STOP_EDGES or a
+# little more, and a count below it always comes from the whole AFTER_STOP,
+# since a shorter run is refused. Until two edges are past, the runs are
+# checked every CHECK_SPAN.
 STOP_EDGES = 10
 CHECK_SPAN = 40e-9
 CHECK_MARGIN = 1e-9
