@@ -360,10 +360,10 @@ CPU after the third change
    275.9 ns and the tenth would have come after the window, so the tt run
    is as long as before.
 
-   ``signoff sim signoff/pll.toml refstop --corner C`` on the final
-   commit gave the same figures, 9, 10 and 5 edges, in 821 (tt), 503 (ss)
-   and 1167 CPU seconds (ff), with the tt and ff runs side by side on a
-   more loaded machine.
+   ``signoff sim signoff/pll.toml refstop --corner C`` on commit bba2eb0,
+   whose bench differs from the final one in one comment, gave the same
+   figures, 9, 10 and 5 edges, in 821 (tt), 503 (ss) and 1167 CPU seconds
+   (ff), with the tt and ff runs side by side on a more loaded machine.
 
 Budget still missed after the third change
    The bench takes 9 to 15 CPU-minutes a corner against 2. The window is
