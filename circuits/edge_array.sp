@@ -227,7 +227,10 @@ Rs6     qs6   qmb6  {1g*rspread}
 * Each stage takes a new code only while its ramp node is held in reset, so a code
 * never changes under a ramp in flight and the open cells always leave with their
 * node at 0. The 1 GOhm bleeders only give the held nodes a DC value for the
-* operating point.
+* operating point. A static inverter after each latch drives the switch gates,
+* because a held gate of an open cell was lifted by up to 0.15 V through its
+* switch's drain overlap during the ramp, more on the wide cells, so the carries
+* stepped short.
 Ncb0_n   cb0   r0   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
 Ncb0_p   cb0   r0   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
 Ncb1_n   cb1   r1   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
@@ -242,78 +245,110 @@ Ncb5_n   cb5   r5   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
 Ncb5_p   cb5   r5   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
 Ncb6_n   cb6   r6   vss  vss  nmos_lvt l=20n nfin=2     $ 2 fins: static control
 Ncb6_p   cb6   r6   vdcc vdcc pmos_lvt l=20n nfin=2     $ same
-Nl1_0_n1 on1_0 a2   l1_0n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
-Nl1_0_n2 l1_0n cb0  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl1_0_p1 on1_0 a1   l1_0p vdcc pmos_lvt l=20n nfin=2    $ same
-Nl1_0_p2 l1_0p cb0  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
-Rl1_0    on1_0 r0  {1g*rspread}
-Nl1_1_n1 on1_1 a2   l1_1n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
-Nl1_1_n2 l1_1n cb1  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl1_1_p1 on1_1 a1   l1_1p vdcc pmos_lvt l=20n nfin=2    $ same
-Nl1_1_p2 l1_1p cb1  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
-Rl1_1    on1_1 r1  {1g*rspread}
-Nl1_2_n1 on1_2 a2   l1_2n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
-Nl1_2_n2 l1_2n cb2  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl1_2_p1 on1_2 a1   l1_2p vdcc pmos_lvt l=20n nfin=2    $ same
-Nl1_2_p2 l1_2p cb2  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
-Rl1_2    on1_2 r2  {1g*rspread}
-Nl1_3_n1 on1_3 a2   l1_3n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
-Nl1_3_n2 l1_3n cb3  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl1_3_p1 on1_3 a1   l1_3p vdcc pmos_lvt l=20n nfin=2    $ same
-Nl1_3_p2 l1_3p cb3  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
-Rl1_3    on1_3 r3  {1g*rspread}
-Nl1_4_n1 on1_4 a2   l1_4n vss  nmos_lvt l=20n nfin=4    $ 4 fins: settles its switch gates within the reset phase
-Nl1_4_n2 l1_4n cb4  vss  vss  nmos_lvt l=20n nfin=4    $ same
-Nl1_4_p1 on1_4 a1   l1_4p vdcc pmos_lvt l=20n nfin=4    $ same
-Nl1_4_p2 l1_4p cb4  vdcc vdcc pmos_lvt l=20n nfin=4    $ same
-Rl1_4    on1_4 r4  {1g*rspread}
-Nl1_5_n1 on1_5 a2   l1_5n vss  nmos_lvt l=20n nfin=8    $ 8 fins: settles its switch gates within the reset phase
-Nl1_5_n2 l1_5n cb5  vss  vss  nmos_lvt l=20n nfin=8    $ same
-Nl1_5_p1 on1_5 a1   l1_5p vdcc pmos_lvt l=20n nfin=8    $ same
-Nl1_5_p2 l1_5p cb5  vdcc vdcc pmos_lvt l=20n nfin=8    $ same
-Rl1_5    on1_5 r5  {1g*rspread}
-Nl1_6_n1 on1_6 a2   l1_6n vss  nmos_lvt l=20n nfin=16   $ 16 fins: settles its switch gates within the reset phase
-Nl1_6_n2 l1_6n cb6  vss  vss  nmos_lvt l=20n nfin=16   $ same
-Nl1_6_p1 on1_6 a1   l1_6p vdcc pmos_lvt l=20n nfin=16   $ same
-Nl1_6_p2 l1_6p cb6  vdcc vdcc pmos_lvt l=20n nfin=16   $ same
-Rl1_6    on1_6 r6  {1g*rspread}
-Nl2_0_n1 on2_0 z1   l2_0n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
-Nl2_0_n2 l2_0n r0  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl2_0_p1 on2_0 yl   l2_0p vdcc pmos_lvt l=20n nfin=2    $ same
-Nl2_0_p2 l2_0p r0  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
-Rl2_0    on2_0 cb0  {1g*rspread}
-Nl2_1_n1 on2_1 z1   l2_1n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
-Nl2_1_n2 l2_1n r1  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl2_1_p1 on2_1 yl   l2_1p vdcc pmos_lvt l=20n nfin=2    $ same
-Nl2_1_p2 l2_1p r1  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
-Rl2_1    on2_1 cb1  {1g*rspread}
-Nl2_2_n1 on2_2 z1   l2_2n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
-Nl2_2_n2 l2_2n r2  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl2_2_p1 on2_2 yl   l2_2p vdcc pmos_lvt l=20n nfin=2    $ same
-Nl2_2_p2 l2_2p r2  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
-Rl2_2    on2_2 cb2  {1g*rspread}
-Nl2_3_n1 on2_3 z1   l2_3n vss  nmos_lvt l=20n nfin=2    $ 2 fins: settles its switch gates within the reset phase
-Nl2_3_n2 l2_3n r3  vss  vss  nmos_lvt l=20n nfin=2    $ same
-Nl2_3_p1 on2_3 yl   l2_3p vdcc pmos_lvt l=20n nfin=2    $ same
-Nl2_3_p2 l2_3p r3  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
-Rl2_3    on2_3 cb3  {1g*rspread}
-Nl2_4_n1 on2_4 z1   l2_4n vss  nmos_lvt l=20n nfin=4    $ 4 fins: settles its switch gates within the reset phase
-Nl2_4_n2 l2_4n r4  vss  vss  nmos_lvt l=20n nfin=4    $ same
-Nl2_4_p1 on2_4 yl   l2_4p vdcc pmos_lvt l=20n nfin=4    $ same
-Nl2_4_p2 l2_4p r4  vdcc vdcc pmos_lvt l=20n nfin=4    $ same
-Rl2_4    on2_4 cb4  {1g*rspread}
-Nl2_5_n1 on2_5 z1   l2_5n vss  nmos_lvt l=20n nfin=8    $ 8 fins: settles its switch gates within the reset phase
-Nl2_5_n2 l2_5n r5  vss  vss  nmos_lvt l=20n nfin=8    $ same
-Nl2_5_p1 on2_5 yl   l2_5p vdcc pmos_lvt l=20n nfin=8    $ same
-Nl2_5_p2 l2_5p r5  vdcc vdcc pmos_lvt l=20n nfin=8    $ same
-Rl2_5    on2_5 cb5  {1g*rspread}
-Nl2_6_n1 on2_6 z1   l2_6n vss  nmos_lvt l=20n nfin=16   $ 16 fins: settles its switch gates within the reset phase
-Nl2_6_n2 l2_6n r6  vss  vss  nmos_lvt l=20n nfin=16   $ same
-Nl2_6_p1 on2_6 yl   l2_6p vdcc pmos_lvt l=20n nfin=16   $ same
-Nl2_6_p2 l2_6p r6  vdcc vdcc pmos_lvt l=20n nfin=16   $ same
-Rl2_6    on2_6 cb6  {1g*rspread}
+Nl1_0_n1 lt1_0 a2   l1_0n vss  nmos_lvt l=20n nfin=2    $ 2 fins: drives its switch-gate inverter
+Nl1_0_n2 l1_0n r0   vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl1_0_p1 lt1_0 a1   l1_0p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl1_0_p2 l1_0p r0   vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Rl1_0    lt1_0 cb0   {1g*rspread}
+Ng1_0_n  on1_0 lt1_0  vss  vss  nmos_lvt l=20n nfin=2    $ 2 fins: holds its switch gates and settles them in the reset phase
+Ng1_0_p  on1_0 lt1_0  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Nl1_1_n1 lt1_1 a2   l1_1n vss  nmos_lvt l=20n nfin=2    $ 2 fins: drives its switch-gate inverter
+Nl1_1_n2 l1_1n r1   vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl1_1_p1 lt1_1 a1   l1_1p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl1_1_p2 l1_1p r1   vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Rl1_1    lt1_1 cb1   {1g*rspread}
+Ng1_1_n  on1_1 lt1_1  vss  vss  nmos_lvt l=20n nfin=2    $ 2 fins: holds its switch gates and settles them in the reset phase
+Ng1_1_p  on1_1 lt1_1  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Nl1_2_n1 lt1_2 a2   l1_2n vss  nmos_lvt l=20n nfin=2    $ 2 fins: drives its switch-gate inverter
+Nl1_2_n2 l1_2n r2   vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl1_2_p1 lt1_2 a1   l1_2p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl1_2_p2 l1_2p r2   vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Rl1_2    lt1_2 cb2   {1g*rspread}
+Ng1_2_n  on1_2 lt1_2  vss  vss  nmos_lvt l=20n nfin=2    $ 2 fins: holds its switch gates and settles them in the reset phase
+Ng1_2_p  on1_2 lt1_2  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Nl1_3_n1 lt1_3 a2   l1_3n vss  nmos_lvt l=20n nfin=2    $ 2 fins: drives its switch-gate inverter
+Nl1_3_n2 l1_3n r3   vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl1_3_p1 lt1_3 a1   l1_3p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl1_3_p2 l1_3p r3   vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Rl1_3    lt1_3 cb3   {1g*rspread}
+Ng1_3_n  on1_3 lt1_3  vss  vss  nmos_lvt l=20n nfin=2    $ 2 fins: holds its switch gates and settles them in the reset phase
+Ng1_3_p  on1_3 lt1_3  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Nl1_4_n1 lt1_4 a2   l1_4n vss  nmos_lvt l=20n nfin=2    $ 2 fins: drives its switch-gate inverter
+Nl1_4_n2 l1_4n r4   vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl1_4_p1 lt1_4 a1   l1_4p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl1_4_p2 l1_4p r4   vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Rl1_4    lt1_4 cb4   {1g*rspread}
+Ng1_4_n  on1_4 lt1_4  vss  vss  nmos_lvt l=20n nfin=4    $ 4 fins: holds its switch gates and settles them in the reset phase
+Ng1_4_p  on1_4 lt1_4  vdcc vdcc pmos_lvt l=20n nfin=4    $ same
+Nl1_5_n1 lt1_5 a2   l1_5n vss  nmos_lvt l=20n nfin=2    $ 2 fins: drives its switch-gate inverter
+Nl1_5_n2 l1_5n r5   vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl1_5_p1 lt1_5 a1   l1_5p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl1_5_p2 l1_5p r5   vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Rl1_5    lt1_5 cb5   {1g*rspread}
+Ng1_5_n  on1_5 lt1_5  vss  vss  nmos_lvt l=20n nfin=8    $ 8 fins: holds its switch gates and settles them in the reset phase
+Ng1_5_p  on1_5 lt1_5  vdcc vdcc pmos_lvt l=20n nfin=8    $ same
+Nl1_6_n1 lt1_6 a2   l1_6n vss  nmos_lvt l=20n nfin=4    $ 4 fins: drives its switch-gate inverter
+Nl1_6_n2 l1_6n r6   vss  vss  nmos_lvt l=20n nfin=4    $ same
+Nl1_6_p1 lt1_6 a1   l1_6p vdcc pmos_lvt l=20n nfin=4    $ same
+Nl1_6_p2 l1_6p r6   vdcc vdcc pmos_lvt l=20n nfin=4    $ same
+Rl1_6    lt1_6 cb6   {1g*rspread}
+Ng1_6_n  on1_6 lt1_6  vss  vss  nmos_lvt l=20n nfin=16   $ 16 fins: holds its switch gates and settles them in the reset phase
+Ng1_6_p  on1_6 lt1_6  vdcc vdcc pmos_lvt l=20n nfin=16   $ same
+Nl2_0_n1 lt2_0 z1   l2_0n vss  nmos_lvt l=20n nfin=2    $ 2 fins: drives its switch-gate inverter
+Nl2_0_n2 l2_0n cb0   vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl2_0_p1 lt2_0 yl   l2_0p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_0_p2 l2_0p cb0   vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Rl2_0    lt2_0 r0   {1g*rspread}
+Ng2_0_n  on2_0 lt2_0  vss  vss  nmos_lvt l=20n nfin=2    $ 2 fins: holds its switch gates and settles them in the reset phase
+Ng2_0_p  on2_0 lt2_0  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_1_n1 lt2_1 z1   l2_1n vss  nmos_lvt l=20n nfin=2    $ 2 fins: drives its switch-gate inverter
+Nl2_1_n2 l2_1n cb1   vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl2_1_p1 lt2_1 yl   l2_1p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_1_p2 l2_1p cb1   vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Rl2_1    lt2_1 r1   {1g*rspread}
+Ng2_1_n  on2_1 lt2_1  vss  vss  nmos_lvt l=20n nfin=2    $ 2 fins: holds its switch gates and settles them in the reset phase
+Ng2_1_p  on2_1 lt2_1  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_2_n1 lt2_2 z1   l2_2n vss  nmos_lvt l=20n nfin=2    $ 2 fins: drives its switch-gate inverter
+Nl2_2_n2 l2_2n cb2   vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl2_2_p1 lt2_2 yl   l2_2p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_2_p2 l2_2p cb2   vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Rl2_2    lt2_2 r2   {1g*rspread}
+Ng2_2_n  on2_2 lt2_2  vss  vss  nmos_lvt l=20n nfin=2    $ 2 fins: holds its switch gates and settles them in the reset phase
+Ng2_2_p  on2_2 lt2_2  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_3_n1 lt2_3 z1   l2_3n vss  nmos_lvt l=20n nfin=2    $ 2 fins: drives its switch-gate inverter
+Nl2_3_n2 l2_3n cb3   vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl2_3_p1 lt2_3 yl   l2_3p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_3_p2 l2_3p cb3   vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Rl2_3    lt2_3 r3   {1g*rspread}
+Ng2_3_n  on2_3 lt2_3  vss  vss  nmos_lvt l=20n nfin=2    $ 2 fins: holds its switch gates and settles them in the reset phase
+Ng2_3_p  on2_3 lt2_3  vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_4_n1 lt2_4 z1   l2_4n vss  nmos_lvt l=20n nfin=2    $ 2 fins: drives its switch-gate inverter
+Nl2_4_n2 l2_4n cb4   vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl2_4_p1 lt2_4 yl   l2_4p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_4_p2 l2_4p cb4   vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Rl2_4    lt2_4 r4   {1g*rspread}
+Ng2_4_n  on2_4 lt2_4  vss  vss  nmos_lvt l=20n nfin=4    $ 4 fins: holds its switch gates and settles them in the reset phase
+Ng2_4_p  on2_4 lt2_4  vdcc vdcc pmos_lvt l=20n nfin=4    $ same
+Nl2_5_n1 lt2_5 z1   l2_5n vss  nmos_lvt l=20n nfin=2    $ 2 fins: drives its switch-gate inverter
+Nl2_5_n2 l2_5n cb5   vss  vss  nmos_lvt l=20n nfin=2    $ same
+Nl2_5_p1 lt2_5 yl   l2_5p vdcc pmos_lvt l=20n nfin=2    $ same
+Nl2_5_p2 l2_5p cb5   vdcc vdcc pmos_lvt l=20n nfin=2    $ same
+Rl2_5    lt2_5 r5   {1g*rspread}
+Ng2_5_n  on2_5 lt2_5  vss  vss  nmos_lvt l=20n nfin=8    $ 8 fins: holds its switch gates and settles them in the reset phase
+Ng2_5_p  on2_5 lt2_5  vdcc vdcc pmos_lvt l=20n nfin=8    $ same
+Nl2_6_n1 lt2_6 z1   l2_6n vss  nmos_lvt l=20n nfin=4    $ 4 fins: drives its switch-gate inverter
+Nl2_6_n2 l2_6n cb6   vss  vss  nmos_lvt l=20n nfin=4    $ same
+Nl2_6_p1 lt2_6 yl   l2_6p vdcc pmos_lvt l=20n nfin=4    $ same
+Nl2_6_p2 l2_6p cb6   vdcc vdcc pmos_lvt l=20n nfin=4    $ same
+Rl2_6    lt2_6 r6   {1g*rspread}
+Ng2_6_n  on2_6 lt2_6  vss  vss  nmos_lvt l=20n nfin=16   $ 16 fins: holds its switch gates and settles them in the reset phase
+Ng2_6_p  on2_6 lt2_6  vdcc vdcc pmos_lvt l=20n nfin=16   $ same
 
 * wire loads
+* Each switched net carries wire in proportion to its capacitor, as matched routing
+* would draw it. An open cell still loads the ramp through its net's wire, and with
+* one wire a net the carries into the segment bits lost two wire loads and stepped
+* short, so every cell now loses the same share of its capacitor.
 Cw_bt       bt       vss {cwire}
 Cw_a1       a1       vss {cwire}
 Cw_a2       a2       vss {cwire}
@@ -332,41 +367,41 @@ Cw_z2       z2       vss {cwire}
 Cw_yl       yl       vss {cwire}
 Cw_out      out      vss {cwire}
 Cw_m1_0     m1_0     vss {cwire}
-Cw_m1_1     m1_1     vss {cwire}
-Cw_m1_2     m1_2     vss {cwire}
-Cw_m1_3_0   m1_3_0   vss {cwire}
-Cw_m1_4_0   m1_4_0   vss {cwire}
-Cw_m1_4_1   m1_4_1   vss {cwire}
-Cw_m1_5_0   m1_5_0   vss {cwire}
-Cw_m1_5_1   m1_5_1   vss {cwire}
-Cw_m1_5_2   m1_5_2   vss {cwire}
-Cw_m1_5_3   m1_5_3   vss {cwire}
-Cw_m1_6_0   m1_6_0   vss {cwire}
-Cw_m1_6_1   m1_6_1   vss {cwire}
-Cw_m1_6_2   m1_6_2   vss {cwire}
-Cw_m1_6_3   m1_6_3   vss {cwire}
-Cw_m1_6_4   m1_6_4   vss {cwire}
-Cw_m1_6_5   m1_6_5   vss {cwire}
-Cw_m1_6_6   m1_6_6   vss {cwire}
-Cw_m1_6_7   m1_6_7   vss {cwire}
+Cw_m1_1     m1_1     vss {2*cwire}
+Cw_m1_2     m1_2     vss {4*cwire}
+Cw_m1_3_0   m1_3_0   vss {8*cwire}
+Cw_m1_4_0   m1_4_0   vss {8*cwire}
+Cw_m1_4_1   m1_4_1   vss {8*cwire}
+Cw_m1_5_0   m1_5_0   vss {8*cwire}
+Cw_m1_5_1   m1_5_1   vss {8*cwire}
+Cw_m1_5_2   m1_5_2   vss {8*cwire}
+Cw_m1_5_3   m1_5_3   vss {8*cwire}
+Cw_m1_6_0   m1_6_0   vss {8*cwire}
+Cw_m1_6_1   m1_6_1   vss {8*cwire}
+Cw_m1_6_2   m1_6_2   vss {8*cwire}
+Cw_m1_6_3   m1_6_3   vss {8*cwire}
+Cw_m1_6_4   m1_6_4   vss {8*cwire}
+Cw_m1_6_5   m1_6_5   vss {8*cwire}
+Cw_m1_6_6   m1_6_6   vss {8*cwire}
+Cw_m1_6_7   m1_6_7   vss {8*cwire}
 Cw_m2_0     m2_0     vss {cwire}
-Cw_m2_1     m2_1     vss {cwire}
-Cw_m2_2     m2_2     vss {cwire}
-Cw_m2_3_0   m2_3_0   vss {cwire}
-Cw_m2_4_0   m2_4_0   vss {cwire}
-Cw_m2_4_1   m2_4_1   vss {cwire}
-Cw_m2_5_0   m2_5_0   vss {cwire}
-Cw_m2_5_1   m2_5_1   vss {cwire}
-Cw_m2_5_2   m2_5_2   vss {cwire}
-Cw_m2_5_3   m2_5_3   vss {cwire}
-Cw_m2_6_0   m2_6_0   vss {cwire}
-Cw_m2_6_1   m2_6_1   vss {cwire}
-Cw_m2_6_2   m2_6_2   vss {cwire}
-Cw_m2_6_3   m2_6_3   vss {cwire}
-Cw_m2_6_4   m2_6_4   vss {cwire}
-Cw_m2_6_5   m2_6_5   vss {cwire}
-Cw_m2_6_6   m2_6_6   vss {cwire}
-Cw_m2_6_7   m2_6_7   vss {cwire}
+Cw_m2_1     m2_1     vss {2*cwire}
+Cw_m2_2     m2_2     vss {4*cwire}
+Cw_m2_3_0   m2_3_0   vss {8*cwire}
+Cw_m2_4_0   m2_4_0   vss {8*cwire}
+Cw_m2_4_1   m2_4_1   vss {8*cwire}
+Cw_m2_5_0   m2_5_0   vss {8*cwire}
+Cw_m2_5_1   m2_5_1   vss {8*cwire}
+Cw_m2_5_2   m2_5_2   vss {8*cwire}
+Cw_m2_5_3   m2_5_3   vss {8*cwire}
+Cw_m2_6_0   m2_6_0   vss {8*cwire}
+Cw_m2_6_1   m2_6_1   vss {8*cwire}
+Cw_m2_6_2   m2_6_2   vss {8*cwire}
+Cw_m2_6_3   m2_6_3   vss {8*cwire}
+Cw_m2_6_4   m2_6_4   vss {8*cwire}
+Cw_m2_6_5   m2_6_5   vss {8*cwire}
+Cw_m2_6_6   m2_6_6   vss {8*cwire}
+Cw_m2_6_7   m2_6_7   vss {8*cwire}
 Cw_cb0      cb0      vss {cwire}
 Cw_cb1      cb1      vss {cwire}
 Cw_cb2      cb2      vss {cwire}
@@ -416,6 +451,20 @@ Cw_l2_5p    l2_5p    vss {cwire}
 Cw_on2_6    on2_6    vss {cwire}
 Cw_l2_6n    l2_6n    vss {cwire}
 Cw_l2_6p    l2_6p    vss {cwire}
+Cw_lt1_0    lt1_0    vss {cwire}
+Cw_lt1_1    lt1_1    vss {cwire}
+Cw_lt1_2    lt1_2    vss {cwire}
+Cw_lt1_3    lt1_3    vss {cwire}
+Cw_lt1_4    lt1_4    vss {cwire}
+Cw_lt1_5    lt1_5    vss {cwire}
+Cw_lt1_6    lt1_6    vss {cwire}
+Cw_lt2_0    lt2_0    vss {cwire}
+Cw_lt2_1    lt2_1    vss {cwire}
+Cw_lt2_2    lt2_2    vss {cwire}
+Cw_lt2_3    lt2_3    vss {cwire}
+Cw_lt2_4    lt2_4    vss {cwire}
+Cw_lt2_5    lt2_5    vss {cwire}
+Cw_lt2_6    lt2_6    vss {cwire}
 Cw_k1       k1       vss {cwire}
 Cw_k2       k2       vss {cwire}
 Cw_ckrb     ckrb     vss {cwire}
