@@ -44,6 +44,7 @@ LOAD_R       = 900
 WORKERS      = 2
 BITS         = ("c0", "c1", "c2", "c3", "c4", "c5", "c6")
 VECTORS      = ("in", "out", "ckconv", "xedge.ckr", "vdcc", "xeb.g", "ibr", "vdp") + BITS
+HELD         = tuple(f"xedge.r{bit}" for bit in range(7))
 SEEDS        = (1,)
 SETTLED      = ("vdcc", "vref_dcc", "vdp", "vdn", "ibr", "ib_amp", "ib_edge", "ib_dcp", "ib_regdcc")
 SETTLED_IN   = ("xbias.", "xreg.", "xeb.", "xdcp.", "xedge.bt")
@@ -212,7 +213,7 @@ def settled_levels(context, tag, frequency, duty):
             if node in SETTLED or node.startswith(SETTLED_IN)}
 
 
-def deck(frequency, duty, vvp, levels, vdd):
+def deck(frequency, duty, vvp, levels, vdd, step=STEP):
     stop = stop_time(frequency)
     start = "\n".join(f"+ v({node})={value:.6g}" for node, value in sorted(levels.items()))
     return source_lines(frequency, duty) + f"""
@@ -242,8 +243,27 @@ Xstep  vdd 0 lck rst_n c0 c1 c2 c3 c4 c5 c6 duty_sar_step_cosim
 .ic
 {start}
 .options klu
-.tran {STEP:g} {stop:.6g} uic
+.tran {step:g} {stop:.6g} uic
 """
+
+
+def held_segments(time, held_bits, level, period):
+    """Settled codes of the array's hold register, each start moved back half a
+    period, so the first register clock edge after it is the edge that loaded it.
+    The register's output follows its clock edge by well under half a period."""
+    segments = transfer.settled_segments(transfer.code_segments(time, held_bits, level, "held code"),
+                                         0.75 * period)
+    if not segments:
+        raise measure.MeasureError("the hold register holds no code for a whole period")
+    return [(start - 0.5 * period, stop - 0.5 * period, code) for start, stop, code in segments]
+
+
+def walk_breaks(codes):
+    """Held codes over the walk that do not follow the code before by one."""
+    codes = list(codes)
+    if len(codes) < 2:
+        raise measure.MeasureError("the walk holds fewer than two codes")
+    return sum(1 for before, after in zip(codes[:-1], codes[1:]) if after != before + 1)
 
 
 def analyse(time, waves, frequency, vdd):
@@ -251,17 +271,22 @@ def analyse(time, waves, frequency, vdd):
     period = 1.0 / frequency
     level = vdd / 2
     bits = [waves[bit] for bit in BITS]
-    segments = transfer.settled_segments(transfer.code_segments(time, bits, level), 0.75 * period)
+    bus = transfer.settled_segments(transfer.code_segments(time, bits, level), 0.75 * period)
+    clock_level = waves["vdcc"].mean() / 2
+    segments = held_segments(time, [waves[bit] for bit in HELD], clock_level, period)
     steps, _ = code_steps(frequency)
     judged_from = next(when for when, step in steps if step == WALK[0])
     jumps_from = next(when for when, step in steps if step == 127) - 0.5 * period
     measured = [(start, stop, code) for start, stop, code in segments[:-1]
                 if (WALK[0] <= code <= WALK[1] and judged_from - 0.5 * period <= start < jumps_from)
                 or start >= jumps_from]
-    clock_edges = measure.crossings(time, waves["xedge.ckr"], waves["vdcc"].mean() / 2, "rise", "ckr")
+    walk_until = next(when for when, step in steps if step == WALK[1] + 1)
+    walked = [code for start, _, code in segments if judged_from - 0.5 * period <= start < walk_until]
+    clock_edges = measure.crossings(time, waves["xedge.ckr"], clock_level, "rise", "ckr")
     rises = measure.crossings(time, waves["out"], level, "rise", "out")
-    # Read the middle pulse: the first after the register edge and the one
-    # before the next carry both move by up to 1.4% of duty at a carry (ss).
+    # Read the middle pulse of each code's three. After a carry the first
+    # overshoots by up to 1.3% of duty, and the last already moves toward the
+    # next code by up to 0.3% (tt, 4.5 GHz).
     windows, offset = transfer.capture_windows(measured, clock_edges, rises, period)
     windows = [(start, start + (READ + 1) * period, code) for start, _, code in windows]
     pulses = transfer.pulse_duties(time, waves["out"], level, windows, period, 0.0, skip=READ)
@@ -283,7 +308,10 @@ def analyse(time, waves, frequency, vdd):
     bit_edges = np.concatenate([np.concatenate([measure.crossings(time, bit, level, "rise", "code bit"),
                                                 measure.crossings(time, bit, level, "fall", "code bit")])
                                 for bit in bits])
-    changes = np.array([start for start, _, _ in measured])
+    figures["walk_breaks"] = walk_breaks(walked)
+    changes = np.array([start for start, _, code in bus[:-1]
+                        if (WALK[0] <= code <= WALK[1] and judged_from - 0.5 * period <= start < jumps_from)
+                        or start >= jumps_from])
     near = np.abs(bit_edges[:, None] - changes[None, :]).min(axis=1) < 0.25 * period
     bit_edges = bit_edges[near]
     setup, hold = transfer.crossing_margins(bit_edges, clock_edges)
@@ -298,7 +326,7 @@ def analyse(time, waves, frequency, vdd):
     return figures, codes
 
 
-def run_case(context, tag, case, vvp):
+def run_case(context, tag, case, vvp, step=STEP):
     frequency, duty, seed = case
     if seed is not None:
         context = copy.copy(context)
@@ -310,8 +338,8 @@ def run_case(context, tag, case, vvp):
                "echo \"sim_stop = $&stop_time\"\n"
                "let points = length(time)\n"
                "echo \"time_points = $&points\"\n"
-               f"wrdata waves.txt {' '.join(f'v({name})' for name in VECTORS)}")
-    figures, folder = spice.run(context, f"{BENCH}_{tag}", deck(frequency, duty, vvp, levels, context.vdd),
+               f"wrdata waves.txt {' '.join(f'v({name})' for name in VECTORS + HELD)}")
+    figures, folder = spice.run(context, f"{BENCH}_{tag}", deck(frequency, duty, vvp, levels, context.vdd, step),
                                 control, expect=["sim_stop", "time_points"], timeout=7200)
     log = (folder / "run.log").read_text()
     if "mismatched XSPICE/co-simulator" in log or "Unable to open" in log:
@@ -320,8 +348,8 @@ def run_case(context, tag, case, vvp):
         raise spice.SpiceError(f"{tag}: no operating point, see {folder / 'run.log'}")
     if figures["sim_stop"] < stop * 0.999:
         raise spice.SpiceError(f"{tag}: run stopped at {figures['sim_stop']:g} s of {stop:g} s")
-    time, columns = spice.read_wrdata(folder / "waves.txt", len(VECTORS))
-    result, codes = analyse(time, dict(zip(VECTORS, columns)), frequency, context.vdd)
+    time, columns = spice.read_wrdata(folder / "waves.txt", len(VECTORS + HELD))
+    result, codes = analyse(time, dict(zip(VECTORS + HELD, columns)), frequency, context.vdd)
     result["time_points"] = int(figures["time_points"])
     np.savetxt(folder / "transfer.txt", np.column_stack([np.arange(WALK[0], WALK[1] + 1), codes]),
                fmt=["%d", "%.4f"])
@@ -334,6 +362,7 @@ def main():
     parser.add_argument("--cases", default=None, help="comma-separated case tags")
     parser.add_argument("--seeds", default=None, help="comma-separated mismatch seeds, run at tt")
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--step", type=float, default=STEP, help="time step bound in s")
     args = parser.parse_args()
 
     context = spice.Context(corner=args.corner)
@@ -352,7 +381,7 @@ def main():
     vvp = build_logic(context.folder / f"{BENCH}_rtl")
     results, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.workers, 2)) as pool:
-        jobs = {pool.submit(run_case, context, tag, cases[tag], vvp): tag for tag in tags}
+        jobs = {pool.submit(run_case, context, tag, cases[tag], vvp, args.step): tag for tag in tags}
         for job in concurrent.futures.as_completed(jobs):
             tag = jobs[job]
             try:
@@ -369,6 +398,7 @@ def main():
         figures["step_min_pct"] = measure.worst([results[tag]["step_min_pct"] for tag in tags], "min")
         figures["step_max_pct"] = measure.worst([results[tag]["step_max_pct"] for tag in tags], "max")
         figures["lost_edges"] = sum(results[tag]["lost_edges"] for tag in tags)
+        figures["walk_breaks"] = sum(results[tag]["walk_breaks"] for tag in tags)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     spice.emit(BENCH, figures)

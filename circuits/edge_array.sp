@@ -137,10 +137,10 @@ Nk1_n    k1    a1    vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: delay stage
 Nk1_p    k1    a1    vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
 Nk2_n    k2    k1    vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: delay stage
 Nk2_p    k2    k1    vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
-Nk3_n    ckrb  k2    vss   vss   nmos_lvt l=20n nfin=3  $ 3 fins: drives the next stage and 14 gates
-Nk3_p    ckrb  k2    vdcc  vdcc  pmos_lvt l=20n nfin=4  $ same
-Nk4_n    ckr   ckrb  vss   vss   nmos_lvt l=20n nfin=4  $ 4 fins: drives 14 gates of 2 to 4 fins
-Nk4_p    ckr   ckrb  vdcc  vdcc  pmos_lvt l=20n nfin=5  $ same
+Nk3_n    ckrb  k2    vss   vss   nmos_lvt l=20n nfin=6  $ 6 fins: drives the next stage and 28 gates
+Nk3_p    ckrb  k2    vdcc  vdcc  pmos_lvt l=20n nfin=8  $ same
+Nk4_n    ckr   ckrb  vss   vss   nmos_lvt l=20n nfin=8  $ 8 fins: drives 28 gates of 2 to 4 fins
+Nk4_p    ckr   ckrb  vdcc  vdcc  pmos_lvt l=20n nfin=10 $ same
 
 * code register
 * Master open while ckr is low, slave open while it is high. Each held node is
@@ -153,8 +153,8 @@ Nim0_p  qmb0  qm0   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
 Rm0     qm0   c0    {1g*rspread}
 Ngs0_n  qmb0  ckr   qs0   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
 Ngs0_p  qmb0  ckrb  qs0   vdcc  pmos_lvt l=20n nfin=2  $ same
-Nis0_n  r0    qs0   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives its latch gates
-Nis0_p  r0    qs0   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nis0_n  ra0   qs0   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the hold register
+Nis0_p  ra0   qs0   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
 Rs0     qs0   qmb0  {1g*rspread}
 
 Ngm1_n  c1    ckrb  qm1   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
@@ -164,8 +164,8 @@ Nim1_p  qmb1  qm1   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
 Rm1     qm1   c1    {1g*rspread}
 Ngs1_n  qmb1  ckr   qs1   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
 Ngs1_p  qmb1  ckrb  qs1   vdcc  pmos_lvt l=20n nfin=2  $ same
-Nis1_n  r1    qs1   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives its latch gates
-Nis1_p  r1    qs1   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nis1_n  ra1   qs1   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the hold register
+Nis1_p  ra1   qs1   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
 Rs1     qs1   qmb1  {1g*rspread}
 
 Ngm2_n  c2    ckrb  qm2   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
@@ -175,8 +175,8 @@ Nim2_p  qmb2  qm2   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
 Rm2     qm2   c2    {1g*rspread}
 Ngs2_n  qmb2  ckr   qs2   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
 Ngs2_p  qmb2  ckrb  qs2   vdcc  pmos_lvt l=20n nfin=2  $ same
-Nis2_n  r2    qs2   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives its latch gates
-Nis2_p  r2    qs2   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nis2_n  ra2   qs2   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the hold register
+Nis2_p  ra2   qs2   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
 Rs2     qs2   qmb2  {1g*rspread}
 
 Ngm3_n  c3    ckrb  qm3   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
@@ -186,8 +186,8 @@ Nim3_p  qmb3  qm3   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
 Rm3     qm3   c3    {1g*rspread}
 Ngs3_n  qmb3  ckr   qs3   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
 Ngs3_p  qmb3  ckrb  qs3   vdcc  pmos_lvt l=20n nfin=2  $ same
-Nis3_n  r3    qs3   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives its latch gates
-Nis3_p  r3    qs3   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nis3_n  ra3   qs3   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the hold register
+Nis3_p  ra3   qs3   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
 Rs3     qs3   qmb3  {1g*rspread}
 
 Ngm4_n  c4    ckrb  qm4   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
@@ -197,8 +197,8 @@ Nim4_p  qmb4  qm4   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
 Rm4     qm4   c4    {1g*rspread}
 Ngs4_n  qmb4  ckr   qs4   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
 Ngs4_p  qmb4  ckrb  qs4   vdcc  pmos_lvt l=20n nfin=2  $ same
-Nis4_n  r4    qs4   vss   vss   nmos_lvt l=20n nfin=3  $ 3 fins: drives its latch gates
-Nis4_p  r4    qs4   vdcc  vdcc  pmos_lvt l=20n nfin=3  $ same
+Nis4_n  ra4   qs4   vss   vss   nmos_lvt l=20n nfin=3  $ 3 fins: drives the hold register
+Nis4_p  ra4   qs4   vdcc  vdcc  pmos_lvt l=20n nfin=3  $ same
 Rs4     qs4   qmb4  {1g*rspread}
 
 Ngm5_n  c5    ckrb  qm5   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
@@ -208,8 +208,8 @@ Nim5_p  qmb5  qm5   vdcc  vdcc  pmos_lvt l=20n nfin=3  $ same
 Rm5     qm5   c5    {1g*rspread}
 Ngs5_n  qmb5  ckr   qs5   vss   nmos_lvt l=20n nfin=3  $ 3 fins: slave gate
 Ngs5_p  qmb5  ckrb  qs5   vdcc  pmos_lvt l=20n nfin=3  $ same
-Nis5_n  r5    qs5   vss   vss   nmos_lvt l=20n nfin=4  $ 4 fins: drives its latch gates
-Nis5_p  r5    qs5   vdcc  vdcc  pmos_lvt l=20n nfin=4  $ same
+Nis5_n  ra5   qs5   vss   vss   nmos_lvt l=20n nfin=4  $ 4 fins: drives the hold register
+Nis5_p  ra5   qs5   vdcc  vdcc  pmos_lvt l=20n nfin=4  $ same
 Rs5     qs5   qmb5  {1g*rspread}
 
 Ngm6_n  c6    ckrb  qm6   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
@@ -219,9 +219,200 @@ Nim6_p  qmb6  qm6   vdcc  vdcc  pmos_lvt l=20n nfin=4  $ same
 Rm6     qm6   c6    {1g*rspread}
 Ngs6_n  qmb6  ckr   qs6   vss   nmos_lvt l=20n nfin=4  $ 4 fins: slave gate
 Ngs6_p  qmb6  ckrb  qs6   vdcc  pmos_lvt l=20n nfin=4  $ same
-Nis6_n  r6    qs6   vss   vss   nmos_lvt l=20n nfin=8  $ 8 fins: drives its latch gates
-Nis6_p  r6    qs6   vdcc  vdcc  pmos_lvt l=20n nfin=8  $ same
+Nis6_n  ra6   qs6   vss   vss   nmos_lvt l=20n nfin=8  $ 8 fins: drives the hold register
+Nis6_p  ra6   qs6   vdcc  vdcc  pmos_lvt l=20n nfin=8  $ same
 Rs6     qs6   qmb6  {1g*rspread}
+
+* code hold register
+* The input register takes the code bus on every clock edge and can take a mixed
+* code when the bus changes at that edge. The hold register takes the input
+* register only while it equals the bus, which a mixed code cannot do one period
+* later, so the latches only ever see whole codes. When the bus changes, both
+* registers hold the same code, so a select that switches at the clock edge
+* leaves the hold register unchanged.
+Nbn0_n  cn0   c0    vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bus complement for the compare
+Nbn0_p  cn0   c0    vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nan0_n  ran0  ra0   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: register complement for the compare
+Nan0_p  ran0  ra0   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nea0_n  ra0   c0    eq0   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bit equal when the bus is high
+Nea0_p  ra0   cn0   eq0   vdcc  pmos_lvt l=20n nfin=2  $ same
+Neb0_n  ran0  cn0   eq0   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bit equal when the bus is low
+Neb0_p  ran0  c0    eq0   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nbn1_n  cn1   c1    vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bus complement for the compare
+Nbn1_p  cn1   c1    vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nan1_n  ran1  ra1   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: register complement for the compare
+Nan1_p  ran1  ra1   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nea1_n  ra1   c1    eq1   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bit equal when the bus is high
+Nea1_p  ra1   cn1   eq1   vdcc  pmos_lvt l=20n nfin=2  $ same
+Neb1_n  ran1  cn1   eq1   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bit equal when the bus is low
+Neb1_p  ran1  c1    eq1   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nbn2_n  cn2   c2    vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bus complement for the compare
+Nbn2_p  cn2   c2    vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nan2_n  ran2  ra2   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: register complement for the compare
+Nan2_p  ran2  ra2   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nea2_n  ra2   c2    eq2   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bit equal when the bus is high
+Nea2_p  ra2   cn2   eq2   vdcc  pmos_lvt l=20n nfin=2  $ same
+Neb2_n  ran2  cn2   eq2   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bit equal when the bus is low
+Neb2_p  ran2  c2    eq2   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nbn3_n  cn3   c3    vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bus complement for the compare
+Nbn3_p  cn3   c3    vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nan3_n  ran3  ra3   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: register complement for the compare
+Nan3_p  ran3  ra3   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nea3_n  ra3   c3    eq3   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bit equal when the bus is high
+Nea3_p  ra3   cn3   eq3   vdcc  pmos_lvt l=20n nfin=2  $ same
+Neb3_n  ran3  cn3   eq3   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bit equal when the bus is low
+Neb3_p  ran3  c3    eq3   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nbn4_n  cn4   c4    vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bus complement for the compare
+Nbn4_p  cn4   c4    vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nan4_n  ran4  ra4   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: register complement for the compare
+Nan4_p  ran4  ra4   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nea4_n  ra4   c4    eq4   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bit equal when the bus is high
+Nea4_p  ra4   cn4   eq4   vdcc  pmos_lvt l=20n nfin=2  $ same
+Neb4_n  ran4  cn4   eq4   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bit equal when the bus is low
+Neb4_p  ran4  c4    eq4   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nbn5_n  cn5   c5    vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bus complement for the compare
+Nbn5_p  cn5   c5    vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nan5_n  ran5  ra5   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: register complement for the compare
+Nan5_p  ran5  ra5   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nea5_n  ra5   c5    eq5   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bit equal when the bus is high
+Nea5_p  ra5   cn5   eq5   vdcc  pmos_lvt l=20n nfin=2  $ same
+Neb5_n  ran5  cn5   eq5   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bit equal when the bus is low
+Neb5_p  ran5  c5    eq5   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nbn6_n  cn6   c6    vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bus complement for the compare
+Nbn6_p  cn6   c6    vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nan6_n  ran6  ra6   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: register complement for the compare
+Nan6_p  ran6  ra6   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nea6_n  ra6   c6    eq6   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bit equal when the bus is high
+Nea6_p  ra6   cn6   eq6   vdcc  pmos_lvt l=20n nfin=2  $ same
+Neb6_n  ran6  cn6   eq6   vss   nmos_lvt l=20n nfin=2  $ 2 fins: bit equal when the bus is low
+Neb6_p  ran6  c6    eq6   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nsa0_n   sa1   eq0   vss   vss   nmos_lvt l=20n nfin=4  $ 4 fins: four-high stack
+Nsa1_n   sa2   eq1   sa1   vss   nmos_lvt l=20n nfin=4  $ same
+Nsa2_n   sa3   eq2   sa2   vss   nmos_lvt l=20n nfin=4  $ same
+Nsa3_n   na    eq3   sa3   vss   nmos_lvt l=20n nfin=4  $ same
+Nsa0_p   na    eq0   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ 2 fins: one of four in parallel
+Nsa1_p   na    eq1   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nsa2_p   na    eq2   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nsa3_p   na    eq3   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nsb4_n   sb1   eq4   vss   vss   nmos_lvt l=20n nfin=3  $ 3 fins: three-high stack
+Nsb5_n   sb2   eq5   sb1   vss   nmos_lvt l=20n nfin=3  $ same
+Nsb6_n   nb    eq6   sb2   vss   nmos_lvt l=20n nfin=3  $ same
+Nsb4_p   nb    eq4   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ 2 fins: one of three in parallel
+Nsb5_p   nb    eq5   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nsb6_p   nb    eq6   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Nsc_n1   sel   na    vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: select high when every bit is equal
+Nsc_n2   sel   nb    vss   vss   nmos_lvt l=20n nfin=2  $ same
+Nsc_p1   sc1   na    vdcc  vdcc  pmos_lvt l=20n nfin=4  $ 4 fins: two-high stack
+Nsc_p2   sel   nb    sc1   vdcc  pmos_lvt l=20n nfin=4  $ same
+Nsd_n    selb  sel   vss   vss   nmos_lvt l=20n nfin=4  $ 4 fins: drives 14 mux gates
+Nsd_p    selb  sel   vdcc  vdcc  pmos_lvt l=20n nfin=4  $ same
+Nse_n    sels  selb  vss   vss   nmos_lvt l=20n nfin=4  $ 4 fins: drives 14 mux gates
+Nse_p    sels  selb  vdcc  vdcc  pmos_lvt l=20n nfin=4  $ same
+
+Nxa0_n  ra0   sels  d0    vss   nmos_lvt l=20n nfin=2  $ 2 fins: takes the input register
+Nxa0_p  ra0   selb  d0    vdcc  pmos_lvt l=20n nfin=2  $ same
+Nxb0_n  r0    selb  d0    vss   nmos_lvt l=20n nfin=2  $ 2 fins: holds its own code
+Nxb0_p  r0    sels  d0    vdcc  pmos_lvt l=20n nfin=2  $ same
+Nhm0_n  d0    ckrb  hm0   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
+Nhm0_p  d0    ckr   hm0   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nhi0_n  hmb0  hm0   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the slave gate
+Nhi0_p  hmb0  hm0   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rhm0    hm0   d0    {1g*rspread}
+Nhs0_n  hmb0  ckr   hs0   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
+Nhs0_p  hmb0  ckrb  hs0   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nho0_n  r0    hs0   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives its latch gates
+Nho0_p  r0    hs0   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rhs0    hs0   hmb0  {1g*rspread}
+
+Nxa1_n  ra1   sels  d1    vss   nmos_lvt l=20n nfin=2  $ 2 fins: takes the input register
+Nxa1_p  ra1   selb  d1    vdcc  pmos_lvt l=20n nfin=2  $ same
+Nxb1_n  r1    selb  d1    vss   nmos_lvt l=20n nfin=2  $ 2 fins: holds its own code
+Nxb1_p  r1    sels  d1    vdcc  pmos_lvt l=20n nfin=2  $ same
+Nhm1_n  d1    ckrb  hm1   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
+Nhm1_p  d1    ckr   hm1   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nhi1_n  hmb1  hm1   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the slave gate
+Nhi1_p  hmb1  hm1   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rhm1    hm1   d1    {1g*rspread}
+Nhs1_n  hmb1  ckr   hs1   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
+Nhs1_p  hmb1  ckrb  hs1   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nho1_n  r1    hs1   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives its latch gates
+Nho1_p  r1    hs1   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rhs1    hs1   hmb1  {1g*rspread}
+
+Nxa2_n  ra2   sels  d2    vss   nmos_lvt l=20n nfin=2  $ 2 fins: takes the input register
+Nxa2_p  ra2   selb  d2    vdcc  pmos_lvt l=20n nfin=2  $ same
+Nxb2_n  r2    selb  d2    vss   nmos_lvt l=20n nfin=2  $ 2 fins: holds its own code
+Nxb2_p  r2    sels  d2    vdcc  pmos_lvt l=20n nfin=2  $ same
+Nhm2_n  d2    ckrb  hm2   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
+Nhm2_p  d2    ckr   hm2   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nhi2_n  hmb2  hm2   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the slave gate
+Nhi2_p  hmb2  hm2   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rhm2    hm2   d2    {1g*rspread}
+Nhs2_n  hmb2  ckr   hs2   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
+Nhs2_p  hmb2  ckrb  hs2   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nho2_n  r2    hs2   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives its latch gates
+Nho2_p  r2    hs2   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rhs2    hs2   hmb2  {1g*rspread}
+
+Nxa3_n  ra3   sels  d3    vss   nmos_lvt l=20n nfin=2  $ 2 fins: takes the input register
+Nxa3_p  ra3   selb  d3    vdcc  pmos_lvt l=20n nfin=2  $ same
+Nxb3_n  r3    selb  d3    vss   nmos_lvt l=20n nfin=2  $ 2 fins: holds its own code
+Nxb3_p  r3    sels  d3    vdcc  pmos_lvt l=20n nfin=2  $ same
+Nhm3_n  d3    ckrb  hm3   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
+Nhm3_p  d3    ckr   hm3   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nhi3_n  hmb3  hm3   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the slave gate
+Nhi3_p  hmb3  hm3   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rhm3    hm3   d3    {1g*rspread}
+Nhs3_n  hmb3  ckr   hs3   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
+Nhs3_p  hmb3  ckrb  hs3   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nho3_n  r3    hs3   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives its latch gates
+Nho3_p  r3    hs3   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rhs3    hs3   hmb3  {1g*rspread}
+
+Nxa4_n  ra4   sels  d4    vss   nmos_lvt l=20n nfin=2  $ 2 fins: takes the input register
+Nxa4_p  ra4   selb  d4    vdcc  pmos_lvt l=20n nfin=2  $ same
+Nxb4_n  r4    selb  d4    vss   nmos_lvt l=20n nfin=2  $ 2 fins: holds its own code
+Nxb4_p  r4    sels  d4    vdcc  pmos_lvt l=20n nfin=2  $ same
+Nhm4_n  d4    ckrb  hm4   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
+Nhm4_p  d4    ckr   hm4   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nhi4_n  hmb4  hm4   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the slave gate
+Nhi4_p  hmb4  hm4   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rhm4    hm4   d4    {1g*rspread}
+Nhs4_n  hmb4  ckr   hs4   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
+Nhs4_p  hmb4  ckrb  hs4   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nho4_n  r4    hs4   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives its latch gates
+Nho4_p  r4    hs4   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rhs4    hs4   hmb4  {1g*rspread}
+
+Nxa5_n  ra5   sels  d5    vss   nmos_lvt l=20n nfin=2  $ 2 fins: takes the input register
+Nxa5_p  ra5   selb  d5    vdcc  pmos_lvt l=20n nfin=2  $ same
+Nxb5_n  r5    selb  d5    vss   nmos_lvt l=20n nfin=2  $ 2 fins: holds its own code
+Nxb5_p  r5    sels  d5    vdcc  pmos_lvt l=20n nfin=2  $ same
+Nhm5_n  d5    ckrb  hm5   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
+Nhm5_p  d5    ckr   hm5   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nhi5_n  hmb5  hm5   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the slave gate
+Nhi5_p  hmb5  hm5   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rhm5    hm5   d5    {1g*rspread}
+Nhs5_n  hmb5  ckr   hs5   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
+Nhs5_p  hmb5  ckrb  hs5   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nho5_n  r5    hs5   vss   vss   nmos_lvt l=20n nfin=3  $ 3 fins: drives its latch gates
+Nho5_p  r5    hs5   vdcc  vdcc  pmos_lvt l=20n nfin=3  $ same
+Rhs5    hs5   hmb5  {1g*rspread}
+
+Nxa6_n  ra6   sels  d6    vss   nmos_lvt l=20n nfin=2  $ 2 fins: takes the input register
+Nxa6_p  ra6   selb  d6    vdcc  pmos_lvt l=20n nfin=2  $ same
+Nxb6_n  r6    selb  d6    vss   nmos_lvt l=20n nfin=2  $ 2 fins: holds its own code
+Nxb6_p  r6    sels  d6    vdcc  pmos_lvt l=20n nfin=2  $ same
+Nhm6_n  d6    ckrb  hm6   vss   nmos_lvt l=20n nfin=2  $ 2 fins: master gate
+Nhm6_p  d6    ckr   hm6   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nhi6_n  hmb6  hm6   vss   vss   nmos_lvt l=20n nfin=2  $ 2 fins: drives the slave gate
+Nhi6_p  hmb6  hm6   vdcc  vdcc  pmos_lvt l=20n nfin=2  $ same
+Rhm6    hm6   d6    {1g*rspread}
+Nhs6_n  hmb6  ckr   hs6   vss   nmos_lvt l=20n nfin=2  $ 2 fins: slave gate
+Nhs6_p  hmb6  ckrb  hs6   vdcc  pmos_lvt l=20n nfin=2  $ same
+Nho6_n  r6    hs6   vss   vss   nmos_lvt l=20n nfin=4  $ 4 fins: drives its latch gates
+Nho6_p  r6    hs6   vdcc  vdcc  pmos_lvt l=20n nfin=4  $ same
+Rhs6    hs6   hmb6  {1g*rspread}
 
 * code latches
 * Each stage takes a new code only while its ramp node is held in reset, so a code
@@ -497,4 +688,71 @@ Cw_qm6      qm6      vss {cwire}
 Cw_qmb6     qmb6     vss {cwire}
 Cw_qs6      qs6      vss {cwire}
 Cw_r6       r6       vss {cwire}
+Cw_ra0      ra0      vss {cwire}
+Cw_cn0      cn0      vss {cwire}
+Cw_ran0     ran0     vss {cwire}
+Cw_eq0      eq0      vss {cwire}
+Cw_d0       d0       vss {cwire}
+Cw_hm0      hm0      vss {cwire}
+Cw_hmb0     hmb0     vss {cwire}
+Cw_hs0      hs0      vss {cwire}
+Cw_ra1      ra1      vss {cwire}
+Cw_cn1      cn1      vss {cwire}
+Cw_ran1     ran1     vss {cwire}
+Cw_eq1      eq1      vss {cwire}
+Cw_d1       d1       vss {cwire}
+Cw_hm1      hm1      vss {cwire}
+Cw_hmb1     hmb1     vss {cwire}
+Cw_hs1      hs1      vss {cwire}
+Cw_ra2      ra2      vss {cwire}
+Cw_cn2      cn2      vss {cwire}
+Cw_ran2     ran2     vss {cwire}
+Cw_eq2      eq2      vss {cwire}
+Cw_d2       d2       vss {cwire}
+Cw_hm2      hm2      vss {cwire}
+Cw_hmb2     hmb2     vss {cwire}
+Cw_hs2      hs2      vss {cwire}
+Cw_ra3      ra3      vss {cwire}
+Cw_cn3      cn3      vss {cwire}
+Cw_ran3     ran3     vss {cwire}
+Cw_eq3      eq3      vss {cwire}
+Cw_d3       d3       vss {cwire}
+Cw_hm3      hm3      vss {cwire}
+Cw_hmb3     hmb3     vss {cwire}
+Cw_hs3      hs3      vss {cwire}
+Cw_ra4      ra4      vss {cwire}
+Cw_cn4      cn4      vss {cwire}
+Cw_ran4     ran4     vss {cwire}
+Cw_eq4      eq4      vss {cwire}
+Cw_d4       d4       vss {cwire}
+Cw_hm4      hm4      vss {cwire}
+Cw_hmb4     hmb4     vss {cwire}
+Cw_hs4      hs4      vss {cwire}
+Cw_ra5      ra5      vss {cwire}
+Cw_cn5      cn5      vss {cwire}
+Cw_ran5     ran5     vss {cwire}
+Cw_eq5      eq5      vss {cwire}
+Cw_d5       d5       vss {cwire}
+Cw_hm5      hm5      vss {cwire}
+Cw_hmb5     hmb5     vss {cwire}
+Cw_hs5      hs5      vss {cwire}
+Cw_ra6      ra6      vss {cwire}
+Cw_cn6      cn6      vss {cwire}
+Cw_ran6     ran6     vss {cwire}
+Cw_eq6      eq6      vss {cwire}
+Cw_d6       d6       vss {cwire}
+Cw_hm6      hm6      vss {cwire}
+Cw_hmb6     hmb6     vss {cwire}
+Cw_hs6      hs6      vss {cwire}
+Cw_sa1      sa1      vss {cwire}
+Cw_sa2      sa2      vss {cwire}
+Cw_sa3      sa3      vss {cwire}
+Cw_na       na       vss {cwire}
+Cw_sb1      sb1      vss {cwire}
+Cw_sb2      sb2      vss {cwire}
+Cw_nb       nb       vss {cwire}
+Cw_sc1      sc1      vss {cwire}
+Cw_sel      sel      vss {cwire}
+Cw_selb     selb     vss {cwire}
+Cw_sels     sels     vss {cwire}
 .ends
