@@ -342,3 +342,151 @@ Three periods a code
   by up to +1.78 and -1.25% with three reversals (codes 38 to 100, mean
   0.50%). This is the mixed code taken at the register edge, noted above, and
   it is not solved.
+
+Switch gates lifted during the ramp
+  The carries into 64 and 96 stepped short because the open cells' switch
+  gates were held only dynamically by the code latches during the ramp. The
+  edge deck of ``benches/edge.py`` (fixed 0.55 V supply and 10 uA bias, tt,
+  4.5 GHz, each code held 1.5 ns and read from its last two pulses) showed
+  the gate of an open bit 6 cell lifted from 0 to 0.145 V as its switched net
+  followed the ramp through the switch's drain overlap, 0.14 V on bit 5,
+  0.11 V on bit 3 and 0.01 V on bit 0. The wide cells then loaded the ramp more
+  while open, so they weighed less than their share, and the carries into 64
+  and 96 stepped 0.25 and 0.36% against about 0.5%. The wire loads were not
+  the cause, since one wire a net makes a carry step long, not short.
+
+  A static inverter after each latch now drives the switch gates. The carries
+  then stepped 0.68 and 0.70% in the same deck, because the single wire load of
+  each switched net is a larger share of the small cells, which bits 0 to 2
+  have one of each. Every switched net now carries wire in proportion to its
+  capacitor (one wire load for the 1.5 fF cell, eight for a 12 fF cell), as
+  matched routing would draw it. The carries into 64 and 96 then stepped
+  0.52 and 0.54% at tt (neighbours 0.44 to 0.51%) and 0.42 and 0.52% at ss
+  (neighbours 0.40 to 0.54%), at 4.5 GHz. The mean step falls by the wire
+  share of each cell, about 10% at tt and ff and 17% at ss.
+
+Cleared switched nets (not kept)
+  An open cell's net is pumped below ground over several periods after the
+  cell opens, so its load settles over three to five periods after a carry
+  (code 64 moved by 0.05% at tt and 0.10% at ss over four periods). A reset
+  device on every switched net, sized with its cell and driven by the stage's
+  reset phase, removed that settling (code 64 flat within 0.005% from its
+  second period) but the carries into 64 and 96 stepped 0.55 and 0.61% at tt
+  and 0.58 and 0.81% at ss against neighbours of 0.34 to 0.48%, and the mean
+  step at ss fell to about 0.38%. It was taken out.
+
+Carries in the monitor after the gate drivers
+  The monitor bench at tt and 4.5 GHz (three periods a code, nominal devices,
+  array with the gate drivers and proportional wire, code register as
+  before) gave no reversal and steps of 0.447 to 0.735% over codes 39 to 98,
+  with the carries into 64 and 96 at 0.494 and 0.459% (583 CPU-seconds). The
+  largest steps lie at the low end of the span, where vdcc still recovers by
+  about 20 mV from the start. The same run at ss and 4.5 GHz gave 7 reversals
+  and steps of -0.89 to 1.80%, with the code bus changing 3.3 ps before the
+  register edge (515 CPU-seconds).
+
+Hold register for the code
+  A register on an asynchronous code bus takes a mixed code for a period
+  whenever the bus changes within its sampling window, and no choice of clock
+  phase keeps clear of that at every corner, since the code comes from
+  sarclk, whose edges follow the ring tap through the divider and not through
+  the forward path. At ss and 4.5 GHz the monitor's bus changed 3 to 5 ps
+  before the register edge, and the walk's windows, reads and steps followed
+  the mixed codes (7 reversals in the run above).
+
+  A hold register now follows the code register. It takes the code register
+  only while every bit of it equals the bus, which a mixed code cannot do one
+  period later, so the stage latches only ever see whole codes, one or two
+  periods after the bus change. When the bus changes, both registers hold the
+  same code, so a compare that switches at the clock edge leaves the hold
+  register unchanged. With it, the monitor at ss and 4.5 GHz gave no
+  reversal, no held code out of order over the walk (walk_breaks 0), and steps
+  of 0.366 to 0.726% over codes 35 to 101, with the carries into 64 and 96 at
+  0.366 and 0.428%, at the same 5.2 ps setup of the bus to the code register.
+  Code 0 of the final jumps lost its pulses there, outside the span, as
+  before. The register adds 162 devices to the array (226 to 388), and the
+  run took 864 CPU-seconds against 515 without it.
+
+Register phase (not kept)
+  Loading both registers on the falling edge of ckr, one inverter after a2,
+  was tried in the edge deck. The held code then changed 14 ps (tt) and 19 ps
+  (ss) before stage 2 closed its latches at 4.5 GHz, so stage 2 took the new
+  code only a period later and its latch was left in a race. A later edge
+  would have to fall between the closing of the stage 2 latches (57 ps after
+  a2 rises at ss and 4.5 GHz) and the end of the stage 1 reset (113 ps), less
+  the held code's own delay of about 25 ps and the latch's settling, which
+  leaves about 20 ps at ss. The registers stay on the rising edge of ckr, where
+  the held code moves while stage 1 ramps on its latched code and far from
+  both latches' closing edges.
+
+Fewest periods a code
+  The pulses of each code were read apart in the tt run at 4.5 GHz. The first
+  pulse after the register edge that takes a carry overshoots by up to 1.3%
+  (steps of -0.74 to 2.33% if read alone), the second is settled (0.447 to
+  1.07%, the largest at the low end), and the third already moves toward the
+  next code (0.269 to 1.03%, carries into 64 and 96 at 0.399 and 0.269%). So
+  two periods a code would read the overshoot or the early move, and the bench
+  keeps three periods a code and reads the middle pulse.
+
+Time step bound of the monitor
+  The tt case at 4.5 GHz with the hold register was run at a 3 ps bound. It
+  took 33 400 time points against 42 400 at 2 ps, but its steps moved by
+  0.08% rms from the 2 ps run (0.350 to 0.894% against 0.447 to 0.735%), so the
+  bench keeps the 2 ps bound.
+
+Skewed code bits with the hold register
+  The skew case of the edge bench (``benches/edge.py --skew-only``, top bit
+  20 ps early or late, 63 to 64 and back at eight clock phases, 4 GHz) was run
+  on the array with the hold register. At tt no step of the 32 had a pulse
+  more than 0.3% outside the band between the two codes, and the largest
+  excursion was 0.15% (5 of 32 and 43.1% before). At ss none of the 32 did,
+  with a largest excursion of 0.27% (32 of 32 and 20.4% before). The phase
+  whose skew straddles the register's sampling edge no longer reaches the
+  output, so the hazard of skewed code bits is closed at tt and ss. The case
+  was not run at ff. The runs took 315 and 343 CPU-seconds.
+  At ff the skew case did not start, since the edge deck found no operating
+  point at -40 C. The array before these changes failed the same way in the
+  same deck.
+
+Monitor transfer with the hold register
+  The table gives the monitor bench on the final array (gate drivers,
+  proportional wire, hold register), with three periods a code, the middle
+  pulse read, a 2 ps step bound and 50% input (transistors with the SAR's
+  override in d_cosim). Each case ran alone or two at a time through
+  ``python3 benches/monitor.py --corner CORNER`` with ``--cases`` where one
+  case was run. The seed case is tt at 4 GHz with threshold offsets on every
+  device. Its offsets are drawn in device order, so the added devices give
+  every device after them a new draw, and seed 1 is not the die of the
+  earlier seed 1 run.
+
+  ======  =========  ======  ===============  ========  =========  ==========  ===========
+  corner  frequency  codes   steps (%)        mean (%)  reversals  carries      CPU (s)
+                                                                   64, 96 (%)
+  ======  =========  ======  ===============  ========  =========  ==========  ===========
+  tt      3.5 GHz    38-97   0.445 to 0.718   0.512     0          0.50, 0.49  see below
+  tt      4.5 GHz    39-98   0.445 to 0.719   0.516     0          0.48, 0.45  see below
+  tt      seed 1     47-89   0.608 to 0.846   0.717     0          0.75, 0.78  see below
+  ss      3.5 GHz    35-103  0.338 to 0.675   0.446     0          0.41, 0.34  1131
+  ss      4.5 GHz    35-101  0.366 to 0.726   0.463     0          0.37, 0.43  864
+  ff      3.5 GHz    38-96   0.397 to 0.798   0.519     0          0.53, 0.49  1131
+  ff      4.5 GHz    38-97   0.401 to 0.824   0.528     0          0.48, 0.49  979
+  ======  =========  ======  ===============  ========  =========  ==========  ===========
+
+  The three tt cases took 2834 CPU-seconds together. No held code was out of
+  order over any walk (walk_breaks 0), and no judged code lost its pulses.
+  Code 0 lost its pulses in the final jumps at ss and 4.5 GHz, and codes 0
+  and 127 and one more code outside the span lost theirs in the seed case,
+  whose mean step is 0.72%. At ss the carries are still the least steps, at
+  0.75 to 0.8 of the mean, which the proportional wire does not remove at the
+  doubled wire load. The largest steps lie at the low end of the span, where
+  the ramp mirror gate (ibr) still settles by 4 to 9 mV over the walk.
+
+Monitor bench cost
+  The runs above took 19 to 23 ms of CPU a time point on a machine shared with
+  five to seven other ngspice runs, against 12 to 14 ms for the same deck
+  without the hold register earlier the same day (42 400 points at 4.5 GHz and
+  51 000 at 3.5 GHz, unchanged). The cost follows the deck's device count
+  (376 to 538 devices), so the bench takes about 15 to 19 CPU-minutes a case,
+  about 47 CPU-minutes at tt and 33 to 35 at ss and ff. Three periods a code
+  and the 2 ps bound stay (see above), so the aim of about 5 CPU-minutes a
+  corner is not met, and the bench is not yet fit for the sign-off budget.
