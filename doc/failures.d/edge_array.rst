@@ -484,9 +484,9 @@ Monitor transfer with the hold register
 Monitor bench cost
   The runs above took 19 to 23 ms of CPU a time point on a machine shared with
   five to seven other ngspice runs, against 12 to 14 ms for the same deck
-  without the hold register earlier the same day (42 400 points at 4.5 GHz and
+  without the hold register (42 400 points at 4.5 GHz and
   51 000 at 3.5 GHz, unchanged). The cost follows the deck's device count
-  (376 to 538 devices), so the bench takes about 15 to 19 CPU-minutes a case,
+  (about 370 to 530 devices), so the bench takes about 15 to 19 CPU-minutes a case,
   about 47 CPU-minutes at tt and 33 to 35 at ss and ff. Three periods a code
   and the 2 ps bound stay (see above), so the aim of about 5 CPU-minutes a
   corner is not met, and the bench is not yet fit for the sign-off budget.
