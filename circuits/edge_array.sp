@@ -537,9 +537,9 @@ Ng2_6_p  on2_6 lt2_6  vdcc vdcc pmos_lvt l=20n nfin=16   $ same
 
 * wire loads
 * Each switched net carries wire in proportion to its capacitor, as matched routing
-* would draw it. An open cell still loads the ramp through its net's wire, and with
-* one wire a net the carries into the segment bits lost two wire loads and stepped
-* short, so every cell now loses the same share of its capacitor.
+* would draw it. An open cell still loads the ramp through its net's wire. With one
+* wire a net, a carry into the segment bits left two more nets open and stepped
+* long, so every open cell now keeps the same share of its capacitor.
 Cw_bt       bt       vss {cwire}
 Cw_a1       a1       vss {cwire}
 Cw_a2       a2       vss {cwire}
