@@ -420,7 +420,8 @@ Register phase (not kept)
   both latches' closing edges.
 
 Fewest periods a code
-  The pulses of each code were read apart in the tt run at 4.5 GHz. The first
+  The pulses of each code were read apart in the tt run at 4.5 GHz before the
+  hold register, whose windows start at the same register edge. The first
   pulse after the register edge that takes a carry overshoots by up to 1.3%
   (steps of -0.74 to 2.33% if read alone), the second is settled (0.447 to
   1.07%, the largest at the low end), and the third already moves toward the
@@ -430,9 +431,10 @@ Fewest periods a code
 
 Time step bound of the monitor
   The tt case at 4.5 GHz with the hold register was run at a 3 ps bound. It
-  took 33 400 time points against 42 400 at 2 ps, but its steps moved by
-  0.08% rms from the 2 ps run (0.350 to 0.894% against 0.447 to 0.735%), so the
-  bench keeps the 2 ps bound.
+  took 33 400 time points against 42 500 at 2 ps, but its steps over the span
+  moved by 0.08% rms and up to 0.21% from the 2 ps run of the same array
+  (0.350 to 0.894% against 0.445 to 0.719%), so the bench keeps the 2 ps
+  bound.
 
 Skewed code bits with the hold register
   The skew case of the edge bench (``benches/edge.py --skew-only``, top bit
