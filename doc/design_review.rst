@@ -161,10 +161,11 @@ The findings are listed in the table below.
        vdcc sat at 0.26 to 0.48 V through the SAR search and out carried
        no edge from 35 to 85 ns at tt.
      - high
-     - every node starts from the operating points of three groups of
-       blocks and a 10 ns settling run at the corner; the code lines carry
-       the bus wire, so their settled levels hold at the start; the SAR
-       gets a reset edge at start.
+     - every node starts from the operating points of four groups of
+       blocks (the fourth is the edge array's ramp bias, whose 1 pF mirror
+       gate took 18 ns from rest at ff) and a 10 ns settling run at the
+       corner; the code lines carry the bus wire, so their settled levels
+       hold at the start; the SAR gets a reset edge at start.
      - loop bench runs alone at the final start (transistors with logic):
        vdcc 0.5635 V at tt and 0.5439 V at ss from start to end, out lost
        no ring edge at tt or ss over the run; a 64 to 63 code step moved
@@ -212,9 +213,13 @@ The findings are listed in the table below.
      - Skewed code bits distorted pulses by up to 11% at the 63 to 64 step.
      - medium
      - a code register clocked from the array's own input ahead of the
-       stage latches.
-     - edge bench skew run at tt: 28 of 32 steps clean; at one phase in
-       eight a mixed code is captured (listed as edge_code_skew).
+       stage latches, and a hold register behind it that loads only while
+       the code register equals the bus, so a mixed code never reaches
+       the latches.
+     - edge bench skew run (``edge.py --skew-only``, 63 to 64 and back
+       with 20 ps skew at eight phases): 0 of 32 steps distorted at tt
+       and at ss; at ff and −40 °C the edge deck has no operating point,
+       so the case is not run there (listed as edge_code_skew).
    * - R3-7
      - out and outb duties added to 99.1%.
      - medium

@@ -278,3 +278,29 @@ Probe on the ring tap's clock
    1.7 ppm with 10.1% of model error and no lost edge of out, in 1446
    CPU-seconds for the transistor runs, against 1.38 ps and 13.3 ppm over
    20 cycles in the CI run.
+
+Two runs at ff
+   At ff the whole settling run took 52 CPU-minutes at the 2 ps bound over
+   30 reference cycles in the CI run of 5e2a842, over the 30 minutes a
+   corner after which the specification's two-run form serves. The ff
+   loop bench now runs a settling run with the ring and its regulator as a
+   behavioural oscillator on the corner's tuning curve of the band behind
+   the regulator's pole, and the divider behavioural, around the bias,
+   detector, lock window, pump, filter and preset on transistors. Beside it
+   runs the whole transistor deck with logic, started in lock with a 20 ps
+   phase error over 11 reference cycles, which must show 16 ring periods in
+   every divided period and a correction of the right sign, or the bench
+   fails. The first settling run at 2 ps (30 cycles) undershot to 15.6 ps
+   as the model does (the transistor loop undershot 6.4 ps) and its tail
+   ran 106 ppm over the last ten cycles. It now runs 40 cycles at 3 ps (5 ps
+   stopped it at 44.7 ns with a time step too small). The divider's output
+   is gated until the start on a falling edge of the divider, since a gate
+   that opened on a high output made a short first pulse that put the
+   detector one edge out of step, and vctrl fell 45 mV when the pump came
+   on. In ``python3 benches/loop.py --corner ff`` run alone the settling
+   run locked to 2.71 ps and 37.9 ppm with 3.6% of model error. The locked
+   run counted right, moved the error from 9.2 ps by 8.1 ps in three cycles
+   with vctrl 0.03 mV higher, and gave 2.65 mW; out lost 2 ring edges in its first
+   2.5 ns, against 49 over the first 14 ns before the ramp bias's start.
+   The bench took 2383 CPU-seconds (227 of them the model part) and 28
+   minutes of wall time, against 3094 CPU-seconds.

@@ -72,24 +72,25 @@ otherwise. Rows that are not met or not built yet are listed in
 The loop bench first characterises the blocks at the corner as the model
 bench does, and runs `pll_ctrl` against the model from reset to ready at
 N = 16, which gives the band, the pump code and the lock vctrl of the
-transistor run. Every node then starts from the operating points of three
-groups of blocks and a 10 ns settling run, vctrl moved by the settled ring's
-frequency error, and a phase error near 90 ps at the detector. At tt the
-whole deck locked to 1.38 ps and 13.3 ppm over the last ten of 20 reference
-cycles, with vdcc at 0.563 V, and out kept one edge for each ring edge over
-the run. At ss it locked to 4.12 ps over 20 cycles with out keeping every
-edge, but the ring still ran 100.7 ppm from 4 GHz over the last ten,
-since the start left the ring 0.18% fast and the error's tail was still
-rising. The ss run now takes 26 cycles: `signoff sim signoff/pll.toml loop
---corner ss` on the final commit gave 1.70 ps and 56.9 ppm
-(1196 CPU-seconds).
-At ff, at the 2 ps bound and over 30 cycles, it locked to 2.20 ps and
-71.5 ppm, but out lost 49 ring edges, all in one gap over its first 14 ns, where
-the start under `uic` leaves the devices' internal drain nodes at 0 V.
-The model, started from the same phase and first-cycle frequency,
-followed the transistor phase error within 9.75% (tt), 16.4% (ss) and
-7.80% (ff) of the 100 ps step, edge by edge. The frequency error is taken
-on the ring tap's clock ahead of the corrector.
+transistor run. Every node then starts from the operating points of four
+groups of blocks (oscillator, pump, corrector, and the edge array's ramp
+bias with its switched capacitor as its mean conductance) and a 10 ns
+settling run. vctrl is moved by the settled ring's frequency error, and
+again by the secant of a probe that times the ring tap's clock, so the run
+is a phase step of about 90 ps at the detector with little frequency error.
+At tt (18 reference cycles, 3 ps bound) and ss (20 cycles, 4.7 ps) the
+whole transistor deck with logic runs from that step. At ff the whole run
+took 52 CPU-minutes at its 2 ps bound, over the 30 minutes a corner after
+which the specification's two-run form serves: a settling run of 40 cycles
+with the ring, its regulator and the divider behavioural, fitted to the
+corner's tuning curve, around the detector, pump, filter and bias on
+transistors, and beside it 11 cycles of the whole transistor deck started
+in lock with a 20 ps phase error, which must count 16 ring periods in each
+divided period and correct with the right sign. Each figure names its run
+in the bench's output. The model, started from the same phase and
+first-cycle frequency, is compared with the run's phase error edge by edge.
+The frequency error is taken on the ring tap's clock ahead of the
+corrector.
 
 The model rows come from the model bench, which measures the tuning curve
 of every band, the pump current of every code over the control window, the
