@@ -471,15 +471,15 @@ blocks were designed. The duty and ripple benches used 10 µA sinks and a
      - 0.406 / 4.67 (codes lost)
      - 0.199 / 0.428
    * - monitor
-     - step min / max over 35 to 65% at 3.5 GHz, with edge_bias (%)
-     - 0.344 / 0.588
-     - 0.360 / 0.777
-     - 0.369 / 0.536
+     - step min / max over 35 to 65% at 3.5 GHz (%)
+     - 0.445 / 0.718
+     - 0.338 / 0.675
+     - 0.397 / 0.798
    * - monitor
-     - step min / max at 4.5 GHz, with edge_bias (%)
-     - 0.340 / 0.615
-     - 0.635 / 2.010 (66 codes lost)
-     - not run
+     - step min / max over 35 to 65% at 4.5 GHz (%)
+     - 0.445 / 0.719
+     - 0.366 / 0.726
+     - 0.401 / 0.824
    * - ripple_paths
      - ring / forward / last stages, 20 mV at 100 MHz (ps pp)
      - 2.37 / 0.80 / 0.43
@@ -492,8 +492,8 @@ blocks were designed. The duty and ripple benches used 10 µA sinks and a
      - run failed (time step)
    * - refstop
      - fbclk edges after the reference stops (run length)
-     - 7 (200 ns)
-     - 13 (300 ns)
+     - 9 (300 ns)
+     - 10 (stops at the tenth edge, 198 ns)
      - 5 (300 ns)
    * - dcc
      - corrected duty for 34.8 / 64.8% input at 4 GHz, from reset (%)
@@ -504,10 +504,13 @@ blocks were designed. The duty and ripple benches used 10 µA sinks and a
 The ripple_paths figures were taken before the regulator gained its floor.
 The dcc cases ran with the bias block and reg_dcc, at nominal devices only,
 before edge_bias went in. The monitor figures come from
-``benches/monitor.py`` run a case at a time outside sign-off, with 50%
-input and the code stepped through the duty SAR's override; at tt a run
-with mismatch seed 1 at 4 GHz gave no reversal and a least step of
-0.292%.
+``benches/monitor.py`` run alone outside sign-off on the array with gate
+drivers after the code latches, switched-net wire in proportion to each
+capacitor and the code hold register, with 50% input, each code held three
+periods through the duty SAR's override, at the 2 ps bound. No case gave a
+reversal. At tt a run with mismatch seed 1 at 4 GHz gave steps of 0.608
+to 0.846% over codes 47 to 89. The refstop figures come from the refstop
+bench run alone, whose run now ends at the tenth counted fbclk edge.
 
 7. Bench CPU time
 =================
@@ -585,13 +588,14 @@ budgets, which stands in ``signoff/pending``.
 =============
 
 Every row of the specification that is not met or not built yet stands in
-``signoff/pending`` with its reason, and CI prints that list. The main open
-parts are the monitor rows (the reworked bench keeps every judged code's
-pulses at every corner, but the carries into codes 64 and 96 step by less
-than 0.3%, ss at 4.5 GHz reaches 1.78%, and the bench costs 9 to 12
-CPU-minutes a case, so it is not in sign-off), the corrector rows over
-corners and mismatch, the ripple row, the logic's flow, the watchdog count
-at ff (5 edges), and the CPU time of the whole run, which is over the 200
-CPU-minutes that CI may have on two cores. At ff the loop run starts under
-``uic``, whose devices' internal drain nodes start at 0 V, and out loses
-about 56 ring edges in its first 14 ns while the ring and divider run on.
+``signoff/pending`` with its reason, and CI prints that list. The monitor
+rows are met in the monitor bench's runs alone at every corner, at 3.5 and
+4.5 GHz and with one mismatch seed at tt, but the bench costs 15 to 19
+CPU-minutes a case and is not in sign-off. The corrector rows over corners
+and mismatch, the ripple row and the logic's flow are not built yet. The
+watchdog count at ff is 5 edges against 8. The whole run's CPU time is over
+the 200 CPU-minutes that CI may have on two cores and its wall time over
+30 minutes on 8 cores. At ff the loop rows come from the two-run form's
+settling run with a behavioural oscillator, and in its locked transistor
+run out loses a few ring edges in its first 2.5 ns, where the devices'
+internal drain nodes start at 0 V under ``uic``.

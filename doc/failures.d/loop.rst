@@ -244,8 +244,9 @@ Ramp bias from rest at ff
    its switched capacitor as the mean conductance f*Cs from vdcc, its clock
    buffer left out and the array's bias diode alone, at the corrector's
    vdcc. With the forward path in the same point it failed at tt, so it is a
-   fourth group. ibr then moved by -5.7 mV (ff) and -4.8 mV (ss) over the
-   last 3 ns of the settling run, where it moved by +33 mV at ff before, and
+   fourth group. ibr then moved by -5.8 mV (ff), -3.8 mV (ss) and -5.2 mV
+   (tt) over the last 3 ns of the settling run, where it moved by +33 mV at
+   ff before, and
    the settling run prints the drift of ibr and of the sink's gate.
 
 Step bound at ff
@@ -304,3 +305,14 @@ Two runs at ff
    2.5 ns, against 49 over the first 14 ns before the ramp bias's start.
    The bench took 2383 CPU-seconds (227 of them the model part) and 28
    minutes of wall time, against 3094 CPU-seconds.
+
+Loop with the larger edge array
+   The edge array's gate drivers and code hold register took it from 198 to
+   388 devices. The loop bench ran alone on both arrays side by side at
+   each corner. At tt the figures stayed within 0.001 ps, 0.03 ppm and
+   0.002% (0.62 ps, 2.0 ppm, 10.15%, 2.15 mW, out duty 49.72%), at ss too
+   (4.01 ps, 25.6 ppm, 15.05%), and at ff the settling run's figures did
+   not move while the locked run's out lost 5 ring edges at its start
+   instead of 2. The probe of the same deck took 23% more CPU, and the
+   whole bench 1959 against 1688 CPU-seconds at tt, 1432 against 1198 at
+   ss and 2497 CPU-seconds at ff, with five runs sharing the machine.
