@@ -194,13 +194,13 @@ The findings are listed in the table below.
      - edge_bias alone within 1.5% of f·C·V at every corner. At ss the
        ramp's start and cutoff switches left the mirror in triode (51% of
        its current at the trip), and now pass 90%. Monitor bench runs
-       alone at three periods a code (transistors with logic): no judged
-       code lost its pulses; steps 0.20 to 0.71% at tt and 4.5 GHz and 0.42
-       to 0.77% at ff and 3.5 GHz, up to 0.71% with one reversal at a
-       carry at ss and 3.5 GHz, and −1.25 to 1.78% with three reversals at
-       ss and 4.5 GHz, where the code changes about 5 ps before the
-       register's clock edge. tt at 3.5 GHz and ff at 4.5 GHz were run at
-       two periods a code only. The step rows stay open in signoff/pending.
+       alone on the array with gate drivers and the code hold register,
+       three periods a code at the 2 ps bound (transistors with logic):
+       no judged code lost its pulses and no case gave a reversal, with
+       steps of 0.338 to 0.824% over tt, ss and ff at 3.5 and 4.5 GHz and
+       0.608 to 0.846% with mismatch seed 1 at tt. The bench is not in
+       sign-off for its cost, so the monitor rows stay in
+       signoff/pending.
    * - R3-5
      - The comparator's window followed the duty pump's common mode, which
        rose to 0.375 to 0.43 V.
