@@ -316,3 +316,21 @@ Loop with the larger edge array
    instead of 2. The probe of the same deck took 23% more CPU, and the
    whole bench 1959 against 1688 CPU-seconds at tt, 1432 against 1198 at
    ss and 2497 CPU-seconds at ff, with five runs sharing the machine.
+
+Fifteen cycles at tt
+   To shorten the tt run, the loop bench ran alone at tt over 15 reference
+   cycles instead of 18. The error fell from 88.3 ps to 0.18 ps by the
+   seventh compared edge, so the last ten cycles still held edge 5 (5.06
+   ps) and the ring's settling, and lock_freq read 229.9 ppm against 100.
+   The run took 1825 CPU-seconds with other runs on the machine. tt keeps
+   18 cycles.
+
+Larger bounds at tt
+   The probe deck of the tt loop run (12.4 ns from the settled start) ran
+   alone at other bounds. At 6 ps it stopped at 0.14 ns and at 5 ps at
+   0.40 ns, each with a time step too small, where the uic start's
+   internal drain nodes are still moving. At 4 ps it ran to its end with
+   3127 time points against 4158 at 3 ps (14427 Newton iterations against
+   17349), and its first divided edge came 1.5 ps later (3.48464 against
+   3.48312 ns). A 1.5 ps shift is a quarter of the ps-level lock figures,
+   so tt keeps its 3 ps bound.
