@@ -18,35 +18,53 @@ BANDS = 16
 LEVELS = 5
 WINDOW_LOW = 0.25
 WINDOW_TOP_DROP = 0.17
-START = 1.5e-9
-SETTLE = 0.5e-9
+# The regulator is still settling from the start kick for about 2 ns, so
+# band 0 begins there. From 1.5 ns its top level came out up to 0.1% fast.
+START = 2.0e-9
+SETTLE = 0.4e-9
 TARGET = 4.0e9
 
 # Each level runs as its own deck, at most two at once. The low levels run
-# slower, so they get longer segments. Steps above 3 ps ended in a time step
-# too small at some points, so no level runs coarser than that.
-SEGMENTS = (8.0e-9, 3.0e-9, 2.0e-9, 1.5e-9, 1.5e-9)
-STEPS = ("3p", "3p", "3p", "2.5p", "2.5p")
+# slower, so they get longer windows. Steps above 3 ps ended in a time step
+# too small at some points, so only level 0 runs coarser. Its 4 ps ran
+# through at every corner and temperature end, where 5 ps stopped at ff and
+# -40 C. A run that stops with a time step too small is repeated at the next
+# step of its level.
+WINDOWS = (7.5e-9, 2.5e-9, 1.5e-9, 1.0e-9, 1.0e-9)
+STEPS = (("4p", "3p"), ("3p",), ("3p",), ("2.5p",), ("2.5p",))
+
+# Every set bit adds load, so the period grows about linearly with the band
+# code. Band 0 runs at 0.47 to 0.53 of band 15's period, so a window of 0.6
+# of band 15's at band 0 holds at least as many periods as band 15's own.
+FASTEST_SHARE = 0.6
 
 
 def control_levels(vdd):
     return np.linspace(WINDOW_LOW, vdd - WINDOW_TOP_DROP, LEVELS)
 
 
-def band_sources(vdd, segment):
+def band_windows(window):
+    """Start of each band's segment, and its measuring window after the settling time."""
+    widths = window * (FASTEST_SHARE + (1 - FASTEST_SHARE) * np.arange(BANDS) / (BANDS - 1))
+    begins = START + np.concatenate(([0.0], np.cumsum(SETTLE + widths)[:-1]))
+    return [(begin, begin + SETTLE, begin + SETTLE + width) for begin, width in zip(begins, widths)]
+
+
+def band_sources(vdd, window):
     lines = []
+    windows = band_windows(window)
     for bit in range(4):
         points = ["0 0"]
         for band in range(1, BANDS):
-            time = START + band * segment
+            time = windows[band][0]
             before, after = ((band - 1) >> bit) & 1, (band >> bit) & 1
             points += [f"{time - 10e-12:.10g} {before * vdd:g}", f"{time + 10e-12:.10g} {after * vdd:g}"]
         lines.append(f"Vb{bit} b{bit} 0 pwl({' '.join(points)})")
     return "\n".join(lines) + "\n"
 
 
-def deck_body(vdd, level, segment):
-    return ring_body(f"Vc vctrl 0 dc {level:.6g}\n", band_sources(vdd, segment))
+def deck_body(vdd, level, window):
+    return ring_body(f"Vc vctrl 0 dc {level:.6g}\n", band_sources(vdd, window))
 
 
 def ring_body(control, bands):
@@ -77,27 +95,33 @@ def ring_body(control, bands):
 
 def run_level(context, index):
     level = control_levels(context.vdd)[index]
-    segment = SEGMENTS[index]
-    stop = START + BANDS * segment
+    windows = band_windows(WINDOWS[index])
+    stop = windows[-1][2]
 
-    # A stop time on a whole number of steps can end in a time step too small
-    # at the last point, so each run stops a little past the last segment.
-    control = (f"tran {STEPS[index]} {stop + 0.213e-9:.6g}\n"
-               f"wrdata {BENCH}_level{index}.txt v(ckdiv) i(vdd)\n")
     tag = f"{BENCH}_level{index}_t{context.temp:g}".replace("-", "m")
-    _, folder = spice.run(context, tag, deck_body(context.vdd, level, segment), control)
+    for step in STEPS[index]:
+        # A stop time on a whole number of steps can end in a time step too
+        # small at the last point, so each run stops a little past the last
+        # segment.
+        control = (f"tran {step} {stop + 0.213e-9:.6g}\n"
+                   f"wrdata {BENCH}_level{index}.txt v(ckdiv) i(vdd)\n")
+        try:
+            _, folder = spice.run(context, tag, deck_body(context.vdd, level, WINDOWS[index]), control)
+            break
+        except spice.SpiceError as error:
+            if "Timestep too small" not in str(error) or step == STEPS[index][-1]:
+                raise
+            print(f"{BENCH}: {tag} stopped with a time step too small at {step}, rerun", file=sys.stderr)
     time, (clock, current) = spice.read_wrdata(folder / f"{BENCH}_level{index}.txt", 2)
     if time[-1] < stop:
         raise spice.SpiceError(f"{tag}: run stopped at {time[-1]:g} s")
 
     frequencies, powers = [], []
-    for band in range(BANDS):
-        begin = START + band * segment
-        frequencies.append(measure.frequency(time, clock, context.vdd / 2, begin + SETTLE,
-                                             begin + segment, name=f"ckdiv band {band}"))
+    for band, (_, settled, end) in enumerate(windows):
+        frequencies.append(measure.frequency(time, clock, context.vdd / 2, settled, end,
+                                             name=f"ckdiv band {band}"))
         # the vdd source reports current out of its positive node
-        powers.append(measure.average_power(time, -current, context.vdd, begin + SETTLE,
-                                            begin + segment))
+        powers.append(measure.average_power(time, -current, context.vdd, settled, end))
     return frequencies, powers
 
 

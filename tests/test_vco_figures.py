@@ -79,15 +79,65 @@ def test_garbled_input_fails():
         vco.slopes(LEVELS, [[1e9, 2e9]])
 
 
+def test_band_windows_known_answer():
+    window = 1e-9
+    windows = vco.band_windows(window)
+    assert len(windows) == vco.BANDS
+    assert windows[0][0] == pytest.approx(vco.START)
+    assert windows[0][2] - windows[0][1] == pytest.approx(0.6 * window)
+    assert windows[-1][2] - windows[-1][1] == pytest.approx(window)
+    for (begin, settled, end), (following, _, _) in zip(windows[:-1], windows[1:]):
+        assert settled - begin == pytest.approx(vco.SETTLE)
+        assert following == pytest.approx(end)
+    widths = [end - settled for _, settled, end in windows]
+    assert np.all(np.diff(widths) > 0)
+    assert windows[-1][2] == pytest.approx(vco.START + vco.BANDS * vco.SETTLE + 12.8 * window)
+
+
 def test_band_sources_hold_each_code_in_its_segment():
-    vdd, segment = 0.7, 1e-9
-    lines = vco.band_sources(vdd, segment).strip().splitlines()
+    vdd, window = 0.7, 1e-9
+    lines = vco.band_sources(vdd, window).strip().splitlines()
     assert [line.split()[0] for line in lines] == ["Vb0", "Vb1", "Vb2", "Vb3"]
     waves = []
     for line in lines:
         values = [float(x) for x in line[line.index("pwl(") + 4:-1].split()]
         waves.append((values[0::2], values[1::2]))
-    for band in range(vco.BANDS):
-        middle = vco.START + (band + 0.5) * segment
-        code = sum(int(np.interp(middle, *wave) > vdd / 2) << bit for bit, wave in enumerate(waves))
-        assert code == band
+    for band, (_, settled, end) in enumerate(vco.band_windows(window)):
+        for time in (settled, (settled + end) / 2, end - 20e-12):
+            code = sum(int(np.interp(time, *wave) > vdd / 2) << bit for bit, wave in enumerate(waves))
+            assert code == band
+
+
+class Stopped:
+    def __init__(self, message):
+        self.message = message
+        self.steps = []
+
+    def __call__(self, context, name, body, control):
+        step = control.split()[1]
+        self.steps.append(step)
+        if len(self.steps) == 1:
+            raise vco.spice.SpiceError(f"{name}: ngspice reported '{self.message}'")
+        raise vco.spice.SpiceError(f"{name}: second run refused")
+
+
+class Context:
+    vdd = 0.7
+    temp = 25.0
+
+
+def test_level_rerun_at_the_next_step_after_a_time_step_too_small(monkeypatch):
+    run = Stopped("doAnalyses: TRAN:  Timestep too small; time = 2e-09")
+    monkeypatch.setattr(vco.spice, "run", run)
+    with pytest.raises(vco.spice.SpiceError, match="second run"):
+        vco.run_level(Context(), 0)
+    assert run.steps == list(vco.STEPS[0])
+    assert len(run.steps) == 2
+
+
+def test_level_other_failures_are_not_rerun(monkeypatch):
+    run = Stopped("Error: no such vector")
+    monkeypatch.setattr(vco.spice, "run", run)
+    with pytest.raises(vco.spice.SpiceError, match="no such vector"):
+        vco.run_level(Context(), 0)
+    assert run.steps == [vco.STEPS[0][0]]
