@@ -32,6 +32,11 @@ LOCK_CYCLES = 5
 SPUR_CYCLES = 3
 RING_CELLS = ("reg", "ring", "ring_tap")
 
+# The gain is a difference of two ring runs that start alike, so their
+# common settling cancels. From 1.5 to 2.7 ns it came within 0.02% of the
+# gain from 2.5 to 4.7 ns at tt.
+KVCO_SETTLE = 1.5e-9
+KVCO_STOP = 2.7e-9
 
 
 class BenchError(RuntimeError):
@@ -167,7 +172,7 @@ Cl1   l1 0 1f
 Ik    0 n1 pulse(0 300u 50p 5p 5p 30p 1)
 .options rshunt=1e12
 """
-    control = f"tran {step} 4.713e-9\nwrdata ring.txt v(ckdiv)\n"
+    control = f"tran {step} {KVCO_STOP + 0.013e-9:.6e}\nwrdata ring.txt v(ckdiv)\n"
     return body, control
 
 
@@ -207,7 +212,9 @@ def probe_charge(context, name, offset, band):
 def ring_frequency(context, name, vctrl, band):
     folder = run_stepped(context, name, kvco_deck, context.vdd, vctrl, band)
     time_, (clock,) = spice.read_wrdata(folder / "ring.txt", 1)
-    return measure.frequency(time_, clock, context.vdd / 2, 2.5e-9, time_[-1], "ckdiv")
+    if time_[-1] < KVCO_STOP:
+        raise spice.SpiceError(f"{name}: run stopped at {time_[-1]:g} s")
+    return measure.frequency(time_, clock, context.vdd / 2, KVCO_SETTLE, KVCO_STOP, "ckdiv")
 
 
 def main():

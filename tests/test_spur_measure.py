@@ -84,3 +84,32 @@ def test_zero_charge_offset_rejects_a_wrong_sign():
 def test_missing_ring_cells_are_found():
     netlist = ".subckt reg vdd vss vctrl ib en vreg\n.ends\n.SUBCKT ring_tap a b\n.ends\n"
     assert spur.defined_cells(netlist) == {"reg", "ring_tap"}
+
+
+class Context:
+    vdd = 0.7
+
+
+def ring_record(monkeypatch, frequency, stop, settle_frequency=None):
+    """A clock at frequency from the settling time on, faster before it, ending at stop."""
+    time = np.arange(0.0, stop, 1e-12)
+    phase = frequency * time
+    if settle_frequency:
+        early = time < spur.KVCO_SETTLE
+        phase = np.where(early, settle_frequency * time,
+                         settle_frequency * spur.KVCO_SETTLE + frequency * (time - spur.KVCO_SETTLE))
+    clock = np.where(np.mod(phase, 1.0) < 0.5, 0.7, 0.0)
+    monkeypatch.setattr(spur, "run_stepped", lambda *args: Path("."))
+    monkeypatch.setattr(spur.spice, "read_wrdata", lambda path, columns: (time, [clock]))
+
+
+def test_ring_frequency_known_answer(monkeypatch):
+    ring_record(monkeypatch, 3.2e9, spur.KVCO_STOP + 13e-12, settle_frequency=6.4e9)
+    frequency = spur.ring_frequency(Context(), "ring", 0.39, 8)
+    assert frequency == pytest.approx(3.2e9, rel=1e-3)
+
+
+def test_ring_frequency_refuses_a_short_run(monkeypatch):
+    ring_record(monkeypatch, 3.2e9, spur.KVCO_STOP - 0.2e-9)
+    with pytest.raises(spur.spice.SpiceError):
+        spur.ring_frequency(Context(), "ring", 0.39, 8)
