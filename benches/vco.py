@@ -25,13 +25,12 @@ SETTLE = 0.4e-9
 TARGET = 4.0e9
 
 # Each level runs as its own deck, at most two at once. The low levels run
-# slower, so they get longer windows. Steps above 3 ps ended in a time step
-# too small at some points, so only level 0 runs coarser. Its 4 ps ran
-# through at every corner and temperature end, where 5 ps stopped at ff and
-# -40 C. A run that stops with a time step too small is repeated at the next
+# slower, so they get longer windows. At ff and -40 C a 4 ps bound stops
+# levels 1 and 2 with a time step too small within their first 1.1 ns, and
+# 5 ps stops level 0, so a run that stops that way is repeated at the next
 # step of its level.
 WINDOWS = (7.5e-9, 2.5e-9, 1.5e-9, 1.0e-9, 1.0e-9)
-STEPS = (("4p", "3p"), ("3p",), ("3p",), ("2.5p",), ("2.5p",))
+STEPS = (("4p", "3p"), ("4p", "3p"), ("4p", "3p"), ("2.5p",), ("2.5p",))
 
 # Every set bit adds load, so the period grows about linearly with the band
 # code. Band 0 runs at 0.47 to 0.53 of band 15's period, so a window of 0.6

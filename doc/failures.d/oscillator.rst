@@ -69,31 +69,36 @@ Simulation time of the vco bench
    so band 0 gets 0.6 of band 15's window and no band holds fewer periods
    than band 15. The settling time after a band change went from 0.5 to
    0.4 ns, since the first whole period after a change was already within
-   0.25% and the later ones within 0.1%. Level 0 runs at a 4 ps bound.
+   0.25% and the later ones within 0.1%. Levels 0 to 2 run at a 4 ps bound.
 
    Step bounds above 4 ps failed at level 0. With 6 ps the run stopped with
    a time step too small at node ib at 0.40 ns at ff and -40 C, 8 ps at
    1.41 ns and 10 ps at 0.56 ns at tt and -40 C, and 5 ps at 2.15 ns at ff
-   and -40 C. 4 ps ran through at every corner and temperature end. A run
-   at level 0 that still stops that way is repeated at 3 ps.
+   and -40 C. 4 ps ran through at every corner and temperature end at level
+   0, and at levels 1 and 2 everywhere but ff and -40 C, where they stopped
+   at 0.43 and 1.08 ns. A run of these levels that stops that way is
+   repeated at 3 ps, which costs about 3 CPU seconds at ff and -40 C. The
+   frequencies of levels 1 and 2 moved by at most 0.12% against 3 ps.
 
    With band 0 still beginning at 1.5 ns, range_high came out up to 0.1%
    above the old figure (ss and 105 C), because the regulator is still
-   settling from the start kick, so band 0 now begins at 2.0 ns. The table below gives
-   the rows of ``python3 benches/vco.py --corner C --temp T`` before and
-   after the change, run alone (transistors with wire loads). The runs now
-   take 66655 points, and the CPU seconds moved with the load of the shared
-   machine.
+   settling from the start kick, so band 0 now begins at 2.0 ns.
+
+   The table below gives the rows of ``python3 benches/vco.py --corner C
+   --temp T`` before and after the change, run alone (transistors with wire
+   loads). The runs now
+   take 60942 points (66655 at ff and -40 C with the reruns), and the CPU
+   seconds moved with the load of the shared machine.
 
    ======  =====  ===================  ===================  ===================  =========
    Corner  Temp   range_low (GHz)      range_high (GHz)     band_overlap (%)     CPU s
    ======  =====  ===================  ===================  ===================  =========
-   tt      -40    0.561019, 0.560996   8.69759, 8.69676     149.968, 149.987     145, 100
-   tt      105    1.25243, 1.25239     7.7939, 7.79186      98.7596, 98.7592     220, 83
-   ss      -40    0.363438, 0.363469   5.72486, 5.72436     148.565, 148.561     229, 112
-   ss      105    0.817282, 0.817262   5.26734, 5.26508     97.2533, 97.2439     230, 151
+   tt      -40    0.561019, 0.560996   8.69759, 8.69676     149.968, 149.987     145, 133
+   tt      105    1.25243, 1.25239     7.7939, 7.79186      98.7596, 98.7592     220, 132
+   ss      -40    0.363438, 0.363469   5.72486, 5.72436     148.565, 148.561     229, 115
+   ss      105    0.817282, 0.817262   5.26734, 5.26508     97.2533, 97.2439     230, 141
    ff      -40    0.866296, 0.866309   12.512, 12.5125      149.963, 149.981     207, 138
-   ff      105    1.89345, 1.89331     10.9922, 10.99       99.4358, 99.4564     228, 114
+   ff      105    1.89345, 1.89331     10.9922, 10.99       99.4358, 99.4564     228, 135
    ======  =====  ===================  ===================  ===================  =========
 
    The rows move by at most 0.043% (range_high at ss and 105 C).

@@ -122,3 +122,19 @@ zero, and the pump bench's step run gives no ringing. It reads settling
 times of at most 2.1, 6.8 and 0.4 ns at tt, ss and ff, within 2%, for both
 sides at code 15. The slowest is the slew of the source loop to the window
 top at ss, and of the matching loop to the window bottom.
+
+The spur bench took 218 to 269 CPU seconds a corner in runs alone, against
+150. Its three runs of the detector, pump, filter, regulator and ring (two
+probes of 11 ns and the lock run of 19 ns at the 2 ps bound) hold nearly all
+of it, at 9 to 11 ms a point, and the two ring gain runs about 3%. The ring
+gain runs now stop at 2.7 ns. The probes were to be shortened to two
+reference cycles, taking the charge of the first whole cycle. At tt that
+moved the zero-charge offset from 1.877 to 1.938 ps, and the lock run at the
+new offset gave −87.8 dBc against −82.6 dBc. The fundamental on vctrl is
+about 2 µV under a ripple of 475 µV peak to peak, and taken over one
+reference cycle at a time it reads 2.1 to 3.8 µV, so the figure moves by
+several dB with any change to the probes or the lock run. The probes and
+the lock run were left as they were. Both lock figures come from the tt
+lock deck run again in ngspice with only the offset changed (transistors
+with wire loads). Saving only the two probed vectors in the lock run gave
+the same points and no saving in CPU time.
