@@ -520,8 +520,12 @@ of one run at a corner on one core. The sign-off benches' figures come
 from the last whole run of ``.ci/run`` on a clean clone, on 8 cores shared
 by its own parallel runs; the others from runs of the benches alone while
 the blocks were designed, on a machine shared by several runs, so they are
-upper bounds. The same deck varied by up to 1.7 times in CPU time with the
-machine's load.
+upper bounds. The vco, spur and divider figures come instead from runs of
+each bench alone on its present decks at tt, ss and ff (the vco bench at
+both temperature ends), on the same shared machine. The same deck varied by
+up to 1.7 times in CPU time with the machine's load. Run side by side at tt
+and 105 C, the vco bench's earlier decks took 208 CPU seconds and its
+present ones 137.
 
 .. list-table::
    :header-rows: 1
@@ -532,15 +536,15 @@ machine's load.
      - Budget (s)
    * - vco (each temperature)
      - yes
-     - 217 to 241
-     - 270
+     - 115 to 141
+     - 270 (both)
    * - spur
      - yes
-     - 234 to 275
+     - 185 to 248
      - 150
    * - divider
      - yes
-     - 153 to 163
+     - 86 to 116
      - 90
    * - refstop
      - yes
