@@ -92,6 +92,15 @@ def ring_body(control, bands):
             ".options method=trap rshunt=1e12\n")
 
 
+def run_stop(index):
+    """Stop time of a level's run, a little past its last window.
+
+    A stop time on a whole number of steps can end in a time step too small
+    at the last point, so the margin leaves it off every step of the level.
+    """
+    return float(f"{band_windows(WINDOWS[index])[-1][2] + 0.2113e-9:.6g}")
+
+
 def run_level(context, index):
     level = control_levels(context.vdd)[index]
     windows = band_windows(WINDOWS[index])
@@ -99,10 +108,7 @@ def run_level(context, index):
 
     tag = f"{BENCH}_level{index}_t{context.temp:g}".replace("-", "m")
     for step in STEPS[index]:
-        # A stop time on a whole number of steps can end in a time step too
-        # small at the last point, so each run stops a little past the last
-        # segment.
-        control = (f"tran {step} {stop + 0.213e-9:.6g}\n"
+        control = (f"tran {step} {run_stop(index):.6g}\n"
                    f"wrdata {BENCH}_level{index}.txt v(ckdiv) i(vdd)\n")
         try:
             _, folder = spice.run(context, tag, deck_body(context.vdd, level, WINDOWS[index]), control)

@@ -536,7 +536,7 @@ present ones 137.
      - Budget (s)
    * - vco (each temperature)
      - yes
-     - 115 to 141
+     - 109 to 174
      - 270 (both)
    * - spur
      - yes

@@ -141,3 +141,12 @@ def test_level_other_failures_are_not_rerun(monkeypatch):
     with pytest.raises(vco.spice.SpiceError, match="no such vector"):
         vco.run_level(Context(), 0)
     assert run.steps == [vco.STEPS[0][0]]
+
+
+def test_runs_stop_off_the_step_grid():
+    for index, steps in enumerate(vco.STEPS):
+        stop = vco.run_stop(index)
+        assert stop > vco.band_windows(vco.WINDOWS[index])[-1][2]
+        for step in steps:
+            share = (stop / (float(step[:-1]) * 1e-12)) % 1.0
+            assert 0.05 < share < 0.95, (index, step)

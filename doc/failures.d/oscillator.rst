@@ -86,19 +86,20 @@ Simulation time of the vco bench
 
    The table below gives the rows of ``python3 benches/vco.py --corner C
    --temp T`` before and after the change, run alone (transistors with wire
-   loads). The runs now
-   take 60942 points (66655 at ff and -40 C with the reruns), and the CPU
-   seconds moved with the load of the shared machine.
+   loads). The runs now take 60939 points (66653 at ff and -40 C with the
+   reruns), and the CPU seconds moved with the load of the shared machine.
+   The decks of one temperature before and after, run level by level side
+   by side at tt and 105 C, took 208 and 137 CPU seconds.
 
    ======  =====  ===================  ===================  ===================  =========
    Corner  Temp   range_low (GHz)      range_high (GHz)     band_overlap (%)     CPU s
    ======  =====  ===================  ===================  ===================  =========
-   tt      -40    0.561019, 0.560996   8.69759, 8.69676     149.968, 149.987     145, 133
-   tt      105    1.25243, 1.25239     7.7939, 7.79186      98.7596, 98.7592     220, 132
-   ss      -40    0.363438, 0.363469   5.72486, 5.72436     148.565, 148.561     229, 115
-   ss      105    0.817282, 0.817262   5.26734, 5.26508     97.2533, 97.2439     230, 141
-   ff      -40    0.866296, 0.866309   12.512, 12.5125      149.963, 149.981     207, 138
-   ff      105    1.89345, 1.89331     10.9922, 10.99       99.4358, 99.4564     228, 135
+   tt      -40    0.561019, 0.560996   8.69759, 8.69676     149.968, 149.987     145, 128
+   tt      105    1.25243, 1.25239     7.7939, 7.79186      98.7596, 98.7592     220, 109
+   ss      -40    0.363438, 0.363469   5.72486, 5.72436     148.565, 148.561     229, 143
+   ss      105    0.817282, 0.817262   5.26734, 5.26508     97.2533, 97.2439     230, 144
+   ff      -40    0.866296, 0.866309   12.512, 12.5125      149.963, 149.981     207, 174
+   ff      105    1.89345, 1.89331     10.9922, 10.99       99.4358, 99.4564     228, 155
    ======  =====  ===================  ===================  ===================  =========
 
    The rows move by at most 0.043% (range_high at ss and 105 C).
