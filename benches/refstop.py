@@ -61,7 +61,34 @@ RUN_IN = 0.5e-9
 LATE_STEPS = ("6p", "5p", "4p", STEP)
 RECOVERY = 2e-9
 RECOVERY_MOST = 32e-9
-CONTINUATIONS = 150
+CONTINUATIONS = 300
+
+# Once the ring has settled after the stop, most of each period is quiet and
+# the step failures come on the fast edges of ckdiv, ckdcc and the dummy tap,
+# and on the divider and detector just after each rising ckdiv edge. The
+# runs then take a 30 ps bound between those edges, and breakpoints, as
+# corners of the held reference, place short steps on each edge as the last
+# periods predict it. Steps that grew again after a breakpoint within a
+# ckdiv edge still failed, so its breakpoints run on every 10 ps through the
+# edge's tail, and after a rising edge through fbclk and the detector. A
+# marked run that fails is followed by EDGE_RECOVERY at the 6 ps bound. A
+# run spans EDGE_PERIODS ring periods, so the error of the
+# prediction stays a few ps. The ring counts as settled once its last
+# rising ckdiv edge came within PREDICTION_ERROR of where the edges before
+# it put it, with a ckdiv period of MARKED_PERIOD or more. Until then the
+# runs after the stop are SETTLE_SPAN long.
+EDGE_STEP = "30p"
+EDGE_MARKS = (-14e-12, -4e-12, 6e-12)
+CLOCK_MARKS = (-24e-12, -14e-12, -4e-12, 6e-12, 16e-12, 26e-12)
+RISE_MARKS = (36e-12, 46e-12, 56e-12, 66e-12)
+EDGE_RECOVERY = 0.5e-9
+EDGE_PERIODS = 4
+SETTLED_PERIODS = 3
+PREDICTION_ERROR = 2e-12
+MARKED_PERIOD = 1e-9
+SETTLE_SPAN = 8e-9
+FAST_SIGNALS = ["v(ckdcc)", "v(xtap.z3)"]
+RUN_PAST = 0.213e-9
 
 
 def oscillator(vctrl, bands, kick=True):
@@ -135,7 +162,7 @@ def simulate(context, name, body, stop, signals, uic=False, step=STEP, keep=()):
     """Transient to stop, the signals as waveforms and the nodes in keep at the last point."""
     # A stop time on a whole number of steps can end in a time step too
     # small at the last point, so each run stops a little past it.
-    control = f"tran {step} {stop + 0.213e-9:.6g}{' uic' if uic else ''}\nwrdata {name}.txt {' '.join(signals)}\n"
+    control = f"tran {step} {stop + RUN_PAST:.6g}{' uic' if uic else ''}\nwrdata {name}.txt {' '.join(signals)}\n"
     if keep:
         control += "let last = length(time) - 1\n" + "".join(f"print v({node})[last]\n" for node in keep)
     _, folder = spice.run(context, tag(context, name), body, control)
@@ -332,11 +359,13 @@ def detector_and_pump():
             "Xlf vctrl vc1 0 lf\n")
 
 
-def reference_points(vdd, edges, offset=0.0):
+def reference_points(vdd, edges, offset=0.0, marks=()):
     """Corners of the reference for a run that starts at offset.
 
     The first corner holds the level at offset, and corners before it are
-    left out.
+    left out. marks, times from the same origin as edges, add corners at
+    the held level once the last edge is past, where they serve only as
+    breakpoints.
     """
     times, levels = [0.0], [0.0]
     for edge in edges:
@@ -344,14 +373,20 @@ def reference_points(vdd, edges, offset=0.0):
                   edge + REFERENCE_HIGH + EDGE / 2]
         levels += [0.0, vdd, vdd, 0.0]
     times, levels = np.asarray(times), np.asarray(levels)
+    marks = np.asarray(marks, dtype=float)
     if not np.all(np.isfinite(times)) or not np.isfinite(offset) or np.any(np.diff(times) <= 0):
         raise measure.MeasureError("reference edges that are not finite or not in order")
     later = times > offset
-    return [(0.0, float(np.interp(offset, times, levels)))] + list(zip(times[later] - offset, levels[later]))
+    points = [(0.0, float(np.interp(offset, times, levels)))] + list(zip(times[later] - offset, levels[later]))
+    if marks.size == 0:
+        return points
+    if np.any(later) or not np.all(np.isfinite(marks)) or np.any(np.diff(marks) <= 0) or marks[0] <= offset:
+        raise measure.MeasureError("breakpoints that are not in order, not in the run or before the last edge")
+    return points + [(float(mark - offset), points[0][1]) for mark in marks]
 
 
-def reference_source(vdd, edges, offset=0.0):
-    points = reference_points(vdd, edges, offset)
+def reference_source(vdd, edges, offset=0.0, marks=()):
+    points = reference_points(vdd, edges, offset, marks)
     wave = f"pwl({' '.join(f'{time:.10g} {level:g}' for time, level in points)})" if len(points) > 1 \
         else f"{points[0][1]:g}"
     return f"Vref refs 0 {wave}\nRref refs ref 50\n"
@@ -375,18 +410,19 @@ def loop_run(context, band, level, edges, levels):
              + initial(levels, OSCILLATOR_NODES | {"xpfd", "xcp", "vc1", "vctrl", "ibp", "up", "upb", "dn", "dnb"})
              + source_start(vdd, band) + ".ic v(refs)=0 v(ref)=0\n"
              + options())
-    signals = ["v(ref)", "v(fbclk)", "v(ckdiv)", "v(vctrl)", "v(vreg)"]
+    signals = ["v(ref)", "v(fbclk)", "v(ckdiv)", "v(vctrl)", "v(vreg)"] + FAST_SIGNALS
     nodes = node_names(context, early)
     time, waves, state = simulate(context, "loop", early, START + RUN_IN, signals, uic=True, keep=nodes)
     start = time[-1]
 
-    def late(elapsed):
+    def late(elapsed, marks=()):
         return (loop
-                + reference_source(vdd, edges, start + elapsed)
+                + reference_source(vdd, edges, start + elapsed, start + np.asarray(marks, dtype=float))
                 + oscillator("", fixed_band(vdd, band), kick=False)
                 + divider(vdd, started=True))
 
     after = edges[-1] + DIVIDE / TARGET / 2
+    held = edges[-1] + REFERENCE_HIGH + EDGE
 
     def plan(late_time, late_waves):
         joined = np.concatenate([time, start + late_time])
@@ -395,10 +431,61 @@ def loop_run(context, band, level, edges, levels):
                            edges[-1] + AFTER_STOP)
         return None if check is None else check - start
 
-    late_time, late_waves = continued_run(context, late, state, edges[-1] + AFTER_STOP - start, signals, plan)
+    def marks(late_time, late_waves):
+        joined = np.concatenate([time, start + late_time])
+        fast = [np.concatenate([waves[index], late_waves[index]]) for index in (2, 5, 6)]
+        found = edge_marks(joined, fast[0], fast[1:], vdd / 2, held, joined[-1], edges[-1] + AFTER_STOP)
+        return None if found is None else (found[0] - start, found[1] - start)
+
+    late_time, late_waves = continued_run(context, late, state, edges[-1] + AFTER_STOP - start, signals, plan,
+                                          marks)
     time = np.concatenate([time, start + late_time])
     waves = [np.concatenate([wave, late_wave]) for wave, late_wave in zip(waves, late_waves)]
-    return time, waves
+    return time, waves[:5]
+
+
+def edge_marks(time, clock, taps, level, after, now, stop):
+    """Breakpoints around the fast edges of the next run and the run's end, or None while the ring slows.
+
+    clock is ckdiv and taps the other fast nodes. Each kind of edge is
+    carried on from its last crossing after `after` with the last ckdiv
+    period and the mean change between its last periods. Times share the
+    origin of time.
+    """
+    if not all(np.isfinite(value) for value in (level, after, now, stop)):
+        raise measure.MeasureError("edge mark times that are not finite")
+    rises = measure.crossings(time, clock, level, "rise", "ckdiv")
+    rises = rises[rises > after]
+    if rises.size < SETTLED_PERIODS + 2 or stop <= now:
+        return None
+    period = rises[-1] - rises[-2]
+    if period < MARKED_PERIOD or abs(rises[-2] + edges_ahead(rises[:-1], 1)[0] - rises[-1]) > PREDICTION_ERROR:
+        return None
+    horizon = min(stop, rises[-1] + (EDGE_PERIODS + 1 / 12) * period)
+    ahead = edges_ahead(rises, EDGE_PERIODS + 2)
+    marks = []
+    for index, wave in enumerate([clock] + list(taps)):
+        for edge in ("rise", "fall"):
+            last = measure.crossings(time, wave, level, edge, "fast node")
+            last = last[last > after]
+            if last.size == 0:
+                return None
+            offsets = EDGE_MARKS if index else CLOCK_MARKS + RISE_MARKS if edge == "rise" else CLOCK_MARKS
+            marks.append((last[-1] + ahead[:, None] + np.asarray(offsets)[None, :]).ravel())
+    marks = np.sort(np.concatenate(marks))
+    marks = marks[(marks > now + 1e-12) & (marks < horizon + 2 * RUN_PAST)]
+    kept = [mark for index, mark in enumerate(marks) if index == 0 or mark - marks[index - 1] >= 1e-12]
+    return np.asarray(kept), float(horizon)
+
+
+def edges_ahead(edges, count):
+    """Times from the last edge to the next count edges, from its last SETTLED_PERIODS periods and their change."""
+    periods = np.diff(np.asarray(edges, dtype=float)[-SETTLED_PERIODS - 1:])
+    if periods.size < SETTLED_PERIODS or np.any(periods <= 0):
+        raise measure.MeasureError(f"no {SETTLED_PERIODS} rising periods to carry on")
+    growth = float(np.mean(np.diff(periods)))
+    steps = np.arange(1, count + 1)
+    return steps * periods[-1] + steps * (steps + 1) / 2 * growth
 
 
 def next_check(edges, after, now, stop):
@@ -420,7 +507,7 @@ def next_check(edges, after, now, stop):
     return float(min(stop, max(end, now + CHECK_MARGIN)))
 
 
-def continued_run(context, deck, state, stop, signals, plan=None):
+def continued_run(context, deck, state, stop, signals, plan=None, marks=None):
     """Runs of deck, a function of the time since the first start, from the node voltages in state until stop.
 
     Each run starts from the last accepted point of the one before, so a run
@@ -429,26 +516,41 @@ def continued_run(context, deck, state, stop, signals, plan=None):
     the next larger one. The span starts at RECOVERY and doubles, up to
     RECOVERY_MOST, each time a larger bound fails again within it, and a
     larger bound that holds sets it back. plan, given the time and waveforms so far, gives
-    the time to run to before it is asked again, or None to end there. The
-    points after the first of each run are returned, with time from the
-    first start.
+    the time to run to before it is asked again, or None to end there.
+    marks, given the same, gives the breakpoints of the next run and its
+    end, or None. With marks the largest bound is EDGE_STEP, taken only
+    by runs that have breakpoints, and deck takes the breakpoints as well.
+    A run with breakpoints that stops early is followed by EDGE_RECOVERY
+    at the next bound.
+    The points after the first of each run are returned, with time from
+    the first start.
     """
     nodes = list(state)
     held = {node.split(".")[0] for node in nodes} - {"refs"}
     times, waves = [np.zeros(0)], [[np.zeros(0)] * len(signals)]
+    steps = ((EDGE_STEP,) if marks else ()) + LATE_STEPS
     elapsed = 0.0
     level, recovery, span, raised = 0, None, RECOVERY, False
     for index in range(CONTINUATIONS + 1):
         name = f"late{index}"
-        body = deck(elapsed) + initial(state, held, digits=10) + options()
         end = min(recovery, stop) if recovery else stop
+        so_far = np.concatenate(times), [np.concatenate(parts) for parts in zip(*waves)]
         if plan:
-            check = plan(np.concatenate(times), [np.concatenate(parts) for parts in zip(*waves)])
+            check = plan(*so_far)
             if check is None:
-                return np.concatenate(times), [np.concatenate(parts) for parts in zip(*waves)]
+                return so_far
             end = min(end, check)
+        chosen = marks(*so_far) if marks and level == 0 else None
+        if chosen is not None:
+            end = min(end, chosen[1])
+        unmarked = bool(marks) and chosen is None
+        if unmarked and level == 0:
+            end = min(end, elapsed + SETTLE_SPAN)
+        current = max(level, 1) if unmarked else level
+        body = ((deck(elapsed, chosen[0]) if chosen is not None else deck(elapsed)) + initial(state, held, digits=10)
+                + options())
         try:
-            time, wave, state = simulate(context, name, body, end - elapsed, signals, step=LATE_STEPS[level],
+            time, wave, state = simulate(context, name, body, end - elapsed, signals, step=steps[current],
                                          keep=nodes)
             finished = True
         except spice.SpiceError as error:
@@ -463,13 +565,13 @@ def continued_run(context, deck, state, stop, signals, plan=None):
             return np.concatenate(times), [np.concatenate(parts) for parts in zip(*waves)]
         if finished:
             span = RECOVERY if raised else span
-            raised = level > 0
-            level = max(level - 1, 0)
+            raised = current > 0 and not (unmarked and level == 0)
+            level = max(current - 1, 0)
         else:
             span = min(2 * span, RECOVERY_MOST) if raised and time[-1] < span else span
             raised = False
-            level = min(level + 1, len(LATE_STEPS) - 1)
-        recovery = elapsed + span if level else None
+            level = min(current + 1, len(steps) - 1)
+        recovery = elapsed + (EDGE_RECOVERY if chosen is not None and not finished else span) if level else None
     raise spice.SpiceError(f"the run after the stop still stopped early after {CONTINUATIONS} continuations")
 
 
@@ -519,8 +621,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--folder", default=None, help="run folder outside sign-off")
     args = parser.parse_args()
-    context = spice.Context(corner=args.corner, temp=args.temp)
+    context = spice.Context(corner=args.corner, temp=args.temp, folder=args.folder)
     vdd = context.vdd
     try:
         band, band_frequencies = choose_band(context)

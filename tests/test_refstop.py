@@ -399,3 +399,140 @@ def test_continued_run_passes_the_elapsed_time_to_the_deck(monkeypatch):
     starts = []
     refstop.continued_run(None, lambda elapsed: starts.append(elapsed) or "", {"n1": 0.0}, 20e-9, ["v(n1)"])
     assert starts == pytest.approx([0, 1e-9, 3e-9])
+
+
+def square(time, period, rise):
+    """0.7 V square wave rising at rise plus whole periods, counted on a 1 ps grid."""
+    steps, period, rise = np.rint(np.asarray(time) / 1e-12), round(period / 1e-12), round(rise / 1e-12)
+    return np.where(np.mod(steps - rise, period) < period // 2, 0.7, 0.0)
+
+
+def test_edge_marks_follow_each_kind_of_edge():
+    # ckdiv rises at 1 ns plus whole periods of 2.4 ns, ckdcc a third of a period later
+    period = 2.4e-9
+    time = np.arange(0, 20e-9, 1e-12)
+    clock, tap = square(time, period, 1e-9), square(time, period, 1e-9 + period / 3)
+    marks, horizon = refstop.edge_marks(time, clock, [tap], 0.35, 0.0, time[-1], 300e-9)
+    last = 1e-9 + 7 * period
+    assert horizon == pytest.approx(last + (refstop.EDGE_PERIODS + 1 / 12) * period, abs=2e-12)
+    whole = 1e-9 + period * np.arange(20)
+    kinds = [(whole, refstop.CLOCK_MARKS + refstop.RISE_MARKS), (whole + period / 2, refstop.CLOCK_MARKS),
+             (whole + period / 3, refstop.EDGE_MARKS), (whole + period / 3 + period / 2, refstop.EDGE_MARKS)]
+    expected = np.sort(np.concatenate([(edges[edges > time[-1]][:, None] + np.asarray(offsets)[None, :]).ravel()
+                                       for edges, offsets in kinds]))
+    expected = expected[(expected > time[-1] + 1e-12) & (expected < horizon + 2 * refstop.RUN_PAST)]
+    rises = whole[whole > time[-1]]
+    assert marks.size == expected.size
+    assert marks == pytest.approx(expected, abs=1e-12)
+    # the divider marks follow the rising ckdiv edge, not the falling one
+    assert np.min(np.abs(marks - (rises[1] + refstop.RISE_MARKS[-1]))) < 2e-12
+    assert np.min(np.abs(marks - (rises[1] - period / 2 + refstop.RISE_MARKS[-1]))) > 5e-12
+
+
+def test_edge_marks_carry_the_slowing_of_the_ring():
+    # periods of 2.30 to 2.33 ns, so the next are 2.34 and 2.35 ns
+    rises = 1e-9 + np.cumsum([0, 2.30e-9, 2.31e-9, 2.32e-9, 2.33e-9])
+    time = np.arange(0, rises[-1] + 0.5e-9, 1e-12)
+    clock = np.zeros_like(time)
+    for rise in rises:
+        clock[(time >= rise) & (time < rise + 1.1e-9)] = 0.7
+    marks, _ = refstop.edge_marks(time, clock, [], 0.35, 0.0, time[-1], 300e-9)
+    assert np.min(np.abs(marks - (rises[-1] + 2.34e-9 + refstop.CLOCK_MARKS[0]))) < 1e-12
+    assert np.min(np.abs(marks - (rises[-1] + 2.34e-9 + 2.35e-9 + refstop.CLOCK_MARKS[0]))) < 1e-12
+    # a ring that slows by 10 ps and then 40 ps a period has not settled
+    rises = 1e-9 + np.cumsum([0, 2.30e-9, 2.31e-9, 2.32e-9, 2.36e-9])
+    clock = np.zeros_like(time)
+    for rise in rises:
+        clock[(time >= rise) & (time < rise + 1.1e-9)] = 0.7
+    assert refstop.edge_marks(time, clock, [], 0.35, 0.0, time[-1], 300e-9) is None
+
+
+def test_edges_ahead_refuses_too_few_periods():
+    assert refstop.edges_ahead([0, 1, 2, 3], 2) == pytest.approx([1, 2])
+    with pytest.raises(MeasureError):
+        refstop.edges_ahead([0, 1, 2], 2)
+    with pytest.raises(MeasureError):
+        refstop.edges_ahead([0, 1, 1, 2], 2)
+
+
+def test_edge_marks_wait_for_a_settled_ring_and_stop_at_the_end():
+    period = 2.3e-9
+    time = np.arange(0, 20e-9, 1e-12)
+    clock = square(time, period, 1e-9)
+    slowing = square(time ** 1.1 / 20e-9 ** 0.1, period, 1e-9)
+    assert refstop.edge_marks(time, slowing, [], 0.35, 0.0, time[-1], 300e-9) is None
+    assert refstop.edge_marks(time, clock, [], 0.35, 14e-9, time[-1], 300e-9) is None
+    assert refstop.edge_marks(time, clock, [np.zeros_like(time)], 0.35, 0.0, time[-1], 300e-9) is None
+    assert refstop.edge_marks(time, clock, [], 0.35, 0.0, time[-1], time[-1]) is None
+    marks, horizon = refstop.edge_marks(time, clock, [], 0.35, 0.0, time[-1], 25e-9)
+    assert horizon == pytest.approx(25e-9)
+    assert marks[-1] < 25e-9 + 2 * refstop.RUN_PAST
+
+
+def test_edge_marks_refuse_garbled_input():
+    time = np.arange(0, 20e-9, 1e-12)
+    clock = square(time, 2.3e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        refstop.edge_marks(time, clock, [], 0.35, np.nan, time[-1], 300e-9)
+    with pytest.raises(MeasureError):
+        refstop.edge_marks(time, clock[:-5], [], 0.35, 0.0, time[-1], 300e-9)
+
+
+def test_reference_points_carry_marks_at_the_held_level():
+    points = refstop.reference_points(0.7, [4e-9], 11e-9, [12e-9, 13.5e-9])
+    assert points == [(0.0, 0.0), (pytest.approx(1e-9), 0.0), (pytest.approx(2.5e-9), 0.0)]
+    assert refstop.reference_source(0.7, [4e-9], 11e-9, [12e-9]).startswith("Vref refs 0 pwl(0 0 1e-09 0)")
+
+
+def test_reference_points_refuse_marks_before_the_last_edge_or_out_of_order():
+    with pytest.raises(MeasureError):
+        refstop.reference_points(0.7, [4e-9], 5e-9, [12e-9])
+    with pytest.raises(MeasureError):
+        refstop.reference_points(0.7, [4e-9], 11e-9, [13e-9, 12e-9])
+    with pytest.raises(MeasureError):
+        refstop.reference_points(0.7, [4e-9], 11e-9, [10e-9])
+    with pytest.raises(MeasureError):
+        refstop.reference_points(0.7, [4e-9], 11e-9, [12e-9, np.nan])
+
+
+def test_continued_run_takes_the_edge_bound_with_marks_and_falls_back_after_a_stop(monkeypatch):
+    # no marks for the first run, marks from then on; the first marked run stops at 1 ns
+    calls, decks = [], []
+
+    def simulate(context, name, body, stop, signals, step, keep):
+        calls.append((name, step, stop))
+        if name == "late1":
+            raise SpiceError(f"{name}: ngspice reported 'Timestep too small'")
+        time = np.linspace(0, stop, 5)
+        return time, [time], {"n1": 0.1}
+
+    def stopped_run(context, name, signals, nodes):
+        time = np.linspace(0, 1e-9, 3)
+        return time, [time], {"n1": 0.2}
+
+    def marks(time, waves):
+        now = time[-1] if time.size else 0.0
+        return None if now < 5e-9 else (np.array([now + 1e-9]), now + 10e-9)
+
+    def deck(elapsed, marks=()):
+        decks.append(list(marks))
+        return ""
+
+    monkeypatch.setattr(refstop, "simulate", simulate)
+    monkeypatch.setattr(refstop, "stopped_run", stopped_run)
+    def plan(time, waves):
+        now = time[-1] if time.size else 0.0
+        return None if now >= 30e-9 else now + 5e-9
+
+    time, _ = refstop.continued_run(None, deck, {"n1": 0.0}, 40e-9, ["v(n1)"], plan, marks)
+    steps = [step for _, step, _ in calls]
+    assert steps[:4] == ["6p", refstop.EDGE_STEP, "6p", refstop.EDGE_STEP]
+    assert [stop for _, _, stop in calls[:3]] == pytest.approx([5e-9, 5e-9, refstop.EDGE_RECOVERY])
+    assert decks[0] == [] and decks[1] == [pytest.approx(6e-9)] and decks[2] == []
+    assert time[-1] >= 30e-9
+
+
+def test_edge_marks_leave_a_fast_ring_alone():
+    time = np.arange(0, 20e-9, 1e-12)
+    clock = square(time, 0.8e-9, 1e-9)
+    assert refstop.edge_marks(time, clock, [], 0.35, 0.0, time[-1], 300e-9) is None
