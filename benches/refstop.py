@@ -67,16 +67,16 @@ CONTINUATIONS = 300
 # the step failures come on the fast edges of ckdiv, ckdcc and the dummy tap,
 # and on the divider and detector just after each rising ckdiv edge. The
 # runs then take a 30 ps bound between those edges, and breakpoints, as
-# corners of the held reference, place short steps on each edge as the last
-# periods predict it. Steps that grew again after a breakpoint within a
-# ckdiv edge still failed, so its breakpoints run on every 10 ps through the
+# corners of the held reference, place short steps on each edge where the
+# last periods put it. Steps that grew again after a breakpoint within a
+# ckdiv edge still failed, so its breakpoints go on every 10 ps through the
 # edge's tail, and after a rising edge through fbclk and the detector. A
 # marked run that fails is followed by EDGE_RECOVERY at the 6 ps bound. A
-# run spans EDGE_PERIODS ring periods, so the error of the
-# prediction stays a few ps. The ring counts as settled once its last
-# rising ckdiv edge came within PREDICTION_ERROR of where the edges before
-# it put it, with a ckdiv period of MARKED_PERIOD or more. Until then the
-# runs after the stop are SETTLE_SPAN long.
+# run spans EDGE_PERIODS ring periods, so the prediction stays within a few
+# ps. The ring counts as settled once the last edge of each kind came within
+# PREDICTION_ERROR of where the edges before it put it, its period changes by
+# no more than GROWTH_MOST a period and the ckdiv period is MARKED_PERIOD or
+# more. Until then the runs after the stop are SETTLE_SPAN long.
 EDGE_STEP = "30p"
 EDGE_MARKS = (-14e-12, -4e-12, 6e-12)
 CLOCK_MARKS = (-24e-12, -14e-12, -4e-12, 6e-12, 16e-12, 26e-12)
@@ -85,6 +85,7 @@ EDGE_RECOVERY = 0.5e-9
 EDGE_PERIODS = 4
 SETTLED_PERIODS = 3
 PREDICTION_ERROR = 2e-12
+GROWTH_MOST = 0.002
 MARKED_PERIOD = 1e-9
 SETTLE_SPAN = 8e-9
 FAST_SIGNALS = ["v(ckdcc)", "v(xtap.z3)"]
@@ -447,31 +448,34 @@ def loop_run(context, band, level, edges, levels):
 def edge_marks(time, clock, taps, level, after, now, stop):
     """Breakpoints around the fast edges of the next run and the run's end, or None while the ring slows.
 
-    clock is ckdiv and taps the other fast nodes. Each kind of edge is
-    carried on from its last crossing after `after` with the last ckdiv
-    period and the mean change between its last periods. Times share the
+    clock is ckdiv and taps the other fast nodes. Each kind of edge after
+    `after` is carried on from its own last periods, once its last edge
+    came within PREDICTION_ERROR of where the ones before put it and its
+    period changes by no more than GROWTH_MOST a period. Times share the
     origin of time.
     """
     if not all(np.isfinite(value) for value in (level, after, now, stop)):
         raise measure.MeasureError("edge mark times that are not finite")
     rises = measure.crossings(time, clock, level, "rise", "ckdiv")
     rises = rises[rises > after]
-    if rises.size < SETTLED_PERIODS + 2 or stop <= now:
+    if rises.size < SETTLED_PERIODS + 2 or stop <= now or rises[-1] - rises[-2] < MARKED_PERIOD:
         return None
     period = rises[-1] - rises[-2]
-    if period < MARKED_PERIOD or abs(rises[-2] + edges_ahead(rises[:-1], 1)[0] - rises[-1]) > PREDICTION_ERROR:
-        return None
     horizon = min(stop, rises[-1] + (EDGE_PERIODS + 1 / 12) * period)
-    ahead = edges_ahead(rises, EDGE_PERIODS + 2)
     marks = []
     for index, wave in enumerate([clock] + list(taps)):
         for edge in ("rise", "fall"):
-            last = measure.crossings(time, wave, level, edge, "fast node")
-            last = last[last > after]
-            if last.size == 0:
+            edges = measure.crossings(time, wave, level, edge, "fast node")
+            edges = edges[edges > after]
+            if edges.size < SETTLED_PERIODS + 2:
+                return None
+            growth = np.mean(np.diff(np.diff(edges[-SETTLED_PERIODS - 1:])))
+            if (abs(edges[-2] + edges_ahead(edges[:-1], 1)[0] - edges[-1]) > PREDICTION_ERROR
+                    or abs(growth) > GROWTH_MOST * period):
                 return None
             offsets = EDGE_MARKS if index else CLOCK_MARKS + RISE_MARKS if edge == "rise" else CLOCK_MARKS
-            marks.append((last[-1] + ahead[:, None] + np.asarray(offsets)[None, :]).ravel())
+            ahead = edges_ahead(edges, EDGE_PERIODS + 2)
+            marks.append((edges[-1] + ahead[:, None] + np.asarray(offsets)[None, :]).ravel())
     marks = np.sort(np.concatenate(marks))
     marks = marks[(marks > now + 1e-12) & (marks < horizon + 2 * RUN_PAST)]
     kept = [mark for index, mark in enumerate(marks) if index == 0 or mark - marks[index - 1] >= 1e-12]
@@ -482,7 +486,7 @@ def edges_ahead(edges, count):
     """Times from the last edge to the next count edges, from its last SETTLED_PERIODS periods and their change."""
     periods = np.diff(np.asarray(edges, dtype=float)[-SETTLED_PERIODS - 1:])
     if periods.size < SETTLED_PERIODS or np.any(periods <= 0):
-        raise measure.MeasureError(f"no {SETTLED_PERIODS} rising periods to carry on")
+        raise measure.MeasureError(f"no {SETTLED_PERIODS} periods to carry on")
     growth = float(np.mean(np.diff(periods)))
     steps = np.arange(1, count + 1)
     return steps * periods[-1] + steps * (steps + 1) / 2 * growth
@@ -515,15 +519,14 @@ def continued_run(context, deck, state, stop, signals, plan=None, marks=None):
     the next smaller bound for a span, and the run after a span that held
     the next larger one. The span starts at RECOVERY and doubles, up to
     RECOVERY_MOST, each time a larger bound fails again within it, and a
-    larger bound that holds sets it back. plan, given the time and waveforms so far, gives
-    the time to run to before it is asked again, or None to end there.
-    marks, given the same, gives the breakpoints of the next run and its
-    end, or None. With marks the largest bound is EDGE_STEP, taken only
-    by runs that have breakpoints, and deck takes the breakpoints as well.
-    A run with breakpoints that stops early is followed by EDGE_RECOVERY
-    at the next bound.
-    The points after the first of each run are returned, with time from
-    the first start.
+    larger bound that holds sets it back. plan, given the time and
+    waveforms so far, gives the time to run to before it is asked again,
+    or None to end there. marks, given the same, gives the breakpoints of
+    the next run and its end, or None. With marks the largest bound is
+    EDGE_STEP, taken only by runs that have breakpoints, and deck takes the
+    breakpoints as well. A run with breakpoints that stops early is
+    followed by EDGE_RECOVERY at the next bound. The points after the first
+    of each run are returned, with time from the first start.
     """
     nodes = list(state)
     held = {node.split(".")[0] for node in nodes} - {"refs"}

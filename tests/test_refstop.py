@@ -429,21 +429,35 @@ def test_edge_marks_follow_each_kind_of_edge():
     assert np.min(np.abs(marks - (rises[1] - period / 2 + refstop.RISE_MARKS[-1]))) > 5e-12
 
 
+def pulses(time, rises, high=1.1e-9):
+    clock = np.zeros_like(time)
+    for rise in rises:
+        clock[(time >= rise) & (time < rise + high)] = 0.7
+    return clock
+
+
 def test_edge_marks_carry_the_slowing_of_the_ring():
-    # periods of 2.30 to 2.33 ns, so the next are 2.34 and 2.35 ns
+    # periods of 2.300 to 2.306 ns, so the next are 2.308 and 2.310 ns
+    rises = 1e-9 + np.cumsum([0, 2.300e-9, 2.302e-9, 2.304e-9, 2.306e-9])
+    time = np.arange(0, rises[-1] + 1.5e-9, 1e-12)
+    marks, _ = refstop.edge_marks(time, pulses(time, rises), [], 0.35, 0.0, time[-1], 300e-9)
+    assert np.min(np.abs(marks - (rises[-1] + 2.308e-9 + refstop.CLOCK_MARKS[0]))) < 1e-12
+    assert np.min(np.abs(marks - (rises[-1] + 2.308e-9 + 2.310e-9 + refstop.CLOCK_MARKS[0]))) < 1e-12
+    # a ring that slows by 2 ps and then 8 ps a period has not settled
+    rises = 1e-9 + np.cumsum([0, 2.300e-9, 2.302e-9, 2.304e-9, 2.312e-9])
+    assert refstop.edge_marks(time, pulses(time, rises), [], 0.35, 0.0, time[-1], 300e-9) is None
+    # nor one that slows steadily by 10 ps a period
     rises = 1e-9 + np.cumsum([0, 2.30e-9, 2.31e-9, 2.32e-9, 2.33e-9])
-    time = np.arange(0, rises[-1] + 0.5e-9, 1e-12)
-    clock = np.zeros_like(time)
-    for rise in rises:
-        clock[(time >= rise) & (time < rise + 1.1e-9)] = 0.7
-    marks, _ = refstop.edge_marks(time, clock, [], 0.35, 0.0, time[-1], 300e-9)
-    assert np.min(np.abs(marks - (rises[-1] + 2.34e-9 + refstop.CLOCK_MARKS[0]))) < 1e-12
-    assert np.min(np.abs(marks - (rises[-1] + 2.34e-9 + 2.35e-9 + refstop.CLOCK_MARKS[0]))) < 1e-12
-    # a ring that slows by 10 ps and then 40 ps a period has not settled
-    rises = 1e-9 + np.cumsum([0, 2.30e-9, 2.31e-9, 2.32e-9, 2.36e-9])
-    clock = np.zeros_like(time)
-    for rise in rises:
-        clock[(time >= rise) & (time < rise + 1.1e-9)] = 0.7
+    assert refstop.edge_marks(time, pulses(time, rises), [], 0.35, 0.0, time[-1], 300e-9) is None
+
+
+def test_edge_marks_need_every_kind_of_edge_settled():
+    # steady rising edges, but a high time that moves by 8 ps on the last falling edge
+    rises = 1e-9 + 2.3e-9 * np.arange(6)
+    time = np.arange(0, rises[-1] + 2e-9, 1e-12)
+    clock = pulses(time, rises)
+    assert refstop.edge_marks(time, clock, [], 0.35, 0.0, time[-1], 300e-9) is not None
+    clock[(time >= rises[-1] + 1.1e-9) & (time < rises[-1] + 1.108e-9)] = 0.7
     assert refstop.edge_marks(time, clock, [], 0.35, 0.0, time[-1], 300e-9) is None
 
 
