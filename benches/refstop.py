@@ -79,8 +79,9 @@ CONTINUATIONS = 300
 # more. Until then the runs after the stop are SETTLE_SPAN long.
 EDGE_STEP = "30p"
 EDGE_MARKS = (-14e-12, -4e-12, 6e-12)
-CLOCK_MARKS = (-24e-12, -14e-12, -4e-12, 6e-12, 16e-12, 26e-12)
+CLOCK_MARKS = EDGE_MARKS + (16e-12, 26e-12)
 RISE_MARKS = (36e-12, 46e-12, 56e-12, 66e-12)
+FALL_MARKS = (-24e-12,)
 EDGE_RECOVERY = 0.5e-9
 EDGE_PERIODS = 4
 SETTLED_PERIODS = 3
@@ -473,7 +474,7 @@ def edge_marks(time, clock, taps, level, after, now, stop):
             if (abs(edges[-2] + edges_ahead(edges[:-1], 1)[0] - edges[-1]) > PREDICTION_ERROR
                     or abs(growth) > GROWTH_MOST * period):
                 return None
-            offsets = EDGE_MARKS if index else CLOCK_MARKS + RISE_MARKS if edge == "rise" else CLOCK_MARKS
+            offsets = EDGE_MARKS if index else CLOCK_MARKS + RISE_MARKS if edge == "rise" else FALL_MARKS + CLOCK_MARKS
             ahead = edges_ahead(edges, EDGE_PERIODS + 2)
             marks.append((edges[-1] + ahead[:, None] + np.asarray(offsets)[None, :]).ravel())
     marks = np.sort(np.concatenate(marks))

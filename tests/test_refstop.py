@@ -416,7 +416,8 @@ def test_edge_marks_follow_each_kind_of_edge():
     last = 1e-9 + 7 * period
     assert horizon == pytest.approx(last + (refstop.EDGE_PERIODS + 1 / 12) * period, abs=2e-12)
     whole = 1e-9 + period * np.arange(20)
-    kinds = [(whole, refstop.CLOCK_MARKS + refstop.RISE_MARKS), (whole + period / 2, refstop.CLOCK_MARKS),
+    kinds = [(whole, refstop.CLOCK_MARKS + refstop.RISE_MARKS),
+             (whole + period / 2, refstop.FALL_MARKS + refstop.CLOCK_MARKS),
              (whole + period / 3, refstop.EDGE_MARKS), (whole + period / 3 + period / 2, refstop.EDGE_MARKS)]
     expected = np.sort(np.concatenate([(edges[edges > time[-1]][:, None] + np.asarray(offsets)[None, :]).ravel()
                                        for edges, offsets in kinds]))

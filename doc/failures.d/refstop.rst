@@ -394,3 +394,87 @@ Budget still missed after the third change
    second would take the detector and pump off transistors after the stop,
    which the bench does not do, since every block of the deck stays on
    transistors.
+
+Cost of a continued run and of a failed step
+   A continued run of the whole loop deck from the node voltages at 48 ns
+   after the start of the tt run (10 ns at 6 ps, 1675 points, 5269
+   iterations) spent 0.05 s outside its transient, and its operating point
+   took 3 iterations, so a further run costs little. A step that ends in a
+   time step too small costs about 1400 iterations, since ngspice cuts the
+   step 13 times down to its least and each solve from the NaN iterate runs
+   to the iteration limit, which is never below 100. That is as much as
+   about 2.7 ns at 6 ps. The CPU seconds of one deck varied by up to 1.8
+   times from run to run on the shared machine, so the trials below are
+   compared by their iterations.
+
+Bound between the ring's edges
+   With the ring at its floor (tt, 2.29 ns a period), ckdiv, ckdcc and the
+   dummy tap's second inverter each switch in about 18 ps (10 to 90%) twice
+   a period, one of them every 0.38 ns, while the tap inputs take about
+   125 ps and the ring nodes about 400 ps. From the same start, a 20 ps
+   bound stopped at the first ckdiv edge and, with breakpoints around the
+   ckdiv edges only, at the first ckdcc edge, so every fast edge needs
+   short steps. Breakpoints were placed as corners of the held reference,
+   which stays at 0 V. ngspice cuts the step after a breakpoint to a tenth
+   of the smaller of the last step and the gap to the next one, and lets it
+   double after that. The table below gives trials over the same 10 or
+   30 ns with the edge times of the 6 ps run (offsets in ps from each
+   crossing of vdd/2, stops in ns from the start).
+
+   ================================================  =====  ====  ================
+   Breakpoints                                       Bound  ns    Iterations
+   ================================================  =====  ====  ================
+   none (6 ps run)                                   6 ps   30    15775
+   none                                              20 ps  10    stopped at 0.55
+   tap inputs -30 to 60 every 15                     20 ps  10    stopped at 6.3
+   one at -10 before each tap input                  20 ps  10    stopped at 0.54
+   -14, -4, 6; 20 to 68 after rising ckdiv           30 ps  10    2532
+   the same                                          30 ps  30    stopped at 23.6
+   the same                                          60 ps  10    stopped at 7.4
+   -24 to 6; 20 to 68 after rising ckdiv             30 ps  10    stopped at 2.8
+   the same                                          45 ps  10    stopped at 6.3
+   the same with gear integration                    30 ps  10    stopped at 5.1
+   -14, -4; 24 to 64 after rising ckdiv              30 ps  30    stopped at 2.8
+   the same                                          20 ps  30    stopped at 0.55
+   -14, -4, 6; falling ckdiv -24 to 26 every 10      30 ps  30    8027
+   the same, rising ckdiv -24 to 66 every 10         30 ps  30    stopped at 1.67
+   the same, rising ckdiv -14 to 66 every 10         30 ps  30    8363
+   ================================================  =====  ====  ================
+
+   Most stops came 5 to 15 ps after a ckdiv crossing, where the step had
+   been cut by a breakpoint within the edge and had doubled again to 3 to
+   5 ps, and a few came 30 ps after fbclk fell, in the detector. The 6 ps
+   run takes every edge at 6 ps without a stop, with a ringing of 16 mV on
+   ckdiv after it. Breakpoints every 10 ps through the ckdiv edge and its
+   tail keep the steps below 4 ps there, and the last trial held 30 ns at
+   half the iterations of the 6 ps run. The same trials from the state of
+   a run at ff and -40 C with the ring at its floor (201 MHz), against a
+   4 ps run of 21996 iterations over 30 ns (6 ps stopped at 5.0 ns), gave
+   a stop at 14.9 ns with 20 to 68 ps after rising ckdiv, a stop at 5.0 ns
+   with rising ckdiv from -24 ps, and 5569 iterations over the whole 30 ns
+   with rising ckdiv from -14 to 66 ps every 10 ps.
+
+Fourth change
+   Once the ring has settled after the stop, the bench predicts each kind
+   of fast edge (ckdiv, ckdcc and the dummy tap, rising and falling) from
+   its own last three periods and their change, and runs four ring periods
+   at a time at a 30 ps bound, with breakpoints at -14, -4 and 6 ps around
+   each ckdcc and tap edge, and every 10 ps around each ckdiv edge, from
+   -24 to 26 ps on a falling one and from -14 to 66 ps on a rising one,
+   which covers fbclk and the detector. The ring counts as settled when the
+   last edge of every kind came within 2 ps of where the ones before it put
+   it, its period changes by no more than 0.2% a period, and the ckdiv
+   period is 1 ns or more. Until then the runs after the stop are 8 ns long
+   at 6 ps, as before. A run with breakpoints that ends in a time step too
+   small is followed by 0.5 ns at 6 ps. The breakpoints also cover the
+   0.213 ns that each run goes past its end, since two stops of the first
+   bench run at tt came there. The measurement, the stop rule and the
+   refusals are unchanged.
+
+   A first form that took every kind of edge from the ckdiv period chose
+   breakpoints at ss while the ring still slowed by 3% a period, and the
+   falling edges came up to 70 ps before them. A form with breakpoints from
+   -24 ps on rising ckdiv edges as well stopped 7 times in 206 ns at tt and
+   twice in 44 ns at ff, each time within a rising ckdiv edge at a 2.5 ps
+   step, where the form with 20 to 68 ps after it had held 244 ns at tt
+   but stopped 7 times in 228 ns at ff.
