@@ -510,7 +510,9 @@ capacitor and the code hold register, with 50% input, each code held three
 periods through the duty SAR's override, at the 2 ps bound. No case gave a
 reversal. At tt a run with mismatch seed 1 at 4 GHz gave steps of 0.608
 to 0.846% over codes 47 to 89. The refstop figures come from the refstop
-bench run alone, whose run now ends at the tenth counted fbclk edge.
+bench run alone, whose run now ends at the tenth counted fbclk edge, in
+the form with the 30 ps bound between the ring's edges (the ss run ended
+197.9 ns after the stop).
 
 7. Bench CPU time
 =================
@@ -544,7 +546,7 @@ machine's load.
      - 90
    * - refstop
      - yes
-     - 831 to 1046
+     - 537 (tt), 540 (ss), 639 (ff)
      - 120
    * - model
      - yes
@@ -578,6 +580,13 @@ machine's load.
      - no
      - about 3300
      -
+
+The refstop figures come from runs of the bench alone, one corner at a
+time, after the window after the stop took a 30 ps bound between the
+ring's fast edges, on the machine loaded by other runs. The bench before
+that change, run alone on the same machine at the same time, took 857
+(tt), 574 (ss) and 893 (ff) CPU seconds, and 831 to 1046 in the last
+whole run of ``.ci/run``.
 
 The last whole run of ``.ci/run``, faults included, took 64 minutes of
 wall time on 8 cores and 236 CPU-minutes, over the 200 that CI may have on

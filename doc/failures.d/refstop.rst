@@ -478,3 +478,44 @@ Fourth change
    twice in 44 ns at ff, each time within a rising ckdiv edge at a 2.5 ps
    step, where the form with 20 to 68 ps after it had held 244 ns at tt
    but stopped 7 times in 228 ns at ff.
+
+CPU after the fourth change
+   The table below gives ``python3 benches/refstop.py --corner C``
+   (transistors with wire loads) before the change (commit 1606f15) and
+   after it, each bench run by itself on the machine loaded by up to six
+   other ngspice runs, the two forms run at about the same time. Points
+   are those of the loop runs from the start to the end of the window. The
+   same bench before the change took 652 CPU seconds at tt earlier the
+   same day on a less loaded machine.
+
+   ====================  ======  =====  ======  =====  ======  =====
+   Figure                tt      tt     ss      ss     ff      ff
+                         before  after  before  after  before  after
+   ====================  ======  =====  ======  =====  ======  =====
+   fbclk edges           9       9      10      10     5       5
+   window (ns)           300     300    197.8   197.9  300     300
+   loop points           52671   33565  35441   29837  66168   32062
+   continued runs        7       37     4       34     63      49
+   ns at 30 ps           0       227.6  0       97.8   0       228.3
+   stops at 30 ps        0       0      0       3      0       7
+   stops at 3 to 6 ps    2       1      0       0      32      12
+   loop CPU seconds      792     478    520     484    830     569
+   whole bench           857     537    574     540    893     639
+   ====================  ======  =====  ======  =====  ======  =====
+
+   The fbclk edges after the stop came within 42 ps (tt), 57 ps (ss) and
+   7 ps (ff) of those before the change, and the lowest ring frequency
+   was 0.4283, 0.6394 and 0.2013 GHz. The first run with breakpoints
+   started 56 ns (tt), 73 ns (ss) and 63 ns (ff) after the last reference
+   edge. The runs before it, and a few later ones whose edges missed the
+   check, kept the 6 ps bound. At ss the ring runs at 639 MHz, so a fast
+   edge comes every 0.26 ns and the window gains least.
+
+Budget still missed after the fourth change
+   The bench takes 9 to 11 CPU-minutes a corner on the loaded machine
+   against 2. The window at the 30 ps bound takes 83 (tt) to 108 (ss)
+   points a ns, with six fast edges a ring period each taking a few
+   breakpoints, and the runs before the ring settles keep 167 points a ns
+   for 56 to 73 ns after the stop. Larger bounds between the edges (45 and
+   60 ps) stopped within 10 ns, and the stops that remain at ff come within
+   rising ckdiv edges at steps of 2.5 to 3 ps.
