@@ -40,6 +40,7 @@ HOLD         = 3
 READ         = 1
 BURST_GAP    = 10e-12
 SKIP_GAP     = 40e-12
+EVENT_LEAD   = 100e-12
 LOAD_R       = 900
 WORKERS      = 2
 BITS         = ("c0", "c1", "c2", "c3", "c4", "c5", "c6")
@@ -84,16 +85,18 @@ def build_logic(folder):
     return target
 
 
-def code_steps(frequency):
+def code_steps(frequency, hold=HOLD):
     """Times of the override steps: (time of the step's code change, step).
 
     Step s shows code s from 0 to 127, then 0, 127 and 0 two steps each. The
-    steps that are measured hold their code for HOLD clock periods from a fixed
+    steps that are measured hold their code for hold clock periods from a fixed
     phase of the input clock, and the others follow SKIP_GAP apart. Only the
     middle period of a code is measured: at a carry into bit 3 or above, the
     pulses on either side of the register edge that takes the code were off
     by up to 1.4% of duty (ss, 3.5 GHz).
     """
+    if hold < READ + 1:
+        raise BenchError(f"a code held {hold} periods has no pulse {READ + 1} to read")
     period = 1.0 / frequency
     phase = period / 4 + EDGE
     judged = set(range(WALK[0] - MARGIN, WALK[1] + 2)) | set(range(127, 133))
@@ -102,29 +105,36 @@ def code_steps(frequency):
         if step in judged:
             when = phase + period * np.ceil((when - phase) / period - 1e-6)
         times.append((when, step))
-        when += HOLD * period if step in judged else SKIP_GAP
+        when += hold * period if step in judged else SKIP_GAP
     return times, when + 0.5 * period
 
 
-def logic_clock(frequency, vdd):
-    """PWL of the step logic's clock: four rising edges BURST_GAP apart a step.
+def logic_clock(frequency, hold=HOLD):
+    """d_source lines of the step logic's clock: four pulses BURST_GAP apart a step.
 
-    The second edge of each group raises sarclk, which loads the step's code.
-    The step logic's registers take their reset on a clock edge, so one group
-    runs while rst_n is still low.
+    The second rising edge of each group raises sarclk, which loads the step's
+    code. The step logic's registers take their reset on a clock edge, so one
+    group runs while rst_n is still low. The clock is an event source rather
+    than a PWL voltage, because every PWL corner is an analog breakpoint after
+    which the time step restarts at a tenth of its bound, and the 16 corners a
+    step took about a fifth of the run's time points. d_source posts each
+    change EVENT_LEAD ahead of its time, so a change earlier than that is
+    never posted and the source stops.
     """
-    times, _ = code_steps(frequency)
-    ramp = BURST_GAP / 4
-    points = [(0.0, 0.0)]
-    for when in [RELEASE / 2] + [when for when, _ in times]:
-        for edge_time in when + BURST_GAP * np.arange(-1, 3):
-            points += [(edge_time - ramp / 2, 0.0), (edge_time + ramp / 2, vdd),
-                       (edge_time + 1.5 * ramp, vdd), (edge_time + 2.5 * ramp, 0.0)]
-    return "pwl(" + " ".join(f"{t:.5e} {v:g}" for t, v in points) + ")"
+    times, _ = code_steps(frequency, hold)
+    width = BURST_GAP / 2
+    groups = [RELEASE / 2 + 2 * BURST_GAP] + [when for when, _ in times]
+    if groups[0] - BURST_GAP <= EVENT_LEAD or groups[0] + 2 * BURST_GAP + width >= RELEASE:
+        raise BenchError("the reset group of the logic clock does not fit before the release")
+    lines = ["0 0s"]
+    for when in groups:
+        for rise in when + BURST_GAP * np.arange(-1, 3):
+            lines += [f"{rise:.6e} 1s", f"{rise + width:.6e} 0s"]
+    return "\n".join(lines) + "\n"
 
 
-def stop_time(frequency):
-    return code_steps(frequency)[1] + TAIL / frequency
+def stop_time(frequency, hold=HOLD):
+    return code_steps(frequency, hold)[1] + TAIL / frequency
 
 
 def source_lines(frequency, duty):
@@ -193,7 +203,7 @@ def settled_levels(context, tag, frequency, duty):
     """
     period = 1.0 / frequency
     body, stop = settle_deck(frequency, duty, mirror_diode(context.netlist))
-    control = "run\nset filetype=binary\nwrite settle.raw"
+    control = "run\nrusage all\nset filetype=binary\nwrite settle.raw"
     _, folder = spice.run(context, f"{BENCH}_{tag}_settle", body, control)
     names, data = loop.read_raw(folder / "settle.raw")
     keys = [name.lower() for name in names]
@@ -213,8 +223,8 @@ def settled_levels(context, tag, frequency, duty):
             if node in SETTLED or node.startswith(SETTLED_IN)}
 
 
-def deck(frequency, duty, vvp, levels, vdd, step=STEP):
-    stop = stop_time(frequency)
+def deck(frequency, duty, vvp, clock, levels, step=STEP, hold=HOLD):
+    stop = stop_time(frequency, hold)
     start = "\n".join(f"+ v({node})={value:.6g}" for node, value in sorted(levels.items()))
     return source_lines(frequency, duty) + f"""
 .include {WRAPPER}
@@ -234,7 +244,8 @@ Xdcp   vdd 0 out outb ib_dcp 0 vdp vdn duty_cp
 
 * override steps through the SAR, on a logic clock of four edges a step
 Vrst   rst_n 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 20e-12:g} {{vdd}})
-Vlck   lck   0 {logic_clock(frequency, vdd)}
+Alck   [lck] step_clock
+.model step_clock d_source(input_file="{clock}")
 Xstep  vdd 0 lck rst_n c0 c1 c2 c3 c4 c5 c6 duty_sar_step_cosim
 
 * The whole deck has no operating point (gmin and source stepping fail), so it
@@ -266,7 +277,7 @@ def walk_breaks(codes):
     return sum(1 for before, after in zip(codes[:-1], codes[1:]) if after != before + 1)
 
 
-def analyse(time, waves, frequency, vdd):
+def analyse(time, waves, frequency, vdd, hold=HOLD):
     """Transfer figures, lost edges and the code crossing of one case."""
     period = 1.0 / frequency
     level = vdd / 2
@@ -274,7 +285,7 @@ def analyse(time, waves, frequency, vdd):
     bus = transfer.settled_segments(transfer.code_segments(time, bits, level), 0.75 * period)
     clock_level = waves["vdcc"].mean() / 2
     segments = held_segments(time, [waves[bit] for bit in HELD], clock_level, period)
-    steps, _ = code_steps(frequency)
+    steps, _ = code_steps(frequency, hold)
     judged_from = next(when for when, step in steps if step == WALK[0])
     jumps_from = next(when for when, step in steps if step == 127) - 0.5 * period
     measured = [(start, stop, code) for start, stop, code in segments[:-1]
@@ -314,9 +325,9 @@ def analyse(time, waves, frequency, vdd):
                         or start >= jumps_from])
     near = np.abs(bit_edges[:, None] - changes[None, :]).min(axis=1) < 0.25 * period
     bit_edges = bit_edges[near]
-    setup, hold = transfer.crossing_margins(bit_edges, clock_edges)
+    setup, margin = transfer.crossing_margins(bit_edges, clock_edges)
     figures["code_setup_ps"] = setup * 1e12
-    figures["code_hold_ps"] = hold * 1e12
+    figures["code_hold_ps"] = margin * 1e12
     figures["window_offset"] = offset
     figures["vdcc_v"] = measure.average(time, waves["vdcc"], judged_from, time[-1], "vdcc")
     for name in ("vdcc", "xeb.g", "ibr", "vdp"):
@@ -326,31 +337,49 @@ def analyse(time, waves, frequency, vdd):
     return figures, codes
 
 
-def run_case(context, tag, case, vvp, step=STEP):
+def run_usage(log, tag):
+    """Newton iterations and CPU seconds of the transient from ngspice's rusage."""
+    usage = {}
+    for key, label in (("iterations", "Transient iterations"), ("run_cpu_s", "Transient analysis time")):
+        match = re.search(rf"(?m)^{label} = ([0-9.eE+-]+)\s*$", log)
+        if match is None:
+            raise spice.SpiceError(f"{tag}: ngspice printed no '{label}'")
+        usage[key] = float(match.group(1))
+    return usage
+
+
+def run_case(context, tag, case, vvp, step=STEP, hold=HOLD):
     frequency, duty, seed = case
     if seed is not None:
         context = copy.copy(context)
         context.netlist = mismatch(context.netlist, seed)
     levels = settled_levels(context, tag, frequency, duty)
-    stop = stop_time(frequency)
-    control = ("run\n"
+    stop = stop_time(frequency, hold)
+    clock = context.folder / f"{BENCH}_{tag}" / "step_clock.txt"
+    clock.parent.mkdir(parents=True, exist_ok=True)
+    clock.write_text(logic_clock(frequency, hold))
+    control = (f"save {' '.join(f'v({name})' for name in VECTORS + HELD)}\n"
+               "run\n"
+               "rusage all\n"
                "let stop_time = time[length(time) - 1]\n"
                "echo \"sim_stop = $&stop_time\"\n"
                "let points = length(time)\n"
                "echo \"time_points = $&points\"\n"
                f"wrdata waves.txt {' '.join(f'v({name})' for name in VECTORS + HELD)}")
-    figures, folder = spice.run(context, f"{BENCH}_{tag}", deck(frequency, duty, vvp, levels, context.vdd, step),
+    figures, folder = spice.run(context, f"{BENCH}_{tag}", deck(frequency, duty, vvp, clock, levels, step, hold),
                                 control, expect=["sim_stop", "time_points"], timeout=7200)
     log = (folder / "run.log").read_text()
-    if "mismatched XSPICE/co-simulator" in log or "Unable to open" in log:
-        raise spice.SpiceError(f"{tag}: the logic did not load, see {folder / 'run.log'}")
+    if ("mismatched XSPICE/co-simulator" in log or "Unable to open" in log
+            or "was not read successfully" in log):
+        raise spice.SpiceError(f"{tag}: the logic or its clock did not load, see {folder / 'run.log'}")
     if "source stepping failed" in log or "Transient op failed" in log:
         raise spice.SpiceError(f"{tag}: no operating point, see {folder / 'run.log'}")
     if figures["sim_stop"] < stop * 0.999:
         raise spice.SpiceError(f"{tag}: run stopped at {figures['sim_stop']:g} s of {stop:g} s")
     time, columns = spice.read_wrdata(folder / "waves.txt", len(VECTORS + HELD))
-    result, codes = analyse(time, dict(zip(VECTORS + HELD, columns)), frequency, context.vdd)
+    result, codes = analyse(time, dict(zip(VECTORS + HELD, columns)), frequency, context.vdd, hold)
     result["time_points"] = int(figures["time_points"])
+    result.update(run_usage(log, tag))
     np.savetxt(folder / "transfer.txt", np.column_stack([np.arange(WALK[0], WALK[1] + 1), codes]),
                fmt=["%d", "%.4f"])
     return result
@@ -363,9 +392,11 @@ def main():
     parser.add_argument("--seeds", default=None, help="comma-separated mismatch seeds, run at tt")
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--step", type=float, default=STEP, help="time step bound in s")
+    parser.add_argument("--hold", type=int, default=HOLD, help="clock periods a judged code, for comparison runs")
+    parser.add_argument("--folder", default=None, help="run folder outside sign-off")
     args = parser.parse_args()
 
-    context = spice.Context(corner=args.corner)
+    context = spice.Context(corner=args.corner, folder=args.folder)
     cases = dict(CASES)
     tags = list(DEFAULT) if args.cases is None else [tag for tag in args.cases.split(",") if tag]
     if context.corner == "tt" or args.seeds is not None:
@@ -381,7 +412,7 @@ def main():
     vvp = build_logic(context.folder / f"{BENCH}_rtl")
     results, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.workers, 2)) as pool:
-        jobs = {pool.submit(run_case, context, tag, cases[tag], vvp, args.step): tag for tag in tags}
+        jobs = {pool.submit(run_case, context, tag, cases[tag], vvp, args.step, args.hold): tag for tag in tags}
         for job in concurrent.futures.as_completed(jobs):
             tag = jobs[job]
             try:

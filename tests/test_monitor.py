@@ -80,3 +80,92 @@ def test_walk_breaks_counts_each_code_out_of_order():
 def test_walk_breaks_refuses_a_short_walk():
     with pytest.raises(MeasureError):
         monitor.walk_breaks([40])
+
+
+def clock_edges(text):
+    """Rising and falling times of a d_source clock file, refused if garbled."""
+    lines = text.strip().splitlines()
+    if not lines or lines[0].split() != ["0", "0s"]:
+        raise ValueError("the clock does not start low at time 0")
+    rises, falls, state = [], [], "0s"
+    for line in lines[1:]:
+        when, level = line.split()
+        if level not in ("0s", "1s") or level == state:
+            raise ValueError(f"clock line {line!r} does not toggle")
+        (rises if level == "1s" else falls).append(float(when))
+        state = level
+    return np.array(rises), np.array(falls)
+
+
+@pytest.mark.parametrize("hold", [2, 3])
+def test_judged_codes_hold_their_periods_at_one_phase(hold):
+    frequency = 4.5e9
+    period = 1 / frequency
+    times, end = monitor.code_steps(frequency, hold)
+    steps = [step for _, step in times]
+    assert steps == list(range(-monitor.START_WAIT, 133))
+    when = dict((step, time) for time, step in times)
+    walk = np.array([when[step] for step in range(monitor.WALK[0] - monitor.MARGIN, monitor.WALK[1] + 2)])
+    assert np.allclose(np.diff(walk), hold * period, rtol=1e-9)
+    phases = ((walk - period / 4 - monitor.EDGE) / period) % 1.0
+    assert np.allclose(np.minimum(phases, 1 - phases), 0, atol=1e-6)
+    assert np.isclose(when[monitor.WALK[0] - monitor.MARGIN - 1] + monitor.SKIP_GAP,
+                      when[monitor.WALK[0] - monitor.MARGIN - 1] + 40e-12)
+    assert np.isclose(end, when[132] + (hold + 0.5) * period)
+
+
+def test_two_periods_a_code_shorten_the_walk_by_a_third_of_its_codes():
+    three = monitor.stop_time(4.5e9, 3)
+    two = monitor.stop_time(4.5e9, 2)
+    judged = monitor.WALK[1] + 2 - monitor.WALK[0] + monitor.MARGIN + 6
+    assert np.isclose(three - two, judged / 4.5e9, rtol=0.02)
+
+
+def test_a_code_held_one_period_is_refused():
+    with pytest.raises(monitor.BenchError):
+        monitor.code_steps(4.5e9, 1)
+
+
+def test_logic_clock_has_four_pulses_a_step_and_loads_on_the_second():
+    frequency = 3.5e9
+    times, _ = monitor.code_steps(frequency, 2)
+    rises, falls = clock_edges(monitor.logic_clock(frequency, 2))
+    assert rises.size == falls.size == 4 * (len(times) + 1)
+    assert np.all(np.diff(rises) > 0) and np.all(falls > rises)
+    assert np.allclose(falls - rises, monitor.BURST_GAP / 2, atol=1e-16)
+    groups = rises.reshape(-1, 4)
+    assert np.allclose(np.diff(groups, axis=1), monitor.BURST_GAP, atol=1e-16)
+    assert np.allclose(groups[1:, 1], [when for when, _ in times], atol=1e-16)
+    assert groups[0, -1] < monitor.RELEASE
+
+
+def test_clock_reader_refuses_a_garbled_file():
+    with pytest.raises(ValueError):
+        clock_edges("0 0s\n1e-10 1s\n2e-10 1s\n")
+    with pytest.raises(ValueError):
+        clock_edges("0 0s\n1e-10 Xs\n")
+    with pytest.raises(ValueError):
+        clock_edges("")
+
+
+def test_logic_clock_refuses_a_reset_group_it_cannot_post(monkeypatch):
+    # d_source posts each change 100 ps ahead, so an edge before that is lost
+    monkeypatch.setattr(monitor, "RELEASE", 0.1e-9)
+    with pytest.raises(monitor.BenchError):
+        monitor.logic_clock(4.5e9, 3)
+
+
+def test_run_usage_reads_the_transient_lines():
+    log = ("Total iterations = 23510\nTransient iterations = 129137\n"
+           "Transient timepoints = 34682\nTransient analysis time = 828.642\n"
+           "Transient load time = 746.443\n")
+    assert monitor.run_usage(log, "case") == {"iterations": 129137.0, "run_cpu_s": 828.642}
+
+
+def test_run_usage_refuses_a_log_without_them():
+    with pytest.raises(monitor.spice.SpiceError):
+        monitor.run_usage("Transient iterations = 5\n", "case")
+    with pytest.raises(monitor.spice.SpiceError):
+        monitor.run_usage("Transient iterations = many\nTransient analysis time = 3\n", "case")
+    with pytest.raises(monitor.spice.SpiceError):
+        monitor.run_usage("", "case")

@@ -2,14 +2,15 @@
 * duty_sar_step_cosim.sp  duty SAR override walk in Icarus through d_cosim
 * ----------------------------------------------------------------------------
 * The deck defines step_vvp, the absolute path of the compiled
-* duty_sar_step.vvp, as a string parameter in double quotes.
+* duty_sar_step.vvp, as a string parameter in double quotes. The clock ck is
+* a digital node, so its edges set no analog breakpoints.
 .subckt duty_sar_step_cosim vdd vss ck rst_n c0 c1 c2 c3 c4 c5 c6
 
-* inputs at half the supply
-Ain  [%vd(ck vss) %vd(rst_n vss)] [d_ck d_rst_n] step_in
+* reset at half the supply
+Ain  [%vd(rst_n vss)] [d_rst_n] step_in
 
 * logic
-Astep [d_ck d_rst_n] [d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6] step_logic
+Astep [ck d_rst_n] [d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6] step_logic
 
 * outputs at supply levels
 Aout [d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6]
