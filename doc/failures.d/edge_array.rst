@@ -492,3 +492,60 @@ Monitor bench cost
   about 47 CPU-minutes at tt and 33 to 35 at ss and ff. Three periods a code
   and the 2 ps bound stay (see above), so the aim of about 5 CPU-minutes a
   corner is not met, and the bench is not yet fit for the sign-off budget.
+
+Where the monitor's time goes
+  The tt cases with the logic clock as a PWL source (three periods a code,
+  2 ps bound) took 42 500 time points at 4.5 GHz and 50 900 at 3.5 GHz, with
+  3.6 Newton iterations a point from ngspice's rusage, and device evaluation
+  took 89% of the transient's CPU. The settling run took 7 400 to 7 600
+  points and 15 to 23 CPU-seconds, under 3% of a case. Between code changes
+  the step sat at its bound except for about ten shorter steps a period after
+  the input clock's breakpoints, so the truncation error never set the step
+  at 2 ps. Each PWL corner of the logic clock (16 a step) was an analog
+  breakpoint, after which the step restarted at a tenth of its bound. The 141
+  steps of the walk therefore held 28% of the time points in 11% of the time,
+  and a period took 152 points at 4.5 GHz against 111 at the bound.
+
+Logic clock from an event source
+  The step logic's clock now comes from a d_source, whose edges reach the
+  logic through d_cosim and set no analog breakpoint. The tt cases then took
+  34 700 points at 4.5 GHz and 43 100 at 3.5 GHz (18 and 15% fewer) and 15 and
+  13% fewer Newton iterations. Against the PWL run every duty moved down by
+  nearly the same amount (0.080% at 4.5 GHz and 0.063% at 3.5 GHz on average),
+  and the largest code-by-code difference was 0.112% (4.5 GHz, code 44) and
+  0.079% (3.5 GHz, code 54) over the span. Less that mean, no duty moved by
+  more than 0.031 and 0.021%, and no step by more than 0.031 and 0.022%. Only the time points moved, so
+  the 2 ps run's duties depend on the placement of its points by about 0.1%
+  and its steps by about 0.03%. The runs shared the machine with three to five
+  other ngspice runs, and the CPU an iteration rose by about 20% between the
+  two runs, so the measured CPU a case did not fall with the iterations.
+  d_source posts each change 100 ps ahead of its time, and a source whose
+  first change lies earlier stops there, so the reset group now starts at
+  110 ps. The run keeps only the vectors it reads, which took ngspice from
+  560 to 110 MB.
+
+Two periods a code (not kept)
+  Held two periods and read in the second, with the PWL clock at the 2 ps
+  bound, the tt case at 4.5 GHz took 31 900 points. The carries into 64, 80
+  and 96 stepped 0.35, 0.36 and 0.21%, each after a step 0.16 to 0.21% longer
+  than in the three-period run, so the floor was missed (steps 0.210 to
+  0.703%). The second pulse is then the last before the next code reaches the
+  hold register and already moves toward it, as the third pulse of the
+  three-period run does (steps 0.275 to 0.701%). At 3.5 GHz the steps were
+  0.328 to 0.738%. The lower half of the span also read lower, by up to 0.80%
+  (4.5 GHz, code 39) and 0.88% (3.5 GHz, code 38), falling to about 0.15% by
+  code 60, because the shorter walk reads those codes earlier while vdcc
+  still recovers from the start (20 mV over the walk). The three-period run's
+  low codes carry part of that recovery too, which was not separated.
+
+Larger time step bound (not kept)
+  With the event clock at a 3 ps bound, the tt case at 4.5 GHz took 25 800
+  points (685 rejected by the truncation error), but its duties moved by up
+  to 0.177% from the 2 ps three-period run (code 94, mean 0.065% lower) and
+  its steps by up to 0.159% (0.301 to 0.821% against 0.445 to 0.719%). The
+  bound stays at 2 ps. The 4 and 5 ps bounds were not run, because the error
+  at 3 ps is already about six times the 0.03% that the comparison allows.
+
+Settling run and skipped codes
+  The settling run takes under 3% of a case, and the start with the skipped
+  codes about 5% of the walk's time, so neither was shortened.
