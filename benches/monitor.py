@@ -338,9 +338,13 @@ def analyse(time, waves, frequency, vdd, hold=HOLD):
 
 
 def run_usage(log, tag):
-    """Newton iterations and CPU seconds of the transient from ngspice's rusage."""
+    """Newton iterations and seconds of the transient from ngspice's rusage.
+
+    The seconds come from ngspice's own timer, which ran up to 2% over the CPU
+    time in runs on a shared machine, so cpu_s stays the bench's CPU figure.
+    """
     usage = {}
-    for key, label in (("iterations", "Transient iterations"), ("run_cpu_s", "Transient analysis time")):
+    for key, label in (("iterations", "Transient iterations"), ("transient_s", "Transient analysis time")):
         match = re.search(rf"(?m)^{label} = ([0-9.eE+-]+)\s*$", log)
         if match is None:
             raise spice.SpiceError(f"{tag}: ngspice printed no '{label}'")

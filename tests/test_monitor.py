@@ -159,7 +159,7 @@ def test_run_usage_reads_the_transient_lines():
     log = ("Total iterations = 23510\nTransient iterations = 129137\n"
            "Transient timepoints = 34682\nTransient analysis time = 828.642\n"
            "Transient load time = 746.443\n")
-    assert monitor.run_usage(log, "case") == {"iterations": 129137.0, "run_cpu_s": 828.642}
+    assert monitor.run_usage(log, "case") == {"iterations": 129137.0, "transient_s": 828.642}
 
 
 def test_run_usage_refuses_a_log_without_them():
