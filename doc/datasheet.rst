@@ -472,14 +472,14 @@ blocks were designed. The duty and ripple benches used 10 µA sinks and a
      - 0.199 / 0.428
    * - monitor
      - step min / max over 35 to 65% at 3.5 GHz (%)
-     - 0.445 / 0.718
-     - 0.338 / 0.675
-     - 0.397 / 0.798
+     - 0.450 / 0.713
+     - 0.337 / 0.674
+     - 0.382 / 0.784
    * - monitor
      - step min / max over 35 to 65% at 4.5 GHz (%)
-     - 0.445 / 0.719
-     - 0.366 / 0.726
-     - 0.401 / 0.824
+     - 0.437 / 0.741
+     - 0.336 / 0.674
+     - 0.422 / 0.842
    * - ripple_paths
      - ring / forward / last stages, 20 mV at 100 MHz (ps pp)
      - 2.37 / 0.80 / 0.43
@@ -504,12 +504,17 @@ blocks were designed. The duty and ripple benches used 10 µA sinks and a
 The ripple_paths figures were taken before the regulator gained its floor.
 The dcc cases ran with the bias block and reg_dcc, at nominal devices only,
 before edge_bias went in. The monitor figures come from
-``benches/monitor.py`` run alone outside sign-off on the array with gate
-drivers after the code latches, switched-net wire in proportion to each
-capacitor and the code hold register, with 50% input, each code held three
-periods through the duty SAR's override, at the 2 ps bound. No case gave a
-reversal. At tt a run with mismatch seed 1 at 4 GHz gave steps of 0.608
-to 0.846% over codes 47 to 89. The refstop figures come from the refstop
+``benches/monitor.py`` run alone outside sign-off, one case a run, on the
+array with gate drivers after the code latches, switched-net wire in
+proportion to each capacitor and the code hold register (transistors with
+the duty SAR in d_cosim). Each code was held three periods through the SAR's
+override, with its logic clock from an event source, at the 2 ps bound and
+50% input. No case gave a reversal. At tt a run with mismatch seed 1 at 4
+GHz gave steps of 0.622 to 0.848% over codes 47 to 89. Against the same
+bench with the logic clock as a PWL source, the duties of a case moved by up
+to 0.11% (tt, 4.5 GHz), mostly by a common offset, and the steps by up
+to 0.07% at ss and 4.5 GHz, where the code bus also changed 1 ps earlier
+against the code register's edge. The refstop figures come from the refstop
 bench run alone, whose run now ends at the tenth counted fbclk edge.
 
 7. Bench CPU time
@@ -564,7 +569,7 @@ machine's load.
      - 60
    * - monitor (one case, three periods a code)
      - no
-     - 540 to 710
+     - 742 to 972 a case
      - 120 (all cases)
    * - pump
      - no
@@ -590,7 +595,7 @@ budgets, which stands in ``signoff/pending``.
 Every row of the specification that is not met or not built yet stands in
 ``signoff/pending`` with its reason, and CI prints that list. The monitor
 rows are met in the monitor bench's runs alone at every corner, at 3.5 and
-4.5 GHz and with one mismatch seed at tt, but the bench costs 15 to 19
+4.5 GHz and with one mismatch seed at tt, but the bench costs 12 to 16
 CPU-minutes a case and is not in sign-off. The corrector rows over corners
 and mismatch, the ripple row and the logic's flow are not built yet. The
 watchdog count at ff is 5 edges against 8. The whole run's CPU time is over

@@ -514,15 +514,16 @@ Logic clock from an event source
   nearly the same amount (0.080% at 4.5 GHz and 0.063% at 3.5 GHz on average),
   and the largest code-by-code difference was 0.112% (4.5 GHz, code 44) and
   0.079% (3.5 GHz, code 54) over the span. Less that mean, no duty moved by
-  more than 0.031 and 0.021%, and no step by more than 0.031 and 0.022%. Only the time points moved, so
-  the 2 ps run's duties depend on the placement of its points by about 0.1%
-  and its steps by about 0.03%. The runs shared the machine with three to five
-  other ngspice runs, and the CPU an iteration rose by about 20% between the
-  two runs, so the measured CPU a case did not fall with the iterations.
-  d_source posts each change 100 ps ahead of its time, and a source whose
-  first change lies earlier stops there, so the reset group now starts at
-  110 ps. The run keeps only the vectors it reads, which took ngspice from
-  560 to 110 MB.
+  more than 0.031 and 0.021%, and no step by more than 0.031 and 0.022%. The
+  code bus also changed about 1 ps earlier, but at tt it stays 185 ps or more
+  clear of the register edge, so the 2 ps run's duties depend on the placement
+  of its time points by about 0.1% and its steps by about 0.03%. The runs
+  shared the machine with three to five other ngspice runs, and the CPU an
+  iteration rose by about 20% between the two runs, so the measured CPU a case
+  did not fall with the iterations. d_source posts each change 100 ps ahead of
+  its time, and a source whose first change lies earlier stops there, so the
+  reset group now starts at 110 ps. The run keeps only the vectors it reads,
+  which took ngspice from 560 to 110 MB.
 
 Two periods a code (not kept)
   Held two periods and read in the second, with the PWL clock at the 2 ps
@@ -549,3 +550,48 @@ Larger time step bound (not kept)
 Settling run and skipped codes
   The settling run takes under 3% of a case, and the start with the skipped
   codes about 5% of the walk's time, so neither was shortened.
+
+Monitor transfer with the event clock
+  The table gives the monitor bench with the logic clock from d_source, each
+  code held three periods and read in the middle, at the 2 ps bound and 50%
+  input (transistors with the SAR's override in d_cosim). Each case ran alone
+  through ``python3 benches/monitor.py --corner CORNER --cases TAG`` on a
+  machine shared with three to five other ngspice runs, and the CPU is the
+  bench's own cpu_s, settling run included.
+
+  ======  =========  ======  ===============  =========  ==========  =======
+  corner  frequency  codes   steps (%)        reversals  time points CPU (s)
+  ======  =========  ======  ===============  =========  ==========  =======
+  tt      3.5 GHz    38-97   0.450 to 0.713   0          43 034      935
+  tt      4.5 GHz    39-98   0.437 to 0.741   0          34 641      843
+  tt      seed 1     47-89   0.622 to 0.848   0          38 409      806
+  ss      3.5 GHz    35-103  0.337 to 0.674   0          43 034      972
+  ss      4.5 GHz    35-102  0.336 to 0.674   0          34 620      835
+  ff      3.5 GHz    38-96   0.382 to 0.784   0          43 318      954
+  ff      4.5 GHz    38-97   0.422 to 0.842   0          34 885      742
+  ======  =========  ======  ===============  =========  ==========  =======
+
+  The PWL bench at ss and 4.5 GHz, run again for this comparison, gave 0.366
+  to 0.726% over codes 35 to 101 in 42 443 points and 770 CPU-seconds. With
+  the event clock the duties there moved by up to 0.083% (code 97, 0.043%
+  lower on average) and the steps by up to 0.069%, and the carry into 64
+  stepped 0.336% against 0.366%. Through adc_bridge the logic had seen each
+  edge of the PWL clock about 1.5 ps late, and at ss and 4.5 GHz the code bus
+  changes only 5 to 6 ps before the code register's edge. With the event
+  clock's edges moved 1.5 ps later in a trial run, the carry into 64 stepped
+  0.366% again, the bus led the register edge by 5.1 ps as in the PWL bench,
+  and the duties stayed within 0.043% and the steps within 0.049% of the PWL
+  run. So the carry step there moves by about 0.03% for each picosecond of
+  the bus against the register edge, which the hold register does not
+  remove. The bench keeps the edges at the clock's own times, and the trial
+  was not kept. Code 0 of the final jump lost its pulses at ss and 4.5 GHz,
+  and codes 0, 127 and one more outside the span in the seed case, as in the
+  PWL bench.
+
+  The iterations a case fell by 13 to 15% at tt, but the CPU an iteration
+  varied by 20% with the machine's load, so the CPU a case (12 to 16
+  CPU-minutes) is not measurably below the PWL bench's. Three periods a code
+  and the 2 ps bound hold the run to about 110 points a period at 4.5 GHz and
+  140 at 3.5 GHz, at about 5 ms of device evaluation an iteration, so the
+  aim of 4 CPU-minutes a case is not met, and the bench is not fit for the
+  sign-off budget of 2 CPU-minutes a corner.
