@@ -195,10 +195,11 @@ The findings are listed in the table below.
        ramp's start and cutoff switches left the mirror in triode (51% of
        its current at the trip), and now pass 90%. Monitor bench runs
        alone on the array with gate drivers and the code hold register,
-       three periods a code at the 2 ps bound (transistors with logic):
-       no judged code lost its pulses and no case gave a reversal, with
-       steps of 0.338 to 0.824% over tt, ss and ff at 3.5 and 4.5 GHz and
-       0.608 to 0.846% with mismatch seed 1 at tt. The bench is not in
+       three periods a code at the 2 ps bound with the logic clock from an
+       event source (transistors with logic): no judged code lost its
+       pulses and no case gave a reversal, with steps of 0.336 to 0.842%
+       over tt, ss and ff at 3.5 and 4.5 GHz and 0.622 to 0.848% with
+       mismatch seed 1 at tt. The bench is not in
        sign-off for its cost, so the monitor rows stay in
        signoff/pending.
    * - R3-5
