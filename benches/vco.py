@@ -49,13 +49,13 @@ def band_windows(window):
     return [(begin, begin + SETTLE, begin + SETTLE + width) for begin, width in zip(begins, widths)]
 
 
-def band_sources(vdd, window):
+def band_sources(vdd, begins):
+    """Band code sources that step to band b at begins[b]."""
     lines = []
-    windows = band_windows(window)
     for bit in range(4):
         points = ["0 0"]
         for band in range(1, BANDS):
-            time = windows[band][0]
+            time = begins[band]
             before, after = ((band - 1) >> bit) & 1, (band >> bit) & 1
             points += [f"{time - 10e-12:.10g} {before * vdd:g}", f"{time + 10e-12:.10g} {after * vdd:g}"]
         lines.append(f"Vb{bit} b{bit} 0 pwl({' '.join(points)})")
@@ -63,7 +63,8 @@ def band_sources(vdd, window):
 
 
 def deck_body(vdd, level, window):
-    return ring_body(f"Vc vctrl 0 dc {level:.6g}\n", band_sources(vdd, window))
+    begins = [begin for begin, _, _ in band_windows(window)]
+    return ring_body(f"Vc vctrl 0 dc {level:.6g}\n", band_sources(vdd, begins))
 
 
 def ring_body(control, bands):

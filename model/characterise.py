@@ -52,6 +52,10 @@ def window(vdd):
 # shorter step. At ff the lowest level stops so at 7 and 5.6 ps, and
 # finishes at 4.2 ps.
 TUNING_LEVELS = 4
+# The model's ring runs keep equal band segments from 1.5 ns, with 0.5 ns
+# of settling after each band change, apart from the vco bench's windows.
+RING_START = 1.5e-9
+RING_SETTLE = 0.5e-9
 TUNING_SEGMENTS = (3.0e-9, 2.0e-9, 1.5e-9, 1.2e-9)
 TUNING_STEPS = (7e-12, 3e-12, 2.5e-12, 3e-12)
 TUNING_FACTORS = (1.0, 0.8, 0.6)
@@ -65,12 +69,14 @@ def tuning_levels(vdd):
 def tuning_level(context, index):
     level = tuning_levels(context.vdd)[index]
     segment = TUNING_SEGMENTS[index]
-    stop = vco.START + BANDS * segment
+    begins = RING_START + segment * np.arange(BANDS)
+    stop = RING_START + BANDS * segment
     for factor in TUNING_FACTORS:
         control = (f"tran {factor * TUNING_STEPS[index]:.4g} {stop + 0.213e-9:.6g}\n"
                    f"wrdata tuning{index}.txt v(ckdiv)\n")
         try:
-            _, folder = spice.run(context, f"tuning{index}", vco.deck_body(context.vdd, level, segment), control)
+            body = vco.ring_body(f"Vc vctrl 0 dc {level:.6g}\n", vco.band_sources(context.vdd, begins))
+            _, folder = spice.run(context, f"tuning{index}", body, control)
             break
         except spice.SpiceError as error:
             if "Timestep too small" not in str(error) or factor == TUNING_FACTORS[-1]:
@@ -79,9 +85,8 @@ def tuning_level(context, index):
     if time[-1] < stop:
         raise spice.SpiceError(f"tuning{index}: run stopped at {time[-1]:g} s")
     frequencies = []
-    for band in range(BANDS):
-        begin = vco.START + band * segment
-        frequencies.append(measure.frequency(time, clock, context.vdd / 2, begin + vco.SETTLE,
+    for band, begin in enumerate(begins):
+        frequencies.append(measure.frequency(time, clock, context.vdd / 2, begin + RING_SETTLE,
                                              begin + segment, name=f"ckdiv band {band} at {level:.3f} V"))
     return frequencies
 
@@ -468,7 +473,7 @@ def regulator_response(context, band, level):
     if time[-1] < stop:
         raise spice.SpiceError(f"regulator: run stopped at {time[-1]:g} s")
     edges = measure.crossings(time, clock, context.vdd / 2, "rise", "ckdiv")
-    return mean_delay(edges, vco.START, REG_AT, stop, REG_TAIL)
+    return mean_delay(edges, RING_START, REG_AT, stop, REG_TAIL)
 
 
 def mean_delay(edges, settled, step, stop, tail):

@@ -96,7 +96,7 @@ def test_band_windows_known_answer():
 
 def test_band_sources_hold_each_code_in_its_segment():
     vdd, window = 0.7, 1e-9
-    lines = vco.band_sources(vdd, window).strip().splitlines()
+    lines = vco.band_sources(vdd, [begin for begin, _, _ in vco.band_windows(window)]).strip().splitlines()
     assert [line.split()[0] for line in lines] == ["Vb0", "Vb1", "Vb2", "Vb3"]
     waves = []
     for line in lines:
