@@ -128,13 +128,12 @@ is still caught. The jitter estimate (60 to 89 s, two kicked ring transients
 of 25 to 34 s each) and the five cold starts of the logic (25 to 37 s) are
 now 34 to 43% of the bench and were not changed here.
 
-Ring runs shared with the vco bench
-   The model's tuning and regulator runs took their band sources, start
-   and settling time from the vco bench. When the vco bench's band windows
-   came to follow each band's period and band 0 moved to 2 ns, the whole
-   run of ``.ci/run`` stopped at the model bench at tt: the regulator run
-   held two ring edges between the start and its step at 2.5 ns, and the
-   tuning windows no longer matched the band changes. The band sources now
-   take each band's start time, and the model keeps its own equal segments
-   from 1.5 ns with 0.5 ns of settling, so its decks are the same text as
-   before the vco change.
+The model's tuning and regulator runs took their band sources, start
+and settling time from the vco bench. When the vco bench's band windows
+came to follow each band's period and band 0 moved to 2 ns, the whole
+run of ``.ci/run`` stopped at the model bench at tt: the regulator run
+held two ring edges between the start and its step at 2.5 ns, and the
+tuning windows no longer matched the band changes. The band sources now
+take each band's start time, and the model keeps its own equal segments
+from 1.5 ns with 0.5 ns of settling, so its decks are the same text as
+before the vco change.
