@@ -254,11 +254,12 @@ characterises the blocks at the corner, takes the band, pump code and lock
 vctrl from ``pll_ctrl``'s cold start against that model, and runs the model
 from the transistor run's first phase error and the ring frequency of its
 first cycle, which the pump does not see. The largest difference of the
-two phase errors, edge by edge, was 9.75%, 16.4% and 7.80% of the 100 ps
-step at tt, ss and ff in the last whole run of ``.ci/run`` (row limit 20%).
-The model undershoots further than the transistors (−8.2 against +1.3 ps at
-tt, −20.7 against −9.7 ps at ss), and at tt the transistor loop keeps a
-static error near 1.3 ps that the model, without pump mismatch, lacks.
+two phase errors, edge by edge, was 10.15% and 15.05% of the step at tt
+and ss, and 3.63% at ff in the two-run form's settling run, in the last
+whole run of ``.ci/run`` (commit c467932, row limit 20%). The model
+undershoots further than the transistors (about −10.5 against −0.6 ps at
+tt), and the transistor loop keeps a static error under 1 ps at tt and near 4 ps at ss
+that the model, without pump mismatch, lacks.
 
 Integrated jitter is an estimate from simulated sensitivities and device
 noise, not a measured random jitter. The ring's impulse sensitivity
@@ -299,11 +300,11 @@ The shares at tt are given below, in ps rms.
 ==========
 
 The table below gives the specification's rows at the typical corner, from
-the last whole run of ``.ci/run`` on a clean clone. The loop bench runs the
-whole transistor deck of ``pll_top`` with the duty SAR acting through
-d_cosim, from the band, pump code and vctrl that ``pll_ctrl`` reaches
-against the model characterised in the same bench run. The README gives
-every row at ss and ff.
+the last whole run of ``.ci/run`` on a clean clone (commit c467932). The
+loop bench runs the whole transistor deck of ``pll_top`` with the duty SAR
+acting through d_cosim, from the band, pump code and vctrl that
+``pll_ctrl`` reaches against the model characterised in the same bench run.
+The README gives every row at ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -322,7 +323,7 @@ every row at ss and ff.
      - vco bench, transistors
    * - band_overlap
      - ≥ 3%
-     - 150% (−40 °C), 98.8% (105 °C)
+     - 150.0% (−40 °C), 98.8% (105 °C)
      - vco bench, transistors
    * - ref_spur
      - ≤ −35 dBc
@@ -346,19 +347,19 @@ every row at ss and ff.
      - model bench, model
    * - lock_tt_phase
      - ≤ 10 ps
-     - 1.38 ps
+     - 0.62 ps
      - loop bench, transistors with logic
    * - lock_tt_freq
      - ≤ 100 ppm
-     - 13.3 ppm, on the ring tap's clock
+     - 1.97 ppm, on the ring tap's clock
      - loop bench, transistors with logic
    * - power
      - ≤ 20 mW
-     - 2.13 mW
+     - 2.15 mW
      - loop bench, transistors with logic
    * - model_agreement
      - ≤ 20%
-     - 9.75%
+     - 10.15%
      - loop bench, model against transistors with logic
    * - logic_failures, logic_cases
      - 0, ≥ 8
@@ -524,15 +525,11 @@ the form with the 30 ps bound between the ring's edges (the ss run ended
 
 Every bench prints its own CPU time. The table below gives the CPU seconds
 of one run at a corner on one core. The sign-off benches' figures come
-from the last whole run of ``.ci/run`` on a clean clone, on 8 cores shared
-by its own parallel runs; the others from runs of the benches alone while
-the blocks were designed, on a machine shared by several runs, so they are
-upper bounds. The vco, spur and divider figures come instead from runs of
-each bench alone on its present decks at tt, ss and ff (the vco bench at
-both temperature ends), on the same shared machine. The same deck varied by
-up to 1.7 times in CPU time with the machine's load. Run side by side at tt
-and 105 C, the vco bench's earlier decks took 208 CPU seconds and its
-present ones 137.
+from the last whole run of ``.ci/run`` on a clean clone (commit c467932),
+on 8 cores shared by its own parallel runs. The others come from runs of
+the benches alone on a machine shared with other runs, so they are upper
+bounds. The same deck varied by up to 1.8 times in CPU time with the
+machine's load.
 
 .. list-table::
    :header-rows: 1
@@ -543,31 +540,31 @@ present ones 137.
      - Budget (s)
    * - vco (each temperature)
      - yes
-     - 109 to 174
+     - 136 to 163
      - 270 (both)
    * - spur
      - yes
-     - 185 to 248
+     - 146 to 188
      - 150
    * - divider
      - yes
-     - 86 to 116
+     - 132 to 140
      - 90
    * - refstop
      - yes
-     - 537 (tt), 540 (ss), 639 (ff)
+     - 585 (tt), 513 (ss), 639 (ff)
      - 120
    * - model
      - yes
-     - 379 to 420
+     - 222 to 226
      - 240
    * - loop
      - yes
-     - 1846 (tt), 1363 (ss), 3094 (ff)
+     - 1983 (tt), 1392 (ss), 2672 (ff, two runs)
      - 1080
    * - logic (once)
      - yes
-     - 100
+     - 88
      - 120
    * - reset (once)
      - yes
@@ -590,17 +587,17 @@ present ones 137.
      - about 3300
      -
 
-The refstop figures come from runs of the bench alone, one corner at a
-time, after the window after the stop took a 30 ps bound between the
-ring's fast edges, on the machine loaded by other runs. The bench before
-that change, run alone on the same machine at the same time, took 857
-(tt), 574 (ss) and 893 (ff) CPU seconds, and 831 to 1046 in the last
-whole run of ``.ci/run``.
-
-The last whole run of ``.ci/run``, faults included, took 64 minutes of
-wall time on 8 cores and 236 CPU-minutes, over the 200 that CI may have on
-two cores. The loop and refstop benches are several times over their
-budgets, which stands in ``signoff/pending``.
+In that run the faults took 1129 CPU seconds (divider 354, model 676,
+logic 99), and the benches and faults together 190.7 CPU-minutes, with
+0.35 more for the test step, within the 200 that CI may have on two cores.
+The wall time was 43 minutes on 8 cores, over the 30 aimed at, because the
+loop runs at tt and ff each take over half an hour on one core. The loop
+and refstop benches are still several times over their budgets, which
+stands in ``signoff/pending``. The refstop window after the stop runs at a
+30 ps bound between the ring's fast edges, with breakpoints on each
+predicted edge; before that change the bench took 831 to 1046 CPU seconds
+a corner in a whole run. The vco bench's windows follow each band's period
+since the same run.
 
 8. Open items
 =============
@@ -611,9 +608,10 @@ rows are met in the monitor bench's runs alone at every corner, at 3.5 and
 4.5 GHz and with one mismatch seed at tt, but the bench costs 12 to 16
 CPU-minutes a case and is not in sign-off. The corrector rows over corners
 and mismatch, the ripple row and the logic's flow are not built yet. The
-watchdog count at ff is 5 edges against 8. The whole run's CPU time is over
-the 200 CPU-minutes that CI may have on two cores and its wall time over
-30 minutes on 8 cores. At ff the loop rows come from the two-run form's
-settling run with a behavioural oscillator, and in its locked transistor
-run out loses a few ring edges in its first 2.5 ns, where the devices'
-internal drain nodes start at 0 V under ``uic``.
+watchdog count at ff is 5 edges against 8. The whole run's CPU time is
+within the 200 CPU-minutes that CI may have on two cores (190.7 in the last
+run), but its wall time is 43 minutes on 8 cores, over 30. At ff the loop
+rows come from the two-run form's settling run with a behavioural
+oscillator, and in its locked transistor run out loses 5 ring edges in one
+gap over its first 3.3 ns, where the devices' internal drain nodes start at
+0 V under ``uic``.

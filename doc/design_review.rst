@@ -170,7 +170,10 @@ The findings are listed in the table below.
        vdcc 0.5635 V at tt and 0.5439 V at ss from start to end, out lost
        no ring edge at tt or ss over the run; a 64 to 63 code step moved
        the loop's phase by 0.09 ps at tt (``make codestep``, run before
-       the bus wire). At ff the whole sign-off run gives the figure.
+       the bus wire). In the whole run of ``.ci/run`` on commit c467932
+       out lost no ring edge at tt or ss; at ff the locked run's out lost
+       5 ring edges, all in one gap over its first 3.3 ns, where the
+       devices' internal drain nodes start at 0 V under uic.
    * - R3-2
      - The pump had almost no down current for 25 ns after pump_en rose.
      - high
@@ -246,9 +249,10 @@ The findings are listed in the table below.
      - high
      - a budget a bench, and every bench prints its CPU time.
      - CPU time printed by every bench. In the last whole run of
-       ``.ci/run`` the divider took 2.6 to 2.7 CPU-minutes a corner (was 7
-       to 8), refstop 14 to 17 (was 17 to 20), model 6.3 to 7.0, and the
-       loop 31 (tt, 3 ps), 23 (ss, 4.7 ps) and 52 (ff, 2 ps) with
-       its model part; the monitor bench is out of sign-off at 9 to 12 a
-       case. The whole run took 236 CPU-minutes, still over 200, listed
-       as ci_cpu_budget.
+       ``.ci/run`` (commit c467932) the benches and faults printed 190.7
+       CPU-minutes, within 200: vco 2.3 to 2.7 a temperature, spur 2.4 to
+       3.1, divider 2.2 to 2.3, refstop 8.6 to 10.7, model 3.7 to 3.8, and
+       the loop 33.0 (tt, 3 ps), 23.2 (ss, 4.7 ps) and 44.5 (ff, two runs
+       at 2 ps) with its model part; the faults took 18.8. The monitor
+       bench is out of sign-off at 12 to 16 a case. The wall time was 43
+       minutes on 8 cores, over 30, listed as ci_cpu_budget.

@@ -49,25 +49,25 @@ otherwise. Rows that are not met or not built yet are listed in
 |---|---|---|---|---|---|
 | range_low (−40 / 105 °C) | ≤ 3.5 GHz | 0.56 / 1.25 | 0.36 / 0.82 | 0.87 / 1.89 | transistors, vco bench |
 | range_high (−40 / 105 °C) | ≥ 4.5 GHz | 8.70 / 7.79 | 5.72 / 5.27 | 12.51 / 10.99 | transistors, vco bench |
-| band_overlap (−40 / 105 °C) | ≥ 3% | 150 / 98.8 | 148.6 / 97.3 | 150 / 99.4 | transistors, vco bench |
+| band_overlap (−40 / 105 °C) | ≥ 3% | 150.0 / 98.8 | 148.6 / 97.2 | 150.0 / 99.5 | transistors, vco bench |
 | ref_spur | ≤ −35 dBc | −82.6 | −76.5 | −80.3 | transistors, spur bench |
 | cold_start | ≤ 4 µs | 2.46 | 2.56 | 2.41 | model, model bench with pll_ctrl in Icarus |
-| jitter (estimate) | ≤ 5 ps | 2.48 | 2.74 | 2.26 | model, model bench (stretch 3.5 ps at tt, met) |
+| jitter (estimate) | ≤ 5 ps | 2.48 | 2.74 | 2.25 | model, model bench (stretch 3.5 ps at tt, met) |
 | bandwidth_min | ≥ 8 MHz | 14.8 | 15.1 | 13.3 | model, model bench |
 | bandwidth_max | ≤ 25 MHz | 16.3 | 17.3 | 14.7 | model, model bench |
 | phase_margin | ≥ 50° | 62.5 | 60.3 | 60.5 | model, model bench |
-| lock_tt_phase, lock_phase | ≤ 10 ps | 1.38 | 1.70 (26 cycles, bench alone) | 2.20 | transistors with logic, loop bench (tt 3 ps, ss 4.7 ps, ff 2 ps bound) |
-| lock_tt_freq, lock_freq | ≤ 100 ppm | 13.3 | 56.9 (26 cycles, bench alone; 100.7 over 20 in the CI run) | 71.5 | transistors with logic, loop bench, on the ring tap's clock |
-| power | ≤ 20 mW | 2.13 | | | transistors with logic, loop bench |
-| model_agreement | ≤ 20% | 9.75 | 16.4 | 7.80 | model against transistors with logic, loop bench |
+| lock_tt_phase, lock_phase | ≤ 10 ps | 0.62 | 4.01 | 2.71 (settling run) | transistors with logic, loop bench (tt 3 ps, ss 4.7 ps bound); at ff the two-run form's settling run, behavioural ring and divider around the detector, pump, filter and bias on transistors |
+| lock_tt_freq, lock_freq | ≤ 100 ppm | 1.97 | 25.6 | 37.9 (settling run) | as above, on the ring tap's clock |
+| power | ≤ 20 mW | 2.15 | (1.93) | (2.66, locked run) | transistors with logic, loop bench; judged at tt only |
+| model_agreement | ≤ 20% | 10.15 | 15.05 | 3.63 (settling run) | model against the loop bench's run at the corner |
 | duty_low, duty_high | 48 to 52% | 49.72 and 49.97 | | | transistors with logic, `benches/dcc.py` before edge_bias, nominal devices (not in sign-off) |
-| monitor rows | 0 reversals, 0.3 to 1.5% | 0, 0.20 to 0.71 (4.5 GHz) | 1, up to 0.71 (3.5 GHz); 3, −1.25 to 1.78 (4.5 GHz) | 0, 0.42 to 0.77 (3.5 GHz) | transistors with logic, `benches/monitor.py` a case at a time at three periods a code (not in sign-off) |
+| monitor rows | 0 reversals, 0.3 to 1.5% | 0, 0.437 to 0.741 (0.622 to 0.848 with seed 1) | 0, 0.336 to 0.674 | 0, 0.382 to 0.842 | transistors with logic, `benches/monitor.py` run alone a case at a time at 3.5 and 4.5 GHz (not in sign-off for its cost) |
 | ripple_jitter | ≤ 5 ps | not built | | | |
 | logic_failures, logic_cases | 0, ≥ 8 | 0 of 22 | | | logic bench, cocotb and Icarus with the model |
 | reset_unknowns, reset_outputs | 0, ≥ 20 | 0 of 39 | | | reset test in Icarus |
 | flow rows | | not built | | | |
 | divider_count (own) | 0 | 0 | 0 | 0 | transistors, divider bench |
-| refstop_watchdog (own) | ≥ 8 edges | 9 | 13 | 5 (unmet) | transistors, refstop bench |
+| refstop_watchdog (own) | ≥ 8 edges | 9 | 10 | 5 (unmet) | transistors, refstop bench |
 
 The loop bench first characterises the blocks at the corner as the model
 bench does, and runs `pll_ctrl` against the model from reset to ready at
@@ -79,7 +79,10 @@ settling run. vctrl is moved by the settled ring's frequency error, and
 again by the secant of a probe that times the ring tap's clock, so the run
 is a phase step of about 90 ps at the detector with little frequency error.
 At tt (18 reference cycles, 3 ps bound) and ss (20 cycles, 4.7 ps) the
-whole transistor deck with logic runs from that step. At ff the whole run
+whole transistor deck with logic runs from that step (33 and 23
+CPU-minutes in the last whole run; tt stays a whole run, although it is
+a little over 30 minutes, because it holds the typical corner's own lock
+rows). At ff the whole run
 took 52 CPU-minutes at its 2 ps bound, over the 30 minutes a corner after
 which the specification's two-run form serves: a settling run of 40 cycles
 with the ring, its regulator and the divider behavioural, fitted to the
@@ -135,14 +138,16 @@ kept in the locked `signoff/pll.limits.toml`. Only a last line of
 `SIGNOFF PASS` is signed off. Until every row is met, the run ends in
 `SIGNOFF OPEN`, with each open item in `signoff/pending` and its reason.
 
-The last whole run of `.ci/run` on a clean clone (commit 5e2a842, with an
-empty HOME) took 64 minutes of wall time on 8 cores and 236 CPU-minutes,
-faults included, over the 200 that CI may have on two cores; the loop bench
-alone took 105 of them. It ended in SIGNOFF FAIL only on lock_freq at ss
-(100.7 ppm against 100 over 20 cycles); every other failed row was already
-listed in `signoff/pending`, and the three faults were caught. The final
-commit runs ss over 26 cycles (56.9 ppm in the bench run alone) and
-updates the documents; it was not run whole.
+The last whole run of `.ci/run` on a clean clone (commit c467932, with an
+empty HOME) ended in `SIGNOFF OPEN` with exit 0, after 43 minutes of wall
+time on 8 cores. Its benches and faults printed 190.7 CPU-minutes in all
+(benches 171.9, faults 18.8) and the test step took 0.35 more, within the
+200 that CI may have on two cores; the loop bench alone took 100.8 of them
+(tt 33.0, ss 23.2, ff 44.5). The wall time is over the 30 minutes aimed at
+on 8 cores, because the tt and ff loop runs each take over half an hour on
+one core; that stands in `signoff/pending` as ci_cpu_budget. Every row of
+the results table marked as a sign-off figure comes from that run, and the
+three faults were caught.
 
 ## Documents
 
