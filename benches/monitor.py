@@ -362,14 +362,15 @@ def run_case(context, tag, case, vvp, step=STEP, hold=HOLD):
     clock = context.folder / f"{BENCH}_{tag}" / "step_clock.txt"
     clock.parent.mkdir(parents=True, exist_ok=True)
     clock.write_text(logic_clock(frequency, hold))
-    control = (f"save {' '.join(f'v({name})' for name in VECTORS + HELD)}\n"
+    saved = " ".join(f"v({name})" for name in VECTORS + HELD)
+    control = (f"save {saved}\n"
                "run\n"
                "rusage all\n"
                "let stop_time = time[length(time) - 1]\n"
                "echo \"sim_stop = $&stop_time\"\n"
                "let points = length(time)\n"
                "echo \"time_points = $&points\"\n"
-               f"wrdata waves.txt {' '.join(f'v({name})' for name in VECTORS + HELD)}")
+               f"wrdata waves.txt {saved}")
     figures, folder = spice.run(context, f"{BENCH}_{tag}", deck(frequency, duty, vvp, clock, levels, step, hold),
                                 control, expect=["sim_stop", "time_points"], timeout=7200)
     log = (folder / "run.log").read_text()

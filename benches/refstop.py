@@ -443,7 +443,7 @@ def loop_run(context, band, level, edges, levels):
                                           marks)
     time = np.concatenate([time, start + late_time])
     waves = [np.concatenate([wave, late_wave]) for wave, late_wave in zip(waves, late_waves)]
-    return time, waves[:5]
+    return time, waves[:len(signals) - len(FAST_SIGNALS)]
 
 
 def edge_marks(time, clock, taps, level, after, now, stop):
@@ -474,7 +474,10 @@ def edge_marks(time, clock, taps, level, after, now, stop):
             if (abs(edges[-2] + edges_ahead(edges[:-1], 1)[0] - edges[-1]) > PREDICTION_ERROR
                     or abs(growth) > GROWTH_MOST * period):
                 return None
-            offsets = EDGE_MARKS if index else CLOCK_MARKS + RISE_MARKS if edge == "rise" else FALL_MARKS + CLOCK_MARKS
+            if index:
+                offsets = EDGE_MARKS
+            else:
+                offsets = CLOCK_MARKS + RISE_MARKS if edge == "rise" else FALL_MARKS + CLOCK_MARKS
             ahead = edges_ahead(edges, EDGE_PERIODS + 2)
             marks.append((edges[-1] + ahead[:, None] + np.asarray(offsets)[None, :]).ravel())
     marks = np.sort(np.concatenate(marks))

@@ -71,11 +71,11 @@ def tuning_level(context, index):
     segment = TUNING_SEGMENTS[index]
     begins = RING_START + segment * np.arange(BANDS)
     stop = RING_START + BANDS * segment
+    body = vco.ring_body(f"Vc vctrl 0 dc {level:.6g}\n", vco.band_sources(context.vdd, begins))
     for factor in TUNING_FACTORS:
         control = (f"tran {factor * TUNING_STEPS[index]:.4g} {stop + 0.213e-9:.6g}\n"
                    f"wrdata tuning{index}.txt v(ckdiv)\n")
         try:
-            body = vco.ring_body(f"Vc vctrl 0 dc {level:.6g}\n", vco.band_sources(context.vdd, begins))
             _, folder = spice.run(context, f"tuning{index}", body, control)
             break
         except spice.SpiceError as error:

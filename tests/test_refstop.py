@@ -216,6 +216,11 @@ def test_continued_run_passes_other_failures_on(monkeypatch):
         refstop.continued_run(None, lambda elapsed: "", {"n1": 0.0}, 50e-9, ["v(n1)"])
 
 
+def stopped_after_a_nanosecond(context, name, signals, nodes):
+    time = np.linspace(0, 1e-9, 3)
+    return time, [time], {"n1": 0.2}
+
+
 def test_continued_run_raises_the_bound_one_step_after_a_span_that_held(monkeypatch):
     # 6 and 5 ps stop after 1 ns, 4 ps holds
     calls = []
@@ -227,12 +232,8 @@ def test_continued_run_raises_the_bound_one_step_after_a_span_that_held(monkeypa
         time = np.linspace(0, stop, 5)
         return time, [time], {"n1": 0.1}
 
-    def stopped_run(context, name, signals, nodes):
-        time = np.linspace(0, 1e-9, 3)
-        return time, [time], {"n1": 0.2}
-
     monkeypatch.setattr(refstop, "simulate", simulate)
-    monkeypatch.setattr(refstop, "stopped_run", stopped_run)
+    monkeypatch.setattr(refstop, "stopped_run", stopped_after_a_nanosecond)
     time, _ = refstop.continued_run(None, lambda elapsed: "", {"n1": 0.0}, 60e-9, ["v(n1)"])
     assert calls[:6] == ["6p", "5p", "4p", "5p", "4p", "5p"]
     assert time[-1] == pytest.approx(60e-9)
@@ -521,10 +522,6 @@ def test_continued_run_takes_the_edge_bound_with_marks_and_falls_back_after_a_st
         time = np.linspace(0, stop, 5)
         return time, [time], {"n1": 0.1}
 
-    def stopped_run(context, name, signals, nodes):
-        time = np.linspace(0, 1e-9, 3)
-        return time, [time], {"n1": 0.2}
-
     def marks(time, waves):
         now = time[-1] if time.size else 0.0
         return None if now < 5e-9 else (np.array([now + 1e-9]), now + 10e-9)
@@ -534,7 +531,7 @@ def test_continued_run_takes_the_edge_bound_with_marks_and_falls_back_after_a_st
         return ""
 
     monkeypatch.setattr(refstop, "simulate", simulate)
-    monkeypatch.setattr(refstop, "stopped_run", stopped_run)
+    monkeypatch.setattr(refstop, "stopped_run", stopped_after_a_nanosecond)
     def plan(time, waves):
         now = time[-1] if time.size else 0.0
         return None if now >= 30e-9 else now + 5e-9
