@@ -334,3 +334,16 @@ Larger bounds at tt
    17349), and its first divided edge came 1.5 ps later (3.48464 against
    3.48312 ns). A 1.5 ps shift is a quarter of the ps-level lock figures,
    so tt keeps its 3 ps bound.
+
+Duty trim pair moving through the loop runs (open)
+   In the whole run of ``.ci/run`` on c467932 the loop runs' vreg, vdcc,
+   vref_dcc and vctrl stayed within 12, 2, 0.6 and 8 mV over each run, but
+   the duty pump's trim pair (vdp, vdn), which the loop deck starts at its
+   common mode with no difference, moved apart through the whole run: at
+   tt from 0.295 V each to 0.409 and 0.217 V at the end, at ss to 0.370
+   and 0.225 V, and at ff, in the locked run, vdn rose to 0.66 V and vdp
+   fell to 0.05 V over the first 5 ns, where out lost its 5 edges, before
+   both came back to 0.379 and 0.269 V. The trim pair was still moving at
+   the end of every run, so the corrector's fast path had not settled while
+   the lock and duty figures were taken. It is listed in signoff/pending as
+   loop_trim_start until the pair starts from a settled level.
