@@ -590,6 +590,9 @@ machine's load.
 In that run the faults took 1129 CPU seconds (divider 354, model 676,
 logic 99), and the benches and faults together 190.7 CPU-minutes, with
 0.35 more for the test step, within the 200 that CI may have on two cores.
+A second whole run on d051698 printed 200.6 CPU-minutes (faults 26.0), as
+every deck took more CPU on a busier machine, so the whole run sits at the
+limit.
 The wall time was 43 minutes on 8 cores, over the 30 aimed at, because the
 loop runs at tt and ff each take over half an hour on one core. The loop
 and refstop benches are still several times over their budgets, which
@@ -608,9 +611,9 @@ rows are met in the monitor bench's runs alone at every corner, at 3.5 and
 4.5 GHz and with one mismatch seed at tt, but the bench costs 12 to 16
 CPU-minutes a case and is not in sign-off. The corrector rows over corners
 and mismatch, the ripple row and the logic's flow are not built yet. The
-watchdog count at ff is 5 edges against 8. The whole run's CPU time is
-within the 200 CPU-minutes that CI may have on two cores (190.7 in the last
-run), but its wall time is 43 minutes on 8 cores, over 30. At ff the loop
+watchdog count at ff is 5 edges against 8. The whole run's CPU time is at
+the 200 CPU-minutes that CI may have on two cores (190.7 and 200.6 in the
+last two runs), and its wall time 43 and 46 minutes on 8 cores, over 30. At ff the loop
 rows come from the two-run form's settling run with a behavioural
 oscillator, and in its locked transistor run out loses 5 ring edges in one
 gap over its first 3.3 ns, where the devices' internal drain nodes start at

@@ -253,6 +253,7 @@ The findings are listed in the table below.
        CPU-minutes, within 200: vco 2.3 to 2.7 a temperature, spur 2.4 to
        3.1, divider 2.2 to 2.3, refstop 8.6 to 10.7, model 3.7 to 3.8, and
        the loop 33.0 (tt, 3 ps), 23.2 (ss, 4.7 ps) and 44.5 (ff, two runs
-       at 2 ps) with its model part; the faults took 18.8. The monitor
+       at 2 ps) with its model part; the faults took 18.8. A second run
+       on d051698 printed 200.6 (faults 26.0) on a busier machine. The monitor
        bench is out of sign-off at 12 to 16 a case. The wall time was 43
        minutes on 8 cores, over 30, listed as ci_cpu_budget.

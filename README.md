@@ -147,7 +147,13 @@ time on 8 cores. Its benches and faults printed 190.7 CPU-minutes in all
 on 8 cores, because the tt and ff loop runs each take over half an hour on
 one core; that stands in `signoff/pending` as ci_cpu_budget. Every row of
 the results table marked as a sign-off figure comes from that run, and the
-three faults were caught.
+three faults were caught. A second whole run on a clean clone of d051698
+(documents, behaviour-keeping read-through mends and one pending row
+later) ended the same way with the same loop and refstop figures, after
+46 minutes, but its benches and faults printed 200.6 CPU-minutes (benches
+174.6, faults 26.0), as every deck took more CPU on the busier machine. So
+the whole run sits at 191 to 201 CPU-minutes, at the limit rather than
+within it with margin.
 
 ## Documents
 
