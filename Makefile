@@ -39,7 +39,7 @@ blocks: rtl
 	$(PYTHON) benches/duty_sense.py --corner $(CORNER)
 	$(PYTHON) benches/cosim_check.py --corner $(CORNER)
 
-# code-to-duty transfer, not yet in sign-off for its cost
+# code-to-duty transfer, as in sign-off
 monitor: rtl
 	$(PYTHON) benches/monitor.py --corner $(CORNER)
 

@@ -130,6 +130,7 @@ def main():
     except spice.SpiceError as error:
         sys.exit(f"cosim_check: {error}")
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures.update(spice.usage_totals())
     spice.emit("cosim", figures)
 
 

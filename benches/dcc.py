@@ -227,6 +227,7 @@ def main():
     figures = summary(results, tags) if not failures else {}
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures.update(spice.usage_totals())
     spice.emit(BENCH, figures)
     if failures:
         raise BenchError("; ".join(failures))

@@ -181,6 +181,7 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures.update(spice.usage_totals())
     spice.emit(BENCH, figures)
 
 

@@ -296,6 +296,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     context = spice.Context(corner=None if os.environ.get("SIGNOFF_HEADER") else args.corner)
+    spice.background()
 
     try:
         fmax, state = ring_frequency(context)
@@ -312,6 +313,7 @@ def main():
         "fmax_ghz_tested": fmax / 1e9,
         "div64_errors": div64_errors,
         "cpu_s": usage.ru_utime + usage.ru_stime,
+        **spice.usage_totals(),
     })
     return 0
 

@@ -381,6 +381,7 @@ def main():
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figures["cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)
+    figures.update(spice.usage_totals())
     spice.emit(BENCH, figures)
     if failures:
         raise BenchError("; ".join(failures))

@@ -290,6 +290,7 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    figures.update(spice.usage_totals())
     figures, missing = finite(figures)
     spice.emit(BENCH, figures)
     if missing:

@@ -754,6 +754,7 @@ def main():
         figures = two_runs(context, parameters, preset, cycles, model_cpu)
         figures["step_ps"] = STEP * 1e12
         figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time_module.process_time()
+        figures.update(spice.usage_totals())
         spice.emit("loop: locked run, the whole deck on transistors with logic, started in lock "
                    f"with a {LOCKED_STEP * 1e12:g} ps phase error over {LOCKED_CYCLES} reference cycles", figures)
         return
@@ -769,6 +770,7 @@ def main():
     figures["step_ps"] = STEP * 1e12
     figures.update(agreement(parameters, start, errors, drift_frequency(errors)))
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time_module.process_time()
+    figures.update(spice.usage_totals())
     spice.emit("loop", figures)
     if not args.code_step:
         return
@@ -783,6 +785,7 @@ def main():
     stepped = dict(zip(VECTORS + CURRENTS, step_waves))
     figures = code_step_effect(time, named, step_time_axis, stepped, step_time, step_stop, context.vdd)
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures.update(spice.usage_totals())
     spice.emit("loop code step", figures)
 
 

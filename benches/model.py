@@ -70,6 +70,7 @@ def main():
     parser.add_argument("--corner", default=None)
     args = parser.parse_args()
     context = spice.Context(corner=args.corner)
+    spice.background()
 
     parameters, details = characterise.characterise(context)
     characterised = cpu_seconds()
@@ -115,6 +116,7 @@ def main():
     results["cold_start_cpu_s"] = started - characterised
     results["jitter_cpu_s"] = cpu_seconds() - started
     results["cpu_s"] = cpu_seconds()
+    results.update(spice.usage_totals())
     print(f"# jitter: {jitter.NOTE}")
     spice.emit(BENCH, results)
     return 0

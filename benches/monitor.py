@@ -42,7 +42,6 @@ BURST_GAP    = 10e-12
 SKIP_GAP     = 40e-12
 EVENT_LEAD   = 100e-12
 LOAD_R       = 900
-WORKERS      = 2
 BITS         = ("c0", "c1", "c2", "c3", "c4", "c5", "c6")
 VECTORS      = ("in", "out", "ckconv", "xedge.ckr", "vdcc", "xeb.g", "ibr", "vdp") + BITS
 HELD         = tuple(f"xedge.r{bit}" for bit in range(7))
@@ -395,13 +394,14 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--cases", default=None, help="comma-separated case tags")
     parser.add_argument("--seeds", default=None, help="comma-separated mismatch seeds, run at tt")
-    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--workers", type=int, default=None, help="cases run side by side, all by default")
     parser.add_argument("--step", type=float, default=STEP, help="time step bound in s")
     parser.add_argument("--hold", type=int, default=HOLD, help="clock periods a judged code, for comparison runs")
     parser.add_argument("--folder", default=None, help="run folder outside sign-off")
     args = parser.parse_args()
 
     context = spice.Context(corner=args.corner, folder=args.folder)
+    spice.background()
     cases = dict(CASES)
     tags = list(DEFAULT) if args.cases is None else [tag for tag in args.cases.split(",") if tag]
     if context.corner == "tt" or args.seeds is not None:
@@ -416,7 +416,10 @@ def main():
 
     vvp = build_logic(context.folder / f"{BENCH}_rtl")
     results, failures = {}, []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.workers, 2)) as pool:
+    workers = len(tags) if args.workers is None else args.workers
+    if workers < 1:
+        raise BenchError(f"{workers} workers cannot run a case")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {pool.submit(run_case, context, tag, cases[tag], vvp, args.step, args.hold): tag for tag in tags}
         for job in concurrent.futures.as_completed(jobs):
             tag = jobs[job]
@@ -437,6 +440,7 @@ def main():
         figures["walk_breaks"] = sum(results[tag]["walk_breaks"] for tag in tags)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures.update(spice.usage_totals())
     spice.emit(BENCH, figures)
     if failures:
         raise BenchError("; ".join(failures))

@@ -108,6 +108,7 @@ def main():
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     results["cpu_s"] = usage.ru_utime + usage.ru_stime
+    results.update(spice.usage_totals())
     spice.emit(BENCH, results)
     return 0
 

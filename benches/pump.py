@@ -432,6 +432,7 @@ def main():
     result["lockwin_power_uw"] = max(up_power["win"], dn_power["win"]) * 1e6
     result["pfd_power_uw"] = max(up_power["pfd"], dn_power["pfd"]) * 1e6
     result["cpu_s"] = child_cpu() + time.process_time()
+    result.update(spice.usage_totals())
     spice.emit(BENCH, result)
 
 

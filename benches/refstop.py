@@ -631,6 +631,7 @@ def main():
     parser.add_argument("--folder", default=None, help="run folder outside sign-off")
     args = parser.parse_args()
     context = spice.Context(corner=args.corner, temp=args.temp, folder=args.folder)
+    spice.background()
     vdd = context.vdd
     try:
         band, band_frequencies = choose_band(context)
@@ -678,6 +679,7 @@ def main():
         print(f"{BENCH}: {error}", file=sys.stderr)
         return 1
     results["cpu_s"] = child_cpu()
+    results.update(spice.usage_totals())
     spice.emit(BENCH, results)
     return 0
 

@@ -260,6 +260,7 @@ def main():
             print(f"{key.replace('_', ' ')}: {results[f'{key}_ps']:.3f} ps against a share of {limit} ps", file=sys.stderr)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     results["cpu_s"] = usage.ru_utime + usage.ru_stime
+    results.update(spice.usage_totals())
     spice.emit(BENCH, results)
     return 1 if failed else 0
 

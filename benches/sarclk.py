@@ -181,6 +181,7 @@ def main():
         "out_missing_pulses": missing,
         "out_runt_pulses": runts,
         "cpu_s": usage.ru_utime + usage.ru_stime,
+        **spice.usage_totals(),
     })
     return 0
 

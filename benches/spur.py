@@ -223,6 +223,7 @@ def main():
     parser.add_argument("--band", type=int, default=8)
     args = parser.parse_args()
     context = spice.Context(corner=args.corner)
+    spice.background()
     vdd = context.vdd
 
     missing = [cell for cell in RING_CELLS if cell not in defined_cells(context.netlist)]
@@ -253,6 +254,7 @@ def main():
         "vctrl_ripple_uv": amplitude * 1e6,
         "ref_spur_dbc": spur_dbc(kvco, amplitude),
         "cpu_s": child_cpu() + time.process_time(),
+        **spice.usage_totals(),
     })
 
 

@@ -189,6 +189,7 @@ def main():
     parser.add_argument("--temp", type=float, default=None)
     args = parser.parse_args()
     context = spice.Context(corner=args.corner, temp=args.temp)
+    spice.background()
     levels = control_levels(context.vdd)
     try:
         frequency, power = tuning_curves(context)
@@ -214,6 +215,7 @@ def main():
         print(f"band {band:2d} GHz at vctrl {' '.join(f'{v:.3f}' for v in levels)}: {curve}", file=sys.stderr)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     results["cpu_s"] = usage.ru_utime + usage.ru_stime
+    results.update(spice.usage_totals())
     spice.emit(BENCH, results)
     return 0
 

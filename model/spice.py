@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -20,10 +21,48 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 PARAMETERS = ("rspread", "cspread", "cwire")
 DONE_MARK = "run_finished_marker"
+USAGE_LINES = (("time_points", "Transient timepoints"), ("newton_iterations", "Total iterations"))
+BACKGROUND_NICE = 10
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+# run totals of this process
+# Benches run decks from several threads, so the totals sit behind a lock.
+_usage = {"spice_runs": 0, "time_points": 0, "newton_iterations": 0}
+_usage_lock = threading.Lock()
+
+
+def usage(log, name="run"):
+    """Time points and Newton iterations of one run, from the last lines of
+    ngspice's rusage that name them; a log without them is refused."""
+    counts = {}
+    for key, label in USAGE_LINES:
+        found = re.findall(rf"(?m)^{label} = ([0-9]+)\s*$", log)
+        if not found:
+            raise SpiceError(f"{name}: ngspice printed no '{label}'")
+        counts[key] = int(found[-1])
+    return counts
+
+
+def background():
+    """Lower this bench's scheduling priority and that of its simulations.
+
+    The sign-off starts more simulations than the machine has cores, and the
+    loop runs, the longest of the whole run, set its length. Every other
+    bench gives way to them, so they keep a core each and finish as they
+    would alone.
+    """
+    os.nice(BACKGROUND_NICE)
+
+
+def usage_totals():
+    """Runs, time points and Newton iterations of every deck that this
+    process has run so far."""
+    with _usage_lock:
+        return dict(_usage)
 
 
 def pdk_root():
@@ -119,7 +158,7 @@ def run(context, name, body, control, timeout=3600, expect=()):
     folder.mkdir(parents=True, exist_ok=True)
     context.write_spiceinit(folder)
     deck = (f"* {name}\n{context.header}\n{context.netlist}\n{body}\n"
-            f".control\nset noaskquit\n{control}\necho {DONE_MARK}\nquit\n.endc\n.end\n")
+            f".control\nset noaskquit\n{control}\nrusage all\necho {DONE_MARK}\nquit\n.endc\n.end\n")
     (folder / "deck.sp").write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
@@ -135,6 +174,11 @@ def run(context, name, body, control, timeout=3600, expect=()):
         if bad in log:
             line = next(l for l in log.splitlines() if bad in l)
             raise SpiceError(f"{name}: ngspice reported '{line.strip()}'")
+    counts = usage(result.stdout, name)
+    with _usage_lock:
+        _usage["spice_runs"] += 1
+        for key, value in counts.items():
+            _usage[key] += value
     figures = parse_figures(result.stdout)
     missing = [key for key in expect if key not in figures]
     if missing:

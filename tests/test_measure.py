@@ -279,3 +279,29 @@ def test_parse_figures():
     assert figures["bias.ib_cp_ua"] == pytest.approx(10.2)
     assert figures["x"] == pytest.approx(1e-3)
     assert "bad" not in figures
+
+
+RUSAGE = """Total iterations = 10074
+Transient iterations = 10068
+Transient timepoints = 5035
+Accepted timepoints = 5035
+Transient iterations for the last time point = 0
+"""
+
+
+def test_usage_reads_points_and_iterations():
+    assert spice.usage(RUSAGE) == {"time_points": 5035, "newton_iterations": 10074}
+
+
+def test_usage_takes_the_last_report():
+    later = RUSAGE.replace("5035", "7000").replace("10074", "20000")
+    assert spice.usage(RUSAGE + later) == {"time_points": 7000, "newton_iterations": 20000}
+
+
+def test_usage_refuses_a_log_without_them():
+    with pytest.raises(SpiceError):
+        spice.usage("")
+    with pytest.raises(SpiceError):
+        spice.usage("Total iterations = 12\n")
+    with pytest.raises(SpiceError):
+        spice.usage("Total iterations = many\nTransient timepoints = 3\n")
