@@ -300,7 +300,7 @@ The shares at tt are given below, in ps rms.
 ==========
 
 The table below gives the specification's rows at the typical corner, from
-the last whole run of ``.ci/run`` on a clean clone (commit c467932). The
+the last whole run of ``.ci/run`` on a clean clone (commit 5b29f05). The
 loop bench runs the whole transistor deck of ``pll_top`` with the duty SAR
 acting through d_cosim, from the band, pump code and vctrl that
 ``pll_ctrl`` reaches against the model characterised in the same bench run.
@@ -361,6 +361,10 @@ The README gives every row at ss and ff.
      - ≤ 20%
      - 10.15%
      - loop bench, model against transistors with logic
+   * - monitor_reversals, monitor_step_min, monitor_step_max
+     - 0, 0.3 to 1.5%
+     - 0, 0.408 to 0.748%
+     - monitor bench, transistors with logic
    * - logic_failures, logic_cases
      - 0, ≥ 8
      - 0 of 22
@@ -504,32 +508,40 @@ blocks were designed. The duty and ripple benches used 10 µA sinks and a
 
 The ripple_paths figures were taken before the regulator gained its floor.
 The dcc cases ran with the bias block and reg_dcc, at nominal devices only,
-before edge_bias went in. The monitor figures come from
-``benches/monitor.py`` run alone outside sign-off, one case a run, on the
-array with gate drivers after the code latches, switched-net wire in
-proportion to each capacitor and the code hold register (transistors with
+before edge_bias went in. The monitor figures come from the monitor bench in
+the last whole run (commit 5b29f05). At tt and ss its nominal cases gave the
+same figures to six digits as the bench run alone on the same day. The bench
+runs the array with gate drivers after the code latches, switched-net wire
+in proportion to each capacitor and the code hold register (transistors with
 the duty SAR in d_cosim). Each code was held three periods through the SAR's
 override, with its logic clock from an event source, at the 2 ps bound and
-50% input. No case gave a reversal. At tt a run with mismatch seed 1 at 4
-GHz gave steps of 0.622 to 0.848% over codes 47 to 89. Against the same
+50% input. No case gave a reversal. At tt the case with mismatch seed 1 at 4
+GHz gave steps of 0.408 to 0.748% over codes 35 to 98. Its offsets are drawn
+device by device over the netlist that the run gets, which in sign-off holds
+the bench's own cells alone, so it is another die than the seed 1 of the
+bench run outside sign-off on every circuit (0.622 to 0.848% over codes 47
+to 89, run again on the same day with the same figures). Against the same
 bench with the logic clock as a PWL source, the duties of a case moved by up
-to 0.11% (tt, 4.5 GHz), mostly by a common offset, and the steps by up
-to 0.07% at ss and 4.5 GHz, where the code bus also changed 1 ps earlier
+to 0.11% (tt, 4.5 GHz), mostly by a common offset, and the steps by up to
+0.07% at ss and 4.5 GHz, where the code bus also changed 1 ps earlier
 against the code register's edge. The refstop figures come from the refstop
-bench run alone, whose run now ends at the tenth counted fbclk edge, in
-the form with the 30 ps bound between the ring's edges (the ss run ended
-197.9 ns after the stop).
+bench run alone, whose run now ends at the tenth counted fbclk edge, in the
+form with the 30 ps bound between the ring's edges (the ss run ended 197.9
+ns after the stop).
 
 7. Bench CPU time
 =================
 
-Every bench prints its own CPU time. The table below gives the CPU seconds
-of one run at a corner on one core. The sign-off benches' figures come
-from the last whole run of ``.ci/run`` on a clean clone (commit c467932),
-on 8 cores shared by its own parallel runs. The others come from runs of
-the benches alone on a machine shared with other runs, so they are upper
-bounds. The same deck varied by up to 1.8 times in CPU time with the
-machine's load.
+Every bench prints its own CPU time, and each bench that runs ngspice also
+prints the time points and Newton iterations of all its runs, read from
+ngspice's ``rusage``. The table below gives the CPU seconds and time points
+of one run at a corner on one core, against the budget a corner of the
+plan. The sign-off benches' figures come from the last whole run of
+``.ci/run`` on a clean clone (commit 5b29f05), on 8 cores shared by its own
+parallel runs. The others come from runs of the benches alone in earlier
+work, on a machine shared with other runs. CPU seconds are not a stable
+measure: the loop bench at tt took 1446 CPU-seconds run alone on the same
+machine on the same day and 931 in the whole run, with the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -537,84 +549,95 @@ machine's load.
    * - Bench
      - In sign-off
      - CPU a corner (s)
+     - Time points a corner
      - Budget (s)
    * - vco (each temperature)
      - yes
-     - 136 to 163
-     - 270 (both)
+     - 74 to 98
+     - 60 939 to 66 653
+     - 180 (both)
    * - spur
      - yes
-     - 146 to 188
-     - 150
+     - 124 to 147
+     - 23 508 to 23 518
+     - 180
    * - divider
      - yes
-     - 132 to 140
-     - 90
+     - 55 to 62
+     - 12 121 to 12 295
+     - 180
    * - refstop
      - yes
-     - 585 (tt), 513 (ss), 639 (ff)
-     - 120
+     - 231 (tt), 199 (ss), 224 (ff)
+     - 40 589 to 48 364
+     - 180
    * - model
      - yes
-     - 222 to 226
-     - 240
+     - 162 to 182
+     - 86 876 to 92 305
+     - 180
    * - loop
      - yes
-     - 1983 (tt), 1392 (ss), 2672 (ff, two runs)
-     - 1080
+     - 931 (tt), 702 (ss), 1157 (ff, two runs)
+     - 84 203, 74 139, 155 964
+     - 1500
+   * - monitor
+     - yes
+     - 1250 (tt, three cases), 758 (ss), 824 (ff)
+     - 138 550, 92 667, 94 434
+     - 720
    * - logic (once)
      - yes
-     - 88
-     - 120
+     - 26
+     - no ngspice run
+     - 60
    * - reset (once)
      - yes
-     - 0.3
+     - 0.2
+     - no ngspice run
      - 60
-   * - monitor (one case, three periods a code)
-     - no
-     - 742 to 972 a case
-     - 120 (all cases)
    * - pump
      - no
      - 248 to 262
+     - not recorded
      -
    * - duty_sense
      - no
      - 372 to 504
+     - not recorded
      -
    * - dcc (one case)
      - no
      - about 3300
+     - not recorded
      -
 
-In that run the faults took 1129 CPU seconds (divider 354, model 676,
-logic 99), and the benches and faults together 190.7 CPU-minutes, with
-0.35 more for the test step, within the 200 that CI may have on two cores.
-A second whole run on d051698 printed 200.6 CPU-minutes (faults 26.0), as
-every deck took more CPU on a busier machine, so the whole run sits at the
-limit.
-The wall time was 43 minutes on 8 cores, over the 30 aimed at, because the
-loop runs at tt and ff each take over half an hour on one core. The loop
-and refstop benches are still several times over their budgets, which
-stands in ``signoff/pending``. The refstop window after the stop runs at a
-30 ps bound between the ring's fast edges, with breakpoints on each
-predicted edge; before that change the bench took 831 to 1046 CPU seconds
-a corner in a whole run. The vco bench's windows follow each band's period
-since the same run.
+In that run the faults took 495 CPU seconds (divider 149, model 313, logic
+33), the benches 132.0 CPU-minutes and the test step about 0.3, and the
+whole run 21.4 minutes of wall time, within the 30 minutes aimed at. The
+longest bench corners were the loop at tt (14.8 minutes of wall time), the
+loop at ff (14.6, its two runs side by side) and the monitor at tt (13.9,
+its three cases side by side). The vco, spur, divider, refstop, model and
+monitor benches lower their own scheduling priority, because the sign-off
+starts more simulations than the machine has cores, and the loop runs, the
+longest, then keep a core each. The monitor bench is over its budget at
+every corner, and refstop, the vco bench at tt and ff and the model bench
+at ff are just over theirs, as ``signoff/pending`` states. The loop rate
+seen earlier on the same day would stretch the whole run to about 33
+minutes, and an earlier whole run of the same decks without the monitor
+printed about twice this run's CPU time (about 190 CPU-minutes in 43
+minutes), so at such rates the whole run would take about 44 minutes,
+within the 50-minute budget of the project but over the 30 aimed at.
 
 8. Open items
 =============
 
 Every row of the specification that is not met or not built yet stands in
-``signoff/pending`` with its reason, and CI prints that list. The monitor
-rows are met in the monitor bench's runs alone at every corner, at 3.5 and
-4.5 GHz and with one mismatch seed at tt, but the bench costs 12 to 16
-CPU-minutes a case and is not in sign-off. The corrector rows over corners
-and mismatch, the ripple row and the logic's flow are not built yet. The
-watchdog count at ff is 5 edges against 8. The whole run's CPU time is at
-the 200 CPU-minutes that CI may have on two cores (190.7 and 200.6 in the
-last two runs), and its wall time 43 and 46 minutes on 8 cores, over 30. At ff the loop
-rows come from the two-run form's settling run with a behavioural
-oscillator, and in its locked transistor run out loses 5 ring edges in one
-gap over its first 3.3 ns, where the devices' internal drain nodes start at
-0 V under ``uic``.
+``signoff/pending`` with its reason, and CI prints that list. The corrector
+rows over corners and mismatch, the ripple row and the logic's flow are not
+built yet. The watchdog count at ff is 5 edges against 8. The monitor
+bench runs over its CPU budget at every corner. At ff the loop rows come
+from the two-run form's settling run with a behavioural oscillator, and in
+its locked transistor run out loses 5 ring edges in one gap over its first
+3.3 ns, where the devices' internal drain nodes start at 0 V under
+``uic``.

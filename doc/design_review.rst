@@ -75,7 +75,7 @@ The findings are listed in the table below.
      - window comparator with a ±1 LSB dead band, held code as the
        readout, toggle handshake to refclk.
      - duty SAR self-checking bench (0.4 LSB dead-band case in both signs);
-       monitor bench (``make monitor``, not yet in sign-off for its cost).
+       monitor rows of the sign-off at every corner (no reversal).
    * - DR8
      - One starving device per bit reverses at the 63 to 64 carry under
        mismatch.
@@ -83,8 +83,8 @@ The findings are listed in the table below.
      - binary weights set by matched switched loads on one starving
        current.
      - edge bench with a mismatch seed (no reversal at tt); monitor bench
-       with seed 1 at tt gave no reversal and a least step of 0.292%,
-       under the 0.3% row (pending).
+       in sign-off with mismatch seed 1 at tt: no reversal, steps of 0.408
+       to 0.748% (commit 5b29f05).
    * - DR9
      - With div64 on the corrector output an extreme code stops sarclk.
      - medium
@@ -109,7 +109,9 @@ The findings are listed in the table below.
      - Corrector and monitor sweeps from reset overran the CI time.
      - high
      - a CPU budget a bench; monitor transfer stepped through DUTY_OVR.
-     - CPU time printed by every bench.
+     - CPU time, time points and Newton iterations printed by every bench;
+       the whole run took 21.4 minutes of wall time on 8 cores with the
+       monitor bench in sign-off.
    * - L1
      - The regulator's input pair cannot follow 0.15 to 0.515 V at
        0.665 V.
@@ -196,15 +198,14 @@ The findings are listed in the table below.
        clock frequency (4.7 fF against vdcc/3).
      - edge_bias alone within 1.5% of f·C·V at every corner. At ss the
        ramp's start and cutoff switches left the mirror in triode (51% of
-       its current at the trip), and now pass 90%. Monitor bench runs
-       alone on the array with gate drivers and the code hold register,
-       three periods a code at the 2 ps bound with the logic clock from an
-       event source (transistors with logic): no judged code lost its
-       pulses and no case gave a reversal, with steps of 0.336 to 0.842%
-       over tt, ss and ff at 3.5 and 4.5 GHz and 0.622 to 0.848% with
-       mismatch seed 1 at tt. The bench is not in
-       sign-off for its cost, so the monitor rows stay in
-       signoff/pending.
+       its current at the trip), and now pass 90%. The monitor bench in
+       the whole run on 5b29f05, on the array with gate drivers and the
+       code hold register, three periods a code at the 2 ps bound with
+       the logic clock from an event source (transistors with logic): no
+       judged code lost its pulses and no case gave a reversal, with steps
+       of 0.336 to 0.842% over tt, ss and ff at 3.5 and 4.5 GHz and 0.408
+       to 0.748% with mismatch seed 1 at tt. The monitor rows are met in
+       sign-off at every corner.
    * - R3-5
      - The comparator's window followed the duty pump's common mode, which
        rose to 0.375 to 0.43 V.
@@ -247,13 +248,15 @@ The findings are listed in the table below.
    * - R3-10
      - The CPU budget did not add up to 200 CPU-minutes.
      - high
-     - a budget a bench, and every bench prints its CPU time.
-     - CPU time printed by every bench. In the last whole run of
-       ``.ci/run`` (commit c467932) the benches and faults printed 190.7
-       CPU-minutes, within 200: vco 2.3 to 2.7 a temperature, spur 2.4 to
-       3.1, divider 2.2 to 2.3, refstop 8.6 to 10.7, model 3.7 to 3.8, and
-       the loop 33.0 (tt, 3 ps), 23.2 (ss, 4.7 ps) and 44.5 (ff, two runs
-       at 2 ps) with its model part; the faults took 18.8. A second run
-       on d051698 printed 200.6 (faults 26.0) on a busier machine. The monitor
-       bench is out of sign-off at 12 to 16 a case. The wall time was 43
-       minutes on 8 cores, over 30, listed as ci_cpu_budget.
+     - a budget a bench, every bench prints its CPU time, time points and
+       Newton iterations, and the whole run is held to 50 minutes of wall
+       time on 8 cores (30 aimed at), no bench corner over 30.
+     - The whole run of ``.ci/run`` on 5b29f05, monitor bench included,
+       took 21.4 minutes of wall time on 8 cores. Its benches printed 132.0
+       CPU-minutes (a corner: vco 1.2 to 1.6 a temperature, spur 2.1 to
+       2.4, divider 0.9 to 1.0, refstop 3.3 to 3.8, model 2.7 to 3.0, loop
+       15.5 at tt, 11.7 at ss and 19.3 at ff in two runs, monitor 20.8 at
+       tt and 12.6 to 13.7 at ss and ff) and the faults 8.3. The longest
+       bench corner took 14.8 minutes of wall time (loop at tt). The
+       monitor, refstop, vco and model benches over their budgets a corner
+       are listed as ci_cpu_budget.

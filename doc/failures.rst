@@ -90,3 +90,4 @@ Output lost at ss in the loop run
 .. include:: failures.d/model.rst
 .. include:: failures.d/jitter.rst
 .. include:: failures.d/logic.rst
+.. include:: failures.d/ci.rst

@@ -1,0 +1,26 @@
+Whole sign-off run
+------------------
+
+Loop runs starved by the other benches
+   With the monitor bench in sign-off, its seven cases side by side, the
+   sign-off starts more simulations than the machine has cores. A fair-share
+   count of the measured CPU figures gave the loop at ff about 32 minutes of
+   wall time and the loop at tt about 29, past the 30 minutes a bench corner,
+   because each loop run would get a share of a core while up to 14
+   simulations ran at once. Eight copies of one loop settling deck run side
+   by side each took 63 to 72 s against 69 s alone, so the cores themselves
+   do not slow under load, and the loss is the sharing alone. The vco, spur,
+   divider, refstop, model and monitor benches now lower their own
+   scheduling priority (nice 10), so the loop runs keep a core each. In the
+   whole run on 5b29f05 the loop corners took 14.8 (tt), 11.0 (ss) and 14.6
+   (ff) minutes of wall time, the monitor corners 13.9, 13.2 and 13.1, and
+   the whole run 21.4 minutes.
+
+CPU rate of the machine
+   The loop bench at tt took 1446 CPU-seconds and 23.3 minutes of wall time
+   run alone, with four other simulations on the 8 cores, and 931
+   CPU-seconds and 14.8 minutes in the whole run two hours later, with the
+   same figures to six digits. The earlier whole runs of the same decks took
+   about twice the CPU. A whole-run time is therefore given with the run
+   that made it, and the benches print their time points and Newton
+   iterations, which do not move with the machine.

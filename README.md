@@ -61,7 +61,7 @@ otherwise. Rows that are not met or not built yet are listed in
 | power | ≤ 20 mW | 2.15 | (1.93) | (2.66, locked run) | transistors with logic, loop bench; judged at tt only |
 | model_agreement | ≤ 20% | 10.15 | 15.05 | 3.63 (settling run) | model against the loop bench's run at the corner |
 | duty_low, duty_high | 48 to 52% | 49.72 and 49.97 | | | transistors with logic, `benches/dcc.py` before edge_bias, nominal devices (not in sign-off) |
-| monitor rows | 0 reversals, 0.3 to 1.5% | 0, 0.437 to 0.741 (0.622 to 0.848 with seed 1) | 0, 0.336 to 0.674 | 0, 0.382 to 0.842 | transistors with logic, `benches/monitor.py` run alone a case at a time at 3.5 and 4.5 GHz (not in sign-off for its cost) |
+| monitor rows | 0 reversals, 0.3 to 1.5% | 0, 0.408 to 0.748 | 0, 0.336 to 0.674 | 0, 0.382 to 0.842 | transistors with logic, monitor bench at 3.5 and 4.5 GHz, and at tt also 4 GHz with mismatch seed 1 |
 | ripple_jitter | ≤ 5 ps | not built | | | |
 | logic_failures, logic_cases | 0, ≥ 8 | 0 of 22 | | | logic bench, cocotb and Icarus with the model |
 | reset_unknowns, reset_outputs | 0, ≥ 20 | 0 of 39 | | | reset test in Icarus |
@@ -79,11 +79,10 @@ settling run. vctrl is moved by the settled ring's frequency error, and
 again by the secant of a probe that times the ring tap's clock, so the run
 is a phase step of about 90 ps at the detector with little frequency error.
 At tt (18 reference cycles, 3 ps bound) and ss (20 cycles, 4.7 ps) the
-whole transistor deck with logic runs from that step (33 and 23
-CPU-minutes in the last whole run; tt stays a whole run, although it is
-a little over 30 minutes, because it holds the typical corner's own lock
-rows). At ff the whole run
-took 52 CPU-minutes at its 2 ps bound, over the 30 minutes a corner after
+whole transistor deck with logic runs from that step (15.5 and 11.7
+CPU-minutes, 14.8 and 11.0 minutes of wall time, in the last whole run).
+At ff an earlier whole run took 52 CPU-minutes at its 2 ps bound, over the
+30 minutes a corner after
 which the specification's two-run form serves: a settling run of 40 cycles
 with the ring, its regulator and the divider behavioural, fitted to the
 corner's tuning curve, around the detector, pump, filter and bias on
@@ -129,7 +128,9 @@ logic, runs `make test` and then `signoff run signoff/pll.toml` whole. The
 logic bench runs with `make logic`, the block benches with `make blocks`,
 the monitor bench with `make monitor`, the loop with one code step of the
 corrector against the held code with `make codestep`, and `make
-behavioural` closes the loop on behavioural blocks.
+behavioural` closes the loop on behavioural blocks. Every bench prints its
+CPU seconds, and those that run ngspice also print the time points and
+Newton iterations of all their runs, read from ngspice's `rusage`.
 
 ## Sign-off
 
@@ -138,22 +139,28 @@ kept in the locked `signoff/pll.limits.toml`. Only a last line of
 `SIGNOFF PASS` is signed off. Until every row is met, the run ends in
 `SIGNOFF OPEN`, with each open item in `signoff/pending` and its reason.
 
-The last whole run of `.ci/run` on a clean clone (commit c467932, with an
-empty HOME) ended in `SIGNOFF OPEN` with exit 0, after 43 minutes of wall
-time on 8 cores. Its benches and faults printed 190.7 CPU-minutes in all
-(benches 171.9, faults 18.8) and the test step took 0.35 more, within the
-200 that CI may have on two cores; the loop bench alone took 100.8 of them
-(tt 33.0, ss 23.2, ff 44.5). The wall time is over the 30 minutes aimed at
-on 8 cores, because the tt and ff loop runs each take over half an hour on
-one core; that stands in `signoff/pending` as ci_cpu_budget. Every row of
-the results table marked as a sign-off figure comes from that run, and the
-three faults were caught. A second whole run on a clean clone of d051698
-(documents, behaviour-keeping read-through mends and one pending row
-later) ended the same way with the same loop and refstop figures, after
-46 minutes, but its benches and faults printed 200.6 CPU-minutes (benches
-174.6, faults 26.0), as every deck took more CPU on the busier machine. So
-the whole run sits at 191 to 201 CPU-minutes, at the limit rather than
-within it with margin.
+The last whole run of `.ci/run` on a clean clone (commit 5b29f05, with an
+empty HOME) ended in `SIGNOFF OPEN` with exit 0 after 21.4 minutes of wall
+time on 8 cores, within the 30 minutes that the specification aims at.
+Every row of the results table marked as a sign-off figure comes from that
+run, and the three faults were caught. Its benches printed 132.0
+CPU-minutes, the faults 8.3 and the test step about 0.3. The longest bench
+corners were the loop at tt (14.8 minutes of wall time), the loop at ff
+(14.6, its two runs side by side) and the monitor at tt (13.9, its three
+cases side by side). The vco, spur, divider, refstop, model and monitor
+benches lower their own scheduling priority, because the sign-off starts
+more simulations than there are cores, and the loop runs, which are the
+longest, then keep a core each.
+
+CPU seconds are not a stable measure here. The loop bench at tt took 1446
+CPU-seconds run alone earlier on the same day and 931 in the whole run,
+with the same figures to six digits, and an earlier whole run of the same
+decks without the monitor took 43 minutes and about 190 CPU-minutes on 8
+cores. The benches therefore print their time points and Newton
+iterations beside their CPU time. At rates 2.2 times slower, as seen
+between machines, the whole run would need about 300 CPU-minutes, so the
+transistor sign-off does not fit within CI's 120 minutes on a 2-core
+machine.
 
 ## Documents
 
