@@ -30,9 +30,10 @@ STEP         = 2e-12
 SETTLE_STEP  = 5e-12
 SETTLE_RUN   = 30e-9
 SETTLE_CHECK = 12
+FORWARD_RUN  = 30e-9
 RELEASE      = 0.2e-9
 START        = 1.0e-9
-WALK         = (30, 106)
+WALK         = (27, 106)
 MARGIN       = 3
 START_WAIT   = 8
 TAIL         = 2.25
@@ -48,6 +49,12 @@ HELD         = tuple(f"xedge.r{bit}" for bit in range(7))
 SEEDS        = (1,)
 SETTLED      = ("vdcc", "vref_dcc", "vdp", "vdn", "ibr", "ib_amp", "ib_edge", "ib_dcp", "ib_regdcc")
 SETTLED_IN   = ("xbias.", "xreg.", "xeb.", "xdcp.", "xedge.bt")
+DRIVEN       = ("vdd", "src", "rst_n") + BITS
+
+# Step bounds of the forward settling run, tried in turn. From its uic start
+# the forward path stopped with a time step too small at 4 and 5 ps at ff
+# within 0.3 ns, and ran at 3 ps; 5 ps ran at ss.
+FORWARD_STEPS = (5e-12, 3e-12, 2e-12)
 
 # tag, clock frequency, input duty, mismatch seed (None for the nominal device)
 CASES = {
@@ -222,13 +229,7 @@ def settled_levels(context, tag, frequency, duty):
             if node in SETTLED or node.startswith(SETTLED_IN)}
 
 
-def deck(frequency, duty, vvp, clock, levels, step=STEP, hold=HOLD):
-    stop = stop_time(frequency, hold)
-    start = "\n".join(f"+ v({node})={value:.6g}" for node, value in sorted(levels.items()))
-    return source_lines(frequency, duty) + f"""
-.include {WRAPPER}
-.param step_vvp="{vvp}"
-
+FORWARD_PATH = f"""
 * forward path, connected as in dcc
 Xsplit vdcc 0 in clk clkb dcc_split
 Xamp   vdcc 0 clk clkb vdp vdn ib_amp outp outn duty_amp
@@ -240,20 +241,85 @@ Cload  out 0 {LOAD:g}
 
 * duty pump disabled, so its reset holds the trim pair at the common-mode reference
 Xdcp   vdd 0 out outb ib_dcp 0 vdp vdn duty_cp
+"""
 
+
+def initial_lines(levels):
+    return ".ic\n" + "\n".join(f"+ v({node})={value:.6g}" for node, value in sorted(levels.items()))
+
+
+def forward_deck(frequency, duty, levels, step=SETTLE_STEP):
+    """The whole forward path at code 0, which the step logic drives until
+    its walk starts, from the slow nodes' levels of the first settling run.
+
+    In operation the ramp mirror gate runs 20 to 35 mV below its level in
+    that run, and vdcc dips by about 20 mV before reg_dcc takes the forward
+    path's load. Started from the first run, the main run's mirror gate was
+    still settling over its first 30 ns, which bent the low end of the
+    transfer.
+    """
+    period = 1.0 / frequency
+    stop = period * np.ceil(FORWARD_RUN / period)
+    code = "\n".join(f"Vcode{index} {bit} 0 dc 0" for index, bit in enumerate(BITS))
+    return source_lines(frequency, duty) + FORWARD_PATH + f"""
+{code}
+
+{initial_lines(levels)}
+.options klu
+.tran {step:g} {stop:.6g} {stop - SETTLE_CHECK * period:.6g} uic
+""", stop
+
+
+def forward_levels(context, tag, frequency, duty, levels):
+    """Every node at the end of the forward path's settling run, a whole
+    number of periods in, but for the nets that sources drive. A ramp bias
+    gate, mirror gate or vdcc that still moves by more than a millivolt over
+    the last periods is refused."""
+    period = 1.0 / frequency
+    control = "run\nset filetype=binary\nwrite forward.raw"
+    for index, step in enumerate(FORWARD_STEPS):
+        body, stop = forward_deck(frequency, duty, levels, step)
+        try:
+            _, folder = spice.run(context, f"{BENCH}_{tag}_forward{index}", body, control)
+            break
+        except spice.SpiceError as error:
+            if "Timestep too small" not in str(error) or index + 1 == len(FORWARD_STEPS):
+                raise
+    names, data = loop.read_raw(folder / "forward.raw")
+    keys = [name.lower() for name in names]
+    time = data[:, keys.index("time")]
+    if time[-1] < stop * 0.999:
+        raise spice.SpiceError(f"{tag}: the forward settling run stopped at {time[-1]:g} s")
+    for node in ("xeb.g", "ibr", "vdcc"):
+        wave = data[:, keys.index(f"v({node})")]
+        early = measure.average(time, wave, time[0], time[0] + 4 * period, node)
+        late = measure.average(time, wave, time[-1] - 4 * period, time[-1], node)
+        if abs(late - early) > 1e-3:
+            raise spice.SpiceError(f"{tag}: {node} still moves by {(late - early) * 1e3:.1f} mV "
+                                   f"over the last {SETTLE_CHECK} periods of the forward settling run")
+    return {node: value for node, value in loop.node_values(names, data[-1]).items() if node not in DRIVEN}
+
+
+def deck(frequency, duty, vvp, clock, levels, step=STEP, hold=HOLD):
+    stop = stop_time(frequency, hold)
+    return source_lines(frequency, duty) + f"""
+.include {WRAPPER}
+.param step_vvp="{vvp}"
+{FORWARD_PATH}
 * override steps through the SAR, on a logic clock of four edges a step
 Vrst   rst_n 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 20e-12:g} {{vdd}})
 Alck   [lck] step_clock
 .model step_clock d_source(input_file="{clock}")
 Xstep  vdd 0 lck rst_n c0 c1 c2 c3 c4 c5 c6 duty_sar_step_cosim
 
-* The whole deck has no operating point (gmin and source stepping fail), so it
-* starts from rest with the bias, regulator, ramp bias and duty pump at their
-* levels from the settling run, which ends at the same clock phase.
-.ic
-{start}
+* The whole deck finds no operating point of its own (gmin and source
+* stepping fail), so every node is held at its level from the end of the
+* forward path's settling run, which ends at the same clock phase. Under uic
+* the devices' inner nodes started at 0 V and their charging kicked the ramp
+* mirror gate up by 30 mV within 50 ps, so the operating point solves them.
+{initial_lines(levels)}
 .options klu
-.tran {step:g} {stop:.6g} uic
+.tran {step:g} {stop:.6g}
 """
 
 
@@ -356,7 +422,7 @@ def run_case(context, tag, case, vvp, step=STEP, hold=HOLD):
     if seed is not None:
         context = copy.copy(context)
         context.netlist = mismatch(context.netlist, seed)
-    levels = settled_levels(context, tag, frequency, duty)
+    levels = forward_levels(context, tag, frequency, duty, settled_levels(context, tag, frequency, duty))
     stop = stop_time(frequency, hold)
     clock = context.folder / f"{BENCH}_{tag}" / "step_clock.txt"
     clock.parent.mkdir(parents=True, exist_ok=True)

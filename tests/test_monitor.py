@@ -169,3 +169,20 @@ def test_run_usage_refuses_a_log_without_them():
         monitor.run_usage("Transient iterations = many\nTransient analysis time = 3\n", "case")
     with pytest.raises(monitor.spice.SpiceError):
         monitor.run_usage("", "case")
+
+
+def test_forward_deck_holds_code_zero_for_whole_periods():
+    body, stop = monitor.forward_deck(4.0e9, 0.5, {"ibr": 0.25, "vdcc": 0.56}, step=3e-12)
+    for bit in monitor.BITS:
+        assert f" {bit} 0 dc 0\n" in body
+    assert "duty_sar_step_cosim" not in body
+    assert "+ v(ibr)=0.25" in body and "+ v(vdcc)=0.56" in body
+    assert ".tran 3e-12 " in body
+    periods = stop * 4.0e9
+    assert periods == pytest.approx(round(periods)) and stop >= monitor.FORWARD_RUN
+
+
+def test_main_deck_starts_from_the_levels_it_is_given():
+    body = monitor.deck(3.5e9, 0.5, "logic.vvp", "clock.txt", {"xedge.x1": 0.123})
+    assert "+ v(xedge.x1)=0.123" in body
+    assert "Vcode" not in body

@@ -595,3 +595,27 @@ Monitor transfer with the event clock
   140 at 3.5 GHz, at about 5 ms of device evaluation an iteration, so the
   aim of 4 CPU-minutes a case is not met, and the bench is not fit for the
   sign-off budget of 2 CPU-minutes a corner.
+
+Monitor start bent the low end of the transfer
+  Plotted from the whole run on 5b29f05, the ramp mirror gate (ibr) of every
+  monitor case jumped 20 to 35 mV above its operating level within the first
+  50 ps, vdcc dipped by about 20 mV near 5 ns, and ibr then recovered over
+  about 30 ns, while the walk read codes 27 to about 55. The steps below
+  about code 45 grew to 0.8 to 1.9% and gave the largest step of every case
+  (0.842% at ff and 4.5 GHz). The main run started under uic, where the
+  devices' inner nodes start at 0 V and their charging kicks the 1 pF mirror
+  gate, and the first settling run (ramp bias into a copy of the mirror
+  diode, a resistor for the forward path's load) ends about 25 mV above the
+  gate's level in operation, where the ramps kick it every period. The
+  bench now runs a second settling run of the whole forward path at code 0
+  for 30 ns (5 ps bound, 3 ps where 5 ps stops, as at ff), and the main run
+  holds every node at that run's last levels for its operating point
+  instead of starting under uic. At ff ibr and vdcc then moved by 0.4 and
+  0.2 mV over the whole walk against 6.7 and 10.6 mV, the transfer is
+  straight to its low end, and the steps are 0.387 to 0.575% over codes 34
+  to 96 at 3.5 GHz and 0.420 to 0.571% over 35 to 97 at 4.5 GHz, against
+  0.383 to 0.830% with the second settling run alone under uic.
+
+  With the straight low end, the span starts lower: at codes 31 to 35 at tt
+  (seed 1 at 31) and 32 at ss, four to eight codes above the walk's first
+  judged code. The walk now starts three codes earlier, at code 24.
