@@ -201,6 +201,22 @@ Xdcp   vdd 0 0 vdd ib_dcp 0 vdp vdn duty_cp
 """, stop
 
 
+def settled_end(names, data, nodes, period, stop, run):
+    """Refuse a settling run that stopped short, or whose nodes still move by
+    more than a millivolt between the first and last four periods it saved."""
+    keys = [name.lower() for name in names]
+    time = data[:, keys.index("time")]
+    if time[-1] < stop * 0.999:
+        raise spice.SpiceError(f"{run} stopped at {time[-1]:g} s")
+    for node in nodes:
+        wave = data[:, keys.index(f"v({node})")]
+        early = measure.average(time, wave, time[0], time[0] + 4 * period, node)
+        late = measure.average(time, wave, time[-1] - 4 * period, time[-1], node)
+        if abs(late - early) > 1e-3:
+            raise spice.SpiceError(f"{run}: {node} still moves by {(late - early) * 1e3:.1f} mV "
+                                   f"over its last {SETTLE_CHECK} periods")
+
+
 def settled_levels(context, tag, frequency, duty):
     """Slow nodes at the end of the settling run, a whole number of periods in.
 
@@ -212,17 +228,7 @@ def settled_levels(context, tag, frequency, duty):
     control = "run\nrusage all\nset filetype=binary\nwrite settle.raw"
     _, folder = spice.run(context, f"{BENCH}_{tag}_settle", body, control)
     names, data = loop.read_raw(folder / "settle.raw")
-    keys = [name.lower() for name in names]
-    time = data[:, keys.index("time")]
-    if time[-1] < stop * 0.999:
-        raise spice.SpiceError(f"{tag}: the settling run stopped at {time[-1]:g} s")
-    for node in ("xeb.g", "ibr"):
-        wave = data[:, keys.index(f"v({node})")]
-        early = measure.average(time, wave, time[0], time[0] + 4 * period, node)
-        late = measure.average(time, wave, time[-1] - 4 * period, time[-1], node)
-        if abs(late - early) > 1e-3:
-            raise spice.SpiceError(f"{tag}: {node} still moves by {(late - early) * 1e3:.1f} mV "
-                                   f"over the last {SETTLE_CHECK} periods of the settling run")
+    settled_end(names, data, ("xeb.g", "ibr"), period, stop, f"{tag}: the settling run")
     levels = loop.node_values(names, data[-1])
     levels["xedge.bt"] = levels.pop("bt")
     return {node: value for node, value in levels.items()
@@ -286,17 +292,7 @@ def forward_levels(context, tag, frequency, duty, levels):
             if "Timestep too small" not in str(error) or index + 1 == len(FORWARD_STEPS):
                 raise
     names, data = loop.read_raw(folder / "forward.raw")
-    keys = [name.lower() for name in names]
-    time = data[:, keys.index("time")]
-    if time[-1] < stop * 0.999:
-        raise spice.SpiceError(f"{tag}: the forward settling run stopped at {time[-1]:g} s")
-    for node in ("xeb.g", "ibr", "vdcc"):
-        wave = data[:, keys.index(f"v({node})")]
-        early = measure.average(time, wave, time[0], time[0] + 4 * period, node)
-        late = measure.average(time, wave, time[-1] - 4 * period, time[-1], node)
-        if abs(late - early) > 1e-3:
-            raise spice.SpiceError(f"{tag}: {node} still moves by {(late - early) * 1e3:.1f} mV "
-                                   f"over the last {SETTLE_CHECK} periods of the forward settling run")
+    settled_end(names, data, ("xeb.g", "ibr", "vdcc"), period, stop, f"{tag}: the forward settling run")
     return {node: value for node, value in loop.node_values(names, data[-1]).items() if node not in DRIVEN}
 
 

@@ -186,3 +186,26 @@ def test_main_deck_starts_from_the_levels_it_is_given():
     body = monitor.deck(3.5e9, 0.5, "logic.vvp", "clock.txt", {"xedge.x1": 0.123})
     assert "+ v(xedge.x1)=0.123" in body
     assert "Vcode" not in body
+
+
+def settling_data(slope, end=3e-9, period=250e-12):
+    time = np.arange(0.0, end, 1e-12)
+    wave = 0.25 + slope * time
+    return ["time", "v(ibr)"], np.column_stack([time, wave]), period
+
+
+def test_settled_end_passes_a_flat_node_and_refuses_a_moving_one():
+    names, data, period = settling_data(0.0)
+    monitor.settled_end(names, data, ("ibr",), period, 3e-9, "run")
+    names, data, period = settling_data(1e6)
+    with pytest.raises(monitor.spice.SpiceError, match="still moves by 2.0 mV"):
+        monitor.settled_end(names, data, ("ibr",), period, 3e-9, "run")
+    names, data, period = settling_data(-1e6)
+    with pytest.raises(monitor.spice.SpiceError, match="still moves by -2.0 mV"):
+        monitor.settled_end(names, data, ("ibr",), period, 3e-9, "run")
+
+
+def test_settled_end_refuses_a_run_that_stopped_short():
+    names, data, period = settling_data(0.0, end=2e-9)
+    with pytest.raises(monitor.spice.SpiceError, match="stopped at"):
+        monitor.settled_end(names, data, ("ibr",), period, 3e-9, "run")
