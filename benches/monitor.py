@@ -258,11 +258,9 @@ def forward_deck(frequency, duty, levels, step=SETTLE_STEP):
     """The whole forward path at code 0, which the step logic drives until
     its walk starts, from the slow nodes' levels of the first settling run.
 
-    In operation the ramp mirror gate runs 20 to 35 mV below its level in
-    that run, and vdcc dips by about 20 mV before reg_dcc takes the forward
-    path's load. Started from the first run, the main run's mirror gate was
-    still settling over its first 30 ns, which bent the low end of the
-    transfer.
+    With the ramps running, the ramp mirror gate sits 20 to 35 mV below its
+    level in that run, and it takes about 30 ns to get there through its
+    1 pF capacitor. A main run that did so bent the low end of the transfer.
     """
     period = 1.0 / frequency
     stop = period * np.ceil(FORWARD_RUN / period)

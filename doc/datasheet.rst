@@ -300,7 +300,7 @@ The shares at tt are given below, in ps rms.
 ==========
 
 The table below gives the specification's rows at the typical corner, from
-the last whole run of ``.ci/run`` on a clean clone (commit 5b29f05). The
+the last whole run of ``.ci/run`` on a clean clone (commit d4d2f84). The
 loop bench runs the whole transistor deck of ``pll_top`` with the duty SAR
 acting through d_cosim, from the band, pump code and vctrl that
 ``pll_ctrl`` reaches against the model characterised in the same bench run.
@@ -363,7 +363,7 @@ The README gives every row at ss and ff.
      - loop bench, model against transistors with logic
    * - monitor_reversals, monitor_step_min, monitor_step_max
      - 0, 0.3 to 1.5%
-     - 0, 0.408 to 0.748%
+     - 0, 0.410 to 0.565%
      - monitor bench, transistors with logic
    * - logic_failures, logic_cases
      - 0, ≥ 8
@@ -477,14 +477,14 @@ blocks were designed. The duty and ripple benches used 10 µA sinks and a
      - 0.199 / 0.428
    * - monitor
      - step min / max over 35 to 65% at 3.5 GHz (%)
-     - 0.450 / 0.713
-     - 0.337 / 0.674
-     - 0.382 / 0.784
+     - 0.451 / 0.530
+     - 0.337 / 0.498
+     - 0.404 / 0.572
    * - monitor
      - step min / max over 35 to 65% at 4.5 GHz (%)
-     - 0.437 / 0.741
-     - 0.336 / 0.674
-     - 0.422 / 0.842
+     - 0.445 / 0.565
+     - 0.337 / 0.591
+     - 0.412 / 0.593
    * - ripple_paths
      - ring / forward / last stages, 20 mV at 100 MHz (ps pp)
      - 2.37 / 0.80 / 0.43
@@ -509,25 +509,28 @@ blocks were designed. The duty and ripple benches used 10 µA sinks and a
 The ripple_paths figures were taken before the regulator gained its floor.
 The dcc cases ran with the bias block and reg_dcc, at nominal devices only,
 before edge_bias went in. The monitor figures come from the monitor bench in
-the last whole run (commit 5b29f05). At tt and ss its nominal cases gave the
-same figures to six digits as the bench run alone on the same day. The bench
-runs the array with gate drivers after the code latches, switched-net wire
-in proportion to each capacitor and the code hold register (transistors with
-the duty SAR in d_cosim). Each code was held three periods through the SAR's
-override, with its logic clock from an event source, at the 2 ps bound and
-50% input. No case gave a reversal. At tt the case with mismatch seed 1 at 4
-GHz gave steps of 0.408 to 0.748% over codes 35 to 98. Its offsets are drawn
-device by device over the netlist that the run gets, which in sign-off holds
-the bench's own cells alone, so it is another die than the seed 1 of the
-bench run outside sign-off on every circuit (0.622 to 0.848% over codes 47
-to 89, run again on the same day with the same figures). Against the same
-bench with the logic clock as a PWL source, the duties of a case moved by up
-to 0.11% (tt, 4.5 GHz), mostly by a common offset, and the steps by up to
-0.07% at ss and 4.5 GHz, where the code bus also changed 1 ps earlier
-against the code register's edge. The refstop figures come from the refstop
-bench run alone, whose run now ends at the tenth counted fbclk edge, in the
-form with the 30 ps bound between the ring's edges (the ss run ended 197.9
-ns after the stop).
+the last whole run (commit d4d2f84). The bench runs the array with gate
+drivers after the code latches, switched-net wire in proportion to each
+capacitor and the code hold register (transistors with the duty SAR in
+d_cosim). Each code was held three periods through the SAR's override, with
+its logic clock from an event source, at the 2 ps bound and 50% input. The
+run starts from the levels of a 30 ns run of the whole forward path at code
+0, which every node holds for the operating point, so the ramp mirror gate
+and vdcc moved by at most 1.1 and 0.2 mV over any walk. No case gave a
+reversal. At tt the case with mismatch seed 1 at 4 GHz gave steps of 0.410
+to 0.529% over codes 31 to 98. Its offsets are drawn device by device over
+the netlist that the run gets, which in sign-off holds the bench's own cells
+alone, so it is another die than the seed 1 of the bench run outside
+sign-off on every circuit. Before the settled start the main run began under
+uic, and the low end of every transfer was bent by the mirror gate's
+recovery (largest steps 0.674 to 0.842%, see the design failures). Against
+the same bench with the logic clock as a PWL source, the duties of a case
+moved by up to 0.11% (tt, 4.5 GHz), mostly by a common offset, and the steps
+by up to 0.07% at ss and 4.5 GHz, where the code bus also changed 1 ps
+earlier against the code register's edge. The refstop figures come from the
+refstop bench run alone, whose run now ends at the tenth counted fbclk edge,
+in the form with the 30 ps bound between the ring's edges (the ss run ended
+197.9 ns after the stop).
 
 7. Bench CPU time
 =================
@@ -537,11 +540,12 @@ prints the time points and Newton iterations of all its runs, read from
 ngspice's ``rusage``. The table below gives the CPU seconds and time points
 of one run at a corner on one core, against the budget a corner of the
 plan. The sign-off benches' figures come from the last whole run of
-``.ci/run`` on a clean clone (commit 5b29f05), on 8 cores shared by its own
+``.ci/run`` on a clean clone (commit d4d2f84), on 8 cores shared by its own
 parallel runs. The others come from runs of the benches alone in earlier
 work, on a machine shared with other runs. CPU seconds are not a stable
 measure: the loop bench at tt took 1446 CPU-seconds run alone on the same
-machine on the same day and 931 in the whole run, with the same figures.
+machine on the same day and 931 and 828 in two whole runs, with the same
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -553,42 +557,42 @@ machine on the same day and 931 in the whole run, with the same figures.
      - Budget (s)
    * - vco (each temperature)
      - yes
-     - 74 to 98
+     - 60 to 71
      - 60 939 to 66 653
      - 180 (both)
    * - spur
      - yes
-     - 124 to 147
+     - 75 to 88
      - 23 508 to 23 518
      - 180
    * - divider
      - yes
-     - 55 to 62
+     - 55 to 57
      - 12 121 to 12 295
      - 180
    * - refstop
      - yes
-     - 231 (tt), 199 (ss), 224 (ff)
-     - 40 589 to 48 364
+     - 216 (tt), 189 (ss), 226 (ff)
+     - 48 364, 42 201, 40 589
      - 180
    * - model
      - yes
-     - 162 to 182
+     - 110 to 114
      - 86 876 to 92 305
      - 180
    * - loop
      - yes
-     - 931 (tt), 702 (ss), 1157 (ff, two runs)
+     - 828 (tt), 591 (ss), 1071 (ff, two runs)
      - 84 203, 74 139, 155 964
      - 1500
    * - monitor
      - yes
-     - 1250 (tt, three cases), 758 (ss), 824 (ff)
-     - 138 550, 92 667, 94 434
+     - 1414 (tt, three cases), 779 (ss), 963 (ff)
+     - 176 376, 109 777, 119 753
      - 720
    * - logic (once)
      - yes
-     - 26
+     - 24
      - no ngspice run
      - 60
    * - reset (once)
@@ -612,22 +616,23 @@ machine on the same day and 931 in the whole run, with the same figures.
      - not recorded
      -
 
-In that run the faults took 495 CPU seconds (divider 149, model 313, logic
-33), the benches 132.0 CPU-minutes and the test step about 0.3, and the
-whole run 21.4 minutes of wall time, within the 30 minutes aimed at. The
-longest bench corners were the loop at tt (14.8 minutes of wall time), the
-loop at ff (14.6, its two runs side by side) and the monitor at tt (13.9,
-its three cases side by side). The vco, spur, divider, refstop, model and
+In that run the faults took 511 CPU seconds (divider 150, model 328, logic
+33), the benches 123.8 CPU-minutes and the test step about 0.3, and the
+whole run 19.4 minutes of wall time, within the 30 minutes aimed at. The
+longest bench corners were the monitor at tt (14.1 minutes of wall time, its
+three cases side by side), the loop at ff (13.8, its two runs side by side)
+and the loop at tt (13.4). The vco, spur, divider, refstop, model and
 monitor benches lower their own scheduling priority, because the sign-off
 starts more simulations than the machine has cores, and the loop runs, the
 longest, then keep a core each. The monitor bench is over its budget at
-every corner, and refstop, the vco bench at tt and ff and the model bench
-at ff are just over theirs, as ``signoff/pending`` states. The loop rate
-seen earlier on the same day would stretch the whole run to about 33
-minutes, and an earlier whole run of the same decks without the monitor
-printed about twice this run's CPU time (about 190 CPU-minutes in 43
-minutes), so at such rates the whole run would take about 44 minutes,
-within the 50-minute budget of the project but over the 30 aimed at.
+every corner and refstop just over its own, as ``signoff/pending`` states.
+The monitor's settled start (a 30 ns run of the whole forward path) added a
+fifth to a quarter to its time points. The loop rate seen earlier on the
+same day would stretch the whole run to about 30 minutes, and an earlier
+whole run of the same decks without the monitor printed about twice this
+run's CPU time (about 190 CPU-minutes in 43 minutes), so at such rates the
+whole run would take about 40 minutes, within the 50-minute budget of the
+project but over the 30 aimed at.
 
 8. Open items
 =============

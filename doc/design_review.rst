@@ -83,8 +83,8 @@ The findings are listed in the table below.
      - binary weights set by matched switched loads on one starving
        current.
      - edge bench with a mismatch seed (no reversal at tt); monitor bench
-       in sign-off with mismatch seed 1 at tt: no reversal, steps of 0.408
-       to 0.748% (commit 5b29f05).
+       in sign-off with mismatch seed 1 at tt: no reversal, steps of 0.410
+       to 0.529% (commit d4d2f84).
    * - DR9
      - With div64 on the corrector output an extreme code stops sarclk.
      - medium
@@ -110,8 +110,8 @@ The findings are listed in the table below.
      - high
      - a CPU budget a bench; monitor transfer stepped through DUTY_OVR.
      - CPU time, time points and Newton iterations printed by every bench;
-       the whole run took 21.4 minutes of wall time on 8 cores with the
-       monitor bench in sign-off.
+       the whole run took 19.4 minutes of wall time on 8 cores with the
+       monitor bench in sign-off (commit d4d2f84).
    * - L1
      - The regulator's input pair cannot follow 0.15 to 0.515 V at
        0.665 V.
@@ -199,13 +199,14 @@ The findings are listed in the table below.
      - edge_bias alone within 1.5% of f·C·V at every corner. At ss the
        ramp's start and cutoff switches left the mirror in triode (51% of
        its current at the trip), and now pass 90%. The monitor bench in
-       the whole run on 5b29f05, on the array with gate drivers and the
+       the whole run on d4d2f84, on the array with gate drivers and the
        code hold register, three periods a code at the 2 ps bound with
-       the logic clock from an event source (transistors with logic): no
-       judged code lost its pulses and no case gave a reversal, with steps
-       of 0.336 to 0.842% over tt, ss and ff at 3.5 and 4.5 GHz and 0.408
-       to 0.748% with mismatch seed 1 at tt. The monitor rows are met in
-       sign-off at every corner.
+       the logic clock from an event source, from a settled start of the
+       whole forward path (transistors with logic): no judged code lost
+       its pulses and no case gave a reversal, with steps of 0.337 to
+       0.593% over tt, ss and ff at 3.5 and 4.5 GHz and 0.410 to 0.529%
+       with mismatch seed 1 at tt. The monitor rows are met in sign-off
+       at every corner.
    * - R3-5
      - The comparator's window followed the duty pump's common mode, which
        rose to 0.375 to 0.43 V.
@@ -251,12 +252,12 @@ The findings are listed in the table below.
      - a budget a bench, every bench prints its CPU time, time points and
        Newton iterations, and the whole run is held to 50 minutes of wall
        time on 8 cores (30 aimed at), no bench corner over 30.
-     - The whole run of ``.ci/run`` on 5b29f05, monitor bench included,
-       took 21.4 minutes of wall time on 8 cores. Its benches printed 132.0
-       CPU-minutes (a corner: vco 1.2 to 1.6 a temperature, spur 2.1 to
-       2.4, divider 0.9 to 1.0, refstop 3.3 to 3.8, model 2.7 to 3.0, loop
-       15.5 at tt, 11.7 at ss and 19.3 at ff in two runs, monitor 20.8 at
-       tt and 12.6 to 13.7 at ss and ff) and the faults 8.3. The longest
-       bench corner took 14.8 minutes of wall time (loop at tt). The
-       monitor, refstop, vco and model benches over their budgets a corner
-       are listed as ci_cpu_budget.
+     - The whole run of ``.ci/run`` on d4d2f84, monitor bench included,
+       took 19.4 minutes of wall time on 8 cores. Its benches printed 123.8
+       CPU-minutes (a corner: vco 1.0 to 1.2 a temperature, spur 1.2 to
+       1.5, divider 0.9, refstop 3.1 to 3.8, model 1.8 to 1.9, loop
+       13.8 at tt, 9.9 at ss and 17.9 at ff in two runs, monitor 23.6 at
+       tt and 13.0 to 16.0 at ss and ff) and the faults 8.5. The longest
+       bench corner took 14.1 minutes of wall time (monitor at tt). The
+       monitor and refstop benches over their budgets a corner are listed
+       as ci_cpu_budget.

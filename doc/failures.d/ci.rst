@@ -14,13 +14,16 @@ Loop runs starved by the other benches
    scheduling priority (nice 10), so the loop runs keep a core each. In the
    whole run on 5b29f05 the loop corners took 14.8 (tt), 11.0 (ss) and 14.6
    (ff) minutes of wall time, the monitor corners 13.9, 13.2 and 13.1, and
-   the whole run 21.4 minutes.
+   the whole run 21.4 minutes. Two later whole runs took 18.5 minutes
+   (ecb4929, documents alone changed) and 19.4 minutes (d4d2f84, with the
+   monitor's settled start). In the last the longest corner was the monitor
+   at tt, with 14.1 minutes.
 
 CPU rate of the machine
    The loop bench at tt took 1446 CPU-seconds and 23.3 minutes of wall time
-   run alone, with four other simulations on the 8 cores, and 931
-   CPU-seconds and 14.8 minutes in the whole run two hours later, with the
-   same figures to six digits. The earlier whole runs of the same decks took
-   about twice the CPU. A whole-run time is therefore given with the run
-   that made it, and the benches print their time points and Newton
-   iterations, which do not move with the machine.
+   run alone, with four other simulations on the 8 cores, and 931 and 828
+   CPU-seconds (14.8 and 13.4 minutes) in two whole runs one and two hours
+   later, with the same figures to six digits. The earlier whole runs of the
+   same decks took about twice the CPU. A whole-run time is therefore given
+   with the run that made it, and the benches print their time points and
+   Newton iterations, which do not move with the machine.

@@ -601,21 +601,25 @@ Monitor start bent the low end of the transfer
   monitor case jumped 20 to 35 mV above its operating level within the first
   50 ps, vdcc dipped by about 20 mV near 5 ns, and ibr then recovered over
   about 30 ns, while the walk read codes 27 to about 55. The steps below
-  about code 45 grew to 0.8 to 1.9% and gave the largest step of every case
-  (0.842% at ff and 4.5 GHz). The main run started under uic, where the
-  devices' inner nodes start at 0 V and their charging kicks the 1 pF mirror
-  gate, and the first settling run (ramp bias into a copy of the mirror
-  diode, a resistor for the forward path's load) ends about 25 mV above the
-  gate's level in operation, where the ramps kick it every period. The
-  bench now runs a second settling run of the whole forward path at code 0
-  for 30 ns (5 ps bound, 3 ps where 5 ps stops, as at ff), and the main run
-  holds every node at that run's last levels for its operating point
-  instead of starting under uic. At ff ibr and vdcc then moved by 0.4 and
-  0.2 mV over the whole walk against 6.7 and 10.6 mV, the transfer is
-  straight to its low end, and the steps are 0.387 to 0.575% over codes 34
-  to 96 at 3.5 GHz and 0.420 to 0.571% over 35 to 97 at 4.5 GHz, against
-  0.383 to 0.830% with the second settling run alone under uic.
+  about code 45 grew, to as much as 1.9% below the judged span, and the
+  largest step of every case lay at the low end of its span, at codes 36 to
+  40 (up to 0.842% at ff and 4.5 GHz). The main run started under uic, where
+  the devices' inner nodes start at 0 V and their charging kicks the 1 pF
+  mirror gate, and the first settling run (ramp bias into a copy of the
+  mirror diode, a resistor for the forward path's load) ends about 25 mV
+  above the gate's level with the ramps running.
+  The bench now runs a second settling run of the whole forward path at code
+  0 for 30 ns (5 ps bound, 3 ps where 5 ps stops, as at ff), and the main run
+  holds every node at that run's last levels for its operating point instead
+  of starting under uic. In runs of the bench alone at ff (walk from code 27)
+  ibr and vdcc then moved by 0.4 and 0.2 mV over the whole walk against 6.7
+  and 10.6 mV, the transfer was straight to its low end, and the steps were
+  0.387 to 0.575% over codes 34 to 96 at 3.5 GHz and 0.420 to 0.571% over 35
+  to 97 at 4.5 GHz, against 0.383 to 0.830% with the second settling run
+  alone and the main run still under uic. In the whole run on d4d2f84 the
+  largest step of any case was 0.593% (ff, 4.5 GHz) and the least 0.337%
+  (ss), and ibr moved by at most 1.1 mV over any walk.
 
   With the straight low end, the span starts lower: at codes 31 to 35 at tt
   (seed 1 at 31) and 32 at ss, four to eight codes above the walk's first
-  judged code. The walk now starts three codes earlier, at code 24.
+  judged code, then 27. The walk now starts three codes earlier, at code 24.

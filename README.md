@@ -61,7 +61,7 @@ otherwise. Rows that are not met or not built yet are listed in
 | power | ≤ 20 mW | 2.15 | (1.93) | (2.66, locked run) | transistors with logic, loop bench; judged at tt only |
 | model_agreement | ≤ 20% | 10.15 | 15.05 | 3.63 (settling run) | model against the loop bench's run at the corner |
 | duty_low, duty_high | 48 to 52% | 49.72 and 49.97 | | | transistors with logic, `benches/dcc.py` before edge_bias, nominal devices (not in sign-off) |
-| monitor rows | 0 reversals, 0.3 to 1.5% | 0, 0.408 to 0.748 | 0, 0.336 to 0.674 | 0, 0.382 to 0.842 | transistors with logic, monitor bench at 3.5 and 4.5 GHz, and at tt also 4 GHz with mismatch seed 1 |
+| monitor rows | 0 reversals, 0.3 to 1.5% | 0, 0.410 to 0.565 | 0, 0.337 to 0.591 | 0, 0.404 to 0.593 | transistors with logic, monitor bench at 3.5 and 4.5 GHz, and at tt also 4 GHz with mismatch seed 1 |
 | ripple_jitter | ≤ 5 ps | not built | | | |
 | logic_failures, logic_cases | 0, ≥ 8 | 0 of 22 | | | logic bench, cocotb and Icarus with the model |
 | reset_unknowns, reset_outputs | 0, ≥ 20 | 0 of 39 | | | reset test in Icarus |
@@ -79,8 +79,8 @@ settling run. vctrl is moved by the settled ring's frequency error, and
 again by the secant of a probe that times the ring tap's clock, so the run
 is a phase step of about 90 ps at the detector with little frequency error.
 At tt (18 reference cycles, 3 ps bound) and ss (20 cycles, 4.7 ps) the
-whole transistor deck with logic runs from that step (15.5 and 11.7
-CPU-minutes, 14.8 and 11.0 minutes of wall time, in the last whole run).
+whole transistor deck with logic runs from that step (13.8 and 9.9
+CPU-minutes, 13.4 and 9.4 minutes of wall time, in the last whole run).
 At ff an earlier whole run took 52 CPU-minutes at its 2 ps bound, over the
 30 minutes a corner after
 which the specification's two-run form serves: a settling run of 40 cycles
@@ -139,26 +139,26 @@ kept in the locked `signoff/pll.limits.toml`. Only a last line of
 `SIGNOFF PASS` is signed off. Until every row is met, the run ends in
 `SIGNOFF OPEN`, with each open item in `signoff/pending` and its reason.
 
-The last whole run of `.ci/run` on a clean clone (commit 5b29f05, with an
-empty HOME) ended in `SIGNOFF OPEN` with exit 0 after 21.4 minutes of wall
+The last whole run of `.ci/run` on a clean clone (commit d4d2f84, with an
+empty HOME) ended in `SIGNOFF OPEN` with exit 0 after 19.4 minutes of wall
 time on 8 cores, within the 30 minutes that the specification aims at.
 Every row of the results table marked as a sign-off figure comes from that
-run, and the three faults were caught. Its benches printed 132.0
-CPU-minutes, the faults 8.3 and the test step about 0.3. The longest bench
-corners were the loop at tt (14.8 minutes of wall time), the loop at ff
-(14.6, its two runs side by side) and the monitor at tt (13.9, its three
-cases side by side). The vco, spur, divider, refstop, model and monitor
+run, and the three faults were caught. Its benches printed 123.8
+CPU-minutes, the faults 8.5 and the test step about 0.3. The longest bench
+corners were the monitor at tt (14.1 minutes of wall time, its three cases
+side by side), the loop at ff (13.8, its two runs side by side) and the
+loop at tt (13.4). The vco, spur, divider, refstop, model and monitor
 benches lower their own scheduling priority, because the sign-off starts
 more simulations than there are cores, and the loop runs, which are the
 longest, then keep a core each.
 
 CPU seconds are not a stable measure here. The loop bench at tt took 1446
-CPU-seconds run alone earlier on the same day and 931 in the whole run,
-with the same figures to six digits, and an earlier whole run of the same
-decks without the monitor took 43 minutes and about 190 CPU-minutes on 8
-cores. The benches therefore print their time points and Newton
+CPU-seconds run alone earlier on the same day, and 931 and 828 in two whole
+runs, with the same figures to six digits, and an earlier whole run of the
+same decks without the monitor took 43 minutes and about 190 CPU-minutes on
+8 cores. The benches therefore print their time points and Newton
 iterations beside their CPU time. At rates 2.2 times slower, as seen
-between machines, the whole run would need about 300 CPU-minutes, so the
+between machines, the whole run would need about 290 CPU-minutes, so the
 transistor sign-off does not fit within CI's 120 minutes on a 2-core
 machine.
 
