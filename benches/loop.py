@@ -428,7 +428,7 @@ cb6 c6 0 {{10f*cspread}}
 
 
 def run_loop(context, name, body, stop, extra=""):
-    control = (f"set xtrtol={TRTOL}\ntran {STEP:g} {stop:.6g} uic\nrusage all\n"
+    control = (f"set xtrtol={TRTOL}\ntran {STEP:g} {stop:.6g} uic\n"
                "let stop_time = time[length(time) - 1]\n"
                "echo \"sim_stop = $&stop_time\"\n"
                f"{write_command('loop.txt')}\n{extra}")

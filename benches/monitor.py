@@ -225,7 +225,7 @@ def settled_levels(context, tag, frequency, duty):
     """
     period = 1.0 / frequency
     body, stop = settle_deck(frequency, duty, mirror_diode(context.netlist))
-    control = "run\nrusage all\nset filetype=binary\nwrite settle.raw"
+    control = "run\nset filetype=binary\nwrite settle.raw"
     _, folder = spice.run(context, f"{BENCH}_{tag}_settle", body, control)
     names, data = loop.read_raw(folder / "settle.raw")
     settled_end(names, data, ("xeb.g", "ibr"), period, stop, f"{tag}: the settling run")
@@ -287,7 +287,7 @@ def forward_levels(context, tag, frequency, duty, levels):
             _, folder = spice.run(context, f"{BENCH}_{tag}_forward{index}", body, control)
             break
         except spice.SpiceError as error:
-            if "Timestep too small" not in str(error) or index + 1 == len(FORWARD_STEPS):
+            if loop.STEP_FAILURE not in str(error) or index + 1 == len(FORWARD_STEPS):
                 raise
     names, data = loop.read_raw(folder / "forward.raw")
     settled_end(names, data, ("xeb.g", "ibr", "vdcc"), period, stop, f"{tag}: the forward settling run")
@@ -424,7 +424,6 @@ def run_case(context, tag, case, vvp, step=STEP, hold=HOLD):
     saved = " ".join(f"v({name})" for name in VECTORS + HELD)
     control = (f"save {saved}\n"
                "run\n"
-               "rusage all\n"
                "let stop_time = time[length(time) - 1]\n"
                "echo \"sim_stop = $&stop_time\"\n"
                "let points = length(time)\n"
