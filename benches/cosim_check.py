@@ -94,12 +94,9 @@ def check(context, vvp, name="cosim_check"):
     vdd = context.vdd
     stop = edge_time(len(SCHEDULE) - 1) + PERIOD / 2
     bits = ["c0", "c1", "c2", "c3", "c4", "c5", "c6", "done"]
-    _, folder = spice.run(context, name, deck_body(vdd, stop, vvp),
+    _, folder = spice.run(context, name, deck_body(vdd, stop, spice.staged(context, name, vvp)),
                           "run\nwrdata cosim.txt " + " ".join(f"v({bit})" for bit in bits),
                           timeout=600)
-    log = (folder / "run.log").read_text()
-    if "mismatched XSPICE/co-simulator" in log or "Unable to open" in log:
-        raise spice.SpiceError(f"the logic did not load in {folder / 'run.log'}")
 
     time, waves = spice.read_wrdata(folder / "cosim.txt", len(bits))
     samples = np.array([edge_time(index) + SAMPLE_AFTER for index in range(len(SCHEDULE))])

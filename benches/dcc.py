@@ -84,7 +84,7 @@ Xbias  vdd 0 vdd vdd vdd ib_regdcc vdd ib_amp ib_edge ib_dcp vlo vmid vhi vref_d
 """
 
 
-def deck(context, frequency, duty, stop, ideal, step=STEP):
+def deck(context, vvp, frequency, duty, stop, ideal, step=STEP):
     # The whole deck has no operating point (NaN after gmin and source
     # stepping), so it starts from rest with vdcc and vref_dcc at their
     # level. The bias alone would take about 100 ns to charge its 2 pF.
@@ -95,7 +95,7 @@ def deck(context, frequency, duty, stop, ideal, step=STEP):
     return f"""
 .include {WRAPPER}
 {spice.parent("dcc")}
-.param sar_vvp="{VVP}"
+.param sar_vvp="{vvp}"
 
 * supplies and bias
 Vdd    vdd 0 dc {{vdd}}
@@ -185,11 +185,9 @@ def run_case(context, tag, stop, ideal, step=STEP):
                "let stop_time = time[length(time) - 1]\n"
                "echo \"sim_stop = $&stop_time\"\n"
                f"wrdata waves.txt {' '.join(f'v({name})' for name in VECTORS)}")
-    figures, folder = spice.run(context, f"{BENCH}_{tag}", deck(context, frequency, duty, stop, ideal, step),
+    vvp = spice.staged(context, f"{BENCH}_{tag}", VVP)
+    figures, folder = spice.run(context, f"{BENCH}_{tag}", deck(context, vvp, frequency, duty, stop, ideal, step),
                                 control, expect=["sim_stop"], timeout=7200)
-    log = (folder / "run.log").read_text()
-    if "mismatched XSPICE/co-simulator" in log or "Unable to open" in log:
-        raise spice.SpiceError(f"{tag}: the logic did not load, see {folder / 'run.log'}")
     if figures["sim_stop"] < stop * 0.999:
         raise spice.SpiceError(f"{tag}: run stopped at {figures['sim_stop']:g} s of {stop:g} s")
     time, columns = spice.read_wrdata(folder / "waves.txt", len(VECTORS))

@@ -32,6 +32,7 @@ CODE_STEP_AFTER  = 1
 CODE_STEP_CYCLES = 11
 CODE_BITS        = ("c0", "c1", "c2", "c3", "c4", "c5", "c6")
 MID_CODE         = 64
+SAR_VVP          = ROOT / "build" / "rtl" / "duty_sar.vvp"
 
 # Step bounds a corner, tried in turn. A larger bound ends in a time step
 # too small where the kit's gate current turns a Newton step into NaN at a
@@ -374,7 +375,6 @@ def deck_body(context, preset, ref_delay, stop, start_state, code_step=None):
     vdd = context.vdd
     pump_on = ref_delay + 0.5 / FREF
     pdiv, sdiv = DIVIDER[NDIV]
-    vvp = ROOT / "build" / "rtl" / "duty_sar.vvp"
     if code_step is None:
         sar = "xsar vdd vss sarclk rst_n vdd vss cmp_up cmp_dn d0 d1 d2 d3 d4 d5 d6 done duty_sar_cosim"
     else:
@@ -382,7 +382,7 @@ def deck_body(context, preset, ref_delay, stop, start_state, code_step=None):
     return f"""
 {spice.parent("divider")}{spice.parent("dcc")}{spice.parent("pll_top")}
 .include {ROOT / "benches" / "cosim" / "duty_sar_cosim.sp"}
-.param sar_vvp="{vvp}"
+.param sar_vvp="{SAR_VVP.name}"
 
 * supply and reference through a real source impedance
 vsup   vdd 0 dc {vdd}
@@ -421,6 +421,7 @@ rc5 d5 c5 1k
 cb5 c5 0 {{10f*cspread}}
 rc6 d6 c6 1k
 cb6 c6 0 {{10f*cspread}}
+{sar}
 
 {initial_conditions(start_state, "xpll.", preset)}
 .options method=trap reltol=1e-3 klu rshunt=1e12
@@ -432,6 +433,7 @@ def run_loop(context, name, body, stop, extra=""):
                "let stop_time = time[length(time) - 1]\n"
                "echo \"sim_stop = $&stop_time\"\n"
                f"{write_command('loop.txt')}\n{extra}")
+    spice.staged(context, name, SAR_VVP)
     figures, folder = spice.run(context, name, body, control, expect=["sim_stop"], timeout=14400)
     if figures["sim_stop"] < stop * 0.999:
         raise spice.SpiceError(f"{name}: run stopped at {figures['sim_stop']:g} s of {stop:g} s")
@@ -735,9 +737,8 @@ def main():
                         help="add the comparison run of one code step, outside sign-off for its cost")
     args = parser.parse_args()
 
-    vvp = ROOT / "build" / "rtl" / "duty_sar.vvp"
-    if not vvp.exists():
-        sys.exit(f"loop: {vvp.relative_to(ROOT)} is missing; run make rtl")
+    if not SAR_VVP.exists():
+        sys.exit(f"loop: {SAR_VVP.relative_to(ROOT)} is missing; run make rtl")
     context = spice.Context(corner=args.corner, folder=args.folder)
     parameters, preset = model_presets(context)
     print(f"# preset from the model: band {preset['band']}, icp {preset['icp']}, vctrl {preset['vctrl']:.4f} V")

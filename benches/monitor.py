@@ -429,12 +429,10 @@ def run_case(context, tag, case, vvp, step=STEP, hold=HOLD):
                "let points = length(time)\n"
                "echo \"time_points = $&points\"\n"
                f"wrdata waves.txt {saved}")
-    figures, folder = spice.run(context, f"{BENCH}_{tag}", deck(frequency, duty, vvp, clock, levels, step, hold),
-                                control, expect=["sim_stop", "time_points"], timeout=7200)
+    deck_text = deck(frequency, duty, spice.staged(context, f"{BENCH}_{tag}", vvp), clock.name, levels, step, hold)
+    figures, folder = spice.run(context, f"{BENCH}_{tag}", deck_text, control,
+                                expect=["sim_stop", "time_points"], timeout=7200)
     log = (folder / "run.log").read_text()
-    if ("mismatched XSPICE/co-simulator" in log or "Unable to open" in log
-            or "was not read successfully" in log):
-        raise spice.SpiceError(f"{tag}: the logic or its clock did not load, see {folder / 'run.log'}")
     if "source stepping failed" in log or "Transient op failed" in log:
         raise spice.SpiceError(f"{tag}: no operating point, see {folder / 'run.log'}")
     if figures["sim_stop"] < stop * 0.999:

@@ -11,6 +11,7 @@ every file in circuits/.
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -21,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 PARAMETERS = ("rspread", "cspread", "cwire")
 DONE_MARK = "run_finished_marker"
+LOGIC_FAILURES = ("mismatched XSPICE/co-simulator", "Unable to open", "was not read successfully")
 USAGE_LINES = (("time_points", "Transient timepoints"), ("newton_iterations", "Total iterations"))
 BACKGROUND_NICE = 10
 
@@ -146,6 +148,25 @@ class Context:
             f"osdi {osdi}\n")
 
 
+def staged(context, name, path):
+    """Copy a file that the deck of run NAME reads (compiled logic, a clock
+    file) into that run's folder, and return the name that the deck gives it.
+
+    ngspice lowers the case of a deck's string parameters, so a logic file
+    under a folder with capitals in its path did not load. The deck names
+    the copy relative to its own folder, in lower case.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{name}: {path} does not exist")
+    folder = context.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / path.name.lower()
+    if target.resolve() != path.resolve():
+        shutil.copyfile(path, target)
+    return target.name
+
+
 def run(context, name, body, control, timeout=3600, expect=()):
     """Run one deck in folder NAME below the context's folder.
 
@@ -174,6 +195,10 @@ def run(context, name, body, control, timeout=3600, expect=()):
         if bad in log:
             line = next(l for l in log.splitlines() if bad in l)
             raise SpiceError(f"{name}: ngspice reported '{line.strip()}'")
+    for bad in LOGIC_FAILURES:
+        if bad in log:
+            line = next(l for l in log.splitlines() if bad in l)
+            raise SpiceError(f"{name}: the logic or a file that it reads did not load: '{line.strip()}'")
     counts = usage(result.stdout, name)
     with _usage_lock:
         _usage["spice_runs"] += 1

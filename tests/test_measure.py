@@ -305,3 +305,22 @@ def test_usage_refuses_a_log_without_them():
         spice.usage("Total iterations = 12\n")
     with pytest.raises(SpiceError):
         spice.usage("Total iterations = many\nTransient timepoints = 3\n")
+
+
+class FolderContext:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_staged_copies_the_file_under_a_lower_case_name(tmp_path):
+    source = tmp_path / "Build" / "Duty_SAR.vvp"
+    source.parent.mkdir()
+    source.write_text("logic")
+    name = spice.staged(FolderContext(tmp_path / "Runs"), "Loop_Run", source)
+    assert name == "duty_sar.vvp"
+    assert (tmp_path / "Runs" / "Loop_Run" / "duty_sar.vvp").read_text() == "logic"
+
+
+def test_staged_refuses_a_missing_file(tmp_path):
+    with pytest.raises(SpiceError, match="does not exist"):
+        spice.staged(FolderContext(tmp_path), "run", tmp_path / "absent.vvp")

@@ -347,3 +347,25 @@ Duty trim pair moving through the loop runs (open)
    the end of every run, so the corrector's fast path had not settled while
    the lock and duty figures were taken. It is listed in signoff/pending as
    loop_trim_start until the pair starts from a settled level.
+
+Loop deck without its duty SAR
+   The loop waveforms of the whole run on ee3dd34 showed the code at 64
+   through every loop run. The deck built by ``benches/loop.py`` had held
+   no SAR instance since 1df40d5, where the line that placed it (the SAR
+   through d_cosim, or the code drivers of the code-step run) was left out
+   of the rewritten deck. The code lines then floated at their start levels
+   on the code bus wire, so the loop figures of every whole run since came
+   from the transistors without logic, and ``make codestep`` stepped no
+   code. A scratch clone under a folder with capitals in its path also
+   showed that ngspice lowers the case of a deck's string parameters, so
+   the logic file of the monitor bench, and of the SAR once restored, did
+   not load there. The SAR is back in the loop deck. Every deck now names
+   its logic and clock files by a lower-case copy in its own run folder,
+   and every run whose logic or input file did not load fails in
+   ``model/spice.py``. With the SAR, the runs alone in such a folder gave
+   0.62 ps, 1.60 ppm and 10.15% at tt, 4.03 ps, 26.0 ppm and 15.05% at ss,
+   and at ff the same settling-run figures and a locked run with the right
+   count and sign, against 0.62 ps, 1.97 ppm, 4.01 ps and 25.6 ppm without
+   it. The SAR's first search step moves the code from 64 to 96 at about
+   71 ns at tt and ss, inside the last ten reference cycles, and out lost
+   no edge at tt and ss.
