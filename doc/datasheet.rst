@@ -300,7 +300,7 @@ The shares at tt are given below, in ps rms.
 ==========
 
 The table below gives the specification's rows at the typical corner, from
-the last whole run of ``.ci/run`` on a clean clone (commit d4d2f84). The
+the last whole run of ``.ci/run`` on a clean clone (commit 37050ad). The
 loop bench runs the whole transistor deck of ``pll_top`` with the duty SAR
 acting through d_cosim, from the band, pump code and vctrl that
 ``pll_ctrl`` reaches against the model characterised in the same bench run.
@@ -351,7 +351,7 @@ The README gives every row at ss and ff.
      - loop bench, transistors with logic
    * - lock_tt_freq
      - ≤ 100 ppm
-     - 1.97 ppm, on the ring tap's clock
+     - 1.60 ppm, on the ring tap's clock
      - loop bench, transistors with logic
    * - power
      - ≤ 20 mW
@@ -509,7 +509,7 @@ blocks were designed. The duty and ripple benches used 10 µA sinks and a
 The ripple_paths figures were taken before the regulator gained its floor.
 The dcc cases ran with the bias block and reg_dcc, at nominal devices only,
 before edge_bias went in. The monitor figures come from the monitor bench in
-the last whole run (commit d4d2f84). The bench runs the array with gate
+the last two whole runs (commits d4d2f84 and 37050ad, the same figures). The bench runs the array with gate
 drivers after the code latches, switched-net wire in proportion to each
 capacitor and the code hold register (transistors with the duty SAR in
 d_cosim). Each code was held three periods through the SAR's override, with
@@ -540,12 +540,12 @@ prints the time points and Newton iterations of all its runs, read from
 ngspice's ``rusage``. The table below gives the CPU seconds and time points
 of one run at a corner on one core, against the budget a corner of the
 plan. The sign-off benches' figures come from the last whole run of
-``.ci/run`` on a clean clone (commit d4d2f84), on 8 cores shared by its own
+``.ci/run`` on a clean clone (commit 37050ad), on 8 cores shared by its own
 parallel runs. The others come from runs of the benches alone in earlier
 work, on a machine shared with other runs. CPU seconds are not a stable
 measure: the loop bench at tt took 1446 CPU-seconds run alone on the same
-machine on the same day and 931 and 828 in two whole runs, with the same
-figures.
+machine on the same day and 738 to 931 in three whole runs, with the same
+time points.
 
 .. list-table::
    :header-rows: 1
@@ -557,37 +557,37 @@ figures.
      - Budget (s)
    * - vco (each temperature)
      - yes
-     - 60 to 71
+     - 51 to 62
      - 60 939 to 66 653
      - 180 (both)
    * - spur
      - yes
-     - 75 to 88
+     - 70 to 84
      - 23 508 to 23 518
      - 180
    * - divider
      - yes
-     - 55 to 57
+     - 49 to 52
      - 12 121 to 12 295
      - 180
    * - refstop
      - yes
-     - 216 (tt), 189 (ss), 226 (ff)
+     - 197 (tt), 174 (ss), 208 (ff)
      - 48 364, 42 201, 40 589
      - 180
    * - model
      - yes
-     - 110 to 114
+     - 96 to 109
      - 86 876 to 92 305
      - 180
    * - loop
      - yes
-     - 828 (tt), 591 (ss), 1071 (ff, two runs)
-     - 84 203, 74 139, 155 964
+     - 738 (tt), 541 (ss), 960 (ff, two runs)
+     - 84 218, 74 158, 155 974
      - 1500
    * - monitor
      - yes
-     - 1414 (tt, three cases), 779 (ss), 963 (ff)
+     - 1280 (tt, three cases), 712 (ss), 868 (ff)
      - 176 376, 109 777, 119 753
      - 720
    * - logic (once)
@@ -616,23 +616,23 @@ figures.
      - not recorded
      -
 
-In that run the faults took 511 CPU seconds (divider 150, model 328, logic
-33), the benches 123.8 CPU-minutes and the test step about 0.3, and the
-whole run 19.4 minutes of wall time, within the 30 minutes aimed at. The
-longest bench corners were the monitor at tt (14.1 minutes of wall time, its
-three cases side by side), the loop at ff (13.8, its two runs side by side)
-and the loop at tt (13.4). The vco, spur, divider, refstop, model and
+In that run the faults took 526 CPU seconds (divider 157, model 334, logic
+35), the benches 111.9 CPU-minutes and the test step about 0.3, and the
+whole run 18.0 minutes of wall time, within the 30 minutes aimed at. The
+longest bench corners were the monitor at tt (12.9 minutes of wall time, its
+three cases side by side), the loop at ff (12.8, its two runs side by side)
+and the loop at tt (12.3). The vco, spur, divider, refstop, model and
 monitor benches lower their own scheduling priority, because the sign-off
 starts more simulations than the machine has cores, and the loop runs, the
-longest, then keep a core each. The monitor bench is over its budget at
-every corner and refstop just over its own, as ``signoff/pending`` states.
-The monitor's settled start (a 30 ns run of the whole forward path) added a
-fifth to a quarter to its time points. The loop rate seen earlier on the
-same day would stretch the whole run to about 30 minutes, and an earlier
-whole run of the same decks without the monitor printed about twice this
-run's CPU time (about 190 CPU-minutes in 43 minutes), so at such rates the
-whole run would take about 40 minutes, within the 50-minute budget of the
-project but over the 30 aimed at.
+longest, then keep a core each. The monitor bench is over its budget at tt
+and ff, and refstop at tt and ff just over its own, as ``signoff/pending``
+states. The monitor's settled start (a 30 ns run of the whole forward path)
+added a fifth to a quarter to its time points. The loop rate seen earlier on
+the same day would stretch the whole run to about 28 minutes, and an earlier
+whole run of the same decks without the monitor printed 2 to 2.6 times the
+CPU time of the runs here (about 190 CPU-minutes in 43 minutes), so at such
+rates the whole run would take 36 to 47 minutes, within the 50-minute budget
+of the project but over the 30 aimed at.
 
 8. Open items
 =============
@@ -641,7 +641,7 @@ Every row of the specification that is not met or not built yet stands in
 ``signoff/pending`` with its reason, and CI prints that list. The corrector
 rows over corners and mismatch, the ripple row and the logic's flow are not
 built yet. The watchdog count at ff is 5 edges against 8. The monitor
-bench runs over its CPU budget at every corner. At ff the loop rows come
+bench runs over its CPU budget at tt and ff. At ff the loop rows come
 from the two-run form's settling run with a behavioural oscillator, and in
 its locked transistor run out loses 5 ring edges in one gap over its first
 3.3 ns, where the devices' internal drain nodes start at 0 V under

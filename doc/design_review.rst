@@ -110,8 +110,8 @@ The findings are listed in the table below.
      - high
      - a CPU budget a bench; monitor transfer stepped through DUTY_OVR.
      - CPU time, time points and Newton iterations printed by every bench;
-       the whole run took 19.4 minutes of wall time on 8 cores with the
-       monitor bench in sign-off (commit d4d2f84).
+       the whole run took 18.0 minutes of wall time on 8 cores with the
+       monitor bench in sign-off (commit 37050ad).
    * - L1
      - The regulator's input pair cannot follow 0.15 to 0.515 V at
        0.665 V.
@@ -168,14 +168,17 @@ The findings are listed in the table below.
        gate took 18 ns from rest at ff) and a 10 ns settling run at the
        corner; the code lines carry the bus wire, so their settled levels
        hold at the start; the SAR gets a reset edge at start.
-     - loop bench runs alone at the final start (transistors with logic):
-       vdcc 0.5635 V at tt and 0.5439 V at ss from start to end, out lost
-       no ring edge at tt or ss over the run; a 64 to 63 code step moved
-       the loop's phase by 0.09 ps at tt (``make codestep``, run before
-       the bus wire). In the whole run of ``.ci/run`` on commit c467932
-       out lost no ring edge at tt or ss; at ff the locked run's out lost
-       5 ring edges, all in one gap over its first 3.3 ns, where the
-       devices' internal drain nodes start at 0 V under uic.
+     - loop bench runs alone at the final start: vdcc 0.5635 V at tt and
+       0.5439 V at ss from start to end, out lost no ring edge at tt or ss
+       over the run. From 1df40d5 to 37050ad the loop deck held no duty
+       SAR (see the design failures), so those runs had no logic. In the
+       whole run on 37050ad, with the SAR, out lost no ring edge at tt or
+       ss and the code moved from 64 to 96 at about 71 ns; at ff the locked
+       run's out lost 5 ring edges, all in one gap over its first 3.3 ns,
+       where the devices' internal drain nodes start at 0 V under uic. A 64
+       to 63 code step at 7.4 ns moved the divided edges by at most
+       0.0005 ps against the held code at tt (``make codestep`` on
+       37050ad, run alone), while out's duty moved by 0.4%.
    * - R3-2
      - The pump had almost no down current for 25 ns after pump_en rose.
      - high
@@ -252,12 +255,12 @@ The findings are listed in the table below.
      - a budget a bench, every bench prints its CPU time, time points and
        Newton iterations, and the whole run is held to 50 minutes of wall
        time on 8 cores (30 aimed at), no bench corner over 30.
-     - The whole run of ``.ci/run`` on d4d2f84, monitor bench included,
-       took 19.4 minutes of wall time on 8 cores. Its benches printed 123.8
-       CPU-minutes (a corner: vco 1.0 to 1.2 a temperature, spur 1.2 to
-       1.5, divider 0.9, refstop 3.1 to 3.8, model 1.8 to 1.9, loop
-       13.8 at tt, 9.9 at ss and 17.9 at ff in two runs, monitor 23.6 at
-       tt and 13.0 to 16.0 at ss and ff) and the faults 8.5. The longest
-       bench corner took 14.1 minutes of wall time (monitor at tt). The
+     - The whole run of ``.ci/run`` on 37050ad, monitor bench included,
+       took 18.0 minutes of wall time on 8 cores. Its benches printed 111.9
+       CPU-minutes (a corner: vco 0.8 to 1.0 a temperature, spur 1.2 to
+       1.4, divider 0.8 to 0.9, refstop 2.9 to 3.5, model 1.6 to 1.8, loop
+       12.3 at tt, 9.0 at ss and 16.0 at ff in two runs, monitor 21.3 at
+       tt and 11.9 to 14.5 at ss and ff) and the faults 8.8. The longest
+       bench corner took 12.9 minutes of wall time (monitor at tt). The
        monitor and refstop benches over their budgets a corner are listed
        as ci_cpu_budget.

@@ -16,8 +16,9 @@ Loop runs starved by the other benches
    (ff) minutes of wall time, the monitor corners 13.9, 13.2 and 13.1, and
    the whole run 21.4 minutes. Two later whole runs took 18.5 minutes
    (ecb4929, documents alone changed) and 19.4 minutes (d4d2f84, with the
-   monitor's settled start). In the last the longest corner was the monitor
-   at tt, with 14.1 minutes.
+   monitor's settled start), and the run on 37050ad, with the duty SAR back
+   in the loop deck, 18.0 minutes, with the monitor at tt its longest corner
+   at 12.9 minutes.
 
 CPU rate of the machine
    The loop bench at tt took 1446 CPU-seconds and 23.3 minutes of wall time

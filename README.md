@@ -56,9 +56,9 @@ otherwise. Rows that are not met or not built yet are listed in
 | bandwidth_min | ≥ 8 MHz | 14.8 | 15.1 | 13.3 | model, model bench |
 | bandwidth_max | ≤ 25 MHz | 16.3 | 17.3 | 14.7 | model, model bench |
 | phase_margin | ≥ 50° | 62.5 | 60.3 | 60.5 | model, model bench |
-| lock_tt_phase, lock_phase | ≤ 10 ps | 0.62 | 4.01 | 2.71 (settling run) | transistors with logic, loop bench (tt 3 ps, ss 4.7 ps bound); at ff the two-run form's settling run, behavioural ring and divider around the detector, pump, filter and bias on transistors |
-| lock_tt_freq, lock_freq | ≤ 100 ppm | 1.97 | 25.6 | 37.9 (settling run) | as above, on the ring tap's clock |
-| power | ≤ 20 mW | 2.15 | (1.93) | (2.66, locked run) | transistors with logic, loop bench; judged at tt only |
+| lock_tt_phase, lock_phase | ≤ 10 ps | 0.62 | 4.03 | 2.71 (settling run) | transistors with logic, loop bench (tt 3 ps, ss 4.7 ps bound); at ff the two-run form's settling run, behavioural ring and divider around the detector, pump, filter and bias on transistors |
+| lock_tt_freq, lock_freq | ≤ 100 ppm | 1.60 | 26.0 | 37.9 (settling run) | as above, on the ring tap's clock |
+| power | ≤ 20 mW | 2.15 | (1.92) | (2.66, locked run) | transistors with logic, loop bench; judged at tt only |
 | model_agreement | ≤ 20% | 10.15 | 15.05 | 3.63 (settling run) | model against the loop bench's run at the corner |
 | duty_low, duty_high | 48 to 52% | 49.72 and 49.97 | | | transistors with logic, `benches/dcc.py` before edge_bias, nominal devices (not in sign-off) |
 | monitor rows | 0 reversals, 0.3 to 1.5% | 0, 0.410 to 0.565 | 0, 0.337 to 0.591 | 0, 0.404 to 0.593 | transistors with logic, monitor bench at 3.5 and 4.5 GHz, and at tt also 4 GHz with mismatch seed 1 |
@@ -79,8 +79,10 @@ settling run. vctrl is moved by the settled ring's frequency error, and
 again by the secant of a probe that times the ring tap's clock, so the run
 is a phase step of about 90 ps at the detector with little frequency error.
 At tt (18 reference cycles, 3 ps bound) and ss (20 cycles, 4.7 ps) the
-whole transistor deck with logic runs from that step (13.8 and 9.9
-CPU-minutes, 13.4 and 9.4 minutes of wall time, in the last whole run).
+whole transistor deck with logic runs from that step (12.3 and 9.0
+CPU-minutes, 12.3 and 9.0 minutes of wall time, in the last whole run). The
+duty SAR's first search step moves the code from 64 to 96 at about 71 ns,
+inside the last ten reference cycles.
 At ff an earlier whole run took 52 CPU-minutes at its 2 ps bound, over the
 30 minutes a corner after
 which the specification's two-run form serves: a settling run of 40 cycles
@@ -139,26 +141,26 @@ kept in the locked `signoff/pll.limits.toml`. Only a last line of
 `SIGNOFF PASS` is signed off. Until every row is met, the run ends in
 `SIGNOFF OPEN`, with each open item in `signoff/pending` and its reason.
 
-The last whole run of `.ci/run` on a clean clone (commit d4d2f84, with an
-empty HOME) ended in `SIGNOFF OPEN` with exit 0 after 19.4 minutes of wall
-time on 8 cores, within the 30 minutes that the specification aims at.
-Every row of the results table marked as a sign-off figure comes from that
-run, and the three faults were caught. Its benches printed 123.8
-CPU-minutes, the faults 8.5 and the test step about 0.3. The longest bench
-corners were the monitor at tt (14.1 minutes of wall time, its three cases
-side by side), the loop at ff (13.8, its two runs side by side) and the
-loop at tt (13.4). The vco, spur, divider, refstop, model and monitor
+The last whole run of `.ci/run` on a clean clone (commit 37050ad, cloned
+into a folder with capitals in its path, with an empty HOME) ended in
+`SIGNOFF OPEN` with exit 0 after 18.0 minutes of wall time on 8 cores,
+within the 30 minutes that the specification aims at. Every row of the
+results table marked as a sign-off figure comes from that run, and the
+three faults were caught. Its benches printed 111.9 CPU-minutes, the faults
+8.8 and the test step about 0.3. The longest bench corners were the monitor
+at tt (12.9 minutes of wall time, its three cases side by side), the loop
+at ff (12.8, its two runs side by side) and the loop at tt (12.3). The vco, spur, divider, refstop, model and monitor
 benches lower their own scheduling priority, because the sign-off starts
 more simulations than there are cores, and the loop runs, which are the
 longest, then keep a core each.
 
 CPU seconds are not a stable measure here. The loop bench at tt took 1446
-CPU-seconds run alone earlier on the same day, and 931 and 828 in two whole
-runs, with the same figures to six digits, and an earlier whole run of the
-same decks without the monitor took 43 minutes and about 190 CPU-minutes on
-8 cores. The benches therefore print their time points and Newton
-iterations beside their CPU time. At rates 2.2 times slower, as seen
-between machines, the whole run would need about 290 CPU-minutes, so the
+CPU-seconds run alone earlier on the same day, and 738 to 931 in three
+whole runs, with nearly the same time points, and an earlier whole run of
+the same decks without the monitor took 43 minutes and about 190
+CPU-minutes on 8 cores. The benches therefore print their time points and
+Newton iterations beside their CPU time. At rates 2.2 times slower, as seen
+between machines, the whole run would need about 270 CPU-minutes, so the
 transistor sign-off does not fit within CI's 120 minutes on a 2-core
 machine.
 
