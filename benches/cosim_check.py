@@ -74,8 +74,9 @@ ven    enable 0 dc {vdd}
 vhold  hold 0 dc 0
 vup    up 0 pwl({pwl(up, vdd)})
 vdn    dn 0 pwl({pwl(dn, vdd)})
+vlost  lost 0 dc 0
 
-xsar vdd vss sarclk rst_n enable hold up dn c0 c1 c2 c3 c4 c5 c6 done duty_sar_cosim
+xsar vdd vss sarclk rst_n enable hold up dn lost c0 c1 c2 c3 c4 c5 c6 done lost_seen duty_sar_cosim
 .tran 10p {stop:.6g}
 """
 

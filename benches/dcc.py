@@ -112,14 +112,14 @@ Cw_drv drv 0 {{cwire}}
 Cw_in  in  0 {{cwire}}
 
 * corrector and its load
-Xdcc   vdd vdcc 0 in ib_amp ib_edge ib_dcp vdd c0 c1 c2 c3 c4 c5 c6 sarclk up dn out outb dcc
+Xdcc   vdd vdcc 0 in ib_amp ib_edge ib_dcp vdd c0 c1 c2 c3 c4 c5 c6 sarclk up dn out outb lost dcc
 Cload  out 0 {LOAD:g}
 
 * SAR, reset released at the start, enabled, not held
 Vrst   rst_n 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 20e-12:g} {{vdd}})
 Ven    enable 0 dc {{vdd}}
 Vhold  hold 0 dc 0
-Xsar   vdd 0 sarclk rst_n enable hold up dn c0 c1 c2 c3 c4 c5 c6 done duty_sar_cosim
+Xsar   vdd 0 sarclk rst_n enable hold up dn lost c0 c1 c2 c3 c4 c5 c6 done lost_seen duty_sar_cosim
 
 .ic v(vdcc)={VREF} v(vref_dcc)={VREF}
 .tran {step:g} {stop:.6g} uic

@@ -87,6 +87,12 @@ def pump_deck(vdd):
     return "\n".join(lines), "\n".join(control)
 
 
+def comparator_bias():
+    """The bias block's pump sink through a copy of the pump's 10 uA diode, node ib."""
+    return [spice.bias_lines({"ib_dcp": "ib"}).rstrip(),
+            "Nd_ib ib ib vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07"]
+
+
 def clock(period, vdd):
     """A clock through one inverter, rising at CLOCK_DELAY."""
     return [f"Vck cka 0 PULSE({vdd} 0 {CLOCK_DELAY} 20p 20p {period / 2 - 20e-12} {period})",
@@ -117,11 +123,12 @@ def ramp_deck(vdd, middles):
     hold over a whole SAR clock is checked in hold_deck.
     """
     stop = CLOCK_DELAY + RAMP_PERIOD * (len(RAMP_LEVELS) + 0.5)
-    lines = [f"Vdrv vdrv 0 {vdd}", f"Vrest vrest 0 {vdd}"] + clock(RAMP_PERIOD, vdd)
+    lines = [f"Vdd vdd 0 {vdd}", f"Vdrv vdrv 0 {vdd}", f"Vrest vrest 0 {vdd}"] + comparator_bias()
+    lines += clock(RAMP_PERIOD, vdd)
     vectors = ["v(ck)"]
     for index, middle in enumerate(middles):
         lines += stepped(RAMP_LEVELS, RAMP_PERIOD, stop, middle, suffix=index)
-        lines.append(f"Xramp{index} vrest 0 ck p{index} n{index} up{index} dn{index} duty_cmp")
+        lines.append(f"Xramp{index} vrest 0 ck p{index} n{index} ib up{index} dn{index} duty_cmp")
         vectors += [f"v(up{index})", f"v(dn{index})"]
     lines.append(f".tran {CMP_STEP} {stop:.6g}")
     return "\n".join(lines), f"run\nwrdata ramp.txt {' '.join(vectors)}"
@@ -130,9 +137,10 @@ def ramp_deck(vdd, middles):
 def hold_deck(vdd):
     """One comparator on the SAR clock, its input stepped through up, none, dn, none."""
     stop = CLOCK_DELAY + SAR_PERIOD * len(HOLD_LEVELS) + 0.5e-9
-    lines = [f"Vdrv vdrv 0 {vdd}", f"Vcmp vcmp 0 {vdd}"] + clock(SAR_PERIOD, vdd)
+    lines = [f"Vdd vdd 0 {vdd}", f"Vdrv vdrv 0 {vdd}", f"Vcmp vcmp 0 {vdd}"] + comparator_bias()
+    lines += clock(SAR_PERIOD, vdd)
     lines += stepped(HOLD_LEVELS, SAR_PERIOD, stop, common_mode(vdd))
-    lines += ["Xhold vcmp 0 ck p n up dn duty_cmp", f".tran {CMP_STEP} {stop:.6g}"]
+    lines += ["Xhold vcmp 0 ck p n ib up dn duty_cmp", f".tran {CMP_STEP} {stop:.6g}"]
     return "\n".join(lines), "run\nwrdata hold.txt v(ck) v(up) v(dn) i(Vcmp)"
 
 

@@ -24,8 +24,13 @@ NDIV             = 16
 PHASE_STEP       = 100e-12
 START            = 2e-9
 STEP             = 4e-12
-SETTLE           = 10e-9
+SETTLE           = 16e-9
 SNAPSHOT         = 3e-9
+
+# The settling run enables the duty pump once the ring and the forward path
+# run, and goes on until the trim pair has settled at the mid code, so the
+# loop run starts the fast path where the SAR's first decision finds it.
+DCP_ON           = 4e-9
 PROBE_PERIODS    = 2.6
 MODEL_EDGES      = 10
 CODE_STEP_AFTER  = 1
@@ -65,7 +70,7 @@ TRTOL = 7
 
 DIVIDER = {14: (3, 2), 15: (3, 3), 16: (4, 0), 17: (4, 1), 18: (4, 2)}
 VECTORS = ("ref", "fbclk", "xpll.ckdiv", "out", "vctrl", "xpll.vreg", "xpll.vdcc",
-           "xpll.vref_dcc", "xpll.xdcc.vdp", "xpll.xdcc.vdn", "sarclk") + CODE_BITS
+           "xpll.vref_dcc", "xpll.xdcc.vdp", "xpll.xdcc.vdn", "sarclk", "dcc_lost") + CODE_BITS
 CURRENTS = ("vsup",)
 
 
@@ -124,7 +129,7 @@ def write_command(name):
 # failed at tt.
 DCC_STATIC = """
 .subckt dcc_static vdd vdcc vss in ib_amp ib_edge ib_dcp en
-+ c0 c1 c2 c3 c4 c5 c6 sarclk up dn out outb
++ c0 c1 c2 c3 c4 c5 c6 sarclk up dn out outb lost
 xsplit vdcc vss vss clk clkb dcc_split
 xamp   vdcc vss clk clkb vdp vdn ib_amp outp outn duty_amp
 xconv  vdcc vss outp outn ckconv level_conv
@@ -133,7 +138,7 @@ xdcp   vdd vss out outb ib_dcp en vdp vdn duty_cp
 .ends dcc_static
 
 .subckt ramp_static vdd vdcc vss in ib_amp ib_edge ib_dcp en
-+ c0 c1 c2 c3 c4 c5 c6 sarclk up dn out outb
++ c0 c1 c2 c3 c4 c5 c6 sarclk up dn out outb lost
 xebias vdcc vss vss ib_edge ibr edge_bias_static
 xedge  vdcc ibr edge_diode
 .ends ramp_static
@@ -174,18 +179,19 @@ def static_bias(frequency):
 def settle_body(context, preset, operating_point=False, ramp=False):
     """The analog blocks of pll_top under their own instance and net names,
     vctrl held at its preset, the pump off, the divider held, the duty pump
-    in its reset state and the code at its reset value. The ring starts from
-    n1 low, so it leaves its metastable point at once."""
+    in its reset state until DCP_ON and the code at its reset value. The ring
+    starts from n1 low, so it leaves its metastable point at once."""
     pdiv, sdiv = DIVIDER[NDIV]
     code = "\n".join(f"vcode{index} {name} 0 dc {level * context.vdd:g}"
                     for index, (name, level) in enumerate(zip(CODE_BITS, bits(MID_CODE, 7))))
     if operating_point:
-        divider, clock = "", "vss"
+        divider, clock, enable = "", "vss", ""
         corrector = "ramp_static" if ramp else "dcc_static"
     else:
         divider = f"xdiv  vdd vss ckdiv {levels(pdiv, 3)} {levels(sdiv, 2)} vss fbclk divider"
         clock = "ckdcc"
         corrector = "dcc"
+        enable = f"vdcp  dcp_en 0 pwl(0 0 {DCP_ON:.6e} 0 {DCP_ON + 20e-12:.6e} {context.vdd:g})"
     return f"""
 {spice.parent("divider")}{spice.parent("dcc")}{DCC_STATIC}{static_bias(NDIV * FREF)}
 vsup   vdd 0 dc {context.vdd}
@@ -203,9 +209,10 @@ xring vreg vss {levels(preset['band'], 4)} n1 n2 n3 ring
 xtap  vdd vreg vss n1 n2 n3 ckdiv ckdcc ring_tap
 {divider}
 xregd vdd vss vref_dcc ib_regdcc vdd vdcc reg_dcc
-xdcc  vdd vdcc vss {clock} ib_amp ib_edge ib_dcp vss
-+ c0 c1 c2 c3 c4 c5 c6 sarclk cmp_up cmp_dn out outb {corrector}
+xdcc  vdd vdcc vss {clock} ib_amp ib_edge ib_dcp {"dcp_en" if enable else "vss"}
++ c0 c1 c2 c3 c4 c5 c6 sarclk cmp_up cmp_dn out outb dcc_lost {corrector}
 cload out 0 100f
+{enable}
 
 
 .options method=trap reltol=1e-3 klu rshunt=1e12
@@ -335,7 +342,7 @@ def settled_state(context, preset):
     ckdiv = data[:, keys.index("v(ckdiv)")]
     ring = measure.frequency(time, ckdiv, context.vdd / 2, time[0], time[-1], "ckdiv")
     drift = {name: float(data[-1, keys.index(f"v({name})")] - data[0, keys.index(f"v({name})")])
-             for name in ("vref_dcc", "vdcc", "vreg", "vc1", "xdcc.ibr", "xdcc.xebias.g")
+             for name in ("vref_dcc", "vdcc", "vreg", "vc1", "xdcc.ibr", "xdcc.xebias.g", "xdcc.vdp", "xdcc.vdn")
              if f"v({name})" in keys}
     return node_values(names, data[-1]), ring, drift
 
@@ -343,7 +350,7 @@ def settled_state(context, preset):
 # Nets of the settling deck that are ports of pll_top, and so keep their
 # names in the loop deck.
 PORTS = {"vdd", "vss", "ref", "out", "outb", "start", "fbclk", "sarclk", "cmp_up", "cmp_dn",
-         "vctrl"} | set(CODE_BITS)
+         "dcc_lost", "vctrl"} | set(CODE_BITS)
 
 
 def initial_conditions(state, prefix="", preset=None):
@@ -386,7 +393,8 @@ def deck_body(context, preset, ref_delay, stop, start_state, code_step=None):
     pump_on = ref_delay + 0.5 / FREF
     pdiv, sdiv = DIVIDER[NDIV]
     if code_step is None:
-        sar = "xsar vdd vss sarclk rst_n vdd vss cmp_up cmp_dn d0 d1 d2 d3 d4 d5 d6 done duty_sar_cosim"
+        sar = ("xsar vdd vss sarclk rst_n vdd vss cmp_up cmp_dn dcc_lost d0 d1 d2 d3 d4 d5 d6 done lost_seen "
+               "duty_sar_cosim")
     else:
         sar = code_drivers(vdd, code_step)
     return f"""
@@ -410,7 +418,7 @@ vpump  pump_en 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 20e-12:.6e} {vdd})
 xpll vdd vss ref out outb vdd vdd pump_en vdd start vss vss
 + {levels(preset['band'], 4)} {levels(preset['icp'], 4)} {levels(pdiv, 3)} {levels(sdiv, 2)}
 + c0 c1 c2 c3 c4 c5 c6
-+ fbclk sarclk phase_ok cmp_up cmp_dn vctrl pll_top
++ fbclk sarclk phase_ok cmp_up cmp_dn dcc_lost vctrl pll_top
 cload out 0 100f
 
 * duty SAR through the co-simulation bridge, code lines through the logic's
@@ -565,9 +573,11 @@ def transistor_runs(context, parameters, preset, cycles, model_cpu, phase_step=P
     _, folder = run_loop(context, "loop_run", deck_body(context, start, ref_delay, stop, state), stop)
     time, waves = spice.read_wrdata(folder / "loop.txt", len(VECTORS) + len(CURRENTS))
     named = dict(zip(VECTORS + CURRENTS, waves))
+    codes = np.array([code_value(levels, context.vdd) for levels in zip(*(named[name] for name in CODE_BITS))])
     figures, errors = analyse(time, named["ref"], named["fbclk"], named["xpll.ckdiv"], named["out"],
-                              named["vctrl"], named["vsup"], context.vdd, min(15, cycles))
+                              named["vctrl"], named["vsup"], context.vdd, min(15, cycles), codes)
     figures.update(supplies(time, named))
+    figures["lost_flag_periods"] = flagged_periods(time, named["dcc_lost"], named["sarclk"], context.vdd)
     figures.update({f"preset_{key}": value for key, value in preset.items()})
     figures["start_vctrl_v"] = start["vctrl"]
     figures["probe_ring_ghz"] = probed * 1e-9
@@ -831,6 +841,14 @@ def code_step_effect(time, held, step_axis, stepped, step_time, stop, vdd):
     }
 
 
+def flagged_periods(time, lost, sarclk, vdd):
+    """SAR periods at whose rising sarclk edge the lost-pulse detector's
+    flag stood high, as the SAR samples it."""
+    rises = measure.crossings(time, sarclk, vdd / 2, "rise", "sarclk")
+    rises = rises[rises > START]
+    return int(np.count_nonzero(np.interp(rises, time, lost) > vdd / 2))
+
+
 def supplies(time, named):
     return {
         "vreg_start_v": float(named["xpll.vreg"][0]),
@@ -861,7 +879,27 @@ def lost_edges(ring_edges, out_edges, start, stop):
     return missing, extra
 
 
-def analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, vdd, compared=15):
+def first_loss(ring_edges, out_edges, start, stop):
+    """Time of the first out edge after which out skipped a ring period, or
+    the window's start when out began late; None when out lost no edge."""
+    ring = np.asarray(ring_edges, dtype=float)
+    ring = ring[(ring >= start) & (ring <= stop)]
+    if ring.size < 3:
+        raise measure.MeasureError(f"only {ring.size} ring edges between {start:g} and {stop:g} s")
+    period = float(np.median(np.diff(ring)))
+    out = np.asarray(out_edges, dtype=float)
+    out = out[(out >= start) & (out <= stop)]
+    if out.size == 0 or out[0] - start >= period:
+        return float(start)
+    gaps = np.nonzero(np.round(np.diff(out) / period) > 1)[0]
+    if gaps.size:
+        return float(out[gaps[0]])
+    if stop - out[-1] >= period:
+        return float(out[-1])
+    return None
+
+
+def analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, vdd, compared=15, codes=None):
     """Figures over the last ten reference cycles of a loop run, and the
     edges that out lost over the whole run.
 
@@ -901,7 +939,13 @@ def analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, vdd, compared=15):
         figures["out_freq_ppm"] = abs(f_out / (NDIV * FREF) - 1) * 1e6
         figures["duty_pct"] = measure.duty(time, out, half, window_start, window_stop, "out") * 100
     else:
-        print(f"# out lost {missing} and added {extra} edges over the run")
+        where = first_loss(ring_edges, out_edges, START, time[-1])
+        text = f"# out lost {missing} and added {extra} edges over the run"
+        if where is not None:
+            text += f", the first after {where * 1e9:.3f} ns"
+            if codes is not None:
+                text += f" at code {int(codes[min(np.searchsorted(time, where), len(codes) - 1)])}"
+        print(text)
     return figures, errors
 
 

@@ -78,7 +78,7 @@ def deck_body(vdd):
         "Cwin   in  0 {cwire}\n"
         "\n* corrector and SAR clock\n"
         "Xregd  vdd 0 vref_dcc ib_reg en vdcc reg_dcc\n"
-        "Xdcc   vdd vdcc 0 in ib_amp ib_edge ib_dcp en c0 c1 c2 c3 c4 c5 c6 sarclk up dn out outb dcc\n"
+        "Xdcc   vdd vdcc 0 in ib_amp ib_edge ib_dcp en c0 c1 c2 c3 c4 c5 c6 sarclk up dn out outb lost dcc\n"
         f"Cload  out 0 {LOAD:g}\n"
         "\n* the 200 pF decoupling of reg_dcc would take tens of ns to charge from rest\n"
         f".ic v(vdcc)={VDCC}\n"

@@ -20,10 +20,10 @@ C1_p     a1p  vss  {7f*cspread}                       $ edge time constant, sets
 C1_n     a1n  vss  {7f*cspread}                       $ same
 
 * trim pair
-Ntr_p    a1n  vdp  sp   vss  nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07  $ 24 fins: subthreshold, gm well above 1/Rtr
+Ntr_p    a1n  vdp  sp   vss  nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07  $ 24 fins: gm at the tail current; its drain charge kicks vdp and vdn
 Ntr_n    a1p  vdn  sn   vss  nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07  $ 24 fins: same
-Rtr      sp   sn   {50k*rspread}                      $ about 6 % duty per volt at 4 GHz
-Ntr_tp   sp   nb   vss  vss  nmos_lvt  l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07   $ 8 fins: 29 uA tail
+Rtr      sp   sn   {2k*rspread}                       $ 2k: about 22% duty per volt at out (tt, 4.5 GHz, mid code)
+Ntr_tp   sp   nb   vss  vss  nmos_lvt  l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07   $ 8 fins: 29 uA tail, sets the range: +-1.5% (ff) to +-12% (ss) duty at out
 Ntr_tn   sn   nb   vss  vss  nmos_lvt  l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07   $ 8 fins: 29 uA tail
 
 * stage 2 pair

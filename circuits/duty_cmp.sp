@@ -2,16 +2,40 @@
 * duty_cmp.sp  clocked window comparator on the duty difference
 * ----------------------------------------------------------------------------
 * junctions: area nfin x 27 nm fin pitch x 34 nm diffusion, perimeter nfin x 27 nm + 68 nm, on both sides
-.subckt duty_cmp vdd vss clk vdp vdn up dn
+.subckt duty_cmp vdd vss clk vdp vdn ib up dn
 
-* window references
-* The second input pair of each latch sits on a ladder tap pair 0.1 V apart
-* around the pump's common mode, so the threshold is a resistor ratio of vdd.
-Rw_top   vdd  vhi  {350k*rspread}
-Rw_mid   vhi  vlo  {100k*rspread}
-Rw_bot   vlo  vss  {250k*rspread}
-Cr_hi    vhi  vss  {50f*cspread}
-Cr_lo    vlo  vss  {50f*cspread}
+* common-mode sense
+* The two resistors average vdp and vdn, so vcm is their common mode at any
+* difference. They carry vdp - vdn across 8 MOhm: 12.5 nA at the 0.1 V
+* window and 31 nA at the 0.25 V end of the trim, against about 0.53 uA a
+* side for each % of duty from the pump (148 mV of vdp - vdn for each % in
+* one SAR clock at tt with 115 fF a side), so 0.024% and 0.06% of duty.
+Rs_p     vdp  vcm  {4meg*rspread}                    $ leak about 0.1 LSB at the trim's end, 0.04 LSB at the window
+Rs_n     vdn  vcm  {4meg*rspread}                    $ same
+
+* window string
+* A copy of the pump's 10 uA runs down vhi - vm - vlo, so vhi and vlo sit
+* I*R above and below vm, and the servo holds vm on vcm. Both pairs of each
+* latch then sit at one common mode, and the threshold is vhi - vlo.
+Nw_s1    vhi  ib   ws   vdd  pmos_lvt  l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ 4 fins: stacked copy of the pump's diode
+Nw_s2    ws   ib   vdd  vdd  pmos_lvt  l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ 4 fins: stacked for output resistance
+Rw_hi    vhi  vm   {5.4k*rspread}                    $ 9.3 uA x 5.4 kOhm: +50 mV, a window of 0.1 V, 1 LSB at 5.5 % duty a volt
+Rw_lo    vm   vlo  {5.4k*rspread}                    $ same, -50 mV
+Nw_snk   vlo  vg   vss  vss  nmos_lvt  l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ 4 fins: 2.5 uA a fin, the servo mirror's density
+Cr_hi    vhi  vss  {20f*cspread}                     $ as the least filter capacitance on vdp, so both pairs take a like kick
+Cr_lo    vlo  vss  {20f*cspread}                     $ same
+
+* servo
+* A PMOS pair compares vm with vcm and drives the sink, and Cc splits the
+* poles of its output and the string. A 20 mV common-mode step on vdp and
+* vdn through 50 kOhm into 20 fF settles within 1 mV in 5 ns at tt, 3 ns at
+* ff and 7 ns at ss, inside the half SAR clock of reset ahead of a decision.
+Na_t     at   ib   vdd  vdd  pmos_lvt  l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ 2 fins: 10 uA tail
+Na_1     vg   vcm  at   vdd  pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ 4 fins: subthreshold, leaves 0.21 V across the tail at ss and 0.28 V
+Na_2     am   vm   at   vdd  pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ 4 fins: matches Na_1
+Na_m1    am   am   vss  vss  nmos_lvt  l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ 2 fins: 2.5 uA a fin, the sink's density, so vm sits within 0.6 mV of vcm
+Na_m2    vg   am   vss  vss  nmos_lvt  l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ 2 fins: matches Na_m1
+Cc       vg   vlo  {100f*cspread}                    $ Miller: unity gain below the string's pole, about 1 mV of overshoot at ff
 
 * clock
 Nk_p     clkb clk  vdd  vdd  pmos_lvt  l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07   $ 6 fins: drives both tails and resets
@@ -80,8 +104,14 @@ Nd_o_p   dn   dqb  vdd  vdd  pmos_lvt  l=20n nfin=2 asej=1.836e-15 adej=1.836e-1
 Nd_o_n   dn   dqb  vss  vss  nmos_lvt  l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ 2 fins: same
 
 * wire loads
+Cw_vcm   vcm  vss  {cwire}
 Cw_vhi   vhi  vss  {cwire}
+Cw_ws    ws   vss  {cwire}
+Cw_vm    vm   vss  {cwire}
 Cw_vlo   vlo  vss  {cwire}
+Cw_vg    vg   vss  {cwire}
+Cw_at    at   vss  {cwire}
+Cw_am    am   vss  {cwire}
 Cw_clkb  clkb vss  {cwire}
 Cw_ut    ut   vss  {cwire}
 Cw_ua    ua   vss  {cwire}

@@ -63,12 +63,23 @@ Nr_p     xp   enb  vref vss  nmos_lvt  l=20n nfin=2 asej=1.836e-15 adej=1.836e-1
 Nr_n     xn   enb  vref vss  nmos_lvt  l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ 2 fins: same
 
 * integrator and ripple filter
-C1_p     xp   vss  {55f*cspread}
-C1_n     xn   vss  {55f*cspread}
-R2_p     xp   vdp  {33k*rspread}
-R2_n     xn   vdn  {33k*rspread}
-C2_p     vdp  vss  {60f*cspread}
-C2_n     vdn  vss  {60f*cspread}
+* The fast path settles in under 6 ns at 4.5 GHz with 80 fF a side in all;
+* three equal sections take the 4.5 GHz ripple down about 30 times and lag
+* 13 degrees at 60 MHz. vdp and vdn keep 20 fF behind 12k.
+C1_p     xp   vss  {20f*cspread}                     $ integrator
+C1_n     xn   vss  {20f*cspread}                     $ same
+R2_p     xp   fp   {12k*rspread}                     $ 0.24 ns a section
+R2_n     xn   fn   {12k*rspread}                     $ same
+C2_p     fp   vss  {20f*cspread}                     $ same
+C2_n     fn   vss  {20f*cspread}                     $ same
+R3_p     fp   gp   {12k*rspread}                     $ same
+R3_n     fn   gn   {12k*rspread}                     $ same
+C3_p     gp   vss  {20f*cspread}                     $ same
+C3_n     gn   vss  {20f*cspread}                     $ same
+R4_p     gp   vdp  {12k*rspread}                     $ same
+R4_n     gn   vdn  {12k*rspread}                     $ same
+C4_p     vdp  vss  {20f*cspread}                     $ holds the trim gates and the comparator's input pair
+C4_n     vdn  vss  {20f*cspread}                     $ same
 
 * wire loads
 Cw_vcn   vcn  vss  {cwire}
@@ -91,6 +102,10 @@ Cw_xp    xp   vss  {cwire}
 Cw_xn    xn   vss  {cwire}
 Cw_vcs   vcs  vss  {cwire}
 Cw_vrg   vrg  vss  {cwire}
+Cw_fp    fp   vss  {cwire}
+Cw_fn    fn   vss  {cwire}
+Cw_gp    gp   vss  {cwire}
+Cw_gn    gn   vss  {cwire}
 Cw_vdp   vdp  vss  {cwire}
 Cw_vdn   vdn  vss  {cwire}
 .ends

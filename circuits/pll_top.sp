@@ -5,7 +5,7 @@
 + bias_en reg_en pump_en dcc_en start psel0 psel1
 + b0 b1 b2 b3 icp0 icp1 icp2 icp3 p0 p1 p2 s0 s1
 + c0 c1 c2 c3 c4 c5 c6
-+ fbclk sarclk phase_ok cmp_up cmp_dn vctrl
++ fbclk sarclk phase_ok cmp_up cmp_dn dcc_lost vctrl
 
 * bias
 xbias vdd vss bias_en ib_cp ib_reg ib_regdcc ib_preset ib_amp ib_edge ib_dcp
@@ -29,5 +29,5 @@ xdiv   vdd vss ckdiv p0 p1 p2 s0 s1 start fbclk divider
 * duty-cycle corrector
 xregd  vdd vss vref_dcc ib_regdcc dcc_en vdcc reg_dcc
 xdcc   vdd vdcc vss ckdcc ib_amp ib_edge ib_dcp dcc_en
-+ c0 c1 c2 c3 c4 c5 c6 sarclk cmp_up cmp_dn out outb dcc
++ c0 c1 c2 c3 c4 c5 c6 sarclk cmp_up cmp_dn out outb dcc_lost dcc
 .ends pll_top

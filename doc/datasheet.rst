@@ -122,8 +122,8 @@ of 4 ns.
      - 64 to 500
    * - DUTY
      - corrector enabled, binary search from code 64, then tracking; a
-       timeout of 256 cycles enters READY with dcc_done low
-     - up to 256
+       timeout of 238 cycles enters READY with dcc_done low
+     - up to 238
    * - READY
      - lock monitored
      -
@@ -167,7 +167,11 @@ clock. Its map is given below.
    * - 4
      - STATUS
      - ready, lock, lol (sticky, cleared by writing 1), cal_fail,
-       dcc_done, write refused (sticky, bit 5, cleared by writing 1)
+       dcc_done, write refused (sticky, bit 5, cleared by writing 1),
+       dcc_lost (sticky, bit 6: the duty SAR stepped back from a code at
+       which out lost pulses; the SAR holds its flag until it is disabled,
+       so a written 1 clears the bit once the corrector has restarted; the
+       sequence goes on)
      - 0
    * - 5
      - BAND_RD
@@ -181,17 +185,19 @@ clock. Its map is given below.
    * - 7
      - DUTY_OVR
      - override code (bits 0 to 6) and enable (bit 7), for
-       characterisation
+       characterisation; the code applied is held within the SAR's code
+       range (CODE_MIN to CODE_MAX, now 24 to 108) and any bound that a
+       lost pulse set, and the register reads back as written
      - 0
 
 A write to a read-only register is refused and sets the refused flag. The
 logic bench (``benches/logic.py``) drives ``pll_ctrl`` in Icarus through
 cocotb, with the sampled loop model of section 4 closing its loops at
-typical block figures, and runs 22 cases, among them cold starts at N = 14
+typical block figures, and runs 25 cases, among them cold starts at N = 14
 and 18, an unreachable band, a LOCK timeout with its retry, a stopped
 reference, NDIV writes in and out of range, reset in every state, a duty
 residual inside the dead band and DUTY_OVR. The reset test holds every
-input at X and checks all 39 output bits after reset. Both results are in
+input at X and checks all 41 output bits after reset. Both results are in
 section 5.
 
 4. Loop model

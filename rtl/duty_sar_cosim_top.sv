@@ -4,7 +4,8 @@
 `timescale 1ps/1ps
 
 // d_cosim maps its input and output vectors onto the ports in order and a
-// bus MSB first, so every port here is one bit. The override is tied off.
+// bus MSB first, so every port here is one bit. The override is tied off, and
+// the code range is the module's own.
 module duty_sar_cosim_top (
     input  logic sarclk,
     input  logic rst_n,
@@ -12,6 +13,7 @@ module duty_sar_cosim_top (
     input  logic hold,
     input  logic up,
     input  logic dn,
+    input  logic lost,
     output logic c0,
     output logic c1,
     output logic c2,
@@ -19,7 +21,8 @@ module duty_sar_cosim_top (
     output logic c4,
     output logic c5,
     output logic c6,
-    output logic done
+    output logic done,
+    output logic lost_seen
 );
 
     logic [6:0] code;
@@ -34,10 +37,12 @@ module duty_sar_cosim_top (
         .hold     (hold),
         .up       (up),
         .dn       (dn),
+        .lost     (lost),
         .ovr_en   (1'b0),
         .ovr_code (7'd0),
         .code     (code),
         .done     (done),
+        .lost_seen(lost_seen),
         .readout  (readout)
     );
 

@@ -7,9 +7,13 @@
 // four clock periods. The override walks 0 to 127 one code a SAR clock, then
 // jumps to 0, to 127 and back to 0, each for two SAR clocks. The outputs hold
 // code 0 until the walk starts, because the SAR resets to its mid code and the
-// transistor deck finds its operating point only at code 0.
+// transistor deck finds its operating point only at code 0. The walk measures
+// the array's whole code range, from which the SAR's CODE_MIN and CODE_MAX are
+// set, so its own SAR holds the override inside 0 to 127 alone.
 module duty_sar_step_top #(
-    parameter int START_WAIT = 8
+    parameter int START_WAIT = 8,
+    parameter int CODE_MIN   = 0,
+    parameter int CODE_MAX   = 127
 ) (
     input  logic ck,
     input  logic rst_n,
@@ -31,6 +35,7 @@ module duty_sar_step_top #(
     logic       walking;
     /* verilator lint_off UNUSEDSIGNAL */
     logic       done;
+    logic       lost_seen;
     logic [6:0] readout;
     /* verilator lint_on UNUSEDSIGNAL */
 
@@ -61,17 +66,22 @@ module duty_sar_step_top #(
         else                    ovr_code = 7'd0;
     end
 
-    duty_sar sar (
+    duty_sar #(
+        .CODE_MIN (CODE_MIN),
+        .CODE_MAX (CODE_MAX)
+    ) sar (
         .clk      (sarclk),
         .rst_n    (rst_n),
         .enable   (1'b0),
         .hold     (1'b0),
         .up       (1'b0),
         .dn       (1'b0),
+        .lost     (1'b0),
         .ovr_en   (1'b1),
         .ovr_code (ovr_code),
         .code     (code),
         .done     (done),
+        .lost_seen(lost_seen),
         .readout  (readout)
     );
 

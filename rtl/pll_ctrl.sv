@@ -14,7 +14,13 @@ module pll_ctrl #(
     parameter logic [15*8-1:0] ICP_THRESHOLD = {
         8'd11, 8'd12, 8'd14, 8'd17, 8'd19, 8'd22, 8'd25, 8'd29,
         8'd34, 8'd39, 8'd45, 8'd52, 8'd59, 8'd68, 8'd79
-    }
+    },
+    // duty SAR waits and code range, the same as duty_sar's own defaults,
+    // which the co-simulation build uses
+    parameter int SEARCH_WAIT = 1,
+    parameter int TRACK_WAIT  = 3,
+    parameter int CODE_MIN    = 29,
+    parameter int CODE_MAX    = 108
 ) (
     input  logic       refclk,
     input  logic       fbclk,
@@ -30,6 +36,7 @@ module pll_ctrl #(
     input  logic       phase_ok,
     input  logic       cmp_up,
     input  logic       cmp_dn,
+    input  logic       dcc_lost,
 
     output logic       bias_en,
     output logic       reg_en,
@@ -61,7 +68,6 @@ module pll_ctrl #(
     localparam int LOCK_SETTLE    = 2;
     localparam int LOCK_CYCLES    = 64;
     localparam int LOCK_TIMEOUT   = 500;
-    localparam int DUTY_TIMEOUT   = 256;
     localparam int MONITOR_WINDOW = 256;
     localparam int PHASE_FAILS    = 4;
 
@@ -93,6 +99,29 @@ module pll_ctrl #(
     localparam logic [6:0] CODE_RESET  = 7'd64;
 
     localparam int COUNT_BITS = 10;
+
+    // DUTY budget from the SAR's worst search, counted in SAR periods from
+    // the registered dcc_en: one for the phase of sarclk, two through the
+    // SAR's enable synchroniser, 7 bits of SEARCH_WAIT + 1 periods each (the
+    // waits count from the code load; the first bit takes one period, so
+    // this is an upper bound), TRACK_WAIT + 1 for the trim to settle
+    // on the searched code through the first tracking decision, and four for
+    // the hand-off of done (a load waits at most for the acknowledge's two
+    // flops and one more edge). A SAR period is 64 ring cycles, 64 / N
+    // reference cycles, longest at the lowest ring frequency, N = 14 at
+    // 3.5 GHz (4.57 cycles). The reference side adds four cycles: the
+    // request's three flops and dcc_en's register. Twice that is the
+    // timeout. With SEARCH_WAIT = 1 and TRACK_WAIT = 3:
+    // 3 + 14 + 4 + 4 = 25 periods, ceil(25 * 64 / 14) + 4 = 119 cycles,
+    // timeout 238 cycles (0.95 us); with SEARCH_WAIT = 2: 32 periods, 151
+    // cycles, timeout 302.
+    localparam int DUTY_SAR_PERIODS = 3 + 7 * (SEARCH_WAIT + 1) + (TRACK_WAIT + 1) + 4;
+    localparam int DUTY_BUDGET      = (DUTY_SAR_PERIODS * 64 + int'(NDIV_MIN) - 1) / int'(NDIV_MIN) + 4;
+    localparam int DUTY_TIMEOUT     = 2 * DUTY_BUDGET;
+
+    if (DUTY_TIMEOUT > 1024) begin : duty_timeout_check
+        $error("pll_ctrl: the DUTY timeout does not fit the 10-bit timer");
+    end
 
     typedef enum logic [3:0] {
         IDLE,
@@ -175,6 +204,7 @@ module pll_ctrl #(
     logic                  refused;
     logic                  restart;
     logic                  lol_clear;
+    logic                  lost_clear;
 
     // sequencer
     state_t                state;
@@ -192,6 +222,7 @@ module pll_ctrl #(
     logic                  lock_flag;
     logic                  lol_sticky;
     logic                  fail_flag;
+    logic                  lost_sticky;
 
     // decoded and registered outputs
     logic                  bias_next;
@@ -241,14 +272,17 @@ module pll_ctrl #(
     logic [6:0]            sar_override_code;
     logic [6:0]            sar_readout;
     logic                  sar_done;
+    logic                  sar_lost_seen;
     logic [6:0]            held_code;
     logic                  held_done;
+    logic                  held_lost;
     logic                  held_request;
     logic [1:0]            held_ack_sync;
     logic [2:0]            request_sync;
     logic                  request_ack;
     logic [6:0]            duty_code;
     logic                  dcc_done;
+    logic                  duty_lost;
 
     // ------------------------------------------------------------------------
     // Register block
@@ -262,7 +296,8 @@ module pll_ctrl #(
             ADDR_NDIV:     read_value = {3'd0, ndiv};
             ADDR_BAND:     read_value = {3'd0, band_override, band_value};
             ADDR_ICP:      read_value = {3'd0, icp_override, icp_value};
-            ADDR_STATUS:   read_value = {2'd0, refused, dcc_done, fail_flag, lol_sticky, lock_flag, ready_q};
+            ADDR_STATUS:   read_value = {1'b0, lost_sticky, refused, dcc_done, fail_flag, lol_sticky, lock_flag,
+                                         ready_q};
             ADDR_BAND_RD:  read_value = {measured_code, band_q};
             ADDR_DUTY:     read_value = {1'b0, duty_code};
             default:       read_value = {duty_override, duty_value};
@@ -283,10 +318,12 @@ module pll_ctrl #(
             refused       <= 1'b0;
             restart       <= 1'b0;
             lol_clear     <= 1'b0;
+            lost_clear    <= 1'b0;
             reg_rdata     <= 8'd0;
         end else begin
-            restart   <= 1'b0;
-            lol_clear <= 1'b0;
+            restart    <= 1'b0;
+            lol_clear  <= 1'b0;
+            lost_clear <= 1'b0;
 
             if (reg_sel && reg_write) begin
                 case (reg_addr)
@@ -306,9 +343,10 @@ module pll_ctrl #(
                     ADDR_BAND: {band_override, band_value} <= reg_wdata[4:0];
                     ADDR_ICP:  {icp_override, icp_value}   <= reg_wdata[4:0];
 
-                    // lol and the refusal flag clear on a written one
+                    // lol, the refusal flag and dcc_lost clear on a written one
                     ADDR_STATUS: begin
-                        lol_clear <= reg_wdata[2];
+                        lol_clear  <= reg_wdata[2];
+                        lost_clear <= reg_wdata[6];
                         if (reg_wdata[5]) refused <= 1'b0;
                     end
 
@@ -378,10 +416,17 @@ module pll_ctrl #(
             lock_flag     <= 1'b0;
             lol_sticky    <= 1'b0;
             fail_flag     <= 1'b0;
+            lost_sticky   <= 1'b0;
         end else begin
             timer <= timer + 10'd1;
             if (watchdog_seen)  lol_sticky <= 1'b1;
             else if (lol_clear) lol_sticky <= 1'b0;
+
+            // The SAR holds lost_seen until it is disabled, so a written one
+            // clears the bit only once the SAR has restarted, as lol holds
+            // while the watchdog fires. The sequence goes on either way.
+            if (duty_lost)       lost_sticky <= 1'b1;
+            else if (lost_clear) lost_sticky <= 1'b0;
 
             if (!ctrl_enable) begin
                 state     <= IDLE;
@@ -497,6 +542,8 @@ module pll_ctrl #(
 
                     // A done flag counts only after it was seen low here, so
                     // a flag left from an earlier search cannot end this one.
+                    // The timeout is the budget of the SAR's worst search
+                    // (DUTY_TIMEOUT above).
                     DUTY: begin
                         if (!dcc_done) duty_armed <= 1'b1;
                         if (!ctrl_dcc_enable || (duty_armed && dcc_done)
@@ -704,18 +751,30 @@ module pll_ctrl #(
         end
     end
 
-    duty_sar sar (
-        .clk      (sarclk),
-        .rst_n    (rst_n),
-        .enable   (dcc_q),
-        .hold     (ctrl_dcc_hold),
-        .up       (cmp_up),
-        .dn       (cmp_dn),
-        .ovr_en   (sar_override),
-        .ovr_code (sar_override_code),
-        .code     (code),
-        .done     (sar_done),
-        .readout  (sar_readout)
+    // dcc_lost is the lost-pulse detector's flag, a level on the SAR clock
+    // with the comparator's latency, and goes to the SAR alone. STATUS takes
+    // the SAR's lost_seen through the readout hand-off rather than the flag
+    // itself, so it reports a lost pulse on a decision that the SAR acted on
+    // while enabled, in the same word as the code that it bounded.
+    duty_sar #(
+        .SEARCH_WAIT (SEARCH_WAIT),
+        .TRACK_WAIT  (TRACK_WAIT),
+        .CODE_MIN    (CODE_MIN),
+        .CODE_MAX    (CODE_MAX)
+    ) sar (
+        .clk       (sarclk),
+        .rst_n     (rst_n),
+        .enable    (dcc_q),
+        .hold      (ctrl_dcc_hold),
+        .up        (cmp_up),
+        .dn        (cmp_dn),
+        .lost      (dcc_lost),
+        .ovr_en    (sar_override),
+        .ovr_code  (sar_override_code),
+        .code      (code),
+        .done      (sar_done),
+        .lost_seen (sar_lost_seen),
+        .readout   (sar_readout)
     );
 
     // Readout hand-off. The SAR side loads the holding register only when
@@ -725,6 +784,7 @@ module pll_ctrl #(
         if (!sar_reset_n) begin
             held_code     <= CODE_RESET;
             held_done     <= 1'b0;
+            held_lost     <= 1'b0;
             held_request  <= 1'b0;
             held_ack_sync <= 2'b00;
         end else begin
@@ -732,6 +792,7 @@ module pll_ctrl #(
             if (held_request == held_ack_sync[1]) begin
                 held_code    <= sar_readout;
                 held_done    <= sar_done;
+                held_lost    <= sar_lost_seen;
                 held_request <= ~held_request;
             end
         end
@@ -743,11 +804,13 @@ module pll_ctrl #(
             request_ack  <= 1'b0;
             duty_code    <= CODE_RESET;
             dcc_done     <= 1'b0;
+            duty_lost    <= 1'b0;
         end else begin
             request_sync <= {request_sync[1:0], held_request};
             if (request_sync[2] != request_sync[1]) begin
                 duty_code   <= held_code;
                 dcc_done    <= held_done;
+                duty_lost   <= held_lost;
                 request_ack <= request_sync[1];
             end
         end

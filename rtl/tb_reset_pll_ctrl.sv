@@ -21,6 +21,7 @@ module tb_reset_pll_ctrl;
     logic       phase_ok;
     logic       cmp_up;
     logic       cmp_dn;
+    logic       dcc_lost;
 
     logic [7:0] reg_rdata;
     logic       bias_en;
@@ -41,13 +42,14 @@ module tb_reset_pll_ctrl;
 
     pll_ctrl dut (.*);
 
-    // every output bit in one word
-    localparam int OUTPUT_BITS = 8 + 5 + 2 + 4 + 4 + 3 + 2 + 7 + 4;
+    // Every output bit in one word, with the SAR's lost_seen and the STATUS
+    // bit that it sets, which leave only through a register read.
+    localparam int OUTPUT_BITS = 8 + 5 + 2 + 4 + 4 + 3 + 2 + 7 + 4 + 2;
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown;
 
     assign outputs = {reg_rdata, bias_en, reg_en, pump_en, dcc_en, start, psel, band, icp,
-                      pdiv, sdiv, code, ready, lock, lol, cal_fail};
+                      pdiv, sdiv, code, ready, lock, lol, cal_fail, dut.sar.lost_seen, dut.lost_sticky};
 
     // clocks
     initial begin
@@ -74,6 +76,7 @@ module tb_reset_pll_ctrl;
         phase_ok  = 'x;
         cmp_up    = 'x;
         cmp_dn    = 'x;
+        dcc_lost  = 'x;
         rst_n     = 'x;
         unknown   = '0;
 

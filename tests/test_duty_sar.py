@@ -16,11 +16,24 @@ sys.path.insert(0, str(ROOT))
 from model import spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+SAR_PARAMETERS = ("SEARCH_WAIT", "TRACK_WAIT", "CODE_MIN", "CODE_MAX")
 PLANTED = {
     "search_no_wait": "search from 35.1%",
     "sign_tracking": "dead band holds the code (0.4 LSB)",
     "sync_reset": "reset values",
 }
+
+
+def parameter_defaults(text, names=SAR_PARAMETERS):
+    """Default values of the named integer parameters in a module's text;
+    a name that is missing or given twice is refused."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]?\s*$", text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"parameter {name} found {len(found)} times")
+        values[name] = int(found[0])
+    return values
 
 
 def load_cosim_check():
@@ -59,8 +72,39 @@ def test_bench_passes(tmp_path):
     assert result.returncode == 0, result.stdout
     closing = re.search(r"^(\d+) passed, (\d+) failed$", result.stdout, re.M)
     assert closing, result.stdout
-    assert int(closing.group(1)) == result.stdout.count("PASS ") >= 13
+    assert int(closing.group(1)) == result.stdout.count("PASS ") >= 22
     assert closing.group(2) == "0"
+    for case in ("search to every target inside the clamp", "override held inside the clamp",
+                 "search toward each end stops at CODE_MIN and CODE_MAX",
+                 "search into codes that lose pulses ends inside", "tracking stops at the bound",
+                 "lost on a stale decision is ignored", "no code outside the clamp"):
+        assert f"PASS {case}" in result.stdout, case
+
+
+def test_parameter_defaults_known_answer():
+    text = "module m #(\n    parameter int SEARCH_WAIT = 2,\n    parameter int TRACK_WAIT  = 3,\n" \
+           "    parameter int CODE_MIN    = 30,\n    parameter int CODE_MAX    = 100\n) ();\n"
+    assert parameter_defaults(text) == {"SEARCH_WAIT": 2, "TRACK_WAIT": 3, "CODE_MIN": 30, "CODE_MAX": 100}
+
+
+def test_parameter_defaults_refuses_missing_or_repeated():
+    with pytest.raises(ValueError, match="CODE_MAX found 0"):
+        parameter_defaults("    parameter int SEARCH_WAIT = 1,\n    parameter int TRACK_WAIT = 3,\n"
+                           "    parameter int CODE_MIN = 24\n")
+    with pytest.raises(ValueError, match="SEARCH_WAIT found 2"):
+        parameter_defaults("    parameter int SEARCH_WAIT = 1,\n    parameter int SEARCH_WAIT = 2,\n",
+                           ("SEARCH_WAIT",))
+    with pytest.raises(ValueError):
+        parameter_defaults("    parameter int CODE_MIN = x,\n", ("CODE_MIN",))
+
+
+def test_sar_defaults_agree_with_pll_ctrl():
+    """The co-simulation build takes duty_sar's defaults and the product
+    takes pll_ctrl's, so the two must give the same SAR."""
+    sar = parameter_defaults((ROOT / "rtl" / "duty_sar.sv").read_text())
+    ctrl = parameter_defaults((ROOT / "rtl" / "pll_ctrl.sv").read_text())
+    assert sar == ctrl
+    assert sar["CODE_MIN"] <= 64 <= sar["CODE_MAX"]
 
 
 @pytest.mark.parametrize("name", sorted(PLANTED))

@@ -361,3 +361,39 @@ def test_static_bias_refuses_a_bias_without_its_capacitor(monkeypatch):
                         lambda cell: [line for line in real(cell) if not line.startswith("Cs ")])
     with pytest.raises(loop.spice.SpiceError):
         loop.static_bias(4e9)
+
+
+def test_first_loss_names_the_gap():
+    ring = np.arange(0, 100) * 250e-12
+    out = np.delete(ring + 30e-12, [40, 41])
+    assert loop.first_loss(ring, out, 0.0, ring[-1]) == pytest.approx(out[39])
+    assert loop.first_loss(ring, ring + 30e-12, 0.0, ring[-1]) is None
+
+
+def test_first_loss_of_a_late_or_silent_output():
+    ring = np.arange(0, 100) * 250e-12
+    assert loop.first_loss(ring, np.array([]), 0.0, ring[-1]) == 0.0
+    assert loop.first_loss(ring, ring[10:] + 30e-12, 0.0, ring[-1]) == 0.0
+
+
+def test_first_loss_needs_ring_edges():
+    with pytest.raises(measure.MeasureError):
+        loop.first_loss(np.array([1e-9]), np.array([1e-9]), 0.0, 2e-9)
+
+
+def test_lost_output_names_time_and_code(capsys):
+    time, ref, fbclk, ckdiv, out, vctrl, supply = waves()
+    out = np.where((time > 50e-9) & (time < 51e-9), 0.0, out)
+    codes = np.where(time < 40e-9, 64, 63)
+    figures, _ = loop.analyse(time, ref, fbclk, ckdiv, out, vctrl, supply, VDD, codes=codes)
+    assert figures["out_missing_edges"] > 0
+    text = capsys.readouterr().out
+    assert "the first after 49.7" in text and "at code 63" in text
+
+
+def test_flagged_periods_counts_high_samples():
+    time = np.arange(0, 200e-9, 1e-12)
+    sarclk = square(time, 16e-9, 3e-9)
+    lost = np.where((time > 40e-9) & (time < 70e-9), VDD, 0.0)
+    assert loop.flagged_periods(time, lost, sarclk, VDD) == 2
+    assert loop.flagged_periods(time, np.zeros_like(time), sarclk, VDD) == 0

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import copy
 import json
+import math
 from pathlib import Path
 
 import cocotb
@@ -16,9 +17,12 @@ from sequence import RELEASE_CYCLES, cold_start, expected_band
 ADDR_CTRL, ADDR_NDIV, ADDR_BAND, ADDR_ICP = 0, 1, 2, 3
 ADDR_STATUS, ADDR_BAND_RD, ADDR_DUTY, ADDR_DUTY_OVR = 4, 5, 6, 7
 
-STATUS_READY, STATUS_LOCK, STATUS_LOL, STATUS_FAIL, STATUS_DONE, STATUS_REFUSED = (1 << k for k in range(6))
+STATUS_READY, STATUS_LOCK, STATUS_LOL, STATUS_FAIL, STATUS_DONE, STATUS_REFUSED, STATUS_LOST = \
+    (1 << k for k in range(7))
 OVERRIDE = 0x10
 CTRL_NO_RELOCK = 0b0101
+CTRL_NO_DCC = 0b0011
+CTRL_RESET = 0b0111
 
 # Crossover that calibration must hold, and the watchdog's edge count.
 CROSSOVER_MIN = 10e6
@@ -31,7 +35,6 @@ WATCHDOG_EARLIEST = 6
 BAND_END = 64 + 4 * 48
 GAIN_CYCLES = 2 * 72
 LOCK_TIMEOUT = 500
-DUTY_TIMEOUT = 256
 SAR_CYCLE = 4
 
 # Outputs are registered from the state, one reference cycle behind it.
@@ -43,6 +46,20 @@ RESET_VALUES = {"bias_en": 0, "reg_en": 0, "pump_en": 0, "dcc_en": 0, "start": 0
 
 FIGURES = Path("figures.json")
 TIMEOUT_US = 60
+
+
+def duty_budget(search_wait, track_wait, ndiv=14):
+    """Reference cycles of the SAR's worst search at N = NDIV: the phase of
+    sarclk, two synchroniser edges, 7 bits of SEARCH_WAIT + 1 periods, the
+    first tracking decision and four periods of hand-off, each 64 / N
+    reference cycles, and four reference-side cycles."""
+    periods = 3 + 7 * (search_wait + 1) + (track_wait + 1) + 4
+    return math.ceil(periods * 64 / ndiv) + 4
+
+
+def duty_timeout(dut):
+    """DUTY timeout of pll_ctrl from its SAR's wait parameters."""
+    return 2 * duty_budget(int(dut.SEARCH_WAIT.value), int(dut.TRACK_WAIT.value))
 
 
 def record(name, value):
@@ -492,21 +509,25 @@ async def duty_dead_band(dut):
 
 @cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
 async def duty_override(dut):
-    """DUTY_OVR sets the code and the readout; on release the SAR tracks."""
+    """DUTY_OVR sets the code and the readout, a code beyond the SAR's range
+    is held at its end while DUTY_OVR reads back as written, and on release
+    the SAR tracks."""
     plant = begin(dut)
     plant.duty_in_pct = 45.0
     await ready_with_overrides(plant)
     searched = level(dut.code)
-    await write(dut, ADDR_DUTY_OVR, 0x80 | 20)
-    waited = await wait_until(plant, lambda: level(dut.code) == 20, 12 * SAR_CYCLE)
-    assert waited is not None, f"code {level(dut.code)} under override 20"
-    await wait_cycles(plant, 6 * SAR_CYCLE)
-    assert await read(dut, ADDR_DUTY) == 20, "readout does not follow the override"
-    assert await read(dut, ADDR_DUTY_OVR) == 0x80 | 20
+    low, high = int(dut.CODE_MIN.value), int(dut.CODE_MAX.value)
+    for written, expected in ((low + 6, low + 6), (high + 10, high), (low - 10, low)):
+        await write(dut, ADDR_DUTY_OVR, 0x80 | written)
+        waited = await wait_until(plant, lambda: level(dut.code) == expected, 12 * SAR_CYCLE)
+        assert waited is not None, f"code {level(dut.code)} under override {written}, expected {expected}"
+        await wait_cycles(plant, 6 * SAR_CYCLE)
+        assert await read(dut, ADDR_DUTY) == expected, f"readout does not follow override {written}"
+        assert await read(dut, ADDR_DUTY_OVR) == 0x80 | written
     await write(dut, ADDR_DUTY_OVR, 0)
     await wait_cycles(plant, 40 * SAR_CYCLE)
     code = level(dut.code)
-    assert 20 < code <= searched, f"code {code} after release, searched {searched}"
+    assert low < code <= searched, f"code {code} after release, searched {searched}"
 
 
 @cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
@@ -520,9 +541,83 @@ async def duty_without_sarclk(dut):
     await write(dut, ADDR_ICP, OVERRIDE | 3)
     await until_state(plant, "DUTY", 400)
     entered = plant.cycles
-    await until_state(plant, "READY", DUTY_TIMEOUT + 10)
-    assert abs(plant.cycles - entered - DUTY_TIMEOUT) <= 2, "DUTY did not end on its timeout"
+    timeout = duty_timeout(dut)
+    await until_state(plant, "READY", timeout + 10)
+    stayed = plant.cycles - entered
+    assert abs(stayed - timeout) <= 2, f"DUTY ended after {stayed} cycles, timeout {timeout}"
     await wait_cycles(plant, OUTPUT_LAG)
     status = await read(dut, ADDR_STATUS)
     assert status == STATUS_READY | STATUS_LOCK, f"STATUS {status:#04x}"
     assert level(dut.code) == 64 and level(dut.dcc_en) == 1
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def duty_budget_n14(dut):
+    """At N = 14, the lowest ring frequency, a search through all seven bits
+    ends DUTY on dcc_done within the budget that the timeout doubles."""
+    assert duty_budget(1, 3) == 119 and duty_budget(2, 3) == 151, "budget arithmetic"
+    assert duty_timeout(dut) == 2 * duty_budget(int(dut.SEARCH_WAIT.value), int(dut.TRACK_WAIT.value))
+    plant = begin(dut)
+    # input duty whose search ends at code 99
+    plant.duty_in_pct = 50.0 - (99 - 64) * 0.6
+    await reset(plant)
+    await wait_cycles(plant, RELEASE_CYCLES)
+    await write(dut, ADDR_NDIV, 14)
+    await write(dut, ADDR_BAND, OVERRIDE | expected_band(plant.parameters, 14))
+    await write(dut, ADDR_ICP, OVERRIDE | 3)
+    await until_state(plant, "DUTY", 800)
+    entered = plant.cycles
+    await until_state(plant, "READY", duty_timeout(dut) + 10)
+    stayed = plant.cycles - entered
+    budget = duty_budget(int(dut.SEARCH_WAIT.value), int(dut.TRACK_WAIT.value))
+    dut._log.info(f"DUTY took {stayed} cycles at N = 14, budget {budget}, timeout {duty_timeout(dut)}")
+    status = await read(dut, ADDR_STATUS)
+    assert status & STATUS_DONE, f"DUTY ended without dcc_done ({status:#04x})"
+    assert budget // 2 < stayed <= budget, f"DUTY took {stayed} cycles against a budget of {budget}"
+    assert abs(plant.residual_lsb(level(dut.code))) <= 1.0, f"search ended at code {level(dut.code)}"
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def duty_lost_status(dut):
+    """Codes from 100 up lose pulses and the target is 104: the SAR ends at
+    99, STATUS bit 6 is set and the sequence reaches READY. A written one
+    leaves the bit while the SAR holds its flag; after the corrector is
+    restarted without lost codes the bit holds until a written one clears
+    it, and the search then reaches 104."""
+    plant = begin(dut)
+    plant.duty_in_pct = 50.0 - (104 - 64) * 0.6
+    plant.lost_above = 100
+    await ready_with_overrides(plant)
+    await wait_cycles(plant, 8 * SAR_CYCLE)
+    assert level(dut.code) == 99, f"code {level(dut.code)} with codes from 100 losing pulses"
+    status = await read(dut, ADDR_STATUS)
+    assert status == STATUS_READY | STATUS_LOCK | STATUS_DONE | STATUS_LOST, f"STATUS {status:#04x}"
+    await write(dut, ADDR_STATUS, STATUS_LOST)
+    status = await read(dut, ADDR_STATUS)
+    assert status & STATUS_LOST, f"dcc_lost cleared while the SAR holds its flag ({status:#04x})"
+
+    plant.lost_above = None
+    await write(dut, ADDR_CTRL, CTRL_NO_DCC)
+    await wait_cycles(plant, 8 * SAR_CYCLE)
+    await write(dut, ADDR_CTRL, CTRL_RESET)
+    await wait_cycles(plant, 30 * SAR_CYCLE)
+    assert abs(level(dut.code) - 104) <= 1, f"code {level(dut.code)} after the restart"
+    status = await read(dut, ADDR_STATUS)
+    assert status == STATUS_READY | STATUS_LOCK | STATUS_DONE | STATUS_LOST, f"STATUS {status:#04x}"
+    await write(dut, ADDR_STATUS, STATUS_LOST)
+    status = await read(dut, ADDR_STATUS)
+    assert status == STATUS_READY | STATUS_LOCK | STATUS_DONE, f"STATUS {status:#04x} after the clear"
+    assert plant.state() == "READY" and level(dut.ready) == 1
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def duty_lost_while_disabled(dut):
+    """With the corrector disabled a lost flag on every SAR clock sets no
+    STATUS bit and moves no code."""
+    plant = begin(dut)
+    plant.lost_above = 0
+    await ready_with_overrides(plant, ctrl=CTRL_NO_DCC)
+    await wait_cycles(plant, 40 * SAR_CYCLE)
+    status = await read(dut, ADDR_STATUS)
+    assert status == STATUS_READY | STATUS_LOCK, f"STATUS {status:#04x}"
+    assert level(dut.code) == 64 and level(dut.dcc_en) == 0

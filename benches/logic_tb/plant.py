@@ -62,6 +62,8 @@ class Plant:
         self.phase_ok_forced = None
         self.drop_edges = 0
         self.duty_in_pct = 50.0
+        self.lost_above = None
+        self.lost_below = None
         self.sar_clock = True
 
         # record
@@ -87,6 +89,7 @@ class Plant:
         dut.phase_ok.value = 0
         dut.cmp_up.value = 0
         dut.cmp_dn.value = 0
+        dut.dcc_lost.value = 0
         dut.refclk.value = 0
         dut.fbclk.value = 0
         dut.sarclk.value = 0
@@ -112,6 +115,12 @@ class Plant:
     def residual_lsb(self, code):
         duty = self.duty_in_pct + (code - 64) * DUTY_LSB_PCT
         return (duty - 50.0) / DUTY_LSB_PCT
+
+    def loses(self, code):
+        """Whether the edge array loses pulses at CODE: at or above
+        lost_above, or at or below lost_below."""
+        return ((self.lost_above is not None and code >= self.lost_above)
+                or (self.lost_below is not None and code <= self.lost_below))
 
     def _new_loop(self, ndiv, band, icp, phase):
         old = self.loop
@@ -198,11 +207,16 @@ class Plant:
                 if time > clock:
                     await Timer(time - clock, "ps")
                     clock = time
+                # A code that loses pulses runs out at half rate with 50%
+                # duty, which the comparator takes for a corrected clock;
+                # the lost-pulse detector flags it with the same latency.
                 if name == "comparator":
                     code = level(dut.code)
-                    residual = 0.0 if code is None else self.residual_lsb(code)
+                    lost = code is not None and self.loses(code)
+                    residual = 0.0 if code is None or lost else self.residual_lsb(code)
                     dut.cmp_up.value = int(residual < -DUTY_WINDOW_LSB)
                     dut.cmp_dn.value = int(residual > DUTY_WINDOW_LSB)
+                    dut.dcc_lost.value = int(lost)
                 else:
                     getattr(dut, name).value = value
             now += self.period_ps
