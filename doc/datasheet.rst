@@ -186,7 +186,7 @@ clock. Its map is given below.
      - DUTY_OVR
      - override code (bits 0 to 6) and enable (bit 7), for
        characterisation; the code applied is held within the SAR's code
-       range (CODE_MIN to CODE_MAX, now 24 to 108) and any bound that a
+       range (CODE_MIN to CODE_MAX, now 29 to 108) and any bound that a
        lost pulse set, and the register reads back as written
      - 0
 
@@ -306,8 +306,8 @@ The shares at tt are given below, in ps rms.
 ==========
 
 The table below gives the specification's rows at the typical corner, from
-the last whole run of ``.ci/run`` on a clean clone (commit 37050ad). The
-loop bench runs the whole transistor deck of ``pll_top`` with the duty SAR
+an earlier whole run of ``.ci/run`` on a clean clone (commit 37050ad). The
+README's results table gives the latest figures. The loop bench runs the whole transistor deck of ``pll_top`` with the duty SAR
 acting through d_cosim, from the band, pump code and vctrl that
 ``pll_ctrl`` reaches against the model characterised in the same bench run.
 The README gives every row at ss and ff.
@@ -322,19 +322,27 @@ The README gives every row at ss and ff.
    * - range_low
      - ≤ 3.5 GHz
      - 0.56 GHz (−40 °C), 1.25 GHz (105 °C)
-     - vco bench, transistors
+     - vco bench, transistors, over vctrl from 0.25 V to vdd − 0.17 V. The
+       logic accepts a band only between its frequencies at vlo and vhi, a
+       narrower span
    * - range_high
      - ≥ 4.5 GHz
      - 8.70 GHz (−40 °C), 7.79 GHz (105 °C)
-     - vco bench, transistors
+     - vco bench, transistors, over vctrl from 0.25 V to vdd − 0.17 V. The
+       logic accepts a band only between its frequencies at vlo and vhi, a
+       narrower span
    * - band_overlap
      - ≥ 3%
      - 150.0% (−40 °C), 98.8% (105 °C)
-     - vco bench, transistors
+     - vco bench, transistors, over vctrl from 0.25 V to vdd − 0.17 V. The
+       logic accepts a band only between its frequencies at vlo and vhi, a
+       narrower span
    * - ref_spur
      - ≤ −35 dBc
      - −82.6 dBc
-     - spur bench, transistors
+     - spur bench, transistors. The spur bench left ngspice's largest time
+       step at its default, which smooths the ripple on vctrl, so this
+       figure understates the spur
    * - cold_start
      - ≤ 4 µs
      - 2.46 µs
@@ -520,7 +528,7 @@ table has not been rerun.
 The ripple_paths figures were taken before the regulator gained its floor.
 The dcc cases ran with the bias block and reg_dcc, at nominal devices only,
 before edge_bias went in. The monitor figures come from the monitor bench in
-the last two whole runs (commits d4d2f84 and 37050ad, the same figures). The bench runs the array with gate
+two whole runs (commits d4d2f84 and 37050ad, the same figures). The bench runs the array with gate
 drivers after the code latches, switched-net wire in proportion to each
 capacitor and the code hold register (transistors with the duty SAR in
 d_cosim). Each code was held three periods through the SAR's override, with
@@ -550,7 +558,7 @@ Every bench prints its own CPU time, and each bench that runs ngspice also
 prints the time points and Newton iterations of all its runs, read from
 ngspice's ``rusage``. The table below gives the CPU seconds and time points
 of one run at a corner on one core, against the budget a corner of the
-plan. The sign-off benches' figures come from the last whole run of
+plan. The sign-off benches' figures come from an earlier whole run of
 ``.ci/run`` on a clean clone (commit 37050ad), on 8 cores shared by its own
 parallel runs. The others come from runs of the benches alone in earlier
 work, on a machine shared with other runs. CPU seconds are not a stable

@@ -47,10 +47,10 @@ otherwise. Rows that are not met or not built yet are listed in
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| range_low (−40 / 105 °C) | ≤ 3.5 GHz | 0.54 / 1.23 | 0.35 / 0.81 | 0.84 / 1.85 | transistors, vco bench |
-| range_high (−40 / 105 °C) | ≥ 4.5 GHz | 8.26 / 7.44 | 5.50 / 5.10 | 11.76 / 10.41 | transistors, vco bench |
-| band_overlap (−40 / 105 °C) | ≥ 3% | 150.8 / 99.5 | 150.0 / 98.5 | 150.4 / 99.9 | transistors, vco bench |
-| ref_spur | ≤ −35 dBc | −74.8 | −72.0 | −78.3 | transistors, spur bench |
+| range_low (−40 / 105 °C) | ≤ 3.5 GHz | 0.54 / 1.23 | 0.35 / 0.81 | 0.84 / 1.85 | transistors, vco bench over vctrl from 0.25 V to vdd − 0.17 V; the logic accepts a band only between its frequencies at vlo and vhi, a narrower span |
+| range_high (−40 / 105 °C) | ≥ 4.5 GHz | 8.26 / 7.44 | 5.50 / 5.10 | 11.76 / 10.41 | transistors, vco bench over vctrl from 0.25 V to vdd − 0.17 V; the logic accepts a band only between its frequencies at vlo and vhi, a narrower span |
+| band_overlap (−40 / 105 °C) | ≥ 3% | 150.8 / 99.5 | 150.0 / 98.5 | 150.4 / 99.9 | transistors, vco bench over vctrl from 0.25 V to vdd − 0.17 V; the logic accepts a band only between its frequencies at vlo and vhi, a narrower span |
+| ref_spur | ≤ −35 dBc | −74.8 | −72.0 | −78.3 | transistors, spur bench. The spur bench left ngspice's largest time step at its default, which smooths the ripple on vctrl, so these figures understate the spur |
 | cold_start | ≤ 4 µs | 2.47 | 2.59 | 2.43 | model, model bench with pll_ctrl in Icarus |
 | jitter (estimate) | ≤ 5 ps | 2.54 | 2.95 | 2.57 | model, model bench (stretch 3.5 ps at tt, met) |
 | bandwidth_min | ≥ 8 MHz | 15.6 | 15.0 | 13.1 | model, model bench |
