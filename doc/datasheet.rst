@@ -217,9 +217,10 @@ and C2 with their spread, the preset levels, the lock window, the loop
 delay and the regulator pole. The band and pump code at each N are the
 ones that ``pll_ctrl`` selects in a cold start against the model.
 
-The figures below come from the model bench in the last whole run of
-``.ci/run`` on a clean clone, on schematics with wire loads. They are model
-figures.
+The figures below come from the model bench in a whole run of ``.ci/run``
+on a clean clone made before the devices carried junction geometry, on
+schematics with wire loads. They are model figures. The README's results
+table gives the figures of a later whole run.
 
 .. list-table::
    :header-rows: 1
@@ -261,8 +262,8 @@ vctrl from ``pll_ctrl``'s cold start against that model, and runs the model
 from the transistor run's first phase error and the ring frequency of its
 first cycle, which the pump does not see. The largest difference of the
 two phase errors, edge by edge, was 10.15% and 15.05% of the step at tt
-and ss, and 3.63% at ff in the two-run form's settling run, in the last
-whole run of ``.ci/run`` (commit c467932, row limit 20%). The model
+and ss, and 3.63% at ff in the two-run form's settling run, in the whole run
+of ``.ci/run`` on commit c467932 (row limit 20%). The model
 undershoots further than the transistors (about −10.5 against −0.6 ps at
 tt), and the transistor loop keeps a static error under 1 ps at tt and near 4 ps at ss
 that the model, without pump mismatch, lacks.
@@ -307,7 +308,8 @@ The shares at tt are given below, in ps rms.
 
 The table below gives the specification's rows at the typical corner, from
 an earlier whole run of ``.ci/run`` on a clean clone (commit 37050ad). The
-README's results table gives the latest figures. The loop bench runs the whole transistor deck of ``pll_top`` with the duty SAR
+README's results table gives the figures of a later whole run (commit
+ef93380). The loop bench runs the whole transistor deck of ``pll_top`` with the duty SAR
 acting through d_cosim, from the band, pump code and vctrl that
 ``pll_ctrl`` reaches against the model characterised in the same bench run.
 The README gives every row at ss and ff.

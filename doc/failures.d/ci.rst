@@ -45,3 +45,20 @@ Whole run after the junction geometry
    code crossing and ramp bias were repaired (R4-9, R4-13), the refstop
    levels reach three steps above the centre, and the patch was rebuilt on
    the new lines.
+
+Time-out and a missing cell after the corrector repairs
+   The whole run of ``.ci/run`` on c2639b9 ended in SIGNOFF FAIL after about
+   48 minutes. pulse_det at tt and ss passed its 15-minute time-out (ff took
+   14.7 minutes for 942 CPU-seconds), since its two workers shared the 8
+   cores with duty_cmp and trim, all started 20 to 25 minutes into the run.
+   The extremes bench stopped at every corner on an unknown subcircuit,
+   duty_cp, which its decks place but its cell list lacked, so its pending
+   row held no figure. duty_cmp, pulse_det and trim now time out at 30
+   minutes a corner, and extremes lists duty_cp. The run on 8babdcf ended
+   in SIGNOFF OPEN after 51.1 minutes, over the 50-minute budget, with
+   extremes losing 240, 192 and 96 edges at tt, ss and ff. The sign-off
+   starts the benches in the order of the rows that name them, so the
+   project's rows now list duty_cmp, pulse_det, trim, extremes, crossing
+   and refstop ahead of the short benches. A list schedule of that run's
+   corner times on 8 slots gives about 43 minutes for the sign-off's
+   benches in the new order against 47 in the old.

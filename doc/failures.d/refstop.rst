@@ -335,8 +335,8 @@ CPU after the third change
    the same day, with up to five other ngspice runs beside it. At ss the
    run after the change was made on commit 5a304dc, which differs only in
    the span after a time step too small, and no ss run met one. Points are
-   those of the loop runs, from the start to the end of the window. The
-   last whole run of ``.ci/run`` on a clean clone (commit 5e2a842), with
+   those of the loop runs, from the start to the end of the window. A
+   whole run of ``.ci/run`` on a clean clone (commit 5e2a842), with
    the machine loaded by its own parallel runs, gave 870, 831 and 1046 CPU
    seconds for the bench and 9, 13 and 5 edges.
 

@@ -87,7 +87,7 @@ again by the secant of a probe that times the ring tap's clock, so the run
 is a phase step of about 90 ps at the detector with little frequency error.
 At tt (18 reference cycles, 3 ps bound) and ss (20 cycles, 4.7 ps) the
 whole transistor deck with logic runs from that step (16.0 and 11.4
-CPU-minutes in the last whole run). The
+CPU-minutes in the whole run on ef93380). The
 duty SAR's first search step moves the code from 64 to 96 at about 71 ns,
 inside the last ten reference cycles.
 At ff an earlier whole run took 52 CPU-minutes at its 2 ps bound, over the
@@ -148,7 +148,7 @@ kept in the locked `signoff/pll.limits.toml`. Only a last line of
 `SIGNOFF PASS` is signed off. Until every row is met, the run ends in
 `SIGNOFF OPEN`, with each open item in `signoff/pending` and its reason.
 
-The last whole run of `.ci/run` on a clean clone (commit ef93380, cloned
+A whole run of `.ci/run` on a clean clone (commit ef93380, cloned
 into a folder with capitals in its path, with an empty HOME) ended in
 `SIGNOFF OPEN` with exit 0 after 32.5 minutes of wall time on 8 cores, over
 the 30 minutes that the specification aims at (listed as ci_cpu_budget) and
@@ -164,13 +164,25 @@ lower their own scheduling priority, because the sign-off starts more
 simulations than there are cores, and the loop runs, which are the
 longest, then keep a core each.
 
+The whole run on 8babdcf, with the duty comparator, lost-pulse detector,
+trim and extremes benches in sign-off, ended in `SIGNOFF OPEN`
+with exit 0 after 51.1 minutes of wall time on 8 cores, over the 50-minute
+budget (listed as ci_cpu_budget). Its benches printed 358 CPU-minutes. The
+largest bench corners were the monitor at tt (22.8 CPU-minutes), the loop
+at ff (22.3), duty_cmp (18.1 to 18.4 a corner, a single run of 502
+thousand time points at its 2 ps bound) and pulse_det (16.4 to 17.1). The
+sign-off started the benches in the order of the rows that name them, so
+those four benches started 20 to 39 minutes after the sign-off began. The project's
+own rows now list the longest benches first.
+
 CPU seconds are not a stable measure here. The loop bench at tt took 1446
 CPU-seconds run alone earlier on the same day, and 738 to 931 in three
 whole runs, with nearly the same time points, and an earlier whole run of
 the same decks without the monitor took 43 minutes and about 190
 CPU-minutes on 8 cores. The benches therefore print their time points and
 Newton iterations beside their CPU time. At rates 2.2 times slower, as seen
-between machines, the whole run would need about 270 CPU-minutes, so the
+between machines, the benches of the run on 8babdcf would need about 790
+CPU-minutes, so the
 transistor sign-off does not fit within CI's 120 minutes on a 2-core
 machine.
 
