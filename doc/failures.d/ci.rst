@@ -56,9 +56,21 @@ Time-out and a missing cell after the corrector repairs
    row held no figure. duty_cmp, pulse_det and trim now time out at 30
    minutes a corner, and extremes lists duty_cp. The run on 8babdcf ended
    in SIGNOFF OPEN after 51.1 minutes, over the 50-minute budget, with
-   extremes losing 240, 192 and 96 edges at tt, ss and ff. The sign-off
-   starts the benches in the order of the rows that name them, so the
-   project's rows now list duty_cmp, pulse_det, trim, extremes, crossing
-   and refstop ahead of the short benches. A list schedule of that run's
-   corner times on 8 slots gives about 43 minutes for the sign-off's
-   benches in the new order against 47 in the old.
+   extremes losing 240, 192 and 96 edges at tt, ss and ff.
+
+   Attempts at the 50-minute budget
+      The sign-off starts the benches in the order of the rows that name
+      them. With the project's rows reordered to start duty_cmp, pulse_det,
+      trim, extremes, crossing and refstop ahead of the short benches (run
+      on 55115a7), a list schedule of the earlier run's corner times gave
+      43 minutes of benches, but the run took 53.0 minutes and its benches
+      printed 384 CPU-minutes against 358, with more long simulations
+      sharing the cores at once. The order was restored. A 10 ps bound on
+      the duty_cmp run, which holds 502 thousand points at 2 ps, stopped
+      with a time step too small at 34 ns at tt (node xbias.enb), so that
+      bound stays at 2 ps. pulse_det went from a 1 ps to a 2 ps bound,
+      which in runs of the bench alone gave the same flags and steadiness
+      in all 74 cases at every corner as the 1 ps runs of 55115a7's whole
+      run, detector power within 0.25%, and 560 thousand time points
+      against 977 thousand (10.0 CPU-minutes alone at tt against 17.6 in
+      the whole run).

@@ -170,10 +170,11 @@ with exit 0 after 51.1 minutes of wall time on 8 cores, over the 50-minute
 budget (listed as ci_cpu_budget). Its benches printed 358 CPU-minutes. The
 largest bench corners were the monitor at tt (22.8 CPU-minutes), the loop
 at ff (22.3), duty_cmp (18.1 to 18.4 a corner, a single run of 502
-thousand time points at its 2 ps bound) and pulse_det (16.4 to 17.1). The
-sign-off started the benches in the order of the rows that name them, so
-those four benches started 20 to 39 minutes after the sign-off began. The project's
-own rows now list the longest benches first.
+thousand time points at its 2 ps bound) and pulse_det (16.4 to 17.1, 977
+thousand time points at a 1 ps bound). pulse_det now runs at the 2 ps
+bound of the other corrector benches, which gave the same flags and
+steadiness in all 74 cases at tt, ss and ff in runs of the bench alone,
+with 560 thousand time points and 9.7 to 10.0 CPU-minutes a corner.
 
 CPU seconds are not a stable measure here. The loop bench at tt took 1446
 CPU-seconds run alone earlier on the same day, and 738 to 931 in three
