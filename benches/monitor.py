@@ -42,7 +42,7 @@ HOLD         = 3
 READ         = 1
 BURST_GAP    = 10e-12
 SKIP_GAP     = 40e-12
-EVENT_LEAD   = 100e-12
+EVENT_AHEAD  = 100e-12
 LOAD_R       = 900
 BITS         = ("c0", "c1", "c2", "c3", "c4", "c5", "c6")
 VECTORS      = ("in", "out", "ckconv", "xedge.ckr", "vdcc", "xeb.g", "ibr", "vdp")
@@ -125,13 +125,13 @@ def logic_clock(frequency, hold=HOLD):
     than a PWL voltage, because every PWL corner is an analog breakpoint after
     which the time step restarts at a tenth of its bound, and the 16 corners a
     step took about a fifth of the run's time points. d_source posts each
-    change EVENT_LEAD ahead of its time, so a change earlier than that is
+    change EVENT_AHEAD before its time, so a change earlier than that is
     never posted and the source stops.
     """
     times, _ = code_steps(frequency, hold)
     width = BURST_GAP / 2
     groups = [RELEASE / 2 + 2 * BURST_GAP] + [when for when, _ in times]
-    if groups[0] - BURST_GAP <= EVENT_LEAD or groups[0] + 2 * BURST_GAP + width >= RELEASE:
+    if groups[0] - BURST_GAP <= EVENT_AHEAD or groups[0] + 2 * BURST_GAP + width >= RELEASE:
         raise BenchError("the reset group of the logic clock does not fit before the release")
     lines = ["0 0s"]
     for when in groups:

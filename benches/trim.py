@@ -62,7 +62,7 @@ FORCED_DRIVEN = ("vdd", "src", "sarclk", "bias_en", "vdp", "vdn") + BITS + tuple
 CLOSED_AT    = 4.5e9
 CLOSED_DUTY  = 0.50
 STEPS        = {"lsb1": 1, "lsb8": 8}
-LEAD         = 2e-9
+FIRST_LOAD   = 2e-9
 CLOSED_SETTLE = 24e-9
 SETTLE_STEP  = 5e-12
 SETTLE_CHECK = 12
@@ -204,7 +204,7 @@ def closed_times(frequency, steps):
     """Times at which sarclk falls (the capture of each code) and the codes:
     the mid code, MID_CODE + steps, then the mid code again."""
     period = 1.0 / frequency
-    first = period * np.ceil(LEAD / period) + 0.4 * period
+    first = period * np.ceil(FIRST_LOAD / period) + 0.4 * period
     second = first + period * np.ceil(HOLD_TIME / period)
     stop = second + period * np.ceil(HOLD_TIME / period) + TAIL
     return [(first, MID_CODE + steps), (second, MID_CODE)], stop
