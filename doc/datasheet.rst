@@ -330,15 +330,11 @@ The README gives every row at ss and ff.
    * - range_high
      - ≥ 4.5 GHz
      - 8.70 GHz (−40 °C), 7.79 GHz (105 °C)
-     - vco bench, transistors, over vctrl from 0.25 V to vdd − 0.17 V. The
-       logic accepts a band only between its frequencies at vlo and vhi, a
-       narrower span
+     - vco bench, transistors, span as above
    * - band_overlap
      - ≥ 3%
      - 150.0% (−40 °C), 98.8% (105 °C)
-     - vco bench, transistors, over vctrl from 0.25 V to vdd − 0.17 V. The
-       logic accepts a band only between its frequencies at vlo and vhi, a
-       narrower span
+     - vco bench, transistors, span as above
    * - ref_spur
      - ≤ −35 dBc
      - −82.6 dBc

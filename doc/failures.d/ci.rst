@@ -59,18 +59,21 @@ Time-out and a missing cell after the corrector repairs
    extremes losing 240, 192 and 96 edges at tt, ss and ff.
 
    Attempts at the 50-minute budget
-      The sign-off starts the benches in the order of the rows that name
-      them. With the project's rows reordered to start duty_cmp, pulse_det,
-      trim, extremes, crossing and refstop ahead of the short benches (run
-      on 55115a7), a list schedule of the earlier run's corner times gave
-      43 minutes of benches, but the run took 53.0 minutes and its benches
-      printed 384 CPU-minutes against 358, with more long simulations
-      sharing the cores at once. The order was restored. A 10 ps bound on
-      the duty_cmp run, which holds 502 thousand points at 2 ps, stopped
-      with a time step too small at 34 ns at tt (node xbias.enb), so that
-      bound stays at 2 ps. pulse_det went from a 1 ps to a 2 ps bound,
-      which in runs of the bench alone gave the same flags and steadiness
-      in all 74 cases at every corner as the 1 ps runs of 55115a7's whole
-      run, detector power within 0.25%, and 560 thousand time points
-      against 977 thousand (10.0 CPU-minutes alone at tt against 17.6 in
-      the whole run).
+      The sign-off starts the benches in the order of the rows that name them.
+      With the project's rows reordered to start duty_cmp, pulse_det, trim,
+      extremes, crossing and refstop ahead of the short benches (run on
+      55115a7), a list schedule of the earlier run's corner times gave 43
+      minutes of benches, but the run took 53.0 minutes and its benches
+      printed 384 CPU-minutes against 358, with more long simulations sharing
+      the cores at once. The order was restored. A 10 ps bound on the duty_cmp
+      run, which holds 502 thousand points at 2 ps, stopped with a time step
+      too small at 34 ns at tt (node xbias.enb), so that bound stays at 2 ps.
+      pulse_det went from a 1 ps to a 2 ps bound, which in runs of the bench
+      alone (transistors with wire loads) gave the same flags and steadiness
+      in all 74 cases at every corner as the 1 ps runs of 55115a7's whole run,
+      detector power within 0.25%, and 560 thousand time points against 977
+      thousand (10.0 CPU-minutes alone at tt against 17.6 in the whole run).
+      In two cases at tt and 4.5 GHz (a swallow at the transfer and a normal
+      run at d = 111 ps) the waveforms of lost, the detector's internal
+      latches and the stimulus at 1 and 2 ps overlay, with every 0.35 V
+      crossing within 0.14 ps.

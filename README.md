@@ -48,8 +48,8 @@ otherwise. Rows that are not met or not built yet are listed in
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | range_low (−40 / 105 °C) | ≤ 3.5 GHz | 0.54 / 1.23 | 0.35 / 0.81 | 0.84 / 1.85 | transistors, vco bench over vctrl from 0.25 V to vdd − 0.17 V; the logic accepts a band only between its frequencies at vlo and vhi, a narrower span |
-| range_high (−40 / 105 °C) | ≥ 4.5 GHz | 8.26 / 7.44 | 5.50 / 5.10 | 11.76 / 10.41 | transistors, vco bench over vctrl from 0.25 V to vdd − 0.17 V; the logic accepts a band only between its frequencies at vlo and vhi, a narrower span |
-| band_overlap (−40 / 105 °C) | ≥ 3% | 150.8 / 99.5 | 150.0 / 98.5 | 150.4 / 99.9 | transistors, vco bench over vctrl from 0.25 V to vdd − 0.17 V; the logic accepts a band only between its frequencies at vlo and vhi, a narrower span |
+| range_high (−40 / 105 °C) | ≥ 4.5 GHz | 8.26 / 7.44 | 5.50 / 5.10 | 11.76 / 10.41 | transistors, vco bench, span as above |
+| band_overlap (−40 / 105 °C) | ≥ 3% | 150.8 / 99.5 | 150.0 / 98.5 | 150.4 / 99.9 | transistors, vco bench, span as above |
 | ref_spur | ≤ −35 dBc | −74.8 | −72.0 | −78.3 | transistors, spur bench. The spur bench left ngspice's largest time step at its default, which smooths the ripple on vctrl, so these figures understate the spur |
 | cold_start | ≤ 4 µs | 2.47 | 2.59 | 2.43 | model, model bench with pll_ctrl in Icarus |
 | jitter (estimate) | ≤ 5 ps | 2.54 | 2.95 | 2.57 | model, model bench (stretch 3.5 ps at tt, met) |
@@ -170,11 +170,13 @@ with exit 0 after 51.1 minutes of wall time on 8 cores, over the 50-minute
 budget (listed as ci_cpu_budget). Its benches printed 358 CPU-minutes. The
 largest bench corners were the monitor at tt (22.8 CPU-minutes), the loop
 at ff (22.3), duty_cmp (18.1 to 18.4 a corner, a single run of 502
-thousand time points at its 2 ps bound) and pulse_det (16.4 to 17.1, 977
-thousand time points at a 1 ps bound). pulse_det now runs at the 2 ps
-bound of the other corrector benches, which gave the same flags and
-steadiness in all 74 cases at tt, ss and ff in runs of the bench alone,
-with 560 thousand time points and 9.7 to 10.0 CPU-minutes a corner.
+thousand time points at its 2 ps bound) and pulse_det (16.4 to 17.1, at a
+1 ps bound). pulse_det now runs at the 2 ps bound of the other corrector
+benches, and `doc/failures.rst` gives its comparison with the 1 ps bound.
+The whole run on f7eaaa0, with pulse_det at that bound, ended in `SIGNOFF
+OPEN` with exit 0 after 46.3 minutes of wall time on 8 cores, within the
+50-minute budget and over the 30-minute aim. Its benches printed 328
+CPU-minutes, pulse_det 10.1 to 10.6 a corner.
 
 CPU seconds are not a stable measure here. The loop bench at tt took 1446
 CPU-seconds run alone earlier on the same day, and 738 to 931 in three
