@@ -176,7 +176,11 @@ benches, and `doc/failures.rst` gives its comparison with the 1 ps bound.
 The whole run on f7eaaa0, with pulse_det at that bound, ended in `SIGNOFF
 OPEN` with exit 0 after 46.3 minutes of wall time on 8 cores, within the
 50-minute budget and over the 30-minute aim. Its benches printed 328
-CPU-minutes, pulse_det 10.1 to 10.6 a corner.
+CPU-minutes, pulse_det 10.1 to 10.6 a corner. The run on ac31b89, whose
+changes from f7eaaa0 are documents and two renamed constants, ended the same
+way after 57.9 minutes with the same 6.22 million time points, its benches
+printing 411 CPU-minutes (the loop at tt 1302 CPU-seconds against 991), so
+the 50-minute budget is not met reliably on this machine.
 
 CPU seconds are not a stable measure here. The loop bench at tt took 1446
 CPU-seconds run alone earlier on the same day, and 738 to 931 in three
